@@ -1,0 +1,75 @@
+"""Layouts and schematics of the test cells"""
+
+import pathlib
+import sys
+
+import klayout.db as db
+
+from budrf.cells import folded_line_cell, folded_line_schematic
+from budrf.primitives import new_layout
+from budrf.primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
+from budrf.primitives import mim
+
+CELLS = ("folded_line", "mim_capacitor")
+
+
+def layout_of(name):
+    layout = new_layout()
+    if name == "folded_line":
+        cell = folded_line_cell(layout)
+    elif name == "mim_capacitor":
+        cell = mim.mim_capacitor_cell(layout)
+    else:
+        raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
+    return layout, cell
+
+
+def schematic_of(name):
+    if name == "folded_line":
+        return folded_line_schematic(deck_sizes(FoldedLine(TABLE_I)))
+    if name == "mim_capacitor":
+        return mim.schematic_netlist()
+    raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
+
+
+def write_gds(name, folder="build/gds"):
+    path = pathlib.Path(folder) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout, cell = layout_of(name)
+    # Leave out KLayout's PCell context cell, which other readers would take for a second top cell
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    cell.write(str(path), options)
+    print(f"build: wrote {path}", flush=True)
+    return path
+
+
+def write_schematic(name, folder="netlists"):
+    path = pathlib.Path(folder) / f"{name}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(schematic_of(name))
+    print(f"build: wrote {path}", flush=True)
+    return path
+
+
+def main(argv):
+    """Usage: build.py gds|netlists [FOLDER]."""
+    if not argv or argv[0] not in ("gds", "netlists"):
+        print("usage: build.py gds|netlists [FOLDER]", file=sys.stderr)
+        return 2
+    write = write_gds if argv[0] == "gds" else write_schematic
+    for name in CELLS:
+        if len(argv) > 1:
+            write(name, argv[1])
+        else:
+            write(name)
+    return 0
+
+
+# Run inside klayout -zz -r, which loads the kit's PCell libraries, with -rd what=gds and -rd folder=...
+if __name__ == "__main__":
+    what = globals().get("what")
+    args = [what, globals().get("folder")] if what else sys.argv[1:]
+    code = main([a for a in args if a])
+    if code:
+        sys.exit(code)

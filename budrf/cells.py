@@ -1,0 +1,59 @@
+"""Test cells of the primitives"""
+
+import klayout.db as db
+
+from . import layers
+from .primitives import box, um
+from .primitives.folded_line import TABLE_I, FoldedLine
+from .primitives.shield import GroundShield, SubstrateTie
+
+SHIELD_MARGIN = 4.0
+LEAD = 10.0
+
+
+def label(layout, cell, name, layer, text_layer, rect):
+    cell.shapes(layout.layer(*layer)).insert(box(*rect))
+    x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+    cell.shapes(layout.layer(*text_layer)).insert(db.Text(name, um(x), um(y)))
+
+
+def folded_line_cell(layout, dimensions=TABLE_I):
+    """The resonator of Table I with its shield and ties; ports P1, P2, MID and GND."""
+    cell = layout.create_cell("folded_line")
+    line = FoldedLine(dimensions)
+    line.draw(layout, cell)
+    d = dimensions
+    half = d.We + d.Wb
+
+    # Bring P1 and P2 out of the marker on TopMetal1
+    ports = line.port_rects()
+    for name, port in (("P1", ports["LA"]), ("P2", ports["LB"])):
+        x1, _, x2, top = port
+        cell.shapes(layout.layer(*layers.TOPMETAL1)).insert(box(x1, top, x2, top + LEAD))
+        label(layout, cell, name, layers.TOPMETAL1_PIN, layers.TOPMETAL1_TEXT, (x1, top + LEAD - 4, x2, top + LEAD))
+
+    # Bring MID out through the notch on TopMetal2
+    x1, floor, x2, top = line.notch
+    lead_x1, _, lead_x2, _ = line.stub_rect()
+    cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(box(lead_x1, floor, lead_x2, top + LEAD))
+    label(layout, cell, "MID", layers.TOPMETAL2_PIN, layers.TOPMETAL2_TEXT, (lead_x1, top + LEAD - 4, lead_x2, top + LEAD))
+
+    # Shield under the strip, with its spine on a substrate tie
+    bottom = line.bars()[2][0]
+    shield = GroundShield((-half - SHIELD_MARGIN, bottom - SHIELD_MARGIN / 2, half + SHIELD_MARGIN / 2, line.top + SHIELD_MARGIN / 2))
+    shield.draw(layout, cell)
+    sx1, sy1, sx2, sy2 = shield.spine_rect
+    SubstrateTie((sx1, sy1, sx2, sy2), width=sx2 - sx1).draw(layout, cell)
+    label(layout, cell, "GND", layers.METAL1_PIN, layers.METAL1_TEXT, (sx1, sy1, sx2, sy1 + 4))
+    return cell
+
+
+def folded_line_schematic(sizes):
+    """The schematic of folded_line, with the sizes that the kit's deck measures on the drawn line."""
+    return "\n".join([
+        "* folded_line schematic, written by budrf.cells.folded_line_schematic",
+        ".subckt folded_line P1 P2 MID GND",
+        f"L1 P1 MID P2 GND inductor3 w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']}",
+        ".ends folded_line",
+        "",
+    ])
