@@ -141,14 +141,14 @@ def test_tolerance_edges(ratio, expected):
 
 # Output that must not pass
 def test_good_output_is_read():
-    assert read_capacitance((CASES / "mim_output_good.log").read_text()) == pytest.approx(99.95575)
+    assert read_capacitance((CASES / "mim_output_good.txt").read_text()) == pytest.approx(99.95575)
 
 
 @pytest.mark.parametrize("case", [
-    "mim_output_missing.log",
-    "mim_output_complex.log",
-    "mim_output_truncated.log",
-    "mim_output_nan.log",
+    "mim_output_missing.txt",
+    "mim_output_complex.txt",
+    "mim_output_truncated.txt",
+    "mim_output_nan.txt",
 ])
 def test_bad_output_is_refused(case):
     with pytest.raises(ValueError):
