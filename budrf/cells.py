@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from . import layers
-from .primitives import box, um
+from .primitives import box, check_outline, um
 from .primitives.folded_line import TABLE_I, FoldedLine
 from .primitives.shield import GroundShield, SubstrateTie
 
@@ -45,6 +45,9 @@ def folded_line_cell(layout, dimensions=TABLE_I):
     sx1, sy1, sx2, sy2 = shield.spine_rect
     SubstrateTie((sx1, sy1, sx2, sy2), width=sx2 - sx1).draw(layout, cell)
     label(layout, cell, "GND", layers.METAL1_PIN, layers.METAL1_TEXT, (sx1, sy1, sx2, sy1 + 4))
+
+    # Keep the resonator inside the filter's core area
+    check_outline(cell)
     return cell
 
 

@@ -401,12 +401,19 @@ def model_parameters(extraction):
         values[f"k_{a}_{b}"] = factor
     for (a, b) in adjacent_pairs(extraction.pieces):
         values[f"c_{a}_{b}"] = extraction.coupling_capacitance.get(tuple(sorted((a, b))), 0.0)
+    for piece in extraction.pieces:
+        values[f"cg_{piece.name}"] = 0.0
     return values
 
 
-def subcircuit(found, defaults, sizes, name="inductor3"):
-    """The inductor3 model: coupled R-L pieces along the strip and the capacitance between neighbours."""
-    lines = [f".subckt {name} la lc lb sub w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']} metal_scale=1"]
+def ground_parameters(extraction):
+    """Each piece's own capacitance to ground, for the model's cg values."""
+    return {f"cg_{name}": farads for name, farads in extraction.piece_ground.items()}
+
+
+def subcircuit(found, defaults, sizes, name="inductor3", ports=("la", "lc", "lb", "sub")):
+    """An inductor model: coupled R-L pieces along the strip and the capacitance between neighbours."""
+    lines = [f".subckt {name} {' '.join(ports)} w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']} metal_scale=1"]
     lines += [f"+ {key}={_value(value)}" for key, value in defaults.items()]
     for piece in found:
         p = piece.name
@@ -426,8 +433,58 @@ def subcircuit(found, defaults, sizes, name="inductor3"):
             first, second = by_name[a], by_name[b]
             lines.append(f"C{a}_{b}_1 {first.first} {second.near(first.start)} {{{key}/2}}")
             lines.append(f"C{a}_{b}_2 {first.second} {second.near(first.end)} {{{key}/2}}")
+    for key in defaults:
+        if key.startswith("cg_"):
+            piece = by_name[key[3:]]
+            lines.append(f"Cg{piece.name}_1 {piece.first} sub {{{key}/2}}")
+            lines.append(f"Cg{piece.name}_2 {piece.second} sub {{{key}/2}}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+# Midpoint line
+MIDPOINT_LINE = {"length": 40.0, "width": 4.0}
+
+
+def straight_line(length, width, layer="TopMetal2", thickness=TOPMETAL2_THICKNESS):
+    """One straight piece from la to lb along x, as the midpoint line of the second filter is drawn."""
+    if not (length > 0 and width > 0):
+        raise ValueError(f"a straight line needs a length and a width above zero, not {length} and {width}")
+    return [Piece("s00", (0.0, -width / 2, length, width / 2), (0.0, 0.0), (length, 0.0), width, "la", "lb",
+                  layer=layer, thickness=thickness)]
+
+
+def straight_line_parameters(found, metal_scale=1.0):
+    """The inductor2 values of a straight line: self inductance and skin ladder, with no coupling."""
+    values = {}
+    for piece in found:
+        ladder = inductance.fit_ladder(piece.segment, metal_scale=metal_scale)
+        if len(ladder.sections) != SKIN_SECTIONS:
+            raise ValueError(f"the inductor2 model holds {SKIN_SECTIONS} skin sections a piece, not {len(ladder.sections)}")
+        values[f"l_{piece.name}"] = inductance.self_inductance(piece.segment)
+        values[f"r_{piece.name}"] = ladder.resistance
+        for index, (section_resistance, section_inductance) in enumerate(ladder.sections, start=1):
+            values[f"rs{index}_{piece.name}"] = section_resistance
+            values[f"ls{index}_{piece.name}"] = section_inductance
+    return values
+
+
+def midpoint_line_model(length=MIDPOINT_LINE["length"], width=MIDPOINT_LINE["width"]):
+    """The inductor2 subcircuit, with a straight TopMetal2 line's values as its defaults."""
+    found = straight_line(length, width)
+    sizes = {"w": width, "s": 2.0, "d": length, "nr_r": 1}
+    return subcircuit(found, straight_line_parameters(found), sizes, name="inductor2", ports=("la", "lb", "sub"))
+
+
+def library_text(extraction, values, sizes):
+    """models/inductors.lib: the inductor3 of the folded strip-line and the inductor2 of the midpoint line."""
+    header = ["* Models of the strip-lines, written by budrf.extract --library; do not edit",
+              "* inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,",
+              "* with the coupling of every parallel pair and the capacitance between neighbouring pieces.",
+              f"* inductor2: a straight TopMetal2 line, {MIDPOINT_LINE['length']:g} um by {MIDPOINT_LINE['width']:g} um by default,"
+              " one piece of R, L and two skin sections.",
+              "* Capacitance to ground is zero by default: the extracted netlist gives it, at the terminals or as cg values.", ""]
+    return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + midpoint_line_model()
 
 
 def instance_line(name, nodes, sizes, values):
@@ -436,8 +493,14 @@ def instance_line(name, nodes, sizes, values):
     return "\n".join(words)
 
 
-def extract_folded_line(gds, folder, dimensions=None):
-    """The project's extraction of the folded_line test cell."""
+def extract_folded_line(gds, folder, dimensions=None, ground="terminals"):
+    """The project's extraction of the folded_line test cell.
+
+    ground = "terminals" lumps each piece's capacitance to ground at LA, LB and LC by its place along the strip;
+    "pieces" puts it at both ends of the piece itself.
+    """
+    if ground not in ("terminals", "pieces"):
+        raise ValueError(f"ground must be terminals or pieces, not {ground!r}")
     from .primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
 
     line = FoldedLine(dimensions or TABLE_I)
@@ -453,14 +516,19 @@ def extract_folded_line(gds, folder, dimensions=None):
           f"between pieces kept, {extraction.dropped * 1e15:.3g} fF dropped", flush=True)
     values = model_parameters(extraction)
     sizes = deck_sizes(line)
-    ground = extraction.ground
+    terminals = extraction.ground
+    if ground == "terminals":
+        lines = [instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values),
+                 f"Cw0 P1 GND {_value(terminals['la'])}",
+                 f"Cw1 P2 GND {_value(terminals['lb'])}",
+                 f"Cw2 MID GND {_value(terminals['lc'])}"]
+    else:
+        lines = [instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values | ground_parameters(extraction))]
     text = "\n".join([
         "* folded_line, extracted by budrf.extract: Magic's capacitance of a cut copy and the partial-inductance model",
+        f"* Capacitance to ground placed at the {ground}",
         ".subckt folded_line P1 P2 MID GND",
-        instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values),
-        f"Cw0 P1 GND {_value(ground['la'])}",
-        f"Cw1 P2 GND {_value(ground['lb'])}",
-        f"Cw2 MID GND {_value(ground['lc'])}",
+        *lines,
         ".ends folded_line",
         "",
     ])
@@ -475,15 +543,15 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--folder", default="build/extract/folded_line")
     parser.add_argument("--library", help="also write the inductor3 model with these values as defaults")
+    parser.add_argument("--ground", choices=("terminals", "pieces"), default="terminals",
+                        help="where each piece's capacitance to ground goes")
     args = parser.parse_args(argv)
-    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder)
+    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, ground=args.ground)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)
     if args.library:
-        header = ["* Models of the folded strip-line, written by budrf.extract --library from the folded_line cell",
-                  "* Each piece is R, coupled L and one skin section in series; C joins neighbouring pieces.", ""]
-        Path(args.library).write_text("\n".join(header) + subcircuit(extraction.pieces, values, sizes))
+        Path(args.library).write_text(library_text(extraction, values, sizes))
         print(f"extract: wrote {args.library}", flush=True)
     return 0
 

@@ -1,5 +1,8 @@
-* Models of the folded strip-line, written by budrf.extract --library from the folded_line cell
-* Each piece is R, coupled L and one skin section in series; C joins neighbouring pieces.
+* Models of the strip-lines, written by budrf.extract --library; do not edit
+* inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,
+* with the coupling of every parallel pair and the capacitance between neighbouring pieces.
+* inductor2: a straight TopMetal2 line, 40 um by 4 um by default, one piece of R, L and two skin sections.
+* Capacitance to ground is zero by default: the extracted netlist gives it, at the terminals or as cg values.
 .subckt inductor3 la lc lb sub w=2u s=2u d=56u nr_r=2 metal_scale=1
 + l_s00=1.01392e-10
 + r_s00=0.187
@@ -240,6 +243,25 @@
 + c_s11_s13=7.47712e-15
 + c_s11_s14=1.4025e-16
 + c_s15_lead=8.01693e-16
++ cg_s00=0
++ cg_s01=0
++ cg_s02=0
++ cg_s03=0
++ cg_s04=0
++ cg_s05=0
++ cg_s06=0
++ cg_s07=0
++ cg_s08=0
++ cg_s09=0
++ cg_s10=0
++ cg_s11=0
++ cg_s12=0
++ cg_s13=0
++ cg_s14=0
++ cg_s15=0
++ cg_s16=0
++ cg_s17=0
++ cg_lead=0
 Rs00 la s00_0 {r_s00*metal_scale}
 Ls00 s00_0 s00_1 {l_s00}
 Rs00_skin1 s00_1 s00_2 {rs1_s00*metal_scale}
@@ -511,4 +533,57 @@ Cs11_s14_1 n11 n14 {c_s11_s14/2}
 Cs11_s14_2 n12 n14 {c_s11_s14/2}
 Cs15_lead_1 n15 lc_node {c_s15_lead/2}
 Cs15_lead_2 n16 lc_node {c_s15_lead/2}
+Cgs00_1 la sub {cg_s00/2}
+Cgs00_2 n1 sub {cg_s00/2}
+Cgs01_1 n1 sub {cg_s01/2}
+Cgs01_2 n2 sub {cg_s01/2}
+Cgs02_1 n2 sub {cg_s02/2}
+Cgs02_2 n3 sub {cg_s02/2}
+Cgs03_1 n3 sub {cg_s03/2}
+Cgs03_2 n4 sub {cg_s03/2}
+Cgs04_1 n4 sub {cg_s04/2}
+Cgs04_2 n5 sub {cg_s04/2}
+Cgs05_1 n5 sub {cg_s05/2}
+Cgs05_2 n6 sub {cg_s05/2}
+Cgs06_1 n6 sub {cg_s06/2}
+Cgs06_2 n7 sub {cg_s06/2}
+Cgs07_1 n7 sub {cg_s07/2}
+Cgs07_2 n8 sub {cg_s07/2}
+Cgs08_1 n8 sub {cg_s08/2}
+Cgs08_2 lc_node sub {cg_s08/2}
+Cgs09_1 lc_node sub {cg_s09/2}
+Cgs09_2 n10 sub {cg_s09/2}
+Cgs10_1 n10 sub {cg_s10/2}
+Cgs10_2 n11 sub {cg_s10/2}
+Cgs11_1 n11 sub {cg_s11/2}
+Cgs11_2 n12 sub {cg_s11/2}
+Cgs12_1 n12 sub {cg_s12/2}
+Cgs12_2 n13 sub {cg_s12/2}
+Cgs13_1 n13 sub {cg_s13/2}
+Cgs13_2 n14 sub {cg_s13/2}
+Cgs14_1 n14 sub {cg_s14/2}
+Cgs14_2 n15 sub {cg_s14/2}
+Cgs15_1 n15 sub {cg_s15/2}
+Cgs15_2 n16 sub {cg_s15/2}
+Cgs16_1 n16 sub {cg_s16/2}
+Cgs16_2 n17 sub {cg_s16/2}
+Cgs17_1 n17 sub {cg_s17/2}
+Cgs17_2 lb sub {cg_s17/2}
+Cglead_1 lc_node sub {cg_lead/2}
+Cglead_2 lc sub {cg_lead/2}
 .ends inductor3
+
+.subckt inductor2 la lb sub w=4u s=2u d=40u nr_r=1 metal_scale=1
++ l_s00=2.3836e-11
++ r_s00=0.11
++ rs1_s00=0.114866
++ ls1_s00=1.12335e-12
++ rs2_s00=0.269256
++ ls2_s00=5.59803e-13
+Rs00 la s00_0 {r_s00*metal_scale}
+Ls00 s00_0 s00_1 {l_s00}
+Rs00_skin1 s00_1 s00_2 {rs1_s00*metal_scale}
+Ls00_skin1 s00_1 s00_2 {ls1_s00}
+Rs00_skin2 s00_2 lb {rs2_s00*metal_scale}
+Ls00_skin2 s00_2 lb {ls2_s00}
+.ends inductor2

@@ -1,13 +1,12 @@
 """MIM capacitor bench and hand value"""
 
 import math
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+
+import benchrun
 
 from budrf.primitives.mim import CELL_SIDE, MimCapacitor, schematic_netlist
 
@@ -15,9 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "mim.sp"
 SCHEMATIC = ROOT / "netlists" / "mim_capacitor.spice"
-PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-NGSPICE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
-MODELS = NGSPICE / "models"
+MODELS = benchrun.MODELS
 TOLERANCE = 0.05
 FIGURE = "capacitance_ff"
 
@@ -72,30 +69,7 @@ def agrees(measured, expected, tolerance=TOLERANCE):
 
 
 def run_bench(deck, folder):
-    """Run a copy of the deck with the kit's typical models and the schematic, on one thread."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    spiceinit = NGSPICE / ".spiceinit"
-    assert spiceinit.is_file(), f"no {spiceinit}"
-    corners = MODELS / "cornerCAP.lib"
-    assert corners.is_file(), f"no {corners}"
-
-    # Add the models and the cell after the title line, as signoff does
-    lines = deck.read_text().splitlines()
-    lines[1:1] = [f".lib {corners} cap_typ", f".include {SCHEMATIC}"]
-    scratch_deck = folder / deck.name
-    scratch_deck.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
-
-    environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    print(f"running ngspice on {scratch_deck}")
-    result = subprocess.run([ngspice, "-b", scratch_deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{output}")
-    return output
+    return benchrun.run_bench(deck, folder, [SCHEMATIC], [(MODELS / "cornerCAP.lib", "cap_typ")])
 
 
 # Cell and schematic

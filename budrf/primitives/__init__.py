@@ -6,6 +6,9 @@ import klayout.db as db
 
 DBU = 0.001
 
+# Statement of work, filter limits: core area at most 0.0284 mm2 without pads
+CORE_AREA_LIMIT_UM2 = 28400.0
+
 
 def um(value):
     """Database units from micrometres."""
@@ -61,3 +64,20 @@ def kit_pcell(layout, name, parameters):
         raise RuntimeError("the SG13_dev library is not loaded: set KLAYOUT_PATH to the kit's klayout folder")
     cell_index = layout.add_pcell_variant(library, library.layout().pcell_id(name), parameters)
     return layout.cell(cell_index)
+
+
+def outline_area_um2(cell):
+    """The area of the bounding box of every drawn layer, as signoff measures it."""
+    bbox = cell.dbbox()
+    if bbox.empty():
+        raise ValueError(f"cell {cell.name} draws nothing, so it has no outline")
+    return bbox.width() * bbox.height()
+
+
+def check_outline(cell, limit_um2=CORE_AREA_LIMIT_UM2):
+    """Refuse a drawing whose bounding box is over the core area limit."""
+    area = outline_area_um2(cell)
+    if area > limit_um2:
+        raise ValueError(f"cell {cell.name} measures {area:.1f} um2 over its bounding box, "
+                         f"over the limit of {limit_um2:.0f} um2")
+    return area

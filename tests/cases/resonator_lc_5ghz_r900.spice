@@ -1,0 +1,7 @@
+* Stand-in folded_line for the resonator bench test: 1 nH, 1.01321184p and 900 ohm in parallel, notch at 5 GHz
+.subckt folded_line P1 P2 MID GND
+L1 P1 P2 1n
+C1 P1 P2 1.01321184p
+R1 P1 P2 900
+Rm MID P1 1
+.ends folded_line

@@ -1,0 +1,76 @@
+"""Own extraction: Magic's output and the midpoint line model"""
+
+import math
+import re
+
+import pytest
+
+from budrf import extract
+from budrf.primitives.folded_line import TABLE_I, FoldedLine
+
+MU0 = 4e-7 * math.pi
+
+
+# Magic's capacitors
+def test_capacitors_are_read():
+    text = "* magic\n.subckt folded_line P1 P2\nC0 P1 GND 12.5f\nC1 s00 s11 0.7fF\n.ends\n"
+    assert extract.read_capacitors(text) == [("P1", "GND", pytest.approx(12.5e-15)), ("s00", "s11", pytest.approx(0.7e-15))]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no capacitor"),
+    ("* only a comment\n.end\n", "no capacitor"),
+    ("C0 P1 GND\n", "capacitor line"),
+    ("C0 P1 GND twelve\n", "cannot read"),
+    ("C0 P1 GND 12.5f\nR0 P1 P2 3\n", "not a capacitor"),
+])
+def test_garbled_magic_output_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        extract.read_capacitors(text)
+
+
+def test_unknown_net_fails():
+    found = extract.pieces(FoldedLine(TABLE_I))
+    capacitors = [(piece.net, "GND", 1e-15) for piece in found] + [("stray", "GND", 1e-15)]
+    with pytest.raises(ValueError, match="stray"):
+        extract.model(found, capacitors, {})
+
+
+def test_piece_without_ground_fails():
+    found = extract.pieces(FoldedLine(TABLE_I))
+    capacitors = [(piece.net, "GND", 1e-15) for piece in found if piece.net != "s03"]
+    with pytest.raises(ValueError, match="s03"):
+        extract.model(found, capacitors, {})
+
+
+# Midpoint line against Grover's formula
+def grover_bar(length, width, thickness):
+    """Grover's self inductance of a straight rectangular bar, in H, lengths in um."""
+    l, wt = length * 1e-6, (width + thickness) * 1e-6
+    return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l))
+
+
+def model_value(text, key):
+    match = re.search(rf"^\+ {key}=(\S+)$", text, re.MULTILINE)
+    assert match, f"no {key} in the model"
+    return float(match.group(1))
+
+
+def test_midpoint_line_matches_hand_values():
+    text = extract.midpoint_line_model(40, 4)
+    assert text.startswith(".subckt inductor2 la lb sub ")
+    # Hand values: 23.96 pH by Grover, and 10 squares at the typical 11 mohm of TopMetal2
+    assert grover_bar(40, 4, 3) == pytest.approx(23.96e-12, rel=2e-3)
+    assert model_value(text, "l_s00") == pytest.approx(grover_bar(40, 4, 3), rel=0.01)
+    assert model_value(text, "r_s00") == pytest.approx(10 * 0.011, rel=0.01)
+
+
+def test_midpoint_line_doubles_with_length():
+    short, long = (model_value(extract.midpoint_line_model(length, 4), "l_s00") for length in (40, 80))
+    assert 2.0 < long / short < 2.5
+
+
+@pytest.mark.parametrize("length, width", [(0, 4), (40, 0), (-40, 4)])
+def test_bad_midpoint_line_fails(length, width):
+    with pytest.raises(ValueError, match="above zero"):
+        extract.straight_line(length, width)
