@@ -13,16 +13,17 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := folded_line mim_capacitor
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv gds netlists extract signoff test lock clean
+.PHONY: all venv gds netlists extract views figures signoff test lock clean
 
 all: signoff
 
 # Set up the project's Python
 venv: $(VENV)/.done
+# Install the packages that pyproject.toml names, and put the checkout on the venv's path
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e ".[test]"
+	$(PY) -m pip install --quiet $$($(PY) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(p['dependencies'] + p['optional-dependencies']['test']))")
+	echo $(CURDIR) > $$($(PY) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")/budrf.pth
 	touch $@
 
 # Draw the layouts with the kit's PCells
@@ -31,11 +32,20 @@ gds: venv
 
 # Write the schematics
 netlists: venv
-	$(PY) -m budrf.build netlists
+	$(PY) -m budrf.build netlists build/netlists
 
 # Extract the strip-line and write its models
 extract: gds
-	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library models/inductors.lib
+	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library build/extract/inductors.lib
+
+# Copy the built schematics and models over the committed ones
+views: netlists extract
+	cp build/netlists/*.spice netlists/
+	cp build/extract/inductors.lib models/inductors.lib
+
+# Draw the user guide's pictures of the strip-line
+figures: gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
 
 signoff: gds netlists extract
 	signoff run signoff/primitives.toml

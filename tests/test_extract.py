@@ -1,6 +1,7 @@
 """Own extraction: Magic's output and the midpoint line model"""
 
 import math
+import pathlib
 import re
 
 import pytest
@@ -9,6 +10,7 @@ from budrf import extract
 from budrf.primitives.folded_line import TABLE_I, FoldedLine
 
 MU0 = 4e-7 * math.pi
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 # Magic's capacitors
@@ -45,9 +47,9 @@ def test_piece_without_ground_fails():
 
 # Midpoint line against Grover's formula
 def grover_bar(length, width, thickness):
-    """Grover's self inductance of a straight rectangular bar, in H, lengths in um."""
+    """Self inductance of a rectangular bar, Grover, Inductance Calculations, eq. 7.3, in H, lengths in um."""
     l, wt = length * 1e-6, (width + thickness) * 1e-6
-    return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l))
+    return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
 
 
 def model_value(text, key):
@@ -59,8 +61,8 @@ def model_value(text, key):
 def test_midpoint_line_matches_hand_values():
     text = extract.midpoint_line_model(40, 4)
     assert text.startswith(".subckt inductor2 la lb sub ")
-    # Hand values: 23.96 pH by Grover, and 10 squares at the typical 11 mohm of TopMetal2
-    assert grover_bar(40, 4, 3) == pytest.approx(23.96e-12, rel=2e-3)
+    # Hand values: 23.80 pH by Grover, and 10 squares at the typical 11 mohm of TopMetal2
+    assert grover_bar(40, 4, 3) == pytest.approx(23.80e-12, rel=2e-3)
     assert model_value(text, "l_s00") == pytest.approx(grover_bar(40, 4, 3), rel=0.01)
     assert model_value(text, "r_s00") == pytest.approx(10 * 0.011, rel=0.01)
 
@@ -74,3 +76,11 @@ def test_midpoint_line_doubles_with_length():
 def test_bad_midpoint_line_fails(length, width):
     with pytest.raises(ValueError, match="above zero"):
         extract.straight_line(length, width)
+
+
+def test_models_scale_every_resistor_with_metal():
+    text = (ROOT / "models" / "inductors.lib").read_text()
+    resistors = [line for line in text.splitlines() if line.startswith("R")]
+    assert resistors, "the models hold no resistor"
+    assert all(line.endswith("*metal_scale}") for line in resistors)
+    assert text.count(".subckt inductor3 ") == 1 and text.count(".subckt inductor2 ") == 1

@@ -128,3 +128,19 @@ def test_empty_matrix_and_wrong_signs_fail():
         loop_inductance([bar(0.0)], [1, 1])
     with pytest.raises(ValueError):
         loop_inductance([bar(0.0)], [0])
+
+
+# Metal corner scaling
+def test_metal_scale_scales_every_resistance():
+    segment = bar(0.0)
+    typical = fit_ladder(segment)
+    high = fit_ladder(segment, metal_scale=14.5 / 11)
+    assert high.resistance == pytest.approx(typical.resistance * 14.5 / 11, rel=1e-9)
+    assert dc_resistance(segment, metal_scale=14.5 / 11) == pytest.approx(dc_resistance(segment) * 14.5 / 11)
+    assert sum(r for r, _ in high.sections) > sum(r for r, _ in typical.sections)
+
+
+@pytest.mark.parametrize("scale", [0, -1])
+def test_metal_scale_at_or_below_zero_fails(scale):
+    with pytest.raises(ValueError, match="metal_scale"):
+        dc_resistance(bar(0.0), metal_scale=scale)
