@@ -1,6 +1,6 @@
 # Notch attempt 1: mirrored meanders
 
-Fig. 2 of the paper was read as two meanders, one in each half of the outline, mirrored about the axis and joined at the bottom bar. Adjacent runs in each half then carry current in opposite directions, and the coupling capacitance sits between runs of the same half.
+Fig. 2 of *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems* was read as two meanders, one in each half of the outline, mirrored about the axis and joined at the bottom bar. Adjacent runs in each half then carry current in opposite directions, and the coupling capacitance sits between runs of the same half.
 
 | Item | Value |
 | --- | --- |

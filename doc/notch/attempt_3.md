@@ -9,7 +9,7 @@ The reading is that of attempt 2. Each piece's capacitance to ground is now plac
 | Notch | 53.90 GHz, 7.89 dB deep |
 | Window | 44.175 to 48.825 GHz |
 
-The figure comes from the resonator bench run by hand in ngspice on the netlist that `budrf.extract --ground pieces` wrote, with the library that the same run wrote. The notch moves further up and becomes shallow, against the 28 dB measured in Section V of the paper.
+The figure comes from the resonator bench run by hand in ngspice on the netlist that `budrf.extract --ground pieces` wrote, with the library that the same run wrote. The notch moves further up and becomes shallow, against the 28 dB measured in Section V of *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
 ## Why the row stays open
 
