@@ -1,6 +1,7 @@
 """Own extraction: Magic's output and the midpoint line model"""
 
 import math
+import os
 import pathlib
 import re
 
@@ -84,3 +85,52 @@ def test_models_scale_every_resistor_with_metal():
     assert resistors, "the models hold no resistor"
     assert all(line.endswith("*metal_scale}") for line in resistors)
     assert text.count(".subckt inductor3 ") == 1 and text.count(".subckt inductor2 ") == 1
+
+
+# Coupling capacitance against Magic's sidewall rule by hand
+def sidewall_af_per_um(gap):
+    """Magic's nominal TopMetal2 sidewall capacitance at a gap, from the kit's extraction rules."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rules = (pdk / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech").read_text()
+    match = re.search(r"^\s*defaultsidewall\s+allm7\s+metal7\s+(\S+)\s+(\S+)\s*$", rules, re.MULTILINE)
+    assert match, "no TopMetal2 sidewall rule in the kit's Magic rules"
+    return float(match.group(1)) / (gap + float(match.group(2)))
+
+
+def facing_length_um(d):
+    """The length over which neighbouring runs face each other across a gap Wg, from the reading of Table I."""
+    # Inner and middle arms, the left pair stopping under the left fold
+    inner_middle = (d.La + d.Wa) + (d.La - d.Wa)
+    # Middle and outer arms, the right pair stopping under the right fold
+    middle_outer = d.Lb + (d.Lb + d.Wf)
+    # Bars, each over the length of the inner one of the pair
+    bars = 2 * (d.Wc + d.Wa) + 2 * (d.Wd + d.Wf)
+    return inner_middle + middle_outer + bars
+
+
+def test_coupling_matches_hand_value():
+    text = (ROOT / "models" / "inductors.lib").read_text()
+    coupling = sum(float(value) for value in re.findall(r"^\+ c_\w+=(\S+)$", text, re.MULTILINE))
+    hand = facing_length_um(TABLE_I) * sidewall_af_per_um(TABLE_I.Wg) * 1e-18
+    print(f"coupling: model {coupling * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF")
+    assert coupling == pytest.approx(hand, rel=0.1)
+
+
+# Ground capacitance shared between the terminals
+def test_ground_sharing_keeps_the_total():
+    found = extract.pieces(FoldedLine(TABLE_I))
+    nets = sorted({piece.net for piece in found})
+    capacitors = [(net, "GND", (index + 1) * 1e-15) for index, net in enumerate(nets)]
+    result = extract.model(found, capacitors, {})
+    assert sum(result.ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
+    assert sum(result.piece_ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
+
+
+@pytest.mark.parametrize("loaded, heavier", [("s00", "la"), ("s17", "lb")])
+def test_ground_goes_to_the_nearer_end(loaded, heavier):
+    found = extract.pieces(FoldedLine(TABLE_I))
+    capacitors = [(piece.net, "GND", (10e-15 if piece.net == loaded else 1e-18)) for piece in found]
+    result = extract.model(found, capacitors, {})
+    other = "lb" if heavier == "la" else "la"
+    print(f"ground with {loaded} loaded: {result.ground}")
+    assert result.ground[heavier] > 5 * result.ground[other]
