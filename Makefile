@@ -10,15 +10,13 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CELLS := folded_line mim_capacitor
-GDS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all venv gds netlists extract views figures signoff test lock clean
 
 all: signoff
 
-# Set up the project's Python
 venv: $(VENV)/.done
+
 # Install the packages that pyproject.toml names, and put the checkout on the venv's path
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -385,18 +385,22 @@ def _value(number):
     return f"{number:.6g}"
 
 
+def piece_values(name, self_inductance, ladder):
+    """A piece's self inductance, series resistance and skin sections, as model parameters."""
+    if len(ladder.sections) != SKIN_SECTIONS:
+        raise ValueError(f"the models hold {SKIN_SECTIONS} skin sections a piece, not {len(ladder.sections)}")
+    values = {f"l_{name}": self_inductance, f"r_{name}": ladder.resistance}
+    for index, (section_resistance, section_inductance) in enumerate(ladder.sections, start=1):
+        values[f"rs{index}_{name}"] = section_resistance
+        values[f"ls{index}_{name}"] = section_inductance
+    return values
+
+
 def model_parameters(extraction):
     """Instance parameters of the inductor3 model, by name."""
     values = {}
     for piece in extraction.pieces:
-        ladder = extraction.ladders[piece.name]
-        if len(ladder.sections) != SKIN_SECTIONS:
-            raise ValueError(f"the inductor3 model holds {SKIN_SECTIONS} skin sections a piece, not {len(ladder.sections)}")
-        values[f"l_{piece.name}"] = extraction.self_inductance[piece.name]
-        values[f"r_{piece.name}"] = ladder.resistance
-        for index, (section_resistance, section_inductance) in enumerate(ladder.sections, start=1):
-            values[f"rs{index}_{piece.name}"] = section_resistance
-            values[f"ls{index}_{piece.name}"] = section_inductance
+        values |= piece_values(piece.name, extraction.self_inductance[piece.name], extraction.ladders[piece.name])
     for (a, b), factor in sorted(extraction.couplings.items()):
         values[f"k_{a}_{b}"] = factor
     for (a, b) in adjacent_pairs(extraction.pieces):
@@ -459,13 +463,7 @@ def straight_line_parameters(found, metal_scale=1.0):
     values = {}
     for piece in found:
         ladder = inductance.fit_ladder(piece.segment, metal_scale=metal_scale)
-        if len(ladder.sections) != SKIN_SECTIONS:
-            raise ValueError(f"the inductor2 model holds {SKIN_SECTIONS} skin sections a piece, not {len(ladder.sections)}")
-        values[f"l_{piece.name}"] = inductance.self_inductance(piece.segment)
-        values[f"r_{piece.name}"] = ladder.resistance
-        for index, (section_resistance, section_inductance) in enumerate(ladder.sections, start=1):
-            values[f"rs{index}_{piece.name}"] = section_resistance
-            values[f"ls{index}_{piece.name}"] = section_inductance
+        values |= piece_values(piece.name, inductance.self_inductance(piece.segment), ladder)
     return values
 
 

@@ -1,6 +1,5 @@
 """Own extraction: Magic's output and the midpoint line model"""
 
-import math
 import os
 import pathlib
 import re
@@ -9,8 +8,8 @@ import pytest
 
 from budrf import extract
 from budrf.primitives.folded_line import TABLE_I, FoldedLine
+from closed_forms import grover_bar
 
-MU0 = 4e-7 * math.pi
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
@@ -47,12 +46,6 @@ def test_piece_without_ground_fails():
 
 
 # Midpoint line against Grover's formula
-def grover_bar(length, width, thickness):
-    """Self inductance of a rectangular bar, Grover, Inductance Calculations, eq. 7.3, in H, lengths in um."""
-    l, wt = length * 1e-6, (width + thickness) * 1e-6
-    return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
-
-
 def model_value(text, key):
     match = re.search(rf"^\+ {key}=(\S+)$", text, re.MULTILINE)
     assert match, f"no {key} in the model"

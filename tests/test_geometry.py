@@ -56,15 +56,12 @@ def test_bad_dimensions_are_refused(change, message):
 
 
 # Outline against the core area limit
-LAYOUTS = []
-
-
 def drawing(width, height):
+    """A layout with one TopMetal2 box; the caller keeps the layout, which owns the cell."""
     layout = new_layout()
-    LAYOUTS.append(layout)  # Keep the layout alive while its cell is used
     cell = layout.create_cell("probe")
     cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(box(0, 0, width, height))
-    return cell
+    return layout, cell
 
 
 def test_limit_is_the_specification():
@@ -72,24 +69,25 @@ def test_limit_is_the_specification():
 
 
 def test_area_at_the_limit_passes():
-    assert check_outline(drawing(100, 284)) == pytest.approx(28400)
+    _, cell = drawing(100, 284)
+    assert check_outline(cell) == pytest.approx(28400)
 
 
 def test_area_just_over_the_limit_is_refused():
-    cell = drawing(100, 284.01)
+    _, cell = drawing(100, 284.01)
     assert outline_area_um2(cell) == pytest.approx(28401)
     with pytest.raises(ValueError, match="28401.0 um2"):
         check_outline(cell)
 
 
 def test_papers_outline_is_refused():
+    _, cell = drawing(96, 296)
     with pytest.raises(ValueError):
-        check_outline(drawing(96, 296))
+        check_outline(cell)
 
 
 def test_outline_counts_every_layer():
-    cell = drawing(100, 280)
-    layout = cell.layout()
+    layout, cell = drawing(100, 280)
     cell.shapes(layout.layer(*layers.IND)).insert(box(0, 280, 1, 284.01))
     with pytest.raises(ValueError):
         check_outline(cell)

@@ -1,27 +1,13 @@
 """Partial inductance against closed forms"""
 
-import math
-
 import pytest
 
-from budrf.inductance import (MU0, Segment, dc_resistance, fit_ladder, inductance_matrix, loop_inductance,
+from budrf.inductance import (Segment, dc_resistance, fit_ladder, inductance_matrix, loop_inductance,
                               mutual_inductance, read_segments, self_inductance, within, worst_relative_error)
 
+from closed_forms import grover_bar, grover_pair
+
 TOLERANCE = 0.01
-MICRON = 1e-6
-
-
-# Closed forms
-def grover_bar(length, width, thickness):
-    """Self inductance of a rectangular bar, Grover, Inductance Calculations, eq. 7.3, lengths in um."""
-    l, w, t = length * MICRON, width * MICRON, thickness * MICRON
-    return MU0 * l / (2 * math.pi) * (math.log(2 * l / (w + t)) + 0.5 + 0.2235 * (w + t) / l)
-
-
-def grover_pair(length, distance):
-    """Mutual inductance of two equal parallel filaments side by side, Grover, eq. 1.1, lengths in um."""
-    l, d = length * MICRON, distance * MICRON
-    return MU0 * l / (2 * math.pi) * (math.log(l / d + math.sqrt(1 + (l / d) ** 2)) - math.sqrt(1 + (d / l) ** 2) + d / l)
 
 
 def bar(x, length=200.0, width=2.0, thickness=3.0, reverse=False):
