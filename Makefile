@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv gds netlists extract views figures signoff test lock clean
+.PHONY: all venv gds netlists extract views figures signoff standin test lock clean
 
 all: signoff
 
@@ -34,12 +34,12 @@ netlists: venv
 
 # Extract the strip-line and write its models
 extract: gds
-	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library build/extract/inductors.lib
+	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library build/extract/inductors.spice
 
 # Copy the built schematics and models over the committed ones
 views: netlists extract
 	cp build/netlists/*.spice netlists/
-	cp build/extract/inductors.lib models/inductors.lib
+	cp build/extract/inductors.spice models/inductors.spice
 
 # Draw the user guide's pictures of the strip-line
 figures: gds
@@ -47,6 +47,17 @@ figures: gds
 
 signoff: gds netlists extract
 	signoff run signoff/primitives.toml
+	$(MAKE) standin
+
+# Run the folded_line benches on the schematic in place of the rows that signoff can't simulate.
+# signoff sim exits 1 on any missed row, pending or not, so budrf.standin judges its row lines instead.
+standin: netlists extract
+	mkdir -p build/standin
+	for bench in resonator strip; do \
+		signoff sim signoff/primitives.toml $$bench --schematic > build/standin/$$bench.txt; \
+		cat build/standin/$$bench.txt; \
+	done
+	$(PY) -m budrf.standin primitives signoff/pending build/standin/resonator.txt build/standin/strip.txt
 
 test: venv
 	$(PY) -m pytest -q

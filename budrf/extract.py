@@ -10,13 +10,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import inductance, layers
+from . import crosssection, inductance, layers
 from .primitives import box, um
 
 CUT = 0.1
 SECTIONS = 2
 SKIN_SECTIONS = 2
 ADJACENT = 4.5
+PROXIMITY = 12.0
 DROPPED_LIMIT = 0.05
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 TOPMETAL2_THICKNESS = 3.0
@@ -109,8 +110,10 @@ def pieces(line, sections=SECTIONS):
         clipped = (rx1, ry1, rx2, ry2)
         if ry1 < middle_y < ry2 and min(x1, x2) < middle_x < max(x1, x2):
             # Split the middle bar at the midpoint; both halves are one net for Magic
-            add(f"s{len(found):02d}", clipped, run.start, (middle_x, y1), run.width, net="middle_bar", to_midpoint=True)
-            add(f"s{len(found):02d}", clipped, (middle_x, y1), run.end, run.width, net="middle_bar")
+            first_half = (rx1, ry1, middle_x, ry2) if x1 < x2 else (middle_x, ry1, rx2, ry2)
+            second_half = (middle_x, ry1, rx2, ry2) if x1 < x2 else (rx1, ry1, middle_x, ry2)
+            add(f"s{len(found):02d}", first_half, run.start, (middle_x, y1), run.width, net="middle_bar", to_midpoint=True)
+            add(f"s{len(found):02d}", second_half, (middle_x, y1), run.end, run.width, net="middle_bar")
         else:
             add(f"s{len(found):02d}", clipped, run.start, run.end, run.width, last=last)
 
@@ -121,18 +124,27 @@ def pieces(line, sections=SECTIONS):
     return found
 
 
-def neighbours(piece, found):
-    """The parallel pieces beside a piece, close enough to crowd its current."""
-    if not piece.vertical:
-        return []
-    low, high = sorted((piece.start[1], piece.end[1]))
+def neighbours(piece, found, reach=None):
+    """The parallel pieces beside a piece, close enough to crowd its current, and its straight continuations.
+
+    A continuation on the same centre line shapes the current across the piece's ends, and leaving it out put
+    the strip's loop resistance 12% over a solve of the whole strip at 28 GHz.
+    """
+    reach = PROXIMITY if reach is None else reach
+    along = 1 if piece.vertical else 0
+    across = 1 - along
+    low, high = sorted((piece.start[along], piece.end[along]))
     chosen = []
     for other in found:
-        if other is piece or not other.vertical or other.layer != piece.layer or other.start[0] == piece.start[0]:
+        if other is piece or other.vertical != piece.vertical or other.layer != piece.layer:
             continue
-        other_low, other_high = sorted((other.start[1], other.end[1]))
-        gap = abs(other.start[0] - piece.start[0]) - (piece.width + other.width) / 2
-        if gap < ADJACENT and other_low < high and low < other_high:
+        other_low, other_high = sorted((other.start[along], other.end[along]))
+        if other.start[across] == piece.start[across]:
+            if other_low <= high and low <= other_high:
+                chosen.append(other.segment)
+            continue
+        gap = abs(other.start[across] - piece.start[across]) - (piece.width + other.width) / 2
+        if gap < reach and other_low < high and low < other_high:
             chosen.append(other.segment)
     return chosen
 
@@ -267,42 +279,98 @@ def read_capacitors(text):
 # Model values
 
 @dataclasses.dataclass
-class Extraction:
-    pieces: list
-    self_inductance: dict
-    couplings: dict
-    ladders: dict
-    ground: dict
+class Capacitance:
+    piece_ground: dict
     coupling_capacitance: dict
+    magic_coupling: dict
+    solved_ground: dict
     dropped: float
     total: float
-    piece_ground: dict
 
 
-def _ground_share(found):
-    """Fraction of each piece's capacitance that goes to the terminal on its own side of the midpoint."""
-    halves, position, shares = [[], []], 0.0, {}
-    side = 0
-    for piece in found:
-        if piece.name == "lead":
+@dataclasses.dataclass
+class Extraction:
+    pieces: list
+    ladders: dict
+    mutual: dict
+    couplings: dict
+    capacitance: Capacitance
+
+    @property
+    def piece_ground(self):
+        return self.capacitance.piece_ground
+
+    @property
+    def coupling_capacitance(self):
+        return self.capacitance.coupling_capacitance
+
+    @property
+    def magic_coupling(self):
+        return self.capacitance.magic_coupling
+
+    @property
+    def dropped(self):
+        return self.capacitance.dropped
+
+
+def facing(first, second):
+    """The stretch along two parallel pieces of one layer over which they face each other, or None."""
+    if first.vertical != second.vertical or first.layer != second.layer:
+        return None
+    along = 1 if first.vertical else 0
+    low = max(first.rect[along], second.rect[along])
+    high = min(first.rect[along + 2], second.rect[along + 2])
+    return (low, high) if high > low else None
+
+
+def cross_section(found, piece, at):
+    """The pieces of a piece's layer and direction that a cut across it at a point along it meets, in order."""
+    along = 1 if piece.vertical else 0
+    across = 1 - along
+    row = [other for other in found if other.layer == piece.layer and other.vertical == piece.vertical
+           and other.rect[along] < at < other.rect[along + 2]]
+    row.sort(key=lambda other: other.rect[across])
+    widths = [other.rect[across + 2] - other.rect[across] for other in row]
+    gaps = [second.rect[across] - first.rect[across + 2] for first, second in zip(row, row[1:])]
+    if any(gap <= 0 for gap in gaps):
+        raise ValueError(f"the cut at {at:g} um across {piece.name} meets pieces that overlap")
+    return row, widths, gaps
+
+
+def solved_coupling(found, pairs, solve_row):
+    """Coupling and ground capacitance of facing pieces from a cross-section solve at the middle of each facing stretch.
+
+    solve_row(widths, gaps) returns the Maxwell capacitance matrix per um (F/um) of a row of strips. A pair that
+    does not face is left out.
+    """
+    by_name = {piece.name: piece for piece in found}
+    solved, coupling, ground = {}, {}, {}
+    for a, b in pairs:
+        first, second = by_name[a], by_name[b]
+        stretch = facing(first, second)
+        if stretch is None:
             continue
-        halves[side].append((piece, position + piece.length / 2))
-        position += piece.length
-        if piece.second == "lc_node":
-            side, position = 1, 0.0
-    for side, items in enumerate(halves):
-        total = sum(piece.length for piece, _ in items)
-        for piece, middle in items:
-            # Share by position, from the port end on the left and from the midpoint on the right
-            if side == 0:
-                shares[piece.name] = ("la", 1 - middle / total)
-            else:
-                shares[piece.name] = ("lb", middle / total)
-    return shares
+        row, widths, gaps = cross_section(found, first, sum(stretch) / 2)
+        key = (tuple(round(width, 4) for width in widths), tuple(round(gap, 4) for gap in gaps))
+        if key not in solved:
+            solved[key] = solve_row(*key)
+        matrix = solved[key]
+        names = [piece.name for piece in row]
+        i, j = names.index(a), names.index(b)
+        length = stretch[1] - stretch[0]
+        coupling[tuple(sorted((a, b)))] = -float(matrix[i][j]) * length
+        for index in (i, j):
+            ground.setdefault(names[index], float(sum(matrix[index])))
+    return coupling, ground
 
 
-def model(found, capacitors, aliases, ground_names=("GND",), metal_scale=1.0):
-    """Inductance, ladder and capacitance values of the pieces from the geometry and Magic's capacitors."""
+def crosssection_row(widths, gaps):
+    """The Maxwell matrix per um (F/um) of a row of TopMetal2 strips over the Metal1 shield, in the kit's stack."""
+    return crosssection.row_capacitance(widths, gaps).matrix * 1e-6
+
+
+def capacitances(found, capacitors, aliases, solve_row, ground_names=("GND",)):
+    """Each piece's ground capacitance from Magic, and the coupling between neighbours from a cross-section solve."""
     nets = {}
     for piece in found:
         nets.setdefault(piece.net, []).append(piece.name)
@@ -334,49 +402,59 @@ def model(found, capacitors, aliases, ground_names=("GND",), metal_scale=1.0):
         raise ValueError(f"Magic found no capacitance to ground on {', '.join(sorted(missing))}")
     to_ground = {name: net_ground[piece_net] / len(nets[piece_net]) for piece_net in nets for name in nets[piece_net]}
 
-    # Keep the couplings of neighbours, drop the cut faces
+    # Share Magic's coupling among neighbours, drop the cut faces
     by_name = {piece.name: piece for piece in found}
-    kept_pairs = {tuple(sorted(pair)) for pair in adjacent_pairs(found)}
-    coupling, dropped = {}, 0.0
+    pairs = adjacent_pairs(found)
+    kept_pairs = {tuple(sorted(pair)) for pair in pairs}
+    magic, dropped = {}, 0.0
     for (a, b), farads in between.items():
-        pairs = [tuple(sorted((x, y))) for x in nets[a] for y in nets[b]]
-        if all(consecutive(by_name[x], by_name[y]) for x, y in pairs):
+        net_pairs = [tuple(sorted((x, y))) for x in nets[a] for y in nets[b]]
+        if all(consecutive(by_name[x], by_name[y]) for x, y in net_pairs):
             continue
-        pairs = [pair for pair in pairs if pair in kept_pairs]
-        if not pairs:
+        net_pairs = [pair for pair in net_pairs if pair in kept_pairs]
+        if not net_pairs:
             dropped += farads
             continue
-        for pair in pairs:
-            coupling[pair] = coupling.get(pair, 0.0) + farads / len(pairs)
-    kept = sum(coupling.values())
+        for pair in net_pairs:
+            magic[pair] = magic.get(pair, 0.0) + farads / len(net_pairs)
+    kept = sum(magic.values())
     if kept and dropped > DROPPED_LIMIT * kept:
         raise ValueError(f"{dropped * 1e15:.3g} fF of coupling lies between distant pieces, over "
                          f"{DROPPED_LIMIT:.0%} of the {kept * 1e15:.3g} fF kept")
 
-    # Inductance and loss
-    segments = [piece.segment for piece in found]
-    matrix = inductance.inductance_matrix(segments)
-    self_values = {piece.name: float(matrix[i, i]) for i, piece in enumerate(found)}
-    couplings = {}
+    # Take the coupling of facing pieces from the cross-section, and Magic's where pieces meet end on
+    coupling, solved_ground = solved_coupling(found, pairs, solve_row)
+    for pair, farads in magic.items():
+        coupling.setdefault(pair, farads)
+    return Capacitance(to_ground, coupling, magic, solved_ground, dropped, total)
+
+
+def inductances(found, metal_scale=1.0):
+    """Skin ladders of the pieces, and the coupling factors of their series inductors."""
+    ladders = {piece.name: inductance.fit_ladder(piece.segment, neighbours(piece, found), metal_scale=metal_scale)
+               for piece in found}
+
+    # Couple the ladders' series inductors, which stand in for the self inductance
+    matrix = inductance.inductance_matrix([piece.segment for piece in found])
+    mutual, couplings = {}, {}
     for i, first in enumerate(found):
         for j in range(i + 1, len(found)):
-            if matrix[i, j] != 0.0:
-                couplings[(first.name, found[j].name)] = float(matrix[i, j] / math.sqrt(matrix[i, i] * matrix[j, j]))
-    ladders = {}
-    for piece in found:
-        ladders[piece.name] = inductance.fit_ladder(piece.segment, neighbours(piece, found), metal_scale=metal_scale)
+            if matrix[i, j] == 0.0:
+                continue
+            second = found[j]
+            factor = matrix[i, j] / math.sqrt(ladders[first.name].inductance * ladders[second.name].inductance)
+            if not abs(factor) < 1:
+                raise ValueError(f"pieces {first.name} and {second.name} couple with k = {factor:.4g}")
+            mutual[(first.name, second.name)] = float(matrix[i, j])
+            couplings[(first.name, second.name)] = float(factor)
+    return ladders, mutual, couplings
 
-    # Share ground capacitance between the terminals
-    shares = _ground_share(found)
-    node_ground = {"la": 0.0, "lb": 0.0, "lc": 0.0}
-    for name, farads in to_ground.items():
-        if name == "lead":
-            node_ground["lc"] += farads
-            continue
-        end, fraction = shares[name]
-        node_ground[end] += farads * fraction
-        node_ground["lc"] += farads * (1 - fraction)
-    return Extraction(found, self_values, couplings, ladders, node_ground, coupling, dropped, total, to_ground)
+
+def model(found, capacitors, aliases, solve_row, ground_names=("GND",), metal_scale=1.0):
+    """Inductance, ladder and capacitance values of the pieces from the geometry, Magic and a cross-section solve."""
+    capacitance = capacitances(found, capacitors, aliases, solve_row, ground_names)
+    ladders, mutual, couplings = inductances(found, metal_scale)
+    return Extraction(found, ladders, mutual, couplings, capacitance)
 
 
 # Netlists
@@ -385,11 +463,11 @@ def _value(number):
     return f"{number:.6g}"
 
 
-def piece_values(name, self_inductance, ladder):
-    """A piece's self inductance, series resistance and skin sections, as model parameters."""
+def piece_values(name, ladder):
+    """A piece's series inductance and resistance and its skin sections, as model parameters."""
     if len(ladder.sections) != SKIN_SECTIONS:
         raise ValueError(f"the models hold {SKIN_SECTIONS} skin sections a piece, not {len(ladder.sections)}")
-    values = {f"l_{name}": self_inductance, f"r_{name}": ladder.resistance}
+    values = {f"l_{name}": ladder.inductance, f"r_{name}": ladder.resistance}
     for index, (section_resistance, section_inductance) in enumerate(ladder.sections, start=1):
         values[f"rs{index}_{name}"] = section_resistance
         values[f"ls{index}_{name}"] = section_inductance
@@ -400,24 +478,19 @@ def model_parameters(extraction):
     """Instance parameters of the inductor3 model, by name."""
     values = {}
     for piece in extraction.pieces:
-        values |= piece_values(piece.name, extraction.self_inductance[piece.name], extraction.ladders[piece.name])
+        values |= piece_values(piece.name, extraction.ladders[piece.name])
     for (a, b), factor in sorted(extraction.couplings.items()):
         values[f"k_{a}_{b}"] = factor
     for (a, b) in adjacent_pairs(extraction.pieces):
         values[f"c_{a}_{b}"] = extraction.coupling_capacitance.get(tuple(sorted((a, b))), 0.0)
     for piece in extraction.pieces:
-        values[f"cg_{piece.name}"] = 0.0
+        values[f"cg_{piece.name}"] = extraction.piece_ground[piece.name]
     return values
 
 
-def ground_parameters(extraction):
-    """Each piece's own capacitance to ground, for the model's cg values."""
-    return {f"cg_{name}": farads for name, farads in extraction.piece_ground.items()}
-
-
 def subcircuit(found, defaults, sizes, name="inductor3", ports=("la", "lc", "lb", "sub")):
-    """An inductor model: coupled R-L pieces along the strip and the capacitance between neighbours."""
-    lines = [f".subckt {name} {' '.join(ports)} w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']} metal_scale=1"]
+    """An inductor model: coupled R-L pieces along the strip, with capacitance between neighbours and to ground."""
+    lines = [f".subckt {name} {' '.join(ports)} w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']}"]
     lines += [f"+ {key}={_value(value)}" for key, value in defaults.items()]
     for piece in found:
         p = piece.name
@@ -459,11 +532,10 @@ def straight_line(length, width, layer="TopMetal2", thickness=TOPMETAL2_THICKNES
 
 
 def straight_line_parameters(found, metal_scale=1.0):
-    """The inductor2 values of a straight line: self inductance and skin ladder, with no coupling."""
+    """The inductor2 values of a straight line: its skin ladder, with no coupling and no capacitance."""
     values = {}
     for piece in found:
-        ladder = inductance.fit_ladder(piece.segment, metal_scale=metal_scale)
-        values |= piece_values(piece.name, inductance.self_inductance(piece.segment), ladder)
+        values |= piece_values(piece.name, inductance.fit_ladder(piece.segment, metal_scale=metal_scale))
     return values
 
 
@@ -475,13 +547,14 @@ def midpoint_line_model(length=MIDPOINT_LINE["length"], width=MIDPOINT_LINE["wid
 
 
 def library_text(extraction, values, sizes):
-    """models/inductors.lib: the inductor3 of the folded strip-line and the inductor2 of the midpoint line."""
+    """models/inductors.spice: the inductor3 of the folded strip-line and the inductor2 of the midpoint line."""
     header = ["* Models of the strip-lines, written by budrf.extract --library; do not edit",
               "* inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,",
-              "* with the coupling of every parallel pair and the capacitance between neighbouring pieces.",
+              "* with the coupling of every parallel pair, the capacitance between neighbouring pieces and to ground.",
               f"* inductor2: a straight TopMetal2 line, {MIDPOINT_LINE['length']:g} um by {MIDPOINT_LINE['width']:g} um by default,"
               " one piece of R, L and two skin sections.",
-              "* Capacitance to ground is zero by default: the extracted netlist gives it, at the terminals or as cg values.", ""]
+              "* Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.",
+              ".param metal_scale=1", ""]
     return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + midpoint_line_model()
 
 
@@ -491,14 +564,119 @@ def instance_line(name, nodes, sizes, values):
     return "\n".join(words)
 
 
-def extract_folded_line(gds, folder, dimensions=None, ground="terminals"):
-    """The project's extraction of the folded_line test cell.
+def report(extraction):
+    """Lines that set each pair's solved coupling beside Magic's, and the totals."""
+    lines = ["extract: pair           model fF   Magic fF  source"]
+    by_name = {piece.name: piece for piece in extraction.pieces}
+    for pair in sorted(set(extraction.coupling_capacitance) | set(extraction.magic_coupling)):
+        source = "solved" if facing(by_name[pair[0]], by_name[pair[1]]) else "Magic, end on"
+        lines.append(f"extract: {pair[0]}-{pair[1]:10s} {extraction.coupling_capacitance.get(pair, 0.0) * 1e15:9.3f}  "
+                     f"{extraction.magic_coupling.get(pair, 0.0) * 1e15:9.3f}  {source}")
+    solved_total = sum(extraction.coupling_capacitance.values())
+    magic_total = sum(extraction.magic_coupling.values())
+    lines.append(f"extract: coupling {solved_total * 1e15:.4g} fF in the model against {magic_total * 1e15:.4g} fF from Magic; "
+                 f"ground {sum(extraction.piece_ground.values()) * 1e15:.4g} fF from Magic; "
+                 f"{extraction.dropped * 1e15:.3g} fF of Magic's coupling between distant pieces dropped")
+    return lines
 
-    ground = "terminals" lumps each piece's capacitance to ground at LA, LB and LC by its place along the strip;
-    "pieces" puts it at both ends of the piece itself.
-    """
-    if ground not in ("terminals", "pieces"):
-        raise ValueError(f"ground must be terminals or pieces, not {ground!r}")
+
+# Capacitance count against Magic
+
+HALF = 0.5
+
+
+def _joined(text):
+    """Netlist lines with their continuation lines joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError(f"a continuation line opens the netlist: {line!r}")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def netlist_capacitance(text):
+    """Top-level capacitors plus the c_ and cg_ values on every inductor2 and inductor3 instance, in F."""
+    total, seen = 0.0, False
+    for line in _joined(text):
+        words = line.split()
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise ValueError(f"cannot read the capacitor line {line!r}")
+            total += _farads(words[3])
+            seen = True
+        elif words[0][0] in "LlXx" and any(word in ("inductor2", "inductor3") for word in words):
+            for word in words:
+                key, _, value = word.partition("=")
+                if key.startswith(("c_", "cg_")):
+                    try:
+                        farads = float(value)
+                    except ValueError:
+                        raise ValueError(f"cannot read {key} = {value!r} on {words[0]}") from None
+                    if not farads >= 0:
+                        raise ValueError(f"{key} = {value} on {words[0]} is negative or not a number")
+                    total += farads
+                    seen = True
+    if not seen:
+        raise ValueError("the netlist holds no capacitance, neither capacitors nor inductor instances with c_ or cg_ values")
+    return total
+
+
+def check_capacitance_count(own, magic):
+    """Refuse an own extraction that holds less than half of Magic's capacitance of the same cell."""
+    if not magic > 0:
+        raise ValueError(f"Magic's capacitance of the cell is {magic!r}, so there is nothing to count against")
+    if not own >= HALF * magic:
+        raise ValueError(f"the extraction holds {own * 1e15:.4g} fF, under half of Magic's {magic * 1e15:.4g} fF")
+    return own / magic
+
+
+# Schematic runs against the extraction
+
+def _parameters(words):
+    values = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        if equals:
+            values[key] = value
+    return values
+
+
+def instance_parameters(text, subcircuit="inductor3"):
+    """The parameters on the one instance of a subcircuit in a netlist."""
+    found = [line.split() for line in _joined(text) if line[0] in "LlXx" and subcircuit in line.split()]
+    if len(found) != 1:
+        raise ValueError(f"the netlist holds {len(found)} instances of {subcircuit}, not one")
+    return _parameters(found[0])
+
+
+def subcircuit_defaults(text, subcircuit="inductor3"):
+    """The defaults on a subcircuit's .subckt line in a model library."""
+    found = [line.split() for line in _joined(text) if line.split()[:2] == [".subckt", subcircuit]]
+    if len(found) != 1:
+        raise ValueError(f"the library defines {subcircuit} {len(found)} times, not once")
+    return _parameters(found[0])
+
+
+def check_same_values(netlist_text, library_text, subcircuit="inductor3"):
+    """Refuse an extraction whose instance differs from the model's defaults, which schematic runs simulate."""
+    instance = instance_parameters(netlist_text, subcircuit)
+    defaults = subcircuit_defaults(library_text, subcircuit)
+    differing = sorted(key for key in instance.keys() | defaults.keys() if instance.get(key) != defaults.get(key))
+    if differing:
+        shown = ", ".join(f"{key} ({instance.get(key)} against {defaults.get(key)})" for key in differing[:5])
+        raise ValueError(f"{len(differing)} values of {subcircuit} differ between the extraction and the model: {shown}")
+    return len(instance)
+
+
+def extract_folded_line(gds, folder, dimensions=None, solve_row=None):
+    """The project's extraction of the folded_line test cell, with each piece's capacitance along the strip."""
     from .primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
 
     line = FoldedLine(dimensions or TABLE_I)
@@ -509,24 +687,16 @@ def extract_folded_line(gds, folder, dimensions=None, ground="terminals"):
     print(f"extract: cut folded_line into {len(found)} pieces", flush=True)
     capacitors = magic_capacitors(cut, "folded_line", folder / "magic")
     aliases = {"P1": found[0].net, "P2": found[-2].net, "MID": "middle_bar"}
-    extraction = model(found, capacitors, aliases)
-    print(f"extract: {extraction.total * 1e15:.4g} fF from Magic, {sum(extraction.coupling_capacitance.values()) * 1e15:.4g} fF "
-          f"between pieces kept, {extraction.dropped * 1e15:.3g} fF dropped", flush=True)
+    extraction = model(found, capacitors, aliases, solve_row or crosssection_row)
+    for text in report(extraction):
+        print(text, flush=True)
     values = model_parameters(extraction)
     sizes = deck_sizes(line)
-    terminals = extraction.ground
-    if ground == "terminals":
-        lines = [instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values),
-                 f"Cw0 P1 GND {_value(terminals['la'])}",
-                 f"Cw1 P2 GND {_value(terminals['lb'])}",
-                 f"Cw2 MID GND {_value(terminals['lc'])}"]
-    else:
-        lines = [instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values | ground_parameters(extraction))]
     text = "\n".join([
-        "* folded_line, extracted by budrf.extract: Magic's capacitance of a cut copy and the partial-inductance model",
-        f"* Capacitance to ground placed at the {ground}",
+        "* folded_line, extracted by budrf.extract: Magic's ground capacitance of a cut copy, the cross-section",
+        "* solve's coupling between facing pieces and the partial-inductance model",
         ".subckt folded_line P1 P2 MID GND",
-        *lines,
+        instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values),
         ".ends folded_line",
         "",
     ])
@@ -541,16 +711,23 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--folder", default="build/extract/folded_line")
     parser.add_argument("--library", help="also write the inductor3 model with these values as defaults")
-    parser.add_argument("--ground", choices=("terminals", "pieces"), default="terminals",
-                        help="where each piece's capacitance to ground goes")
     args = parser.parse_args(argv)
-    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, ground=args.ground)
+    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)
     if args.library:
-        Path(args.library).write_text(library_text(extraction, values, sizes))
-        print(f"extract: wrote {args.library}", flush=True)
+        library = library_text(extraction, values, sizes)
+        count = check_same_values(text, library)
+        Path(args.library).write_text(library)
+        print(f"extract: wrote {args.library}, whose defaults equal the extraction's {count} values", flush=True)
+
+    # Count the capacitance inside the instance, which signoff's pex does not see, against Magic's on the uncut cell
+    magic = sum(farads for _, _, farads in magic_capacitors(args.gds, "folded_line", Path(args.folder) / "uncut"))
+    own = netlist_capacitance(text)
+    ratio = check_capacitance_count(own, magic)
+    print(f"extract: {own * 1e15:.4g} fF in the extraction, {ratio:.2f} times Magic's {magic * 1e15:.4g} fF on the uncut cell "
+          f"(at least {HALF:g} needed)", flush=True)
     return 0
 
 

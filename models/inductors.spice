@@ -1,267 +1,264 @@
 * Models of the strip-lines, written by budrf.extract --library; do not edit
 * inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,
-* with the coupling of every parallel pair and the capacitance between neighbouring pieces.
+* with the coupling of every parallel pair, the capacitance between neighbouring pieces and to ground.
 * inductor2: a straight TopMetal2 line, 40 um by 4 um by default, one piece of R, L and two skin sections.
-* Capacitance to ground is zero by default: the extracted netlist gives it, at the terminals or as cg values.
-.subckt inductor3 la lc lb sub w=2u s=2u d=56u nr_r=2 metal_scale=1
-+ l_s00=1.01392e-10
+* Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.
+.param metal_scale=1
+.subckt inductor3 la lc lb sub w=2u s=2u d=56u nr_r=2
++ l_s00=9.57298e-11
 + r_s00=0.187
-+ rs1_s00=0.36049
-+ ls1_s00=6.03289e-12
-+ rs2_s00=0.933359
-+ ls2_s00=2.59605e-12
-+ l_s01=1.01392e-10
++ rs1_s00=0.22587
++ ls1_s00=3.38039e-12
++ rs2_s00=0.591526
++ ls2_s00=1.60156e-12
++ l_s01=9.55281e-11
 + r_s01=0.187
-+ rs1_s01=0.354331
-+ ls1_s01=5.91581e-12
-+ rs2_s01=0.915916
-+ ls2_s01=2.54908e-12
-+ l_s02=3.52418e-11
++ rs1_s01=0.233459
++ ls1_s01=3.5073e-12
++ rs2_s01=0.609222
++ ls2_s01=1.65346e-12
++ l_s02=3.25774e-11
 + r_s02=0.0825
-+ rs1_s02=0.0987362
-+ ls1_s02=1.43102e-12
-+ rs2_s02=0.255033
-+ ls2_s02=6.99291e-13
-+ l_s03=1.00452e-10
++ rs1_s02=0.105724
++ ls1_s02=1.60225e-12
++ rs2_s02=0.275781
++ ls2_s02=7.53291e-13
++ l_s03=9.46347e-11
 + r_s03=0.185625
-+ rs1_s03=0.351353
-+ ls1_s03=5.86558e-12
-+ rs2_s03=0.908082
-+ ls2_s03=2.52727e-12
-+ l_s04=1.00452e-10
++ rs1_s03=0.231745
++ ls1_s03=3.47871e-12
++ rs2_s03=0.604633
++ ls2_s03=1.64067e-12
++ l_s04=9.48624e-11
 + r_s04=0.185625
-+ rs1_s04=0.357841
-+ ls1_s04=5.98872e-12
-+ rs2_s04=0.926451
-+ ls2_s04=2.57667e-12
-+ l_s05=2.46098e-12
++ rs1_s04=0.223279
++ ls1_s04=3.33516e-12
++ rs2_s04=0.584724
++ ls2_s04=1.58206e-12
++ l_s05=2.20738e-12
 + r_s05=0.022
 + rs1_s05=0.018247
 + ls1_s05=1.66012e-13
 + rs2_s05=0.0431703
 + ls2_s05=8.66718e-14
-+ l_s06=1.08325e-10
++ l_s06=9.78002e-11
 + r_s06=0.36025
-+ rs1_s06=0.492859
-+ ls1_s06=6.03646e-12
-+ rs2_s06=1.1952
-+ ls2_s06=2.82238e-12
-+ l_s07=1.08325e-10
++ rs1_s06=0.505151
++ ls1_s06=6.243e-12
++ rs2_s06=1.22165
++ ls2_s06=2.89926e-12
++ l_s07=9.75485e-11
 + r_s07=0.36025
-+ rs1_s07=0.491789
-+ ls1_s07=6.10833e-12
-+ rs2_s07=1.19845
-+ ls2_s07=2.8571e-12
-+ l_s08=1.06378e-11
++ rs1_s07=0.503417
++ ls1_s07=6.31509e-12
++ rs2_s07=1.2248
++ ls2_s07=2.93737e-12
++ l_s08=8.95843e-12
 + r_s08=0.0605
-+ rs1_s08=0.0601207
-+ ls1_s08=5.79537e-13
-+ rs2_s08=0.141086
-+ ls2_s08=2.91307e-13
-+ l_s09=1.06378e-11
++ rs1_s08=0.0788907
++ ls1_s08=9.86616e-13
++ rs2_s08=0.194472
++ ls2_s08=4.69156e-13
++ l_s09=8.95843e-12
 + r_s09=0.0605
-+ rs1_s09=0.0601207
-+ ls1_s09=5.79537e-13
-+ rs2_s09=0.141086
-+ ls2_s09=2.91307e-13
-+ l_s10=1.08837e-10
++ rs1_s09=0.0788907
++ ls1_s09=9.86616e-13
++ rs2_s09=0.194472
++ ls2_s09=4.69156e-13
++ l_s10=9.80189e-11
 + r_s10=0.361625
-+ rs1_s10=0.494555
-+ ls1_s10=6.14409e-12
-+ rs2_s10=1.20495
-+ ls2_s10=2.87319e-12
-+ l_s11=1.08837e-10
++ rs1_s10=0.505373
++ ls1_s10=6.33892e-12
++ rs2_s10=1.2297
++ ls2_s10=2.94916e-12
++ l_s11=9.82411e-11
 + r_s11=0.361625
-+ rs1_s11=0.496028
-+ ls1_s11=6.08536e-12
-+ rs2_s11=1.20318
-+ ls2_s11=2.84468e-12
-+ l_s12=1.43339e-12
++ rs1_s11=0.507626
++ ls1_s11=6.28128e-12
++ rs2_s11=1.22814
++ ls2_s11=2.9172e-12
++ l_s12=1.29197e-12
 + r_s12=0.0275
 + rs1_s12=0.0165633
 + ls1_s12=8.30056e-14
 + rs2_s12=0.0386686
 + ls2_s12=5.8543e-14
-+ l_s13=1.14856e-10
++ l_s13=1.09659e-10
 + r_s13=0.7095
-+ rs1_s13=0.322071
-+ ls1_s13=4.2191e-12
-+ rs2_s13=1.66418
-+ ls2_s13=4.58463e-12
-+ l_s14=1.14856e-10
++ rs1_s13=0.525779
++ ls1_s13=3.15019e-12
++ rs2_s13=1.33164
++ ls2_s13=2.43152e-12
++ l_s14=1.09947e-10
 + r_s14=0.7095
-+ rs1_s14=0.319564
-+ ls1_s14=4.17154e-12
-+ rs2_s14=1.65467
-+ ls2_s14=4.55567e-12
-+ l_s15=2.13958e-11
++ rs1_s14=0.651772
++ ls1_s14=3.41824e-12
++ rs2_s14=1.4708
++ ls2_s14=2.04942e-12
++ l_s15=1.96521e-11
 + r_s15=0.187
-+ rs1_s15=0.147664
-+ ls1_s15=8.18499e-13
-+ rs2_s15=0.335083
-+ ls2_s15=5.44698e-13
-+ l_s16=1.15401e-10
++ rs1_s15=0.22517
++ ls1_s15=9.14784e-13
++ rs2_s15=4.353
++ ls2_s15=1.03925e-12
++ l_s16=1.10472e-10
 + r_s16=0.71225
-+ rs1_s16=0.320363
-+ ls1_s16=4.17757e-12
-+ rs2_s16=1.6593
-+ ls2_s16=4.56767e-12
-+ l_s17=1.15401e-10
++ rs1_s16=0.653443
++ ls1_s16=3.42975e-12
++ rs2_s16=1.47424
++ ls2_s16=2.05913e-12
++ l_s17=1.10136e-10
 + r_s17=0.71225
-+ rs1_s17=0.322231
-+ ls1_s17=4.21291e-12
-+ rs2_s17=1.66613
-+ ls2_s17=4.5893e-12
-+ l_lead=4.83014e-12
++ rs1_s17=0.511515
++ ls1_s17=3.1253e-12
++ rs2_s17=1.33323
++ ls2_s17=2.50054e-12
++ l_lead=4.42774e-12
 + r_lead=0.054
 + rs1_lead=0.0254029
 + ls1_lead=2.00095e-13
 + rs2_lead=0.0968581
 + ls2_lead=2.02286e-13
-+ k_s00_lead=-0.0399835
-+ k_s00_s01=0.182999
-+ k_s00_s03=-0.135396
-+ k_s00_s04=-0.242699
-+ k_s00_s06=0.251907
-+ k_s00_s07=0.136941
-+ k_s00_s10=-0.179205
-+ k_s00_s11=-0.66436
-+ k_s00_s13=0.520119
-+ k_s00_s14=0.17259
-+ k_s00_s16=-0.139038
-+ k_s00_s17=-0.258753
-+ k_s01_lead=-0.137911
-+ k_s01_s03=-0.242719
-+ k_s01_s04=-0.13717
-+ k_s01_s06=0.131181
-+ k_s01_s07=0.251557
-+ k_s01_s10=-0.660819
-+ k_s01_s11=-0.160141
-+ k_s01_s13=0.146601
-+ k_s01_s14=0.51499
-+ k_s01_s16=-0.257652
-+ k_s01_s17=-0.125932
-+ k_s02_s05=-0.018965
-+ k_s02_s08=-0.451137
-+ k_s02_s09=-0.451137
-+ k_s02_s12=0.0155052
-+ k_s02_s15=0.382338
-+ k_s03_lead=0.13812
-+ k_s03_s04=0.183333
-+ k_s03_s06=-0.159147
-+ k_s03_s07=-0.660153
-+ k_s03_s10=0.251292
-+ k_s03_s11=0.129797
-+ k_s03_s13=-0.125451
-+ k_s03_s14=-0.25698
-+ k_s03_s16=0.51416
-+ k_s03_s17=0.144011
-+ k_s04_lead=0.0401843
-+ k_s04_s06=-0.66378
-+ k_s04_s07=-0.181044
-+ k_s04_s10=0.138443
-+ k_s04_s11=0.251661
-+ k_s04_s13=-0.258079
-+ k_s04_s14=-0.139598
-+ k_s04_s16=0.176545
-+ k_s04_s17=0.519201
-+ k_s05_s08=0.0131036
-+ k_s05_s09=0.0129963
-+ k_s05_s12=-0.0469282
-+ k_s05_s15=-0.0145008
-+ k_s06_lead=-0.0372972
-+ k_s06_s07=0.165965
-+ k_s06_s10=-0.132578
-+ k_s06_s11=-0.264461
-+ k_s06_s13=0.273803
-+ k_s06_s14=0.133868
-+ k_s06_s16=-0.168192
-+ k_s06_s17=-0.696247
-+ k_s07_lead=-0.140159
-+ k_s07_s10=-0.264468
-+ k_s07_s11=-0.131528
-+ k_s07_s13=0.127187
-+ k_s07_s14=0.273606
-+ k_s07_s16=-0.694547
-+ k_s07_s17=-0.147766
-+ k_s08_s09=0.270119
-+ k_s08_s12=-0.0106367
-+ k_s08_s15=-0.469331
-+ k_s09_s12=-0.0107022
-+ k_s09_s15=-0.469331
-+ k_s10_lead=0.140034
-+ k_s10_s11=0.165821
-+ k_s10_s13=-0.150188
-+ k_s10_s14=-0.695044
-+ k_s10_s16=0.274031
-+ k_s10_s17=0.127183
-+ k_s11_lead=0.0372069
-+ k_s11_s13=-0.697095
-+ k_s11_s14=-0.164778
-+ k_s11_s16=0.133851
-+ k_s11_s17=0.274226
-+ k_s12_s15=0.0118558
-+ k_s13_lead=-0.0353411
-+ k_s13_s14=0.154559
-+ k_s13_s16=-0.129564
-+ k_s13_s17=-0.28609
-+ k_s14_lead=-0.138889
-+ k_s14_s16=-0.2861
-+ k_s14_s17=-0.128379
-+ k_s16_lead=0.138757
-+ k_s16_s17=0.154431
-+ k_s17_lead=0.0352582
-+ c_s00_s10=1.9869e-16
-+ c_s00_s11=7.80836e-15
-+ c_s01_s10=7.59399e-15
++ k_s00_lead=-0.0429782
++ k_s00_s01=0.194028
++ k_s00_s03=-0.143561
++ k_s00_s04=-0.257026
++ k_s00_s06=0.272844
++ k_s00_s07=0.148513
++ k_s00_s10=-0.19434
++ k_s00_s11=-0.719654
++ k_s00_s13=0.547818
++ k_s00_s14=0.181543
++ k_s00_s16=-0.146248
++ k_s00_s17=-0.272586
++ k_s01_lead=-0.148397
++ k_s01_s03=-0.257628
++ k_s01_s04=-0.145422
++ k_s01_s06=0.142233
++ k_s01_s07=0.273103
++ k_s01_s10=-0.717386
++ k_s01_s11=-0.173653
++ k_s01_s13=0.154571
++ k_s01_s14=0.542275
++ k_s01_s16=-0.2713
++ k_s01_s17=-0.132804
++ k_s02_s05=-0.0208275
++ k_s02_s08=-0.511316
++ k_s02_s09=-0.511316
++ k_s02_s12=0.0169865
++ k_s02_s15=0.414932
++ k_s03_lead=0.148627
++ k_s03_s04=0.194368
++ k_s03_s06=-0.172562
++ k_s03_s07=-0.716724
++ k_s03_s10=0.272814
++ k_s03_s11=0.140754
++ k_s03_s13=-0.132277
++ k_s03_s14=-0.270606
++ k_s03_s16=0.541415
++ k_s03_s17=0.151876
++ k_s04_lead=0.0431894
++ k_s04_s06=-0.71887
++ k_s04_s07=-0.196322
++ k_s04_s10=0.150119
++ k_s04_s11=0.272577
++ k_s04_s13=-0.271793
++ k_s04_s14=-0.146824
++ k_s04_s16=0.185681
++ k_s04_s17=0.546898
++ k_s05_s08=0.015077
++ k_s05_s09=0.0149537
++ k_s05_s12=-0.0521923
++ k_s05_s15=-0.015976
++ k_s06_lead=-0.0409977
++ k_s06_s07=0.184063
++ k_s06_s10=-0.147028
++ k_s06_s11=-0.292953
++ k_s06_s13=0.294908
++ k_s06_s14=0.143998
++ k_s06_s16=-0.180916
++ k_s06_s17=-0.750063
++ k_s07_lead=-0.154263
++ k_s07_s10=-0.293671
++ k_s07_s11=-0.145886
++ k_s07_s13=0.137168
++ k_s07_s14=0.29469
++ k_s07_s16=-0.748057
++ k_s07_s17=-0.159392
++ k_s08_s09=0.320757
++ k_s08_s12=-0.0122088
++ k_s08_s15=-0.533641
++ k_s09_s12=-0.012284
++ k_s09_s15=-0.533641
++ k_s10_lead=0.154119
++ k_s10_s11=0.183914
++ k_s10_s13=-0.161966
++ k_s10_s14=-0.748568
++ k_s10_s16=0.295129
++ k_s10_s17=0.137184
++ k_s11_lead=0.0409029
++ k_s11_s13=-0.750913
++ k_s11_s14=-0.177267
++ k_s11_s16=0.143993
++ k_s11_s17=0.295455
++ k_s12_s15=0.0130301
++ k_s13_lead=-0.0377767
++ k_s13_s14=0.161672
++ k_s13_s16=-0.135525
++ k_s13_s17=-0.299708
++ k_s14_lead=-0.148266
++ k_s14_s16=-0.298869
++ k_s14_s17=-0.134313
++ k_s16_lead=0.148123
++ k_s16_s17=0.161567
++ k_s17_lead=0.0376954
++ c_s00_s10=3.15311e-16
++ c_s00_s11=1.19368e-14
++ c_s01_s10=1.17115e-14
 + c_s01_s11=0
 + c_s02_s07=2.3227e-16
-+ c_s02_s08=7.95277e-16
-+ c_s02_s09=7.95277e-16
++ c_s02_s08=1.80184e-15
++ c_s02_s09=1.80184e-15
 + c_s02_s10=2.3227e-16
 + c_s02_lead=7.95277e-16
 + c_s03_s06=0
-+ c_s03_s07=7.53555e-15
-+ c_s04_s06=7.53555e-15
-+ c_s04_s07=2.2791e-16
-+ c_s06_s16=1.9869e-16
-+ c_s06_s17=7.65222e-15
-+ c_s07_s09=4.5693e-16
++ c_s03_s07=1.16215e-14
++ c_s04_s06=1.19818e-14
++ c_s04_s07=3.60355e-16
++ c_s06_s16=3.07248e-16
++ c_s06_s17=1.13682e-14
 + c_s07_s15=0
-+ c_s07_s16=7.41868e-15
++ c_s07_s16=1.11487e-14
 + c_s07_s17=0
-+ c_s08_s10=4.5693e-16
-+ c_s08_s14=5.794e-17
-+ c_s08_s15=8.01693e-16
-+ c_s08_s16=5.794e-17
-+ c_s09_s14=5.794e-17
-+ c_s09_s15=8.01693e-16
-+ c_s09_s16=5.794e-17
++ c_s08_s15=1.40475e-15
++ c_s08_s16=1.1588e-16
++ c_s09_s14=1.1588e-16
++ c_s09_s15=1.40475e-15
 + c_s10_s13=0
-+ c_s10_s14=7.4479e-15
++ c_s10_s14=1.11926e-14
 + c_s10_s15=0
-+ c_s11_s13=7.47712e-15
-+ c_s11_s14=1.4025e-16
++ c_s11_s13=1.14121e-14
++ c_s11_s14=2.19463e-16
 + c_s15_lead=8.01693e-16
-+ cg_s00=0
-+ cg_s01=0
-+ cg_s02=0
-+ cg_s03=0
-+ cg_s04=0
-+ cg_s05=0
-+ cg_s06=0
-+ cg_s07=0
-+ cg_s08=0
-+ cg_s09=0
-+ cg_s10=0
-+ cg_s11=0
-+ cg_s12=0
-+ cg_s13=0
-+ cg_s14=0
-+ cg_s15=0
-+ cg_s16=0
-+ cg_s17=0
-+ cg_lead=0
++ cg_s00=1.139e-14
++ cg_s01=9.34471e-15
++ cg_s02=3.44017e-15
++ cg_s03=9.16836e-15
++ cg_s04=8.99467e-15
++ cg_s05=1.4965e-16
++ cg_s06=2.84456e-15
++ cg_s07=2.78953e-15
++ cg_s08=7.9399e-15
++ cg_s09=7.9399e-15
++ cg_s10=2.80005e-15
++ cg_s11=2.83975e-15
++ cg_s12=1.3501e-16
++ cg_s13=5.57679e-15
++ cg_s14=5.46371e-15
++ cg_s15=1.18231e-15
++ cg_s16=5.48532e-15
++ cg_s17=7.27258e-15
++ cg_lead=7.9399e-15
 Rs00 la s00_0 {r_s00*metal_scale}
 Ls00 s00_0 s00_1 {l_s00}
 Rs00_skin1 s00_1 s00_2 {rs1_s00*metal_scale}
@@ -499,18 +496,12 @@ Cs06_s16_1 n6 n17 {c_s06_s16/2}
 Cs06_s16_2 n7 n17 {c_s06_s16/2}
 Cs06_s17_1 n6 lb {c_s06_s17/2}
 Cs06_s17_2 n7 n17 {c_s06_s17/2}
-Cs07_s09_1 n7 lc_node {c_s07_s09/2}
-Cs07_s09_2 n8 lc_node {c_s07_s09/2}
 Cs07_s15_1 n7 n16 {c_s07_s15/2}
 Cs07_s15_2 n8 n16 {c_s07_s15/2}
 Cs07_s16_1 n7 n17 {c_s07_s16/2}
 Cs07_s16_2 n8 n16 {c_s07_s16/2}
 Cs07_s17_1 n7 n17 {c_s07_s17/2}
 Cs07_s17_2 n8 n17 {c_s07_s17/2}
-Cs08_s10_1 n8 n10 {c_s08_s10/2}
-Cs08_s10_2 lc_node n10 {c_s08_s10/2}
-Cs08_s14_1 n8 n15 {c_s08_s14/2}
-Cs08_s14_2 lc_node n15 {c_s08_s14/2}
 Cs08_s15_1 n8 n16 {c_s08_s15/2}
 Cs08_s15_2 lc_node n15 {c_s08_s15/2}
 Cs08_s16_1 n8 n16 {c_s08_s16/2}
@@ -519,8 +510,6 @@ Cs09_s14_1 lc_node n15 {c_s09_s14/2}
 Cs09_s14_2 n10 n15 {c_s09_s14/2}
 Cs09_s15_1 lc_node n15 {c_s09_s15/2}
 Cs09_s15_2 n10 n15 {c_s09_s15/2}
-Cs09_s16_1 lc_node n16 {c_s09_s16/2}
-Cs09_s16_2 n10 n16 {c_s09_s16/2}
 Cs10_s13_1 n10 n14 {c_s10_s13/2}
 Cs10_s13_2 n11 n14 {c_s10_s13/2}
 Cs10_s14_1 n10 n15 {c_s10_s14/2}
@@ -573,8 +562,8 @@ Cglead_1 lc_node sub {cg_lead/2}
 Cglead_2 lc sub {cg_lead/2}
 .ends inductor3
 
-.subckt inductor2 la lb sub w=4u s=2u d=40u nr_r=1 metal_scale=1
-+ l_s00=2.3836e-11
+.subckt inductor2 la lb sub w=4u s=2u d=40u nr_r=1
++ l_s00=2.21444e-11
 + r_s00=0.11
 + rs1_s00=0.114866
 + ls1_s00=1.12335e-12

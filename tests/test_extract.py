@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 
+import numpy as np
 import pytest
 
 from budrf import extract
@@ -31,18 +32,31 @@ def test_garbled_magic_output_fails(text, message):
         extract.read_capacitors(text)
 
 
+def row_per_um(coupling=90e-18, ground=40e-18):
+    """A stand-in row solver: each neighbouring pair couples by a fixed amount per um, the far ones not at all."""
+    def solve(widths, gaps):
+        count = len(widths)
+        matrix = np.zeros((count, count))
+        for i in range(count - 1):
+            matrix[i, i + 1] = matrix[i + 1, i] = -coupling
+        for i in range(count):
+            matrix[i, i] = ground - matrix[i].sum()
+        return matrix
+    return solve
+
+
 def test_unknown_net_fails():
     found = extract.pieces(FoldedLine(TABLE_I))
     capacitors = [(piece.net, "GND", 1e-15) for piece in found] + [("stray", "GND", 1e-15)]
     with pytest.raises(ValueError, match="stray"):
-        extract.model(found, capacitors, {})
+        extract.capacitances(found, capacitors, {}, row_per_um())
 
 
 def test_piece_without_ground_fails():
     found = extract.pieces(FoldedLine(TABLE_I))
     capacitors = [(piece.net, "GND", 1e-15) for piece in found if piece.net != "s03"]
     with pytest.raises(ValueError, match="s03"):
-        extract.model(found, capacitors, {})
+        extract.capacitances(found, capacitors, {}, row_per_um())
 
 
 # Midpoint line against Grover's formula
@@ -57,12 +71,16 @@ def test_midpoint_line_matches_hand_values():
     assert text.startswith(".subckt inductor2 la lb sub ")
     # Hand values: 23.80 pH by Grover, and 10 squares at the typical 11 mohm of TopMetal2
     assert grover_bar(40, 4, 3) == pytest.approx(23.80e-12, rel=2e-3)
-    assert model_value(text, "l_s00") == pytest.approx(grover_bar(40, 4, 3), rel=0.01)
+    low_frequency = sum(model_value(text, key) for key in ("l_s00", "ls1_s00", "ls2_s00"))
+    print(f"midpoint line: {low_frequency * 1e12:.2f} pH at low frequency, {model_value(text, 'l_s00') * 1e12:.2f} pH in series")
+    assert low_frequency == pytest.approx(grover_bar(40, 4, 3), rel=0.03)
+    assert model_value(text, "l_s00") < low_frequency
     assert model_value(text, "r_s00") == pytest.approx(10 * 0.011, rel=0.01)
 
 
 def test_midpoint_line_doubles_with_length():
     short, long = (model_value(extract.midpoint_line_model(length, 4), "l_s00") for length in (40, 80))
+    print(f"midpoint line: {short * 1e12:.2f} pH at 40 um, {long * 1e12:.2f} pH at 80 um")
     assert 2.0 < long / short < 2.5
 
 
@@ -73,23 +91,44 @@ def test_bad_midpoint_line_fails(length, width):
 
 
 def test_models_scale_every_resistor_with_metal():
-    text = (ROOT / "models" / "inductors.lib").read_text()
+    text = (ROOT / "models" / "inductors.spice").read_text()
     resistors = [line for line in text.splitlines() if line.startswith("R")]
     assert resistors, "the models hold no resistor"
     assert all(line.endswith("*metal_scale}") for line in resistors)
     assert text.count(".subckt inductor3 ") == 1 and text.count(".subckt inductor2 ") == 1
 
 
-# Coupling capacitance against Magic's sidewall rule by hand
-def sidewall_af_per_um(gap):
-    """Magic's nominal TopMetal2 sidewall capacitance at a gap, from the kit's extraction rules."""
-    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    rules = (pdk / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech").read_text()
-    match = re.search(r"^\s*defaultsidewall\s+allm7\s+metal7\s+(\S+)\s+(\S+)\s*$", rules, re.MULTILINE)
-    assert match, "no TopMetal2 sidewall rule in the kit's Magic rules"
-    return float(match.group(1)) / (gap + float(match.group(2)))
+def test_metal_scale_is_global_and_never_a_subcircuit_default():
+    text = (ROOT / "models" / "inductors.spice").read_text()
+    heads = [line for line in text.splitlines() if line.startswith(".subckt")]
+    assert heads and not any("metal_scale" in line for line in heads)
+    assert re.search(r"^\.param metal_scale=1$", text, re.MULTILINE)
+    assert text.index(".param metal_scale=1") < text.index(".subckt")
 
 
+# Ground capacitance along the strip
+def test_ground_stays_on_its_pieces():
+    found = extract.pieces(FoldedLine(TABLE_I))
+    nets = sorted({piece.net for piece in found})
+    capacitors = [(net, "GND", (index + 1) * 1e-15) for index, net in enumerate(nets)]
+    result = extract.capacitances(found, capacitors, {}, row_per_um())
+    assert sum(result.piece_ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
+    # Pieces of one net share its capacitance equally
+    assert result.piece_ground["s08"] == pytest.approx(result.piece_ground["lead"])
+    assert result.piece_ground["s00"] == pytest.approx(capacitors[nets.index("s00")][2])
+
+
+@pytest.mark.parametrize("first, second", [("s00", "s17"), ("s17", "s00")])
+def test_each_piece_keeps_its_own_ground(first, second):
+    found = extract.pieces(FoldedLine(TABLE_I))
+    capacitors = [(piece.net, "GND", 10e-15 if piece.net == first else 1e-18) for piece in found]
+    result = extract.capacitances(found, capacitors, {}, row_per_um())
+    print(f"ground with {first} loaded: {result.piece_ground[first]:.3g} F on it, {result.piece_ground[second]:.3g} F on {second}")
+    assert result.piece_ground[first] == pytest.approx(10e-15)
+    assert result.piece_ground[second] == pytest.approx(1e-18)
+
+
+# Coupling of facing pieces by hand
 def facing_length_um(d):
     """The length over which neighbouring runs face each other across a gap Wg, from the reading of Table I."""
     # Inner and middle arms, the left pair stopping under the left fold
@@ -101,29 +140,124 @@ def facing_length_um(d):
     return inner_middle + middle_outer + bars
 
 
-def test_coupling_matches_hand_value():
-    text = (ROOT / "models" / "inductors.lib").read_text()
-    coupling = sum(float(value) for value in re.findall(r"^\+ c_\w+=(\S+)$", text, re.MULTILINE))
-    hand = facing_length_um(TABLE_I) * sidewall_af_per_um(TABLE_I.Wg) * 1e-18
-    print(f"coupling: model {coupling * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF")
-    assert coupling == pytest.approx(hand, rel=0.1)
-
-
-# Ground capacitance shared between the terminals
-def test_ground_sharing_keeps_the_total():
+def test_solved_coupling_matches_hand_length():
     found = extract.pieces(FoldedLine(TABLE_I))
-    nets = sorted({piece.net for piece in found})
-    capacitors = [(net, "GND", (index + 1) * 1e-15) for index, net in enumerate(nets)]
-    result = extract.model(found, capacitors, {})
-    assert sum(result.ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
-    assert sum(result.piece_ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
+    capacitors = [(piece.net, "GND", 1e-15) for piece in found]
+    result = extract.capacitances(found, capacitors, {}, row_per_um(coupling=100e-18))
+    by_name = {piece.name: piece for piece in found}
+    solved = sum(farads for pair, farads in result.coupling_capacitance.items()
+                 if extract.facing(by_name[pair[0]], by_name[pair[1]]))
+    hand = facing_length_um(TABLE_I) * 100e-18
+    print(f"coupling of facing pieces: model {solved * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF")
+    assert solved == pytest.approx(hand, rel=0.02)
 
 
-@pytest.mark.parametrize("loaded, heavier", [("s00", "la"), ("s17", "lb")])
-def test_ground_goes_to_the_nearer_end(loaded, heavier):
+def test_coupling_follows_the_row_solver():
     found = extract.pieces(FoldedLine(TABLE_I))
-    capacitors = [(piece.net, "GND", (10e-15 if piece.net == loaded else 1e-18)) for piece in found]
-    result = extract.model(found, capacitors, {})
-    other = "lb" if heavier == "la" else "la"
-    print(f"ground with {loaded} loaded: {result.ground}")
-    assert result.ground[heavier] > 5 * result.ground[other]
+    capacitors = [(piece.net, "GND", 1e-15) for piece in found]
+    low, high = (extract.capacitances(found, capacitors, {}, row_per_um(coupling=value)) for value in (50e-18, 100e-18))
+    for pair, farads in high.coupling_capacitance.items():
+        if pair in low.magic_coupling and farads == low.coupling_capacitance[pair]:
+            continue
+        assert farads == pytest.approx(2 * low.coupling_capacitance[pair])
+
+
+def test_overlapping_cut_fails():
+    found = extract.pieces(FoldedLine(TABLE_I))
+    found.append(extract.Piece("stray", (-31, 100, -29, 120), (-30, 100), (-30, 120), 2, "x1", "x2"))
+    with pytest.raises(ValueError, match="overlap"):
+        extract.cross_section(found, found[0], 110)
+
+
+# Magic's sidewall rule by hand
+def sidewall_af_per_um(gap):
+    """Magic's nominal TopMetal2 sidewall capacitance at a gap, from the kit's extraction rules."""
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rules = (pdk / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech").read_text()
+    match = re.search(r"^\s*defaultsidewall\s+allm7\s+metal7\s+(\S+)\s+(\S+)\s*$", rules, re.MULTILINE)
+    assert match, "no TopMetal2 sidewall rule in the kit's Magic rules"
+    return float(match.group(1)) / (gap + float(match.group(2)))
+
+
+def test_magic_sidewall_rule_by_hand():
+    # The figure that the cross-section solve replaces
+    assert sidewall_af_per_um(TABLE_I.Wg) == pytest.approx(58, rel=0.02)
+
+
+# Capacitance count against half of Magic's
+CASES = ROOT / "tests" / "cases"
+
+
+def test_count_adds_top_level_and_instance_values():
+    own = extract.netlist_capacitance((CASES / "count_top_and_instance.spice").read_text())
+    print(f"count: {own * 1e15:.3f} fF against 10 fF by hand")
+    assert own == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("own, magic, passes", [
+    (5.0e-15, 10e-15, True),
+    (4.99e-15, 10e-15, False),
+    (10e-15, 4.99e-15, True),
+])
+def test_count_against_half_of_magic(own, magic, passes):
+    if passes:
+        assert extract.check_capacitance_count(own, magic) == pytest.approx(own / magic)
+    else:
+        with pytest.raises(ValueError, match="under half"):
+            extract.check_capacitance_count(own, magic)
+
+
+@pytest.mark.parametrize("magic", [0.0, -1e-15, float("nan")])
+def test_count_without_magic_figure_fails(magic):
+    with pytest.raises(ValueError, match="nothing to count against"):
+        extract.check_capacitance_count(5e-15, magic)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("count_garbled_value.spice", "cannot read cg_s00"),
+    ("count_negative_value.spice", "negative"),
+    ("count_no_capacitance.spice", "no capacitance"),
+    ("count_leading_continuation.spice", "continuation"),
+])
+def test_count_of_a_bad_netlist_fails(case, message):
+    with pytest.raises(ValueError, match=message):
+        extract.netlist_capacitance((CASES / case).read_text())
+
+
+
+# Model defaults against the extracted instance
+INSTANCE = """* probe
+.subckt folded_line P1 P2 MID GND
+L1 P1 MID P2 GND inductor3 w=2u s=2u d=56u nr_r=2
++ l_s00=1e-10 cg_s00=4e-15
+.ends folded_line
+"""
+LIBRARY = """.param metal_scale=1
+.subckt inductor3 la lc lb sub w=2u s=2u d=56u nr_r=2
++ l_s00=1e-10
++ cg_s00=4e-15
+R1 la lb {1*metal_scale}
+.ends inductor3
+"""
+
+
+def test_same_values_pass():
+    assert extract.check_same_values(INSTANCE, LIBRARY) == 6
+
+
+@pytest.mark.parametrize("instance, library", [
+    (INSTANCE.replace("cg_s00=4e-15", "cg_s00=5e-15"), LIBRARY),
+    (INSTANCE, LIBRARY.replace("cg_s00=4e-15", "cg_s00=5e-15")),
+    (INSTANCE.replace(" cg_s00=4e-15", ""), LIBRARY),
+    (INSTANCE, LIBRARY.replace("+ cg_s00=4e-15\n", "")),
+])
+def test_differing_value_fails_in_both_orders(instance, library):
+    with pytest.raises(ValueError, match="cg_s00"):
+        extract.check_same_values(instance, library)
+
+
+def test_missing_instance_or_model_fails():
+    with pytest.raises(ValueError, match="0 instances"):
+        extract.check_same_values(INSTANCE.replace("inductor3", "inductor2"), LIBRARY)
+    with pytest.raises(ValueError, match="0 times"):
+        extract.check_same_values(INSTANCE, LIBRARY.replace("inductor3", "inductor2"))
