@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found the faults below. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +35,50 @@ The review of the first plan found the faults below. Each row names the test or 
    * - 5
      - A solve at typical does not hold the extreme corners, and cornerRES does not move the metal.
      - serious
-     - The inductor models scale their resistance with ``metal_scale``. The filter's corners and solve are open.
-     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The corner rows are open with the filter.
+     - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). The filter's corners and solve are open.
+     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 5.4725, 3.7312 and 7.2139 ohm. The filter's corner rows are open.
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
-     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the best of three recorded attempts gives 51.65 GHz, so the row is open and recorded as out of reach. The sensitivity study needs the filter.
-     - The ``notch_frequency`` row of ``signoff run signoff/primitives.toml`` (open), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
+     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the corrected model of attempt 4 gives 53.20 GHz, so the row is open and recorded as out of reach after four attempts. The sensitivity study needs the filter.
+     - The ``notch_frequency`` row in ``make standin`` (open), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
      - minor
      - Open: comes with the sizing step.
      - Open, listed with the sizing in ``signoff/pending``.
+   * - 8
+     - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
+     - blocking
+     - ``budrf.crosssection`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 102.3 fF in all against Magic's 66.7 fF, both printed for every pair. Magic's ground capacitance is kept.
+     - ``tests/test_crosssection.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length``.
+   * - 9
+     - Each piece carried its self inductance and then the skin ladder's inductance on top, so the loop from LA to LB was 21% high.
+     - serious
+     - The ladder's fitted series inductance replaces the self inductance, and each K is computed from the values written. The ladder's filament solve also takes the piece's straight continuations and parallel pieces within 12 um, because with only the neighbours within 4.5 um the loop at 28 GHz was 5% low in inductance and 12% high in resistance.
+     - ``tests/test_strip_model.py``: 508.4 pH at 1 GHz against the 516.0 pH partial sum (3%), 462.0 pH and 11.14 ohm at 28 GHz against 461.3 pH and 11.13 ohm from a filament solve of the whole strip (1% and 5%).
+   * - 10
+     - Ground capacitance lumped at LA, LB and LC cannot load the resonance. Spread along the pieces, with findings 8 and 9 fixed, the notch is 52.1 to 53.8 GHz and about 11 dB deep.
+     - serious
+     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. The notch (53.20 GHz) and its depth (10.78 dB) are open, and the trace of the remaining miss is listed as ``budrf:study:notch_trace``.
+     - The ``notch_frequency`` and ``notch_depth`` rows in ``make standin`` (both open), ``tests/test_extract.py::test_ground_stays_on_its_pieces``.
+   * - 11
+     - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against 102.7 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
+     - blocking
+     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (205 fF, 2.00 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
+     - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``.
+   * - 12
+     - A ``metal_scale=1`` default on the ``.subckt`` line shadows a corner's global value, so a metal corner runs at typical metal.
+     - serious
+     - No default on any subcircuit line. ``models/inductors.spice`` sets ``.param metal_scale=1`` before its subcircuits, and signoff's corner value, which it repeats at the end of each deck, wins.
+     - The ``strip_resistance_metal_high`` row in ``make standin``: 7.2139 ohm, 1.318 times the 5.4725 ohm at typical. ``tests/test_extract.py::test_metal_scale_is_global_and_never_a_subcircuit_default``.
+   * - 13
+     - signoff refuses top-level L and K in an own extraction, so the leads, straps and GND returns can't reach the simulated netlist outside a device.
+     - serious
+     - Open: the midpoint line's ``inductor2`` with its return, the bound on each drawn return and the cascade come with the filter.
+     - Open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+   * - 14
+     - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
+     - serious
+     - The geometry page of the user guide records these facts and states the reading of each table from the text alone. The reading was fixed before the notch of the corrected model was run.
+     - ``tests/test_geometry.py::test_reading_of_the_tables`` on Tables I, II and III.

@@ -8,7 +8,7 @@ import pytest
 from budrf import layers
 from budrf.cells import folded_line_cell
 from budrf.primitives import CORE_AREA_LIMIT_UM2, box, check_outline, new_layout, outline_area_um2
-from budrf.primitives.folded_line import TABLE_I, TABLE_III, Dimensions, FoldedLine, deck_sizes
+from budrf.primitives.folded_line import TABLE_I, TABLE_II, TABLE_III, Dimensions, FoldedLine, deck_sizes
 
 
 def marker_width(cell, layout):
@@ -103,3 +103,51 @@ def test_folded_line_fits():
     layout = new_layout()
     area = check_outline(folded_line_cell(layout))
     assert 20000 < area < CORE_AREA_LIMIT_UM2
+
+
+# Reading of Tables I to III, fixed from the text before the notch of the model is run
+def drawn_gaps(dimensions):
+    """Gaps in um between the drawn runs: left arms outer to inner, and bars outer to inner."""
+    line = FoldedLine(dimensions)
+    strip = db.Region()
+    for rect in line.drawn_rects():
+        strip.insert(box(*rect))
+    strip.merge()
+    scale = 0.001
+
+    def spaces(cut):
+        across = cut.width() > cut.height()
+        boxes = [piece.bbox() for piece in (strip & db.Region(cut)).each()]
+        pieces = sorted((b.left, b.right) if across else (b.bottom, b.top) for b in boxes)
+        return [round((second[0] - first[1]) * scale, 3) for first, second in zip(pieces, pieces[1:])]
+
+    d = dimensions
+    # Cut across the left arms halfway up, and across the bars on the axis
+    arms = spaces((box(-(d.We + d.Wb) - 1, d.La / 2, 0, d.La / 2 + 0.001)))
+    bars = spaces((box(-0.5, -(d.Lc - d.La) - d.Wb - 1, 0.5, 1)))
+    return arms, bars
+
+
+@pytest.mark.parametrize("name, dimensions, arm_gaps, bar_gaps, width", [
+    ("Table I", TABLE_I, [2, 2], [2, 2], 68),
+    ("Table II", TABLE_II, [2, 2], [4, 4], 48),
+    ("Table III", TABLE_III, [2, 2], [4, 4], 68),
+])
+def test_reading_of_the_tables(name, dimensions, arm_gaps, bar_gaps, width):
+    arms, bars = drawn_gaps(dimensions)
+    print(f"{name}: arms {arms} um apart, bars {bars} um apart, {2 * (dimensions.We + dimensions.Wb):g} um wide")
+    assert arms == arm_gaps
+    assert bars == bar_gaps
+    assert 2 * (dimensions.We + dimensions.Wb) == width
+
+
+@pytest.mark.parametrize("dimensions, outline", [(TABLE_I, 96), (TABLE_II, 76), (TABLE_III, 96)])
+def test_tables_leave_14_um_each_side_of_the_papers_outline(dimensions, outline):
+    assert (outline - 2 * (dimensions.We + dimensions.Wb)) / 2 == 14
+
+
+def test_reading_is_not_mirror_symmetric():
+    line = FoldedLine(TABLE_I)
+    ports = line.port_rects()
+    # LA sits on the outer left arm and LB on the inner right arm
+    assert ports["LA"][0] < -TABLE_I.We and TABLE_I.Wc <= ports["LB"][0] < TABLE_I.Wd

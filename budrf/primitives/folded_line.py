@@ -40,8 +40,9 @@ class Dimensions:
         return self
 
 
-# Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements, Tables I and III
+# Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements, Tables I to III
 TABLE_I = Dimensions(Wa=2, Wb=8, Wc=16, Wd=20, We=26, Wf=4, Wg=2, La=258, Lb=262, Lc=268)
+TABLE_II = Dimensions(Wa=2, Wb=8, Wc=6, Wd=10, We=16, Wf=4, Wg=2, La=258, Lb=264, Lc=272)
 TABLE_III = Dimensions(Wa=2, Wb=8, Wc=16, Wd=20, We=26, Wf=4, Wg=2, La=258, Lb=264, Lc=272)
 
 

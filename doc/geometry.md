@@ -27,6 +27,31 @@ The strip is one line folded into three nested U shapes that open upward. It sta
 
 The reading closes on itself: Wc + Wa + Wg = Wd and Wd + Wf + Wg = We, and the bars sit one gap Wg apart (La + Wa + Wg = Lb, Lb + Wf + Wg = Lc). `Dimensions.check` refuses a set that breaks the nesting.
 
+### Why this reading
+
+The reading was fixed from the text of the paper alone, before the notch of the corrected model (attempt 4 below) was run. These statements decide it:
+
+- The Introduction builds the resonator on "the inherent self-coupling inside a spiral inductor".
+- Section II draws it in a single metal layer, as a planar structure.
+- The widths Wc, Wd and We are offsets from one axis, and La, Lb and Lc grow outward, so the runs nest.
+
+Three nested U runs whose bars all cross the axis can be joined in one metal layer, with no crossing, only as one spiral. That is the strip drawn here.
+
+These facts speak against the reading, and you should keep them in mind when you compare the model with the paper:
+
+- Section II calls the resonator a symmetrical structure made of a symmetrically folded strip-line, and Fig. 3 builds the full circuit from two equal halves. The drawn outline and arms are mirror-symmetric about the axis, but the strip's path is not: LA lies on the outer left arm and LB on the inner right arm. Fig. 3 is read as the paper's simplified model, not as a statement of the drawing.
+- The reading closes on Table I, but not on Tables II and III. There La + Wa + Wg = 262 um against Lb = 264 um, and Lb + Wf + Wg = 270 um against Lc = 272 um, so the bars of Tables II and III are drawn 4 um apart while their arms are 2 um apart.
+- The captions of Fig. 5 give Wf = 2 um and Wg = 4 um, the reverse of Table I. The table is taken as the drawing, because it describes the resonator that was measured, while the captions describe the sweeps.
+- The widths of every table fit the paper's outlines with 14 um to spare on each side (68 um against 96 um for Tables I and III, 48 um against 76 um for Table II).
+
+| Table | Arm gaps | Bar gaps | Strip width | Paper's outline |
+| --- | --- | --- | --- | --- |
+| I | 2 um | 2 um | 68 um | 96 um by 294 um |
+| II | 2 um | 4 um | 48 um | 76 um by 296 um |
+| III | 2 um | 4 um | 68 um | 96 um by 296 um |
+
+`tests/test_geometry.py` measures these gaps and widths on the drawn strip of each table.
+
 ## Terminals, shield and ties
 
 | Port | Layer | Connection |
@@ -51,5 +76,6 @@ The resonator bench (`benches/resonator.sp`) places the cell between two 50 ohm 
 | 1 | two mirrored meanders | 74.7 to 78.8 GHz | | `doc/notch/attempt_1.md` |
 | 2 | one folded strip, ground capacitance at LA, LB and LC | 51.65 GHz | 34.0 dB | `doc/notch/attempt_2.md` |
 | 3 | one folded strip, ground capacitance along the strip | 53.90 GHz | 7.9 dB | `doc/notch/attempt_3.md` |
+| 4 | the same reading fixed from the text; coupling from a cross-section solve, ladder inductance counted once, ground capacitance along the strip | 53.20 GHz | 10.8 dB | `doc/notch/attempt_4.md` |
 
-The committed model is that of attempt 2, the best figure, from `signoff run signoff/primitives.toml`. It is 11% high, so the `notch_frequency` row is open in `signoff/pending` and recorded as out of reach. Note that the notch was used both to choose the reading and to check it, so the reading has no independent check yet.
+The committed model is that of attempt 4, from `signoff sim signoff/primitives.toml resonator --schematic` (signoff runs no bench on the extracted cell, see the README). It is 14% high and 11 dB deep, against 25 dB simulated and 28 dB measured in Section V, so the `notch_frequency` and `notch_depth` rows are open in `signoff/pending`, and the frequency is recorded as out of reach. Attempt 2 came closer, with a model that counted each piece's self inductance twice. Note that the notch is still the only check of the reading.

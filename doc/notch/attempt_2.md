@@ -10,4 +10,4 @@ The strip runs as one line from LA on the outer left arm, round the outer U, fol
 | Notch | 51.65 GHz, 33.97 dB deep |
 | Window | 44.175 to 48.825 GHz |
 
-The figure comes from `signoff run signoff/primitives.toml` on the extracted `folded_line` at every corner (the model has no corner dependence). The notch is 11% above 46.5 GHz. This is the model in the committed `models/inductors.lib` and the cell's extracted netlist.
+The figure comes from `signoff run signoff/primitives.toml` on the extracted `folded_line` at every corner (the model has no corner dependence). The notch is 11% above 46.5 GHz. It was the committed model (then `models/inductors.lib`) until attempt 4. The `--ground` option of `budrf.extract` that chose where the ground capacitance went has since been removed, so the figure can't be remade from this checkout.
