@@ -51,7 +51,7 @@ signoff: gds netlists extract
 
 # Run the folded_line benches on the schematic in place of the rows that signoff can't simulate.
 # signoff sim exits 1 on any missed row, pending or not, so budrf.standin judges its row lines instead.
-standin: netlists extract
+standin:
 	mkdir -p build/standin
 	for bench in resonator strip; do \
 		signoff sim signoff/primitives.toml $$bench --schematic > build/standin/$$bench.txt; \
