@@ -572,6 +572,14 @@ def report(extraction):
         source = "solved" if facing(by_name[pair[0]], by_name[pair[1]]) else "Magic, end on"
         lines.append(f"extract: {pair[0]}-{pair[1]:10s} {extraction.coupling_capacitance.get(pair, 0.0) * 1e15:9.3f}  "
                      f"{extraction.magic_coupling.get(pair, 0.0) * 1e15:9.3f}  {source}")
+    solved_ground = extraction.capacitance.solved_ground
+    along = {piece.name: (piece.rect[3] - piece.rect[1]) if piece.vertical else (piece.rect[2] - piece.rect[0])
+             for piece in extraction.pieces}
+    if solved_ground:
+        solved = sum(per_um * along[name] for name, per_um in solved_ground.items())
+        magic = sum(extraction.piece_ground[name] for name in solved_ground)
+        lines.append(f"extract: ground of the {len(solved_ground)} facing pieces {solved * 1e15:.4g} fF from their "
+                     f"cross-sections against {magic * 1e15:.4g} fF from Magic; Magic's is kept")
     solved_total = sum(extraction.coupling_capacitance.values())
     magic_total = sum(extraction.magic_coupling.values())
     lines.append(f"extract: coupling {solved_total * 1e15:.4g} fF in the model against {magic_total * 1e15:.4g} fF from Magic; "

@@ -17,3 +17,14 @@ The figures come from `signoff sim signoff/primitives.toml resonator --schematic
 ## Why the row stays open
 
 The corrected model puts the notch 14% above 46.5 GHz and only 11 dB deep, against 25 dB simulated and 28 dB measured in Section V. Each correction was made for a physical reason and checked on its own (the cross-section solve against the microstrip formulas, the loop inductance against the filament solve), and none was chosen to move the notch. The notch is therefore recorded as out of reach with this model and reading. Attempt 2 came closer (51.65 GHz), but its model counted each piece's self inductance twice and lumped half the ground capacitance at the terminals, so it is not the model of record. The remaining miss points at the reading of Fig. 2 or at a part of the physics that the model leaves out (the substrate under the shield, or the return path). That trace is open in `signoff/pending`.
+
+## The test cell's MID lead
+
+The `folded_line` cell brings the midpoint out to its MID pin through 262 um of TopMetal2, which the paper's two-port resonator does not have. Magic's capacitance of that lead (about 21 fF) falls on the middle bar's net, so the model places it on the two halves of the middle bar and the underpass. `doc/notch/mid_lead.sp` runs the committed model twice, as drawn and with those three pieces set to their cross-section values (0.524, 0.524 and 1.585 fF):
+
+| Model | Notch | Depth |
+| --- | --- | --- |
+| as drawn, with the MID lead | 53.20 GHz | 10.78 dB |
+| without the MID lead's capacitance | 59.25 GHz | 6.48 dB |
+
+The figures come from `ngspice -b mid_lead.sp` in `doc/notch` on this checkout. The lead lowers the notch by 6 GHz, so the bare strip is further from 46.5 GHz than the test cell. Both are listed in the trace of the notch in `signoff/pending`.
