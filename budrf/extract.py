@@ -127,8 +127,9 @@ def pieces(line, sections=SECTIONS):
 def neighbours(piece, found, reach=None):
     """The parallel pieces beside a piece, close enough to crowd its current, and its straight continuations.
 
-    A continuation on the same centre line shapes the current across the piece's ends, and leaving it out put
-    the strip's loop resistance 12% over a solve of the whole strip at 28 GHz.
+    The reach takes in the second neighbour across an arm, and the continuations shape the current at the piece's
+    ends. With neither, the loop of the Table I strip at 28 GHz came out 12% high in resistance and 5% low in
+    inductance against a filament solve of the whole strip; with the reach alone, 1.1% high in inductance.
     """
     reach = PROXIMITY if reach is None else reach
     along = 1 if piece.vertical else 0
