@@ -297,22 +297,6 @@ class Extraction:
     couplings: dict
     capacitance: Capacitance
 
-    @property
-    def piece_ground(self):
-        return self.capacitance.piece_ground
-
-    @property
-    def coupling_capacitance(self):
-        return self.capacitance.coupling_capacitance
-
-    @property
-    def magic_coupling(self):
-        return self.capacitance.magic_coupling
-
-    @property
-    def dropped(self):
-        return self.capacitance.dropped
-
 
 def facing(first, second):
     """The stretch along two parallel pieces of one layer over which they face each other, or None."""
@@ -483,9 +467,9 @@ def model_parameters(extraction):
     for (a, b), factor in sorted(extraction.couplings.items()):
         values[f"k_{a}_{b}"] = factor
     for (a, b) in adjacent_pairs(extraction.pieces):
-        values[f"c_{a}_{b}"] = extraction.coupling_capacitance.get(tuple(sorted((a, b))), 0.0)
+        values[f"c_{a}_{b}"] = extraction.capacitance.coupling_capacitance.get(tuple(sorted((a, b))), 0.0)
     for piece in extraction.pieces:
-        values[f"cg_{piece.name}"] = extraction.piece_ground[piece.name]
+        values[f"cg_{piece.name}"] = extraction.capacitance.piece_ground[piece.name]
     return values
 
 
@@ -567,25 +551,26 @@ def instance_line(name, nodes, sizes, values):
 
 def report(extraction):
     """Lines that set each pair's solved coupling beside Magic's, and the totals."""
+    capacitance = extraction.capacitance
     lines = ["extract: pair           model fF   Magic fF  source"]
     by_name = {piece.name: piece for piece in extraction.pieces}
-    for pair in sorted(set(extraction.coupling_capacitance) | set(extraction.magic_coupling)):
+    for pair in sorted(set(capacitance.coupling_capacitance) | set(capacitance.magic_coupling)):
         source = "solved" if facing(by_name[pair[0]], by_name[pair[1]]) else "Magic, end on"
-        lines.append(f"extract: {pair[0]}-{pair[1]:10s} {extraction.coupling_capacitance.get(pair, 0.0) * 1e15:9.3f}  "
-                     f"{extraction.magic_coupling.get(pair, 0.0) * 1e15:9.3f}  {source}")
-    solved_ground = extraction.capacitance.solved_ground
+        lines.append(f"extract: {pair[0]}-{pair[1]:10s} {capacitance.coupling_capacitance.get(pair, 0.0) * 1e15:9.3f}  "
+                     f"{capacitance.magic_coupling.get(pair, 0.0) * 1e15:9.3f}  {source}")
+    solved_ground = capacitance.solved_ground
     along = {piece.name: (piece.rect[3] - piece.rect[1]) if piece.vertical else (piece.rect[2] - piece.rect[0])
              for piece in extraction.pieces}
     if solved_ground:
         solved = sum(per_um * along[name] for name, per_um in solved_ground.items())
-        magic = sum(extraction.piece_ground[name] for name in solved_ground)
+        magic = sum(capacitance.piece_ground[name] for name in solved_ground)
         lines.append(f"extract: ground of the {len(solved_ground)} facing pieces {solved * 1e15:.4g} fF from their "
                      f"cross-sections against {magic * 1e15:.4g} fF from Magic; Magic's is kept")
-    solved_total = sum(extraction.coupling_capacitance.values())
-    magic_total = sum(extraction.magic_coupling.values())
+    solved_total = sum(capacitance.coupling_capacitance.values())
+    magic_total = sum(capacitance.magic_coupling.values())
     lines.append(f"extract: coupling {solved_total * 1e15:.4g} fF in the model against {magic_total * 1e15:.4g} fF from Magic; "
-                 f"ground {sum(extraction.piece_ground.values()) * 1e15:.4g} fF from Magic; "
-                 f"{extraction.dropped * 1e15:.3g} fF of Magic's coupling between distant pieces dropped")
+                 f"ground {sum(capacitance.piece_ground.values()) * 1e15:.4g} fF from Magic; "
+                 f"{capacitance.dropped * 1e15:.3g} fF of Magic's coupling between distant pieces dropped")
     return lines
 
 
@@ -610,6 +595,15 @@ def _joined(text):
     return lines
 
 
+def _parameters(words):
+    values = {}
+    for word in words:
+        key, equals, value = word.partition("=")
+        if equals:
+            values[key] = value
+    return values
+
+
 def netlist_capacitance(text):
     """Top-level capacitors plus the c_ and cg_ values on every inductor2 and inductor3 instance, in F."""
     total, seen = 0.0, False
@@ -621,8 +615,7 @@ def netlist_capacitance(text):
             total += _farads(words[3])
             seen = True
         elif words[0][0] in "LlXx" and any(word in ("inductor2", "inductor3") for word in words):
-            for word in words:
-                key, _, value = word.partition("=")
+            for key, value in _parameters(words).items():
                 if key.startswith(("c_", "cg_")):
                     try:
                         farads = float(value)
@@ -647,15 +640,6 @@ def check_capacitance_count(own, magic):
 
 
 # Schematic runs against the extraction
-
-def _parameters(words):
-    values = {}
-    for word in words:
-        key, equals, value = word.partition("=")
-        if equals:
-            values[key] = value
-    return values
-
 
 def instance_parameters(text, subcircuit="inductor3"):
     """The parameters on the one instance of a subcircuit in a netlist."""

@@ -156,10 +156,11 @@ def test_coupling_follows_the_row_solver():
     found = extract.pieces(FoldedLine(TABLE_I))
     capacitors = [(piece.net, "GND", 1e-15) for piece in found]
     low, high = (extract.capacitances(found, capacitors, {}, row_per_um(coupling=value)) for value in (50e-18, 100e-18))
-    for pair, farads in high.coupling_capacitance.items():
-        if pair in low.magic_coupling and farads == low.coupling_capacitance[pair]:
-            continue
-        assert farads == pytest.approx(2 * low.coupling_capacitance[pair])
+    by_name = {piece.name: piece for piece in found}
+    facing = [pair for pair in high.coupling_capacitance if extract.facing(by_name[pair[0]], by_name[pair[1]])]
+    assert facing
+    for pair in facing:
+        assert high.coupling_capacitance[pair] == pytest.approx(2 * low.coupling_capacitance[pair])
 
 
 def test_overlapping_cut_fails():
