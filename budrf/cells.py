@@ -1,5 +1,7 @@
 """Test cells of the primitives"""
 
+import dataclasses
+
 import klayout.db as db
 
 from . import layers
@@ -9,6 +11,34 @@ from .primitives.shield import GroundShield, SubstrateTie
 
 SHIELD_MARGIN = 4.0
 LEAD = 10.0
+PIN = 4.0
+LEAD_LAYERS = {
+    "TopMetal1": (layers.TOPMETAL1, layers.TOPMETAL1_PIN, layers.TOPMETAL1_TEXT),
+    "TopMetal2": (layers.TOPMETAL2, layers.TOPMETAL2_PIN, layers.TOPMETAL2_TEXT),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class Lead:
+    """A straight lead from a terminal of the strip out to a port of the test cell."""
+
+    layer: str
+    rect: tuple
+    terminal: str
+    via_resistance: float = 0.0
+
+
+def folded_line_leads(line):
+    """The P1, P2 and MID leads of the test cell, each from its terminal of the strip to its pin."""
+    ports = line.port_rects()
+    leads = {}
+    for name, terminal in (("P1", "LA"), ("P2", "LB")):
+        x1, _, x2, top = ports[terminal]
+        leads[name] = Lead("TopMetal1", (x1, top, x2, top + LEAD), terminal, line.via_resistance(ports[terminal]))
+    _, floor, _, top = line.notch
+    x1, _, x2, _ = line.stub_rect()
+    leads["MID"] = Lead("TopMetal2", (x1, floor, x2, top + LEAD), "LC")
+    return leads
 
 
 def label(layout, cell, name, layer, text_layer, rect):
@@ -25,18 +55,12 @@ def folded_line_cell(layout, dimensions=TABLE_I):
     d = dimensions
     half = d.We + d.Wb
 
-    # Bring P1 and P2 out of the marker on TopMetal1
-    ports = line.port_rects()
-    for name, port in (("P1", ports["LA"]), ("P2", ports["LB"])):
-        x1, _, x2, top = port
-        cell.shapes(layout.layer(*layers.TOPMETAL1)).insert(box(x1, top, x2, top + LEAD))
-        label(layout, cell, name, layers.TOPMETAL1_PIN, layers.TOPMETAL1_TEXT, (x1, top + LEAD - 4, x2, top + LEAD))
-
-    # Bring MID out through the notch on TopMetal2
-    x1, floor, x2, top = line.notch
-    lead_x1, _, lead_x2, _ = line.stub_rect()
-    cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(box(lead_x1, floor, lead_x2, top + LEAD))
-    label(layout, cell, "MID", layers.TOPMETAL2_PIN, layers.TOPMETAL2_TEXT, (lead_x1, top + LEAD - 4, lead_x2, top + LEAD))
+    # Bring P1 and P2 out of the marker on TopMetal1, and MID through the notch on TopMetal2
+    for name, lead in folded_line_leads(line).items():
+        metal, pin, text = LEAD_LAYERS[lead.layer]
+        cell.shapes(layout.layer(*metal)).insert(box(*lead.rect))
+        x1, _, x2, y2 = lead.rect
+        label(layout, cell, name, pin, text, (x1, y2 - PIN, x2, y2))
 
     # Shield under the strip, with its spine on a substrate tie
     bottom = line.bars()[2][0]

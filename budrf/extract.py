@@ -10,7 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import crosssection, inductance, layers
+from . import inductance, layers
+from .capacitance import row_capacitance
 from .primitives import box, um
 
 CUT = 0.1
@@ -19,8 +20,17 @@ SKIN_SECTIONS = 2
 ADJACENT = 4.5
 PROXIMITY = 12.0
 DROPPED_LIMIT = 0.05
+
+# Loss tangent of the oxide (Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements, Section II)
+TAN_DELTA = 0.01
+LOSS_FLOOR = 1e-12
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 TOPMETAL2_THICKNESS = 3.0
+TOPMETAL1_THICKNESS = 2.0
+METALS = {
+    "TopMetal1": (layers.TOPMETAL1, layers.TOPMETAL1_TEXT),
+    "TopMetal2": (layers.TOPMETAL2, layers.TOPMETAL2_TEXT),
+}
 
 
 @dataclasses.dataclass
@@ -37,6 +47,7 @@ class Piece:
     net: str = ""
     layer: str = "TopMetal2"
     thickness: float = TOPMETAL2_THICKNESS
+    via_resistance: float = 0.0
 
     def __post_init__(self):
         self.net = self.net or self.name
@@ -70,20 +81,42 @@ def _overlap(a, b):
     return not (a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1])
 
 
-def pieces(line, sections=SECTIONS):
-    """Split the strip into pieces along its chain from LA to LB, with the midpoint and its lead to LC."""
+def pieces(line, sections=SECTIONS, leads=None):
+    """Split the strip into pieces along its chain from LA to LB, with the midpoint and its lead to LC.
+
+    leads, by port name (P1, P2, MID), are the test cell's leads from LA, LB and LC out to its pins. With them, the
+    chain runs from the P1 pin to the P2 pin, and LC is the MID pin.
+    """
     if sections < 1:
         raise ValueError("a run needs at least one section")
+    leads = leads or {}
+    unknown = sorted(set(leads) - {"P1", "P2", "MID"})
+    if unknown:
+        raise ValueError(f"no terminal of the strip for the leads {', '.join(unknown)}")
     runs, rects = line.runs(), line.drawn_rects()
     verticals = [rect for run, rect in zip(runs, rects) if run.start[0] == run.end[0]]
     middle_x, middle_y = line.midpoint
-    found, node = [], "la"
+    found = []
+    node = "la_strip" if "P1" in leads else "la"
+    end_node = "lb_strip" if "P2" in leads else "lb"
 
-    def add(name, rect, start, end, width, net="", last=False, to_midpoint=False):
+    def add(rect, start, end, width, net="", last=False, to_midpoint=False):
         nonlocal node
-        following = "lb" if last else "lc_node" if to_midpoint else f"n{len(found) + 1}"
-        found.append(Piece(name, rect, start, end, width, node, following, net))
+        count = sum(piece.name.startswith("s") for piece in found)
+        following = end_node if last else "lc_node" if to_midpoint else f"n{count + 1}"
+        found.append(Piece(f"s{count:02d}", rect, start, end, width, node, following, net))
         node = following
+
+    def lead_piece(name, port, first, second, inward):
+        lead = leads[port]
+        x1, y1, x2, y2 = lead.rect
+        x = (x1 + x2) / 2
+        start, end = ((x, y2), (x, y1)) if inward else ((x, y1), (x, y2))
+        thickness = TOPMETAL2_THICKNESS if lead.layer == "TopMetal2" else TOPMETAL1_THICKNESS
+        return Piece(name, lead.rect, start, end, x2 - x1, first, second, port, lead.layer, thickness, lead.via_resistance)
+
+    if "P1" in leads:
+        found.append(lead_piece("p1", "P1", "la", "la_strip", inward=True))
 
     for index, (run, rect) in enumerate(zip(runs, rects)):
         (x1, y1), (x2, y2) = run.start, run.end
@@ -95,7 +128,7 @@ def pieces(line, sections=SECTIONS):
                 start = (x1, y1 + (y2 - y1) * part / sections)
                 end = (x1, y1 + (y2 - y1) * (part + 1) / sections)
                 low, high = sorted(edges[part:part + 2])
-                add(f"s{len(found):02d}", (rect[0], low, rect[2], high), start, end, run.width,
+                add((rect[0], low, rect[2], high), start, end, run.width,
                     last=last and part == sections - 1)
             continue
 
@@ -112,15 +145,23 @@ def pieces(line, sections=SECTIONS):
             # Split the middle bar at the midpoint; both halves are one net for Magic
             first_half = (rx1, ry1, middle_x, ry2) if x1 < x2 else (middle_x, ry1, rx2, ry2)
             second_half = (middle_x, ry1, rx2, ry2) if x1 < x2 else (rx1, ry1, middle_x, ry2)
-            add(f"s{len(found):02d}", first_half, run.start, (middle_x, y1), run.width, net="middle_bar", to_midpoint=True)
-            add(f"s{len(found):02d}", second_half, (middle_x, y1), run.end, run.width, net="middle_bar")
+            add(first_half, run.start, (middle_x, y1), run.width, net="middle_bar", to_midpoint=True)
+            add(second_half, (middle_x, y1), run.end, run.width, net="middle_bar")
         else:
-            add(f"s{len(found):02d}", clipped, run.start, run.end, run.width, last=last)
+            add(clipped, run.start, run.end, run.width, last=last)
 
-    # Add the underpass from the midpoint to LC
+    if "P2" in leads:
+        found.append(lead_piece("p2", "P2", "lb_strip", "lb", inward=False))
+
+    # Add the underpass from the midpoint to LC, through a TopVia2 array at each end
     x1, y1, x2, y2 = line.underpass_rect()
+    vias = line.via_resistance(line.middle_via_rect()) + line.via_resistance(line.stub_rect())
+    stub = "lc_stub" if "MID" in leads else "lc"
     found.append(Piece("lead", (x1, y1, x2, y2), (middle_x, middle_y), ((x1 + x2) / 2, y2), x2 - x1,
-                       "lc_node", "lc", net="middle_bar", layer="TopMetal1", thickness=2.0))
+                       "lc_node", stub, net="middle_bar", layer="TopMetal1", thickness=TOPMETAL1_THICKNESS,
+                       via_resistance=vias))
+    if "MID" in leads:
+        found.append(lead_piece("mid", "MID", "lc_stub", "lc", inward=False))
     return found
 
 
@@ -169,21 +210,19 @@ def adjacent_pairs(found):
 
 # Cut copy
 
-def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0)):
-    """Write a copy of the cell with the strip cut between its pieces and each piece labelled."""
+def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None):
+    """Write a copy of the cell with the strip and its leads cut between their pieces and each piece labelled."""
     layout = db.Layout()
     layout.read(str(source))
     cell = layout.cell(cell_name)
     if cell is None:
         raise ValueError(f"{source} has no cell {cell_name}")
     cell.flatten(True)
-    metal_layer = layout.layer(*layers.TOPMETAL2)
-    metal = db.Region(cell.shapes(metal_layer))
-    found = pieces(line)
+    found = pieces(line, leads=leads)
     dx, dy = origin
 
-    # Cut each boundary between consecutive pieces
-    cuts = db.Region()
+    # Cut each boundary between consecutive pieces, in the layers of both
+    cuts = {name: db.Region() for name in METALS}
     for i, first in enumerate(found):
         for second in found[i + 1:]:
             if first.net == second.net or not consecutive(first, second):
@@ -192,24 +231,29 @@ def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0)):
             if a[2] == b[0] or b[2] == a[0]:
                 x = a[2] if a[2] == b[0] else a[0]
                 y1, y2 = max(a[1], b[1]), min(a[3], b[3])
-                cuts.insert(box(x - CUT / 2 + dx, y1 + dy, x + CUT / 2 + dx, y2 + dy))
+                cut = box(x - CUT / 2 + dx, y1 + dy, x + CUT / 2 + dx, y2 + dy)
             elif a[3] == b[1] or b[3] == a[1]:
                 y = a[3] if a[3] == b[1] else a[1]
                 x1, x2 = max(a[0], b[0]), min(a[2], b[2])
-                cuts.insert(box(x1 + dx, y - CUT / 2 + dy, x2 + dx, y + CUT / 2 + dy))
+                cut = box(x1 + dx, y - CUT / 2 + dy, x2 + dx, y + CUT / 2 + dy)
             else:
                 raise ValueError(f"pieces {first.name} and {second.name} are joined but do not abut")
-    cell.shapes(metal_layer).clear()
-    cell.shapes(metal_layer).insert(metal - cuts)
+            for name in {first.layer, second.layer}:
+                cuts[name].insert(cut)
+    for name, (metal, _) in METALS.items():
+        index = layout.layer(*metal)
+        kept = db.Region(cell.shapes(index)) - cuts[name]
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
 
     # Name every piece
-    text = layout.layer(*layers.TOPMETAL2_TEXT)
     named = set()
     for piece in found:
-        if piece.net in named or piece.layer != "TopMetal2":
+        if piece.net in named:
             continue
         named.add(piece.net)
         x, y = piece.centre
+        text = layout.layer(*METALS[piece.layer][1])
         cell.shapes(text).insert(db.Text(piece.net, um(x + dx), um(y + dy)))
     layout.write(str(target))
     return found
@@ -351,7 +395,7 @@ def solved_coupling(found, pairs, solve_row):
 
 def crosssection_row(widths, gaps):
     """The Maxwell matrix per um (F/um) of a row of TopMetal2 strips over the Metal1 shield, in the kit's stack."""
-    return crosssection.row_capacitance(widths, gaps).matrix * 1e-6
+    return row_capacitance(widths, gaps).matrix * 1e-6
 
 
 def capacitances(found, capacitors, aliases, solve_row, ground_names=("GND",)):
@@ -464,6 +508,8 @@ def model_parameters(extraction):
     values = {}
     for piece in extraction.pieces:
         values |= piece_values(piece.name, extraction.ladders[piece.name])
+        if piece.via_resistance:
+            values[f"rv_{piece.name}"] = piece.via_resistance
     for (a, b), factor in sorted(extraction.couplings.items()):
         values[f"k_{a}_{b}"] = factor
     for (a, b) in adjacent_pairs(extraction.pieces):
@@ -479,7 +525,11 @@ def subcircuit(found, defaults, sizes, name="inductor3", ports=("la", "lc", "lb"
     lines += [f"+ {key}={_value(value)}" for key, value in defaults.items()]
     for piece in found:
         p = piece.name
-        lines += [f"R{p} {piece.first} {p}_0 {{r_{p}*metal_scale}}", f"L{p} {p}_0 {p}_1 {{l_{p}}}"]
+        first = piece.first
+        if f"rv_{p}" in defaults:
+            lines.append(f"Rv{p} {first} {p}_v {{rv_{p}}}")
+            first = f"{p}_v"
+        lines += [f"R{p} {first} {p}_0 {{r_{p}*metal_scale}}", f"L{p} {p}_0 {p}_1 {{l_{p}}}"]
         for index in range(1, SKIN_SECTIONS + 1):
             following = piece.second if index == SKIN_SECTIONS else f"{p}_{index + 1}"
             lines += [f"R{p}_skin{index} {p}_{index} {following} {{rs{index}_{p}*metal_scale}}",
@@ -488,18 +538,24 @@ def subcircuit(found, defaults, sizes, name="inductor3", ports=("la", "lc", "lb"
         if key.startswith("k_"):
             a, b = key[2:].split("_", 1)
             lines.append(f"K{a}_{b} L{a} L{b} {{{key}}}")
+
+    # Give every capacitor the oxide's loss as a conductance beside it
+    def capacitor(name, first, second, value):
+        return [f"C{name} {first} {second} {{{value}}}",
+                f"R{name}_loss {first} {second} r={{1/(2*pi*tan_delta*{value}*hertz+{LOSS_FLOOR:g})}}"]
+
     by_name = {piece.name: piece for piece in found}
     for key in defaults:
         if key.startswith("c_"):
             a, b = key[2:].split("_", 1)
             first, second = by_name[a], by_name[b]
-            lines.append(f"C{a}_{b}_1 {first.first} {second.near(first.start)} {{{key}/2}}")
-            lines.append(f"C{a}_{b}_2 {first.second} {second.near(first.end)} {{{key}/2}}")
+            lines += capacitor(f"{a}_{b}_1", first.first, second.near(first.start), f"{key}/2")
+            lines += capacitor(f"{a}_{b}_2", first.second, second.near(first.end), f"{key}/2")
     for key in defaults:
         if key.startswith("cg_"):
             piece = by_name[key[3:]]
-            lines.append(f"Cg{piece.name}_1 {piece.first} sub {{{key}/2}}")
-            lines.append(f"Cg{piece.name}_2 {piece.second} sub {{{key}/2}}")
+            lines += capacitor(f"g{piece.name}_1", piece.first, "sub", f"{key}/2")
+            lines += capacitor(f"g{piece.name}_2", piece.second, "sub", f"{key}/2")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -539,7 +595,10 @@ def library_text(extraction, values, sizes):
               f"* inductor2: a straight TopMetal2 line, {MIDPOINT_LINE['length']:g} um by {MIDPOINT_LINE['width']:g} um by default,"
               " one piece of R, L and two skin sections.",
               "* Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.",
-              ".param metal_scale=1", ""]
+              "* Every capacitor has a conductance beside it for the oxide's loss tangent, tan_delta, at the",
+              "* frequency of the analysis (ngspice's hertz; 1 pS at DC).",
+              ".param metal_scale=1",
+              f".param tan_delta={TAN_DELTA:g}", ""]
     return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + midpoint_line_model()
 
 
@@ -668,31 +727,38 @@ def check_same_values(netlist_text, library_text, subcircuit="inductor3"):
     return len(instance)
 
 
+def folded_line_netlist(values, sizes):
+    """The extracted folded_line: one inductor3 instance, X-named so that plain ngspice reads it as a subcircuit."""
+    return "\n".join([
+        "* folded_line, extracted by budrf.extract: Magic's ground capacitance of a cut copy, the cross-section",
+        "* solve's coupling between facing pieces and the partial-inductance model, with the test cell's leads",
+        ".subckt folded_line P1 P2 MID GND",
+        instance_line("XL1", ["P1", "MID", "P2", "GND"], sizes, values),
+        ".ends folded_line",
+        "",
+    ])
+
+
 def extract_folded_line(gds, folder, dimensions=None, solve_row=None):
     """The project's extraction of the folded_line test cell, with each piece's capacitance along the strip."""
     from .primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
+
+    from .cells import folded_line_leads
 
     line = FoldedLine(dimensions or TABLE_I)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cut = folder / "folded_line.cut.gds"
-    found = cut_copy(gds, cut, "folded_line", line)
+    found = cut_copy(gds, cut, "folded_line", line, leads=folded_line_leads(line))
     print(f"extract: cut folded_line into {len(found)} pieces", flush=True)
     capacitors = magic_capacitors(cut, "folded_line", folder / "magic")
-    aliases = {"P1": found[0].net, "P2": found[-2].net, "MID": "middle_bar"}
+    aliases = {}
     extraction = model(found, capacitors, aliases, solve_row or crosssection_row)
     for text in report(extraction):
         print(text, flush=True)
     values = model_parameters(extraction)
     sizes = deck_sizes(line)
-    text = "\n".join([
-        "* folded_line, extracted by budrf.extract: Magic's ground capacitance of a cut copy, the cross-section",
-        "* solve's coupling between facing pieces and the partial-inductance model",
-        ".subckt folded_line P1 P2 MID GND",
-        instance_line("L1", ["P1", "MID", "P2", "GND"], sizes, values),
-        ".ends folded_line",
-        "",
-    ])
+    text = folded_line_netlist(values, sizes)
     return text, extraction, values, sizes
 
 

@@ -25,7 +25,7 @@ class Layer:
     bottom: float
 
 
-# Sheet resistance in ohm/sq (min, target, max) from the SG13G2 process
+# Sheet resistance in ohm/sq (target, min, max) from the SG13G2 process
 # specification section 2.13, thickness from section 2.16, and bottom height in
 # um from the kit's KLayout 2.5D stack.
 LAYERS = {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Faults 15 and 16 come from the list of the strip-line model issue. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
-     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the corrected model of attempt 4 gives 53.20 GHz, so the row is open and recorded as out of reach after four attempts. The sensitivity study needs the filter.
+     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the model of attempt 5 gives 54.70 GHz, so the row is open and recorded as out of reach after five attempts. The sensitivity study needs the filter.
      - The ``notch_frequency`` row in ``make standin`` (open), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
@@ -50,22 +50,22 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 8
      - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
      - blocking
-     - ``budrf.crosssection`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 102.3 fF in all against Magic's 66.7 fF, both printed for every pair. Magic's ground capacitance is kept.
-     - ``tests/test_crosssection.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length``.
+     - ``budrf.capacitance`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 102.3 fF in all against Magic's 66.7 fF, both printed for every pair. Magic's ground capacitance is kept.
+     - ``tests/test_capacitance.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length``.
    * - 9
      - Each piece carried its self inductance and then the skin ladder's inductance on top, so the loop from LA to LB was 21% high.
      - serious
      - The ladder's fitted series inductance replaces the self inductance, and each K is computed from the values written. The ladder's filament solve also takes the piece's straight continuations and parallel pieces within 12 um, because with only the neighbours within 4.5 um the loop at 28 GHz was 5% low in inductance and 12% high in resistance.
-     - ``tests/test_strip_model.py``: 508.4 pH at 1 GHz against the 516.0 pH partial sum (3%), 462.0 pH and 11.14 ohm at 28 GHz against 461.3 pH and 11.13 ohm from a filament solve of the whole strip (1% and 5%).
+     - ``tests/test_strip_model.py``, from pin LA to pin LB with the leads: 520.5 pH at 1 GHz against the 528.1 pH partial sum (3%), 473.9 pH and 11.669 ohm at 28 GHz against 473.2 pH and 11.661 ohm from a filament solve of the whole strip with 0.367 ohm of vias (1% and 5%). ``test_planted_double_count_fails_both_loops`` applies ``tests/faults/double_self_inductance.patch`` to a copy and sees both comparisons fail (1908.5 pH at 1 GHz).
    * - 10
      - Ground capacitance lumped at LA, LB and LC cannot load the resonance. Spread along the pieces, with findings 8 and 9 fixed, the notch is 52.1 to 53.8 GHz and about 11 dB deep.
      - serious
-     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. The notch (53.20 GHz) and its depth (10.78 dB) are open, and the trace of the remaining miss is listed as ``budrf:study:notch_trace``.
+     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. The notch (54.70 GHz) and its depth (10.40 dB) of attempt 5 are open, and the trace of the remaining miss is listed as ``budrf:study:notch_trace``.
      - The ``notch_frequency`` and ``notch_depth`` rows in ``make standin`` (both open), ``tests/test_extract.py::test_ground_stays_on_its_pieces``.
    * - 11
      - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against 102.7 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
      - blocking
-     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (205 fF, 2.00 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
+     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (204.8 fF, 1.99 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
      - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``.
    * - 12
      - A ``metal_scale=1`` default on the ``.subckt`` line shadows a corner's global value, so a metal corner runs at typical metal.
@@ -75,10 +75,50 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 13
      - signoff refuses top-level L and K in an own extraction, so the leads, straps and GND returns can't reach the simulated netlist outside a device.
      - serious
-     - Open: the midpoint line's ``inductor2`` with its return, the bound on each drawn return and the cascade come with the filter.
-     - Open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+     - The P1 and P2 leads with their TopVia2 arrays, the underpass and the 262 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
+     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.9592 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
    * - 14
      - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
      - serious
      - The geometry page of the user guide records these facts and states the reading of each table from the text alone. The reading was fixed before the notch of the corrected model was run.
      - ``tests/test_geometry.py::test_reading_of_the_tables`` on Tables I, II and III.
+   * - 15
+     - The extracted instance was named ``L1``, which plain ngspice reads as an inductor ("unknown parameter (p2)").
+     - minor
+     - ``budrf.extract`` writes the instance as ``XL1``.
+     - ``tests/test_model_losses.py::test_extracted_netlist_runs_in_plain_ngspice``.
+   * - 16
+     - The strip model's capacitors carried no dielectric loss, though Section II gives tan delta of 0.01.
+     - minor
+     - A resistor ``1/(2 pi tan_delta C f)`` beside every capacitor, through ngspice's ``hertz``, with ``tan_delta`` set by ``.param``. At typical it moves the notch from 54.65 to 54.70 GHz and deepens it from 9.95 to 10.40 dB.
+     - ``tests/test_model_losses.py::test_capacitors_carry_the_loss_tangent`` (the loss of a 200 fF capacitor against tan delta by hand at 10 and 28 GHz, for 0.01 and 0.02), ``test_library_sets_the_oxide_loss``.
+
+Cases from the second review of the plan
+----------------------------------------
+
+A second review of the plan and the specification raised three cases by reading, without simulation. Each row says how this checkout stands on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - The GND returns of Cs and C3 and the capacitor straps carry no inductance, so the even mode of the filter sees less inductance in simulation than in silicon, and its resonance sits about 10% high.
+     - not built yet
+     - The rule goes with the filter: each drawn GND return and strap gets its inductance and mutual terms in the simulated netlist, and the GND port's position is stated.
+     - Open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+   * - 2
+     - The Table I notch served both to choose the reading of Fig. 2 and to check the model, so a model error could be hidden by a change of reading.
+     - still open
+     - The reading was fixed from the text before attempt 4 was run. The independent choice between the drawn and a mirror-symmetric reading, and the notch as the model's test only, are the next issue's work.
+     - Open, ``budrf:study:notch_independent`` and ``budrf:study:notch_trace`` in ``signoff/pending``.
+   * - 3
+     - The strip's resistance followed a square-root law per segment, as if each strip were alone, and missed the crowding of opposing currents at the facing edges of the arms.
+     - already handled
+     - Every ladder is fitted to a filament solve of its piece with its parallel neighbours. On two 10 um TopMetal2 strips 2 um apart at 28 GHz the solve gives 1.64 times the isolated resistance (1.12 with currents in the same direction), and a ladder fitted with the neighbour lies 0.6% from it, against 39% low when fitted alone. The hand estimate by Wheeler's incremental inductance rule gives a ratio of 2.13. The user guide's page on current crowding gives the figures.
+     - ``tests/test_proximity.py`` (the pair against the isolated strip and the hand estimates, the ladder with and without its neighbour, grid convergence within 0.5%).

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 
@@ -38,3 +39,28 @@ def run_bench(deck, folder, includes, libraries=()):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}:\n{output}")
     return output
+
+
+def ac_points(folder, name, circuit, frequencies, expressions, includes):
+    """Run one AC point a frequency and return, for each frequency, the named expressions' real values in order."""
+    deck = pathlib.Path(folder) / f"{name}.sp"
+    names = list(expressions)
+    deck.write_text("\n".join([
+        f"AC points of {name}",
+        *circuit,
+        ".control",
+        *[line for frequency in frequencies for line in (
+            f"ac lin 1 {frequency:g} {frequency:g}",
+            *[f"let {key} = {expressions[key].format(frequency=f'{frequency:g}')}" for key in names],
+            *[f"print {key}" for key in names])],
+        ".endc",
+        ".end",
+        "",
+    ]))
+    output = run_bench(deck, folder, includes)
+    pattern = r"^(" + "|".join(names) + r")\s*=\s*(\S+)\s*$"
+    found = re.findall(pattern, output, re.MULTILINE)
+    expected = [key for _ in frequencies for key in names]
+    assert [key for key, _ in found] == expected, f"expected {expected}, got {found}:\n{output}"
+    values = [float(value) for _, value in found]
+    return {frequency: values[index * len(names):(index + 1) * len(names)] for index, frequency in enumerate(frequencies)}

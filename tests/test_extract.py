@@ -90,11 +90,16 @@ def test_bad_midpoint_line_fails(length, width):
         extract.straight_line(length, width)
 
 
-def test_models_scale_every_resistor_with_metal():
+def test_models_scale_every_metal_resistor():
     text = (ROOT / "models" / "inductors.spice").read_text()
     resistors = [line for line in text.splitlines() if line.startswith("R")]
     assert resistors, "the models hold no resistor"
-    assert all(line.endswith("*metal_scale}") for line in resistors)
+    # Vias and the oxide's loss have no metal corner
+    metal = [line for line in resistors if not line.startswith("Rv") and "_loss " not in line]
+    others = [line for line in resistors if line not in metal]
+    print(f"models: {len(metal)} metal resistors, {len(others)} via and loss resistors")
+    assert metal and all(line.endswith("*metal_scale}") for line in metal)
+    assert others and not any("metal_scale" in line for line in others)
     assert text.count(".subckt inductor3 ") == 1 and text.count(".subckt inductor2 ") == 1
 
 

@@ -11,6 +11,9 @@ TOPVIA2_SIZE = 0.9
 TOPVIA2_SPACE = 1.06
 TOPVIA2_ENCLOSURE = 0.5
 
+# Resistance of one TopVia2 cut in the kit's typical interconnect technology file (RPV)
+TOPVIA2_RESISTANCE = 1.1
+
 
 @dataclasses.dataclass(frozen=True)
 class Dimensions:
@@ -213,23 +216,31 @@ class FoldedLine(Primitive):
         return cell
 
     @staticmethod
-    def via_array(layout, cell, rect):
-        """Fill a rectangle with TopVia2 cuts at the kit's size, space and enclosure."""
+    def via_cuts(rect):
+        """The TopVia2 cuts that fill a rectangle at the kit's size, space and enclosure, as (x, y) lower left corners."""
         x1, y1, x2, y2 = rect
         pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
         inner_w = x2 - x1 - 2 * TOPVIA2_ENCLOSURE
         inner_h = y2 - y1 - 2 * TOPVIA2_ENCLOSURE
-        columns = int((inner_w - TOPVIA2_SIZE) // pitch) + 1
-        rows = int((inner_h - TOPVIA2_SIZE) // pitch) + 1
         if inner_w < TOPVIA2_SIZE or inner_h < TOPVIA2_SIZE:
             raise ValueError(f"no TopVia2 fits in {rect}")
+        columns = int((inner_w - TOPVIA2_SIZE) // pitch) + 1
+        rows = int((inner_h - TOPVIA2_SIZE) // pitch) + 1
         x0 = x1 + (x2 - x1 - (columns - 1) * pitch - TOPVIA2_SIZE) / 2
         y0 = y1 + (y2 - y1 - (rows - 1) * pitch - TOPVIA2_SIZE) / 2
+        return [(x0 + i * pitch, y0 + j * pitch) for i in range(columns) for j in range(rows)]
+
+    @classmethod
+    def via_array(cls, layout, cell, rect):
+        """Fill a rectangle with TopVia2 cuts."""
         shapes = cell.shapes(layout.layer(*layers.TOPVIA2))
-        for i in range(columns):
-            for j in range(rows):
-                x, y = x0 + i * pitch, y0 + j * pitch
-                shapes.insert(box(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE))
+        for x, y in cls.via_cuts(rect):
+            shapes.insert(box(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE))
+
+    @classmethod
+    def via_resistance(cls, rect):
+        """The resistance of the TopVia2 array in a rectangle, its cuts in parallel."""
+        return TOPVIA2_RESISTANCE / len(cls.via_cuts(rect))
 
 
 def deck_sizes(line):

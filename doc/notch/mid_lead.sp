@@ -1,10 +1,10 @@
-Table I resonator with and without the ground capacitance of the test cell's MID lead
+Table I resonator with and without the test cell's MID lead
 
-* Set the middle bar's halves and the underpass to their cross-section values (26.2 aF/um over 20 um,
-* 113.2 aF/um over 14 um), which drops the 262 um TopMetal2 lead to the MID pin that Magic adds to them
+* Leave MID open in the bare copy and drop the 262 um TopMetal2 lead's ground capacitance,
+* so that only the strip-line and its underpass remain
 .include ../../models/inductors.spice
 xcell P1 MID P2 0 inductor3
-xbare Q1 NC Q2 0 inductor3 cg_s08=0.524f cg_s09=0.524f cg_lead=1.585f
+xbare Q1 NC Q2 0 inductor3 cg_mid=1e-21
 v1 P1 0 dc 0 ac 1 portnum 1 z0 50
 v2 P2 0 dc 0 ac 0 portnum 2 z0 50
 v3 Q1 0 dc 0 ac 1 portnum 3 z0 50

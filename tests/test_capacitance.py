@@ -8,7 +8,7 @@ import time
 import numpy as np
 import pytest
 
-from budrf.crosssection import (EPSILON0, Dielectric, Mesh, Strip, capacitance_matrix, default_stack_path,
+from budrf.capacitance import (EPSILON0, Dielectric, Mesh, Strip, capacitance_matrix, default_stack_path,
                                 read_stack, row_capacitance)
 from budrf.inductance import relative_error, within
 

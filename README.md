@@ -44,13 +44,14 @@ The first three rows come from `signoff run signoff/primitives.toml` on this che
 | `mim_capacitance` | 85 to 115 fF | 90.84 fF (best_cold) to 110.63 fF (worst_hot) | met |
 | `folded_line.area_um2` | | 21,377 um2 | |
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
-| `notch_frequency` | 44.175 to 48.825 GHz | 53.20 GHz at typical, 52.85 to 53.70 GHz over the metal corners | open, out of reach after four attempts |
-| `notch_depth` | at least 20 dB | 10.78 dB at typical, 10.71 to 10.87 dB | open |
+| `notch_frequency` | 44.175 to 48.825 GHz | 54.70 GHz at typical, 54.35 to 55.15 GHz over the metal corners | open, out of reach after five attempts |
+| `notch_depth` | at least 20 dB | 10.40 dB at typical, 10.10 to 10.65 dB over the metal corners | open |
 | `strip_resistance` | 5.363 to 5.582 ohm | 5.4725 ohm at typical, worst_hot and best_cold | met on the schematic |
 | `strip_resistance_metal_low` | 3.657 to 3.805 ohm | 3.7312 ohm at metal_low | met on the schematic |
 | `strip_resistance_metal_high` | 7.070 to 7.356 ohm | 7.2139 ohm at metal_high | met on the schematic |
+| `terminal_resistance` | 5.840 to 6.078 ohm | 5.9592 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
 
-DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 497.5 squares of TopMetal2, scaled by `metal_scale` through signoff's corner parameters.
+DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 497.5 squares of TopMetal2, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
 
 ## Models and extraction
 
@@ -59,13 +60,24 @@ Magic can't extract the strip-line, so `budrf.extract` writes the cell's netlist
 | Value | Source |
 | --- | --- |
 | capacitance to ground | Magic on a copy cut at every piece end, half at each end of the piece |
-| capacitance to a facing piece | `budrf.crosssection`, a 2D solve of the cross-section in the kit's stack, times the length over which the pieces face each other; Magic's figure where two pieces meet end on |
+| capacitance to a facing piece | `budrf.capacitance`, a 2D solve of the cross-section in the kit's stack, times the length over which the pieces face each other; Magic's figure where two pieces meet end on |
 | series inductance and skin sections | a two-section ladder from `budrf.inductance`, fitted from 10 to 70 GHz to a filament solve of the piece with its close neighbours and straight continuations |
 | coupling factors | the partial mutual inductance of every parallel pair over the ladders' series inductances |
+| oxide loss | a resistor beside every capacitor, `1/(2 pi tan_delta C f)` through ngspice's `hertz`, with `tan_delta = 0.01` (Section II) set by `.param` |
 
-Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and the cross-section solve gives 88 to 90 aF/um, because the rule leaves out the fringe field over and under the gap. `make extract` prints both figures for every pair. The solve matches Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5% (`tests/test_crosssection.py`).
+Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and the cross-section solve gives 88 to 90 aF/um, because the rule leaves out the fringe field over and under the gap. `make extract` prints both figures for every pair. The solve matches Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5% (`tests/test_capacitance.py`).
 
-The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The loop from P1 to P2 is 508.4 pH at 1 GHz against a partial-inductance sum of 516.0 pH, and 462.0 pH at 28 GHz against 461.3 pH from a filament solve of the whole strip (`tests/test_strip_model.py`). `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
+The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 and 4 TopVia2 cuts), the underpass from the middle bar to LC, and the 262 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
+
+The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 520.5 pH at 1 GHz against a partial-inductance sum of 528.1 pH, and 473.9 pH and 11.669 ohm at 28 GHz against 473.2 pH and 11.661 ohm from a filament solve of the whole strip with its leads, 0.367 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1908.5 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
+
+### Passivation over TopMetal2
+
+The kit's interconnect technology file places two oxide layers of 1.5 um (relative permittivity 4.1) from the bottom of TopMetal2 to its top, and 0.4 um of nitride (6.6) above. `budrf.capacitance` reads them as written: the oxide fills the gaps between the strips up to their top face, and the nitride lies flat above, with air over it. A conformal coat that follows the strips' sides was not solved. The second review found 88 to 99 aF/um at the 2 um gap depending on this reading; the planar reading gives 88 to 90 aF/um.
+
+### Current crowding
+
+Each ladder is fitted to a filament solve of its piece together with its parallel neighbours, so the crowding of opposing currents at the facing edges of the arms is in the model. On two 10 um strips 2 um apart the resistance at 28 GHz is 1.64 times that of a lone strip, and a ladder fitted with the neighbour lies 0.6% from the solve. `doc/proximity.md` gives the figures and the hand estimates, from `tests/test_proximity.py`.
 
 ## Folders
 
@@ -76,5 +88,5 @@ The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight 
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
 | `netlists/` | committed schematics |
-| `tests/` | unit tests and `tests/cases/` |
+| `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
 | `doc/` | geometry, the design review table, the notch attempts |

@@ -77,5 +77,6 @@ The resonator bench (`benches/resonator.sp`) places the cell between two 50 ohm 
 | 2 | one folded strip, ground capacitance at LA, LB and LC | 51.65 GHz | 34.0 dB | `doc/notch/attempt_2.md` |
 | 3 | one folded strip, ground capacitance along the strip | 53.90 GHz | 7.9 dB | `doc/notch/attempt_3.md` |
 | 4 | the same reading fixed from the text; coupling from a cross-section solve, ladder inductance counted once, ground capacitance along the strip | 53.20 GHz | 10.8 dB | `doc/notch/attempt_4.md` |
+| 5 | as 4, with the P1, P2 and MID leads, via resistance and oxide loss in the model | 54.70 GHz | 10.4 dB | `doc/notch/attempt_5.md` |
 
-The committed model is that of attempt 4, from `signoff sim signoff/primitives.toml resonator --schematic` (signoff runs no bench on the extracted cell, see the README). It is 14% high and 11 dB deep, against 25 dB simulated and 28 dB measured in Section V, so the `notch_frequency` and `notch_depth` rows are open in `signoff/pending`, and the frequency is recorded as out of reach. Attempt 2 came closer, with a model that counted each piece's self inductance twice. Note that the notch is still the only check of the reading.
+The committed model is that of attempt 5, from `make standin`, which runs `signoff sim signoff/primitives.toml resonator --schematic` (signoff runs no bench on the extracted cell, see the README). It is 18% high and 10.4 dB deep, against 25 dB simulated and 28 dB measured in Section V, so the `notch_frequency` and `notch_depth` rows are open in `signoff/pending`, and the frequency is recorded as out of reach. Attempt 2 came closer, with a model that counted each piece's self inductance twice. Note that the notch is still the only check of the reading.

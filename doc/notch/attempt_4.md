@@ -5,14 +5,14 @@ The reading is that of attempts 2 and 3, now fixed from the text of *Compact Mil
 | Item | Value |
 | --- | --- |
 | Reading | one folded strip through three nested U runs (Table I) |
-| Coupling between pieces | 102.3 fF from the cross-section solve of `budrf.crosssection` (90.1 and 87.8 aF/um at the 2 um gaps of the arms), against 66.7 fF from Magic's sidewall rule |
+| Coupling between pieces | 102.3 fF from the cross-section solve of `budrf.capacitance` (90.1 and 87.8 aF/um at the 2 um gaps of the arms), against 66.7 fF from Magic's sidewall rule |
 | Capacitance to ground | 102.7 fF from Magic, half at each end of every piece, inside the `inductor3` instance |
 | Inductance | each ladder's fitted series inductance in place of the piece's self inductance, and the couplings of those values. The loop from LA to LB is 508.4 pH at 1 GHz (516.0 pH partial sum) and 462.0 pH at 28 GHz (461.3 pH filament solve) |
 | Notch | 53.20 GHz at typical, 52.85 GHz at metal_high, 53.70 GHz at metal_low |
 | Depth | 10.78 dB at typical, 10.71 to 10.87 dB over the metal corners |
 | Window | 44.175 to 48.825 GHz |
 
-The figures come from `signoff sim signoff/primitives.toml resonator --schematic` on this checkout. signoff runs no bench on the extracted `folded_line`, because its pex check counts only top-level capacitors, so the schematic run stands in. The schematic's `inductor3` takes the model's defaults, which `budrf.extract` checks equal to the extracted instance, value by value. The loop inductances come from `tests/test_strip_model.py`.
+The figures came from `signoff sim signoff/primitives.toml resonator --schematic` on the model of commit 98af65c. signoff runs no bench on the extracted `folded_line`, because its pex check counts only top-level capacitors, so the schematic run stands in. The schematic's `inductor3` takes the model's defaults, which `budrf.extract` checks equal to the extracted instance, value by value. The loop inductances come from `tests/test_strip_model.py`.
 
 ## Why the row stays open
 
@@ -27,4 +27,4 @@ The `folded_line` cell brings the midpoint out to its MID pin through 262 um of 
 | as drawn, with the MID lead | 53.20 GHz | 10.78 dB |
 | without the MID lead's capacitance | 59.25 GHz | 6.48 dB |
 
-The figures come from `ngspice -b mid_lead.sp` in `doc/notch` on this checkout. The lead lowers the notch by 6 GHz, so the bare strip is further from 46.5 GHz than the test cell. Both are listed in the trace of the notch in `signoff/pending`.
+The figures came from `ngspice -b mid_lead.sp` in `doc/notch` in its form at commit 98af65c. The deck was rewritten for attempt 5, which gives its new figures. The lead lowers the notch by 6 GHz, so the bare strip is further from 46.5 GHz than the test cell. Both are listed in the trace of the notch in `signoff/pending`.
