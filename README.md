@@ -73,7 +73,7 @@ The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight 
 
 ### Passivation over TopMetal2
 
-The kit's interconnect technology file places two oxide layers of 1.5 um (relative permittivity 4.1) from the bottom of TopMetal2 to its top, and 0.4 um of nitride (6.6) above. `budrf.capacitance` reads them as written: the oxide fills the gaps between the strips up to their top face, and the nitride lies flat above, with air over it. A conformal coat that follows the strips' sides was not solved. The second review found 88 to 99 aF/um at the 2 um gap depending on this reading; the planar reading gives 88 to 90 aF/um.
+The kit's interconnect technology file places two oxide layers of 1.5 um (relative permittivity 4.1) from the bottom of TopMetal2 to its top, and 0.4 um of nitride (6.6) above. `budrf.capacitance` reads them as written: the oxide fills the gaps between the strips up to their top face, and the nitride lies flat above, with air over it. The file lists every layer as a planar thickness and uses none of the format's keywords for a conformal coat (MEASURED_FROM, SW_T, TW_T), so the planar reading is the one it states. A conformal coat that follows the strips' sides was not solved. The second review found 88 to 99 aF/um at the 2 um gap depending on this reading; the planar reading gives 88 to 90 aF/um.
 
 ### Current crowding
 
