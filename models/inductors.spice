@@ -103,14 +103,14 @@
 + r_s14=0.7095
 + rs1_s14=0.651772
 + ls1_s14=3.41824e-12
-+ rs2_s14=1.47081
++ rs2_s14=1.4708
 + ls2_s14=2.04942e-12
 + l_s15=1.96521e-11
 + r_s15=0.187
-+ rs1_s15=0.225169
++ rs1_s15=0.22517
 + ls1_s15=9.14784e-13
-+ rs2_s15=4.35257
-+ ls2_s15=1.0392e-12
++ rs2_s15=4.353
++ ls2_s15=1.03925e-12
 + l_s16=1.10472e-10
 + r_s16=0.71225
 + rs1_s16=0.653443
@@ -241,9 +241,9 @@
 + k_s07_s17=-0.159392
 + k_s08_s09=0.320757
 + k_s08_s12=-0.0122088
-+ k_s08_s15=-0.53364
++ k_s08_s15=-0.533641
 + k_s09_s12=-0.012284
-+ k_s09_s15=-0.53364
++ k_s09_s15=-0.533641
 + k_s10_lead=0.154119
 + k_s10_mid=0.370078
 + k_s10_p2=0.0330437
