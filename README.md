@@ -13,7 +13,7 @@ make          # build every layout and netlist, extract, and sign off
 make test     # run the unit tests
 ```
 
-`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the releases that made the committed file and NumPy 2.4.6 with SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf and Hdl21 come with the filter's S-parameter proof and generators, and are not installed yet.
+`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf and Hdl21 come with the filter's S-parameter proof and generators, and are not installed yet.
 
 You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make test`, runs `signoff run signoff/primitives.toml` and `make standin`, and prints `signoff/pending`.
 
