@@ -25,8 +25,7 @@ DROPPED_LIMIT = 0.05
 TAN_DELTA = 0.01
 LOSS_FLOOR = 1e-12
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
-TOPMETAL2_THICKNESS = 3.0
-TOPMETAL1_THICKNESS = 2.0
+TOPMETAL2_THICKNESS = inductance.LAYERS["TopMetal2"].thickness
 METALS = {
     "TopMetal1": (layers.TOPMETAL1, layers.TOPMETAL1_TEXT),
     "TopMetal2": (layers.TOPMETAL2, layers.TOPMETAL2_TEXT),
@@ -112,8 +111,8 @@ def pieces(line, sections=SECTIONS, leads=None):
         x1, y1, x2, y2 = lead.rect
         x = (x1 + x2) / 2
         start, end = ((x, y2), (x, y1)) if inward else ((x, y1), (x, y2))
-        thickness = TOPMETAL2_THICKNESS if lead.layer == "TopMetal2" else TOPMETAL1_THICKNESS
-        return Piece(name, lead.rect, start, end, x2 - x1, first, second, port, lead.layer, thickness, lead.via_resistance)
+        return Piece(name, lead.rect, start, end, x2 - x1, first, second, port, lead.layer,
+                     inductance.LAYERS[lead.layer].thickness, lead.via_resistance)
 
     if "P1" in leads:
         found.append(lead_piece("p1", "P1", "la", "la_strip", inward=True))
@@ -158,7 +157,7 @@ def pieces(line, sections=SECTIONS, leads=None):
     vias = line.via_resistance(line.middle_via_rect()) + line.via_resistance(line.stub_rect())
     stub = "lc_stub" if "MID" in leads else "lc"
     found.append(Piece("lead", (x1, y1, x2, y2), (middle_x, middle_y), ((x1 + x2) / 2, y2), x2 - x1,
-                       "lc_node", stub, net="middle_bar", layer="TopMetal1", thickness=TOPMETAL1_THICKNESS,
+                       "lc_node", stub, net="middle_bar", layer="TopMetal1", thickness=inductance.LAYERS["TopMetal1"].thickness,
                        via_resistance=vias))
     if "MID" in leads:
         found.append(lead_piece("mid", "MID", "lc_stub", "lc", inward=False))
