@@ -7,7 +7,7 @@ import klayout.db as db
 
 from budrf.cells import folded_line_cell, folded_line_schematic
 from budrf.primitives import new_layout
-from budrf.primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
+from budrf.primitives.folded_line import FoldedLine
 from budrf.primitives import mim
 
 CELLS = ("folded_line", "mim_capacitor")
@@ -26,7 +26,7 @@ def layout_of(name):
 
 def schematic_of(name):
     if name == "folded_line":
-        return folded_line_schematic(deck_sizes(FoldedLine(TABLE_I)))
+        return folded_line_schematic(FoldedLine().deck_sizes())
     if name == "mim_capacitor":
         return mim.schematic_netlist()
     raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from . import layers
 from .primitives import box, check_outline, um
-from .primitives.folded_line import TABLE_I, FoldedLine
+from .primitives.folded_line import FoldedLine
 from .primitives.shield import GroundShield, SubstrateTie
 
 SHIELD_MARGIN = 4.0
@@ -26,6 +26,7 @@ class Lead:
     rect: tuple
     terminal: str
     via_resistance: float = 0.0
+    pin_end: str = "top"
 
 
 def folded_line_leads(line):
@@ -35,9 +36,11 @@ def folded_line_leads(line):
     for name, terminal in (("P1", "LA"), ("P2", "LB")):
         x1, _, x2, top = ports[terminal]
         leads[name] = Lead("TopMetal1", (x1, top, x2, top + LEAD), terminal, line.via_resistance(ports[terminal]))
-    _, floor, _, top = line.notch
-    x1, _, x2, _ = line.stub_rect()
-    leads["MID"] = Lead("TopMetal2", (x1, floor, x2, top + LEAD), "LC")
+    x1, x2, start, clear, direction = line.mid_exit()
+    if direction > 0:
+        leads["MID"] = Lead("TopMetal2", (x1, start, x2, clear + LEAD), "LC")
+    else:
+        leads["MID"] = Lead("TopMetal2", (x1, clear - LEAD, x2, start), "LC", pin_end="bottom")
     return leads
 
 
@@ -47,24 +50,24 @@ def label(layout, cell, name, layer, text_layer, rect):
     cell.shapes(layout.layer(*text_layer)).insert(db.Text(name, um(x), um(y)))
 
 
-def folded_line_cell(layout, dimensions=TABLE_I):
-    """The resonator of Table I with its shield and ties; ports P1, P2, MID and GND."""
+def folded_line_cell(layout, line=None):
+    """The resonator of Table I in the chosen reading, with its shield and ties; ports P1, P2, MID and GND."""
     cell = layout.create_cell("folded_line")
-    line = FoldedLine(dimensions)
+    line = line or FoldedLine()
     line.draw(layout, cell)
-    d = dimensions
+    d = line.dimensions
     half = d.We + d.Wb
 
-    # Bring P1 and P2 out of the marker on TopMetal1, and MID through the notch on TopMetal2
+    # Bring P1 and P2 out of the marker on TopMetal1, and MID out on TopMetal2
     for name, lead in folded_line_leads(line).items():
         metal, pin, text = LEAD_LAYERS[lead.layer]
         cell.shapes(layout.layer(*metal)).insert(box(*lead.rect))
-        x1, _, x2, y2 = lead.rect
-        label(layout, cell, name, pin, text, (x1, y2 - PIN, x2, y2))
+        x1, y1, x2, y2 = lead.rect
+        label(layout, cell, name, pin, text, (x1, y2 - PIN, x2, y2) if lead.pin_end == "top" else (x1, y1, x2, y1 + PIN))
 
     # Shield under the strip, with its spine on a substrate tie
-    bottom = line.bars()[2][0]
-    shield = GroundShield((-half - SHIELD_MARGIN, bottom - SHIELD_MARGIN / 2, half + SHIELD_MARGIN / 2, line.top + SHIELD_MARGIN / 2))
+    _, bottom, _, top = line.extent
+    shield = GroundShield((-half - SHIELD_MARGIN, bottom - SHIELD_MARGIN / 2, half + SHIELD_MARGIN / 2, top + SHIELD_MARGIN / 2))
     shield.draw(layout, cell)
     sx1, sy1, sx2, sy2 = shield.spine_rect
     SubstrateTie((sx1, sy1, sx2, sy2), width=sx2 - sx1).draw(layout, cell)

@@ -13,6 +13,7 @@ import klayout.db as db
 from . import inductance, layers
 from .capacitance import row_capacitance
 from .primitives import box, um
+from .primitives.folded_line import READINGS, FoldedLine
 
 CUT = 0.1
 SECTIONS = 2
@@ -106,16 +107,18 @@ def pieces(line, sections=SECTIONS, leads=None):
         found.append(Piece(f"s{count:02d}", rect, start, end, width, node, following, net))
         node = following
 
-    def lead_piece(name, port, first, second, inward):
+    def lead_piece(name, port, first, second):
+        """A test cell's lead as a piece, its centre line running along the chain: into the strip for P1, out of it else."""
         lead = leads[port]
         x1, y1, x2, y2 = lead.rect
         x = (x1 + x2) / 2
-        start, end = ((x, y2), (x, y1)) if inward else ((x, y1), (x, y2))
+        pin, strip = ((x, y2), (x, y1)) if lead.pin_end == "top" else ((x, y1), (x, y2))
+        start, end = (pin, strip) if port == "P1" else (strip, pin)
         return Piece(name, lead.rect, start, end, x2 - x1, first, second, port, lead.layer,
                      inductance.LAYERS[lead.layer].thickness, lead.via_resistance)
 
     if "P1" in leads:
-        found.append(lead_piece("p1", "P1", "la", "la_strip", inward=True))
+        found.append(lead_piece("p1", "P1", "la", "la_strip"))
 
     for index, (run, rect) in enumerate(zip(runs, rects)):
         (x1, y1), (x2, y2) = run.start, run.end
@@ -141,26 +144,25 @@ def pieces(line, sections=SECTIONS, leads=None):
                     rx2 = other[0]
         clipped = (rx1, ry1, rx2, ry2)
         if ry1 < middle_y < ry2 and min(x1, x2) < middle_x < max(x1, x2):
-            # Split the middle bar at the midpoint; both halves are one net for Magic
+            # Split the bar through the midpoint; both halves are one net for Magic
             first_half = (rx1, ry1, middle_x, ry2) if x1 < x2 else (middle_x, ry1, rx2, ry2)
             second_half = (middle_x, ry1, rx2, ry2) if x1 < x2 else (rx1, ry1, middle_x, ry2)
-            add(first_half, run.start, (middle_x, y1), run.width, net="middle_bar", to_midpoint=True)
-            add(second_half, (middle_x, y1), run.end, run.width, net="middle_bar")
+            add(first_half, run.start, (middle_x, y1), run.width, net="mid_bar", to_midpoint=True)
+            add(second_half, (middle_x, y1), run.end, run.width, net="mid_bar")
         else:
             add(clipped, run.start, run.end, run.width, last=last)
 
     if "P2" in leads:
-        found.append(lead_piece("p2", "P2", "lb_strip", "lb", inward=False))
+        found.append(lead_piece("p2", "P2", "lb_strip", "lb"))
 
-    # Add the underpass from the midpoint to LC, through a TopVia2 array at each end
-    x1, y1, x2, y2 = line.underpass_rect()
-    vias = line.via_resistance(line.middle_via_rect()) + line.via_resistance(line.stub_rect())
+    # Add the strip's own lead from the midpoint to LC
+    lead = line.mid_lead()
     stub = "lc_stub" if "MID" in leads else "lc"
-    found.append(Piece("lead", (x1, y1, x2, y2), (middle_x, middle_y), ((x1 + x2) / 2, y2), x2 - x1,
-                       "lc_node", stub, net="middle_bar", layer="TopMetal1", thickness=inductance.LAYERS["TopMetal1"].thickness,
-                       via_resistance=vias))
+    found.append(Piece("lead", lead.rect, lead.start, lead.end, lead.width, "lc_node", stub, net="mid_bar",
+                       layer=lead.layer, thickness=inductance.LAYERS[lead.layer].thickness,
+                       via_resistance=lead.via_resistance))
     if "MID" in leads:
-        found.append(lead_piece("mid", "MID", "lc_stub", "lc", inward=False))
+        found.append(lead_piece("mid", "MID", "lc_stub", "lc"))
     return found
 
 
@@ -738,13 +740,11 @@ def folded_line_netlist(values, sizes):
     ])
 
 
-def extract_folded_line(gds, folder, dimensions=None, solve_row=None):
+def extract_folded_line(gds, folder, line=None, solve_row=None):
     """The project's extraction of the folded_line test cell, with each piece's capacitance along the strip."""
-    from .primitives.folded_line import TABLE_I, FoldedLine, deck_sizes
-
     from .cells import folded_line_leads
 
-    line = FoldedLine(dimensions or TABLE_I)
+    line = line or FoldedLine()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cut = folder / "folded_line.cut.gds"
@@ -756,7 +756,7 @@ def extract_folded_line(gds, folder, dimensions=None, solve_row=None):
     for text in report(extraction):
         print(text, flush=True)
     values = model_parameters(extraction)
-    sizes = deck_sizes(line)
+    sizes = line.deck_sizes()
     text = folded_line_netlist(values, sizes)
     return text, extraction, values, sizes
 
@@ -769,8 +769,11 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--folder", default="build/extract/folded_line")
     parser.add_argument("--library", help="also write the inductor3 model with these values as defaults")
+    parser.add_argument("--reading", choices=sorted(READINGS), default=FoldedLine.reading,
+                        help="the reading of Fig. 2 that the cell was drawn with (default: the chosen one)")
     args = parser.parse_args(argv)
-    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder)
+    line = READINGS[args.reading]()
+    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, line)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)

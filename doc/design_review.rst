@@ -80,8 +80,8 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 14
      - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
      - serious
-     - The geometry page of the user guide records these facts and states the reading of each table from the text alone. The reading was fixed before the notch of the corrected model was run.
-     - ``tests/test_geometry.py::test_reading_of_the_tables`` on Tables I, II and III.
+     - The geometry page of the user guide lists every statement of the text about the shape and holds the nested and a mirrored reading against each. The mirrored reading is chosen from the text alone (Section II.A's "symmetrically folded strip-line", the two equal half circuits of Fig. 3, Section IV's middle point in one metal layer), and committed before its notch was run. La, Lb and Lc are the arms' lengths, so every facing gap is Wg in all three tables; the captions' Wf and Wg overlap the arms with Table I's offsets, so the table is taken.
+     - ``tests/test_geometry.py::test_chosen_reading_of_the_tables`` on Tables I, II and III (one shape, mirror halves, gaps of Wg, arms La, Lb and Lc long), ``test_bad_dimensions_are_refused`` and ``test_captions_of_fig_5_break_table_i`` (sets that break the reading), ``test_nested_reading_of_the_tables`` (the other reading's 4 um bar gaps and its asymmetry).
    * - 15
      - The extracted instance was named ``L1``, which plain ngspice reads as an inductor ("unknown parameter (p2)").
      - minor
@@ -114,9 +114,9 @@ A second review of the plan and the specification raised three cases by reading,
      - Open, ``budrf:study:return_inductance`` in ``signoff/pending``.
    * - 2
      - The Table I notch served both to choose the reading of Fig. 2 and to check the model, so a model error could be hidden by a change of reading.
-     - still open
-     - The reading was fixed from the text before attempt 4 was run. The independent choice between the drawn and a mirror-symmetric reading, and the notch as the model's test only, are the next issue's work.
-     - Open, ``budrf:study:notch_independent`` and ``budrf:study:notch_trace`` in ``signoff/pending``.
+     - fixed
+     - The reading is fixed from the text alone in the geometry page of the user guide, with every statement held against both candidates, and committed before the notch of the corrected model was run on it. The notch now tests only the model: a miss is traced in the model and never changes the reading, which changes only on new evidence from the text.
+     - ``tests/test_geometry.py`` (the reading on Tables I, II and III and the sets that break it). The notch rows in ``make standin``.
    * - 3
      - The strip's resistance followed a square-root law per segment, as if each strip were alone, and missed the crowding of opposing currents at the facing edges of the arms.
      - already handled

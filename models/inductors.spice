@@ -7,7 +7,7 @@
 * frequency of the analysis (ngspice's hertz; 1 pS at DC).
 .param metal_scale=1
 .param tan_delta=0.01
-.subckt inductor3 la lc lb sub w=2u s=2u d=56u nr_r=2
+.subckt inductor3 la lc lb sub w=2u s=2u d=64u nr_r=1
 + l_p1=2.95361e-12
 + r_p1=0.03
 + rs1_p1=0.0112367
@@ -15,321 +15,310 @@
 + rs2_p1=0.0580991
 + ls2_p1=1.44125e-13
 + rv_p1=0.0916667
-+ l_s00=9.57298e-11
-+ r_s00=0.187
-+ rs1_s00=0.22587
-+ ls1_s00=3.38039e-12
-+ rs2_s00=0.591526
-+ ls2_s00=1.60156e-12
-+ l_s01=9.55281e-11
-+ r_s01=0.187
-+ rs1_s01=0.233459
-+ ls1_s01=3.5073e-12
-+ rs2_s01=0.609222
-+ ls2_s01=1.65346e-12
-+ l_s02=3.25774e-11
-+ r_s02=0.0825
-+ rs1_s02=0.105724
-+ ls1_s02=1.60225e-12
-+ rs2_s02=0.275781
-+ ls2_s02=7.53291e-13
-+ l_s03=9.46347e-11
-+ r_s03=0.185625
-+ rs1_s03=0.231745
-+ ls1_s03=3.47871e-12
-+ rs2_s03=0.604633
-+ ls2_s03=1.64067e-12
-+ l_s04=9.48624e-11
-+ r_s04=0.185625
-+ rs1_s04=0.223279
-+ ls1_s04=3.33516e-12
-+ rs2_s04=0.584724
-+ ls2_s04=1.58206e-12
-+ l_s05=2.20738e-12
-+ r_s05=0.022
-+ rs1_s05=0.018247
-+ ls1_s05=1.66012e-13
-+ rs2_s05=0.0431703
-+ ls2_s05=8.66718e-14
-+ l_s06=9.78002e-11
-+ r_s06=0.36025
-+ rs1_s06=0.505151
-+ ls1_s06=6.243e-12
-+ rs2_s06=1.22165
-+ ls2_s06=2.89926e-12
-+ l_s07=9.75485e-11
-+ r_s07=0.36025
-+ rs1_s07=0.503417
-+ ls1_s07=6.31509e-12
-+ rs2_s07=1.2248
-+ ls2_s07=2.93737e-12
-+ l_s08=8.95843e-12
-+ r_s08=0.0605
-+ rs1_s08=0.0788907
-+ ls1_s08=9.86616e-13
-+ rs2_s08=0.194472
-+ ls2_s08=4.69156e-13
-+ l_s09=8.95843e-12
-+ r_s09=0.0605
-+ rs1_s09=0.0788907
-+ ls1_s09=9.86616e-13
-+ rs2_s09=0.194472
-+ ls2_s09=4.69156e-13
-+ l_s10=9.80189e-11
-+ r_s10=0.361625
-+ rs1_s10=0.505373
-+ ls1_s10=6.33892e-12
-+ rs2_s10=1.2297
-+ ls2_s10=2.94916e-12
-+ l_s11=9.82411e-11
-+ r_s11=0.361625
-+ rs1_s11=0.507626
-+ ls1_s11=6.28128e-12
-+ rs2_s11=1.22814
-+ ls2_s11=2.9172e-12
++ l_s00=9.29148e-11
++ r_s00=0.182875
++ rs1_s00=0.225535
++ ls1_s00=3.38404e-12
++ rs2_s00=0.588178
++ ls2_s00=1.59557e-12
++ l_s01=9.29935e-11
++ r_s01=0.182875
++ rs1_s01=0.222294
++ ls1_s01=3.33455e-12
++ rs2_s01=0.582744
++ ls2_s01=1.57858e-12
++ l_s02=2.20738e-12
++ r_s02=0.022
++ rs1_s02=0.018247
++ ls1_s02=1.66012e-13
++ rs2_s02=0.0431703
++ ls2_s02=8.66718e-14
++ l_s03=9.61194e-11
++ r_s03=0.356125
++ rs1_s03=0.502032
++ ls1_s03=6.27346e-12
++ rs2_s03=1.21893
++ ls2_s03=2.91723e-12
++ l_s04=9.64462e-11
++ r_s04=0.356125
++ rs1_s04=0.494778
++ ls1_s04=6.12785e-12
++ rs2_s04=1.20008
++ ls2_s04=2.85205e-12
++ l_s05=1.29197e-12
++ r_s05=0.0275
++ rs1_s05=0.0165633
++ ls1_s05=8.30056e-14
++ rs2_s05=0.0386686
++ ls2_s05=5.8543e-14
++ l_s06=1.0862e-10
++ r_s06=0.704
++ rs1_s06=0.538468
++ ls1_s06=3.16327e-12
++ rs2_s06=1.32652
++ ls2_s06=2.352e-12
++ l_s07=1.08769e-10
++ r_s07=0.704
++ rs1_s07=0.561744
++ ls1_s07=3.20399e-12
++ rs2_s07=1.33332
++ ls2_s07=2.25654e-12
++ l_s08=7.78684e-12
++ r_s08=0.0935
++ rs1_s08=0.0739958
++ ls1_s08=4.09854e-13
++ rs2_s08=0.168033
++ ls2_s08=2.72112e-13
++ l_s09=7.78684e-12
++ r_s09=0.0935
++ rs1_s09=0.0739958
++ ls1_s09=4.09854e-13
++ rs2_s09=0.168033
++ ls2_s09=2.72112e-13
++ l_s10=1.08769e-10
++ r_s10=0.704
++ rs1_s10=0.561744
++ ls1_s10=3.20399e-12
++ rs2_s10=1.33332
++ ls2_s10=2.25654e-12
++ l_s11=1.0862e-10
++ r_s11=0.704
++ rs1_s11=0.538468
++ ls1_s11=3.16327e-12
++ rs2_s11=1.32652
++ ls2_s11=2.352e-12
 + l_s12=1.29197e-12
 + r_s12=0.0275
 + rs1_s12=0.0165633
 + ls1_s12=8.30056e-14
 + rs2_s12=0.0386686
 + ls2_s12=5.8543e-14
-+ l_s13=1.09659e-10
-+ r_s13=0.7095
-+ rs1_s13=0.525779
-+ ls1_s13=3.15019e-12
-+ rs2_s13=1.33164
-+ ls2_s13=2.43152e-12
-+ l_s14=1.09947e-10
-+ r_s14=0.7095
-+ rs1_s14=0.651772
-+ ls1_s14=3.41824e-12
-+ rs2_s14=1.4708
-+ ls2_s14=2.04942e-12
-+ l_s15=1.96521e-11
-+ r_s15=0.187
-+ rs1_s15=0.22517
-+ ls1_s15=9.14784e-13
-+ rs2_s15=4.353
-+ ls2_s15=1.03925e-12
-+ l_s16=1.10472e-10
-+ r_s16=0.71225
-+ rs1_s16=0.653443
-+ ls1_s16=3.42975e-12
-+ rs2_s16=1.47424
-+ ls2_s16=2.05913e-12
-+ l_s17=1.10136e-10
-+ r_s17=0.71225
-+ rs1_s17=0.511515
-+ ls1_s17=3.1253e-12
-+ rs2_s17=1.33323
-+ ls2_s17=2.50054e-12
-+ l_p2=4.02863e-12
-+ r_p2=0.09
-+ rs1_p2=0.0896232
-+ ls1_p2=2.60735e-13
-+ rs2_p2=0.204706
-+ ls2_p2=1.27902e-13
-+ rv_p2=0.275
-+ l_lead=4.42774e-12
-+ r_lead=0.054
-+ rs1_lead=0.0254029
-+ ls1_lead=2.00095e-13
-+ rs2_lead=0.0968581
-+ ls2_lead=2.02286e-13
-+ rv_lead=0.55
-+ l_mid=2.40786e-10
-+ r_mid=0.7205
-+ rs1_mid=0.792879
-+ ls1_mid=7.86898e-12
-+ rs2_mid=1.85718
-+ ls2_mid=3.88864e-12
-+ k_lead_mid=0.135891
-+ k_p1_lead=-0.0125389
-+ k_p1_mid=-0.112272
-+ k_p1_p2=-0.0615328
-+ k_p1_s00=0.18646
-+ k_p1_s01=0.0401886
-+ k_p1_s03=-0.0381397
-+ k_p1_s04=-0.0882862
-+ k_p1_s06=0.0920817
-+ k_p1_s07=0.0378681
-+ k_p1_s10=-0.0393946
-+ k_p1_s11=-0.163193
-+ k_p1_s13=0.141736
-+ k_p1_s14=0.0371136
-+ k_p1_s16=-0.0361416
-+ k_p1_s17=-0.0921884
-+ k_p2_lead=0.0107837
-+ k_p2_mid=0.11685
-+ k_s00_lead=-0.0429782
-+ k_s00_mid=-0.363979
-+ k_s00_p2=-0.0869624
-+ k_s00_s01=0.194028
-+ k_s00_s03=-0.143561
-+ k_s00_s04=-0.257026
-+ k_s00_s06=0.272844
-+ k_s00_s07=0.148513
-+ k_s00_s10=-0.19434
-+ k_s00_s11=-0.719654
-+ k_s00_s13=0.547818
-+ k_s00_s14=0.181543
-+ k_s00_s16=-0.146248
-+ k_s00_s17=-0.272586
-+ k_s01_lead=-0.148397
-+ k_s01_mid=-0.331964
-+ k_s01_p2=-0.0334157
-+ k_s01_s03=-0.257628
-+ k_s01_s04=-0.145422
-+ k_s01_s06=0.142233
-+ k_s01_s07=0.273103
-+ k_s01_s10=-0.717386
-+ k_s01_s11=-0.173653
-+ k_s01_s13=0.154571
-+ k_s01_s14=0.542275
-+ k_s01_s16=-0.2713
-+ k_s01_s17=-0.132804
-+ k_s02_s05=-0.0208275
-+ k_s02_s08=-0.511316
-+ k_s02_s09=-0.511316
-+ k_s02_s12=0.0169865
-+ k_s02_s15=0.414932
-+ k_s03_lead=0.148627
-+ k_s03_mid=0.330644
-+ k_s03_p2=0.034134
-+ k_s03_s04=0.194368
-+ k_s03_s06=-0.172562
-+ k_s03_s07=-0.716724
-+ k_s03_s10=0.272814
-+ k_s03_s11=0.140754
-+ k_s03_s13=-0.132277
-+ k_s03_s14=-0.270606
-+ k_s03_s16=0.541415
-+ k_s03_s17=0.151876
-+ k_s04_lead=0.0431894
-+ k_s04_mid=0.364305
-+ k_s04_p2=0.129794
-+ k_s04_s06=-0.71887
-+ k_s04_s07=-0.196322
-+ k_s04_s10=0.150119
-+ k_s04_s11=0.272577
-+ k_s04_s13=-0.271793
-+ k_s04_s14=-0.146824
-+ k_s04_s16=0.185681
-+ k_s04_s17=0.546898
-+ k_s05_s08=0.015077
-+ k_s05_s09=0.0149537
-+ k_s05_s12=-0.0521923
-+ k_s05_s15=-0.015976
-+ k_s06_lead=-0.0409977
-+ k_s06_mid=-0.396953
-+ k_s06_p2=-0.141306
-+ k_s06_s07=0.184063
-+ k_s06_s10=-0.147028
-+ k_s06_s11=-0.292953
-+ k_s06_s13=0.294908
-+ k_s06_s14=0.143998
-+ k_s06_s16=-0.180916
-+ k_s06_s17=-0.750063
-+ k_s07_lead=-0.154263
-+ k_s07_mid=-0.36935
-+ k_s07_p2=-0.0336502
-+ k_s07_s10=-0.293671
-+ k_s07_s11=-0.145886
-+ k_s07_s13=0.137168
-+ k_s07_s14=0.29469
-+ k_s07_s16=-0.748057
-+ k_s07_s17=-0.159392
-+ k_s08_s09=0.320757
-+ k_s08_s12=-0.0122088
-+ k_s08_s15=-0.533641
-+ k_s09_s12=-0.012284
-+ k_s09_s15=-0.533641
-+ k_s10_lead=0.154119
-+ k_s10_mid=0.370078
-+ k_s10_p2=0.0330437
-+ k_s10_s11=0.183914
-+ k_s10_s13=-0.161966
-+ k_s10_s14=-0.748568
-+ k_s10_s16=0.295129
-+ k_s10_s17=0.137184
-+ k_s11_lead=0.0409029
-+ k_s11_mid=0.396808
-+ k_s11_p2=0.0911015
-+ k_s11_s13=-0.750913
-+ k_s11_s14=-0.177267
-+ k_s11_s16=0.143993
-+ k_s11_s17=0.295455
-+ k_s12_s15=0.0130301
-+ k_s13_lead=-0.0377767
-+ k_s13_mid=-0.407028
-+ k_s13_p2=-0.0905221
-+ k_s13_s14=0.161672
-+ k_s13_s16=-0.135525
-+ k_s13_s17=-0.299708
-+ k_s14_lead=-0.148266
-+ k_s14_mid=-0.384998
-+ k_s14_p2=-0.0313202
-+ k_s14_s16=-0.298869
-+ k_s14_s17=-0.134313
-+ k_s16_lead=0.148123
-+ k_s16_mid=0.385761
-+ k_s16_p2=0.0319607
-+ k_s16_s17=0.161567
-+ k_s17_lead=0.0376954
-+ k_s17_mid=0.406905
-+ k_s17_p2=0.148807
-+ c_p1_s11=0
-+ c_s00_s10=3.15251e-16
-+ c_s00_s11=1.19345e-14
-+ c_s01_s10=1.17093e-14
-+ c_s01_s11=0
-+ c_s02_s07=2.3227e-16
-+ c_s02_s08=1.80184e-15
-+ c_s02_s09=1.80184e-15
-+ c_s02_s10=2.3227e-16
-+ c_s02_lead=7.95277e-16
++ l_s13=9.64462e-11
++ r_s13=0.356125
++ rs1_s13=0.494778
++ ls1_s13=6.12785e-12
++ rs2_s13=1.20008
++ ls2_s13=2.85205e-12
++ l_s14=9.61194e-11
++ r_s14=0.356125
++ rs1_s14=0.502032
++ ls1_s14=6.27346e-12
++ rs2_s14=1.21893
++ ls2_s14=2.91723e-12
++ l_s15=2.20738e-12
++ r_s15=0.022
++ rs1_s15=0.018247
++ ls1_s15=1.66012e-13
++ rs2_s15=0.0431703
++ ls2_s15=8.66718e-14
++ l_s16=9.29935e-11
++ r_s16=0.182875
++ rs1_s16=0.222294
++ ls1_s16=3.33455e-12
++ rs2_s16=0.582744
++ ls2_s16=1.57858e-12
++ l_s17=9.29148e-11
++ r_s17=0.182875
++ rs1_s17=0.225535
++ ls1_s17=3.38404e-12
++ rs2_s17=0.588178
++ ls2_s17=1.59557e-12
++ l_p2=2.95361e-12
++ r_p2=0.03
++ rs1_p2=0.0112367
++ ls1_p2=1.37647e-13
++ rs2_p2=0.0580991
++ ls2_p2=1.44125e-13
++ rv_p2=0.0916667
++ l_lead=6.88699e-13
++ r_lead=0.011
++ rs1_lead=0.00946619
++ ls1_lead=8.76784e-14
++ rs2_lead=0.0225669
++ ls2_lead=4.57665e-14
++ l_mid=3.06008e-12
++ r_mid=0.0275
++ rs1_mid=0.0265033
++ ls1_mid=2.53029e-13
++ rs2_mid=0.0621435
++ ls2_mid=1.27459e-13
++ k_lead_mid=0.469664
++ k_p1_lead=0.0102852
++ k_p1_mid=0.0118959
++ k_p1_p2=-0.0563865
++ k_p1_s00=0.187966
++ k_p1_s01=0.0407084
++ k_p1_s03=-0.038523
++ k_p1_s04=-0.139059
++ k_p1_s06=0.124333
++ k_p1_s07=0.0361328
++ k_p1_s10=-0.0351349
++ k_p1_s11=-0.0868235
++ k_p1_s13=0.0885421
++ k_p1_s14=0.0371876
++ k_p1_s16=-0.0387681
++ k_p1_s17=-0.0896184
++ k_p2_lead=-0.0102852
++ k_p2_mid=-0.0118959
++ k_s00_lead=0.0341915
++ k_s00_mid=0.0391189
++ k_s00_p2=-0.0896184
++ k_s00_s01=0.195138
++ k_s00_s03=-0.174431
++ k_s00_s04=-0.715488
++ k_s00_s06=0.546172
++ k_s00_s07=0.162935
++ k_s00_s10=-0.137236
++ k_s00_s11=-0.270706
++ k_s00_s13=0.270682
++ k_s00_s14=0.141864
++ k_s00_s16=-0.144418
++ k_s00_s17=-0.255318
++ k_s01_lead=0.109849
++ k_s01_mid=0.119505
++ k_s01_p2=-0.0387681
++ k_s01_s03=-0.719521
++ k_s01_s04=-0.195069
++ k_s01_s06=0.172223
++ k_s01_s07=0.546944
++ k_s01_s10=-0.270686
++ k_s01_s11=-0.141554
++ k_s01_s13=0.14889
++ k_s01_s14=0.271342
++ k_s01_s16=-0.255102
++ k_s01_s17=-0.144418
++ k_s02_s05=0.009142
++ k_s02_s08=0.203522
++ k_s02_s09=0.0970062
++ k_s02_s12=0.00900699
++ k_s02_s15=0.0559353
++ k_s03_lead=-0.121637
++ k_s03_mid=-0.1291
++ k_s03_p2=0.0371876
++ k_s03_s04=0.184563
++ k_s03_s06=-0.165152
++ k_s03_s07=-0.750202
++ k_s03_s10=0.294001
++ k_s03_s11=0.138978
++ k_s03_s13=-0.146473
++ k_s03_s14=-0.292177
++ k_s03_s16=0.271342
++ k_s03_s17=0.141864
++ k_s04_lead=-0.0337567
++ k_s04_mid=-0.0385672
++ k_s04_p2=0.0885421
++ k_s04_s06=-0.750291
++ k_s04_s07=-0.174281
++ k_s04_s10=0.142259
++ k_s04_s11=0.293784
++ k_s04_s13=-0.291188
++ k_s04_s14=-0.146473
++ k_s04_s16=0.14889
++ k_s04_s17=0.270682
++ k_s05_s08=0.0104565
++ k_s05_s09=0.0104042
++ k_s05_s12=0.0497171
++ k_s05_s15=0.00900699
++ k_s06_lead=0.0313798
++ k_s06_mid=0.0358509
++ k_s06_p2=-0.0868235
++ k_s06_s07=0.162045
++ k_s06_s10=-0.135039
++ k_s06_s11=-0.298548
++ k_s06_s13=0.293784
++ k_s06_s14=0.138978
++ k_s06_s16=-0.141554
++ k_s06_s17=-0.270706
++ k_s07_lead=0.118493
++ k_s07_mid=0.12259
++ k_s07_p2=-0.0351349
++ k_s07_s10=-0.298139
++ k_s07_s11=-0.135039
++ k_s07_s13=0.142259
++ k_s07_s14=0.294001
++ k_s07_s16=-0.270686
++ k_s07_s17=-0.137236
++ k_s08_s09=0.28635
++ k_s08_s12=0.0104042
++ k_s08_s15=0.0970062
++ k_s09_s12=0.0104565
++ k_s09_s15=0.203522
++ k_s10_lead=-0.118493
++ k_s10_mid=-0.12259
++ k_s10_p2=0.0361328
++ k_s10_s11=0.162045
++ k_s10_s13=-0.174281
++ k_s10_s14=-0.750202
++ k_s10_s16=0.546944
++ k_s10_s17=0.162935
++ k_s11_lead=-0.0313798
++ k_s11_mid=-0.0358509
++ k_s11_p2=0.124333
++ k_s11_s13=-0.750291
++ k_s11_s14=-0.165152
++ k_s11_s16=0.172223
++ k_s11_s17=0.546172
++ k_s12_s15=0.009142
++ k_s13_lead=0.0337567
++ k_s13_mid=0.0385672
++ k_s13_p2=-0.139059
++ k_s13_s14=0.184563
++ k_s13_s16=-0.195069
++ k_s13_s17=-0.715488
++ k_s14_lead=0.121637
++ k_s14_mid=0.1291
++ k_s14_p2=-0.038523
++ k_s14_s16=-0.719521
++ k_s14_s17=-0.174431
++ k_s16_lead=-0.109849
++ k_s16_mid=-0.119505
++ k_s16_p2=0.0407084
++ k_s16_s17=0.195138
++ k_s17_lead=-0.0341915
++ k_s17_mid=-0.0391189
++ k_s17_p2=0.187966
++ c_s00_s03=0
++ c_s00_s04=1.14413e-14
++ c_s01_s03=1.18467e-14
++ c_s01_s04=3.15311e-16
 + c_s03_s06=0
-+ c_s03_s07=1.16192e-14
-+ c_s04_s06=1.19795e-14
-+ c_s04_s07=3.60287e-16
-+ c_s06_s16=3.06487e-16
-+ c_s06_s17=1.134e-14
-+ c_s06_p2=0
-+ c_s07_s15=0
-+ c_s07_s16=1.11211e-14
-+ c_s07_s17=0
-+ c_s08_s15=1.40475e-15
-+ c_s08_s16=1.1588e-16
-+ c_s09_s14=1.1588e-16
-+ c_s09_s15=1.40475e-15
-+ c_s10_s13=0
-+ c_s10_s14=1.11649e-14
-+ c_s10_s15=0
-+ c_s11_s13=1.13838e-14
-+ c_s11_s14=2.18919e-16
-+ c_s15_lead=8.01693e-16
-+ cg_p1=1.33244e-15
-+ cg_s00=1.00512e-14
-+ cg_s01=9.34471e-15
-+ cg_s02=3.44017e-15
-+ cg_s03=9.16836e-15
-+ cg_s04=8.99467e-15
-+ cg_s05=1.4965e-16
-+ cg_s06=2.84604e-15
-+ cg_s07=2.78953e-15
-+ cg_s08=9.89883e-16
-+ cg_s09=9.89883e-16
-+ cg_s10=2.80005e-15
-+ cg_s11=2.83975e-15
-+ cg_s12=1.3501e-16
-+ cg_s13=5.57679e-15
-+ cg_s14=5.46371e-15
-+ cg_s15=1.18231e-15
-+ cg_s16=5.48532e-15
-+ cg_s17=6.32298e-15
-+ cg_p2=9.401e-16
-+ cg_lead=9.89883e-16
-+ cg_mid=2.08385e-14
++ c_s03_s07=1.11926e-14
++ c_s03_s08=0
++ c_s04_s06=1.13243e-14
++ c_s04_s07=1.31678e-16
++ c_s08_mid=2.28465e-16
++ c_s09_s14=0
++ c_s09_mid=2.28465e-16
++ c_s10_s13=1.31678e-16
++ c_s10_s14=1.11926e-14
++ c_s11_s13=1.13243e-14
++ c_s11_s14=0
++ c_s13_s16=3.15311e-16
++ c_s13_s17=1.14413e-14
++ c_s14_s16=1.18467e-14
++ c_s14_s17=0
++ cg_p1=1.36763e-15
++ cg_s00=1.0026e-14
++ cg_s01=8.97771e-15
++ cg_s02=1.5068e-16
++ cg_s03=2.92921e-15
++ cg_s04=2.80583e-15
++ cg_s05=1.3713e-16
++ cg_s06=5.53632e-15
++ cg_s07=5.47889e-15
++ cg_s08=8.2228e-16
++ cg_s09=8.2228e-16
++ cg_s10=5.47889e-15
++ cg_s11=5.53632e-15
++ cg_s12=1.3713e-16
++ cg_s13=2.80583e-15
++ cg_s14=2.92921e-15
++ cg_s15=1.5068e-16
++ cg_s16=8.87014e-15
++ cg_s17=9.90726e-15
++ cg_p2=1.3656e-15
++ cg_lead=8.2228e-16
++ cg_mid=8.9011e-16
 Rvp1 la p1_v {rv_p1}
 Rp1 p1_v p1_0 {r_p1*metal_scale}
 Lp1 p1_0 p1_1 {l_p1}
@@ -452,8 +441,7 @@ Rp2_skin1 p2_1 p2_2 {rs1_p2*metal_scale}
 Lp2_skin1 p2_1 p2_2 {ls1_p2}
 Rp2_skin2 p2_2 lb {rs2_p2*metal_scale}
 Lp2_skin2 p2_2 lb {ls2_p2}
-Rvlead lc_node lead_v {rv_lead}
-Rlead lead_v lead_0 {r_lead*metal_scale}
+Rlead lc_node lead_0 {r_lead*metal_scale}
 Llead lead_0 lead_1 {l_lead}
 Rlead_skin1 lead_1 lead_2 {rs1_lead*metal_scale}
 Llead_skin1 lead_1 lead_2 {ls1_lead}
@@ -600,46 +588,22 @@ Ks16_s17 Ls16 Ls17 {k_s16_s17}
 Ks17_lead Ls17 Llead {k_s17_lead}
 Ks17_mid Ls17 Lmid {k_s17_mid}
 Ks17_p2 Ls17 Lp2 {k_s17_p2}
-Cp1_s11_1 la n12 {c_p1_s11/2}
-Rp1_s11_1_loss la n12 r={1/(2*pi*tan_delta*c_p1_s11/2*hertz+1e-12)}
-Cp1_s11_2 la_strip n12 {c_p1_s11/2}
-Rp1_s11_2_loss la_strip n12 r={1/(2*pi*tan_delta*c_p1_s11/2*hertz+1e-12)}
-Cs00_s10_1 la_strip n11 {c_s00_s10/2}
-Rs00_s10_1_loss la_strip n11 r={1/(2*pi*tan_delta*c_s00_s10/2*hertz+1e-12)}
-Cs00_s10_2 n1 n11 {c_s00_s10/2}
-Rs00_s10_2_loss n1 n11 r={1/(2*pi*tan_delta*c_s00_s10/2*hertz+1e-12)}
-Cs00_s11_1 la_strip n12 {c_s00_s11/2}
-Rs00_s11_1_loss la_strip n12 r={1/(2*pi*tan_delta*c_s00_s11/2*hertz+1e-12)}
-Cs00_s11_2 n1 n11 {c_s00_s11/2}
-Rs00_s11_2_loss n1 n11 r={1/(2*pi*tan_delta*c_s00_s11/2*hertz+1e-12)}
-Cs01_s10_1 n1 n11 {c_s01_s10/2}
-Rs01_s10_1_loss n1 n11 r={1/(2*pi*tan_delta*c_s01_s10/2*hertz+1e-12)}
-Cs01_s10_2 n2 n10 {c_s01_s10/2}
-Rs01_s10_2_loss n2 n10 r={1/(2*pi*tan_delta*c_s01_s10/2*hertz+1e-12)}
-Cs01_s11_1 n1 n11 {c_s01_s11/2}
-Rs01_s11_1_loss n1 n11 r={1/(2*pi*tan_delta*c_s01_s11/2*hertz+1e-12)}
-Cs01_s11_2 n2 n11 {c_s01_s11/2}
-Rs01_s11_2_loss n2 n11 r={1/(2*pi*tan_delta*c_s01_s11/2*hertz+1e-12)}
-Cs02_s07_1 n2 n8 {c_s02_s07/2}
-Rs02_s07_1_loss n2 n8 r={1/(2*pi*tan_delta*c_s02_s07/2*hertz+1e-12)}
-Cs02_s07_2 n3 n8 {c_s02_s07/2}
-Rs02_s07_2_loss n3 n8 r={1/(2*pi*tan_delta*c_s02_s07/2*hertz+1e-12)}
-Cs02_s08_1 n2 lc_node {c_s02_s08/2}
-Rs02_s08_1_loss n2 lc_node r={1/(2*pi*tan_delta*c_s02_s08/2*hertz+1e-12)}
-Cs02_s08_2 n3 n8 {c_s02_s08/2}
-Rs02_s08_2_loss n3 n8 r={1/(2*pi*tan_delta*c_s02_s08/2*hertz+1e-12)}
-Cs02_s09_1 n2 n10 {c_s02_s09/2}
-Rs02_s09_1_loss n2 n10 r={1/(2*pi*tan_delta*c_s02_s09/2*hertz+1e-12)}
-Cs02_s09_2 n3 lc_node {c_s02_s09/2}
-Rs02_s09_2_loss n3 lc_node r={1/(2*pi*tan_delta*c_s02_s09/2*hertz+1e-12)}
-Cs02_s10_1 n2 n10 {c_s02_s10/2}
-Rs02_s10_1_loss n2 n10 r={1/(2*pi*tan_delta*c_s02_s10/2*hertz+1e-12)}
-Cs02_s10_2 n3 n10 {c_s02_s10/2}
-Rs02_s10_2_loss n3 n10 r={1/(2*pi*tan_delta*c_s02_s10/2*hertz+1e-12)}
-Cs02_lead_1 n2 lc_node {c_s02_lead/2}
-Rs02_lead_1_loss n2 lc_node r={1/(2*pi*tan_delta*c_s02_lead/2*hertz+1e-12)}
-Cs02_lead_2 n3 lc_node {c_s02_lead/2}
-Rs02_lead_2_loss n3 lc_node r={1/(2*pi*tan_delta*c_s02_lead/2*hertz+1e-12)}
+Cs00_s03_1 la_strip n4 {c_s00_s03/2}
+Rs00_s03_1_loss la_strip n4 r={1/(2*pi*tan_delta*c_s00_s03/2*hertz+1e-12)}
+Cs00_s03_2 n1 n4 {c_s00_s03/2}
+Rs00_s03_2_loss n1 n4 r={1/(2*pi*tan_delta*c_s00_s03/2*hertz+1e-12)}
+Cs00_s04_1 la_strip n5 {c_s00_s04/2}
+Rs00_s04_1_loss la_strip n5 r={1/(2*pi*tan_delta*c_s00_s04/2*hertz+1e-12)}
+Cs00_s04_2 n1 n4 {c_s00_s04/2}
+Rs00_s04_2_loss n1 n4 r={1/(2*pi*tan_delta*c_s00_s04/2*hertz+1e-12)}
+Cs01_s03_1 n1 n4 {c_s01_s03/2}
+Rs01_s03_1_loss n1 n4 r={1/(2*pi*tan_delta*c_s01_s03/2*hertz+1e-12)}
+Cs01_s03_2 n2 n3 {c_s01_s03/2}
+Rs01_s03_2_loss n2 n3 r={1/(2*pi*tan_delta*c_s01_s03/2*hertz+1e-12)}
+Cs01_s04_1 n1 n4 {c_s01_s04/2}
+Rs01_s04_1_loss n1 n4 r={1/(2*pi*tan_delta*c_s01_s04/2*hertz+1e-12)}
+Cs01_s04_2 n2 n4 {c_s01_s04/2}
+Rs01_s04_2_loss n2 n4 r={1/(2*pi*tan_delta*c_s01_s04/2*hertz+1e-12)}
 Cs03_s06_1 n3 n7 {c_s03_s06/2}
 Rs03_s06_1_loss n3 n7 r={1/(2*pi*tan_delta*c_s03_s06/2*hertz+1e-12)}
 Cs03_s06_2 n4 n7 {c_s03_s06/2}
@@ -648,6 +612,10 @@ Cs03_s07_1 n3 n8 {c_s03_s07/2}
 Rs03_s07_1_loss n3 n8 r={1/(2*pi*tan_delta*c_s03_s07/2*hertz+1e-12)}
 Cs03_s07_2 n4 n7 {c_s03_s07/2}
 Rs03_s07_2_loss n4 n7 r={1/(2*pi*tan_delta*c_s03_s07/2*hertz+1e-12)}
+Cs03_s08_1 n3 n8 {c_s03_s08/2}
+Rs03_s08_1_loss n3 n8 r={1/(2*pi*tan_delta*c_s03_s08/2*hertz+1e-12)}
+Cs03_s08_2 n4 n8 {c_s03_s08/2}
+Rs03_s08_2_loss n4 n8 r={1/(2*pi*tan_delta*c_s03_s08/2*hertz+1e-12)}
 Cs04_s06_1 n4 n7 {c_s04_s06/2}
 Rs04_s06_1_loss n4 n7 r={1/(2*pi*tan_delta*c_s04_s06/2*hertz+1e-12)}
 Cs04_s06_2 n5 n6 {c_s04_s06/2}
@@ -656,46 +624,18 @@ Cs04_s07_1 n4 n7 {c_s04_s07/2}
 Rs04_s07_1_loss n4 n7 r={1/(2*pi*tan_delta*c_s04_s07/2*hertz+1e-12)}
 Cs04_s07_2 n5 n7 {c_s04_s07/2}
 Rs04_s07_2_loss n5 n7 r={1/(2*pi*tan_delta*c_s04_s07/2*hertz+1e-12)}
-Cs06_s16_1 n6 n17 {c_s06_s16/2}
-Rs06_s16_1_loss n6 n17 r={1/(2*pi*tan_delta*c_s06_s16/2*hertz+1e-12)}
-Cs06_s16_2 n7 n17 {c_s06_s16/2}
-Rs06_s16_2_loss n7 n17 r={1/(2*pi*tan_delta*c_s06_s16/2*hertz+1e-12)}
-Cs06_s17_1 n6 lb_strip {c_s06_s17/2}
-Rs06_s17_1_loss n6 lb_strip r={1/(2*pi*tan_delta*c_s06_s17/2*hertz+1e-12)}
-Cs06_s17_2 n7 n17 {c_s06_s17/2}
-Rs06_s17_2_loss n7 n17 r={1/(2*pi*tan_delta*c_s06_s17/2*hertz+1e-12)}
-Cs06_p2_1 n6 lb_strip {c_s06_p2/2}
-Rs06_p2_1_loss n6 lb_strip r={1/(2*pi*tan_delta*c_s06_p2/2*hertz+1e-12)}
-Cs06_p2_2 n7 lb_strip {c_s06_p2/2}
-Rs06_p2_2_loss n7 lb_strip r={1/(2*pi*tan_delta*c_s06_p2/2*hertz+1e-12)}
-Cs07_s15_1 n7 n16 {c_s07_s15/2}
-Rs07_s15_1_loss n7 n16 r={1/(2*pi*tan_delta*c_s07_s15/2*hertz+1e-12)}
-Cs07_s15_2 n8 n16 {c_s07_s15/2}
-Rs07_s15_2_loss n8 n16 r={1/(2*pi*tan_delta*c_s07_s15/2*hertz+1e-12)}
-Cs07_s16_1 n7 n17 {c_s07_s16/2}
-Rs07_s16_1_loss n7 n17 r={1/(2*pi*tan_delta*c_s07_s16/2*hertz+1e-12)}
-Cs07_s16_2 n8 n16 {c_s07_s16/2}
-Rs07_s16_2_loss n8 n16 r={1/(2*pi*tan_delta*c_s07_s16/2*hertz+1e-12)}
-Cs07_s17_1 n7 n17 {c_s07_s17/2}
-Rs07_s17_1_loss n7 n17 r={1/(2*pi*tan_delta*c_s07_s17/2*hertz+1e-12)}
-Cs07_s17_2 n8 n17 {c_s07_s17/2}
-Rs07_s17_2_loss n8 n17 r={1/(2*pi*tan_delta*c_s07_s17/2*hertz+1e-12)}
-Cs08_s15_1 n8 n16 {c_s08_s15/2}
-Rs08_s15_1_loss n8 n16 r={1/(2*pi*tan_delta*c_s08_s15/2*hertz+1e-12)}
-Cs08_s15_2 lc_node n15 {c_s08_s15/2}
-Rs08_s15_2_loss lc_node n15 r={1/(2*pi*tan_delta*c_s08_s15/2*hertz+1e-12)}
-Cs08_s16_1 n8 n16 {c_s08_s16/2}
-Rs08_s16_1_loss n8 n16 r={1/(2*pi*tan_delta*c_s08_s16/2*hertz+1e-12)}
-Cs08_s16_2 lc_node n16 {c_s08_s16/2}
-Rs08_s16_2_loss lc_node n16 r={1/(2*pi*tan_delta*c_s08_s16/2*hertz+1e-12)}
+Cs08_mid_1 n8 lc_stub {c_s08_mid/2}
+Rs08_mid_1_loss n8 lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
+Cs08_mid_2 lc_node lc_stub {c_s08_mid/2}
+Rs08_mid_2_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
 Cs09_s14_1 lc_node n15 {c_s09_s14/2}
 Rs09_s14_1_loss lc_node n15 r={1/(2*pi*tan_delta*c_s09_s14/2*hertz+1e-12)}
 Cs09_s14_2 n10 n15 {c_s09_s14/2}
 Rs09_s14_2_loss n10 n15 r={1/(2*pi*tan_delta*c_s09_s14/2*hertz+1e-12)}
-Cs09_s15_1 lc_node n15 {c_s09_s15/2}
-Rs09_s15_1_loss lc_node n15 r={1/(2*pi*tan_delta*c_s09_s15/2*hertz+1e-12)}
-Cs09_s15_2 n10 n15 {c_s09_s15/2}
-Rs09_s15_2_loss n10 n15 r={1/(2*pi*tan_delta*c_s09_s15/2*hertz+1e-12)}
+Cs09_mid_1 lc_node lc_stub {c_s09_mid/2}
+Rs09_mid_1_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
+Cs09_mid_2 n10 lc_stub {c_s09_mid/2}
+Rs09_mid_2_loss n10 lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
 Cs10_s13_1 n10 n14 {c_s10_s13/2}
 Rs10_s13_1_loss n10 n14 r={1/(2*pi*tan_delta*c_s10_s13/2*hertz+1e-12)}
 Cs10_s13_2 n11 n14 {c_s10_s13/2}
@@ -704,10 +644,6 @@ Cs10_s14_1 n10 n15 {c_s10_s14/2}
 Rs10_s14_1_loss n10 n15 r={1/(2*pi*tan_delta*c_s10_s14/2*hertz+1e-12)}
 Cs10_s14_2 n11 n14 {c_s10_s14/2}
 Rs10_s14_2_loss n11 n14 r={1/(2*pi*tan_delta*c_s10_s14/2*hertz+1e-12)}
-Cs10_s15_1 n10 n15 {c_s10_s15/2}
-Rs10_s15_1_loss n10 n15 r={1/(2*pi*tan_delta*c_s10_s15/2*hertz+1e-12)}
-Cs10_s15_2 n11 n15 {c_s10_s15/2}
-Rs10_s15_2_loss n11 n15 r={1/(2*pi*tan_delta*c_s10_s15/2*hertz+1e-12)}
 Cs11_s13_1 n11 n14 {c_s11_s13/2}
 Rs11_s13_1_loss n11 n14 r={1/(2*pi*tan_delta*c_s11_s13/2*hertz+1e-12)}
 Cs11_s13_2 n12 n13 {c_s11_s13/2}
@@ -716,10 +652,22 @@ Cs11_s14_1 n11 n14 {c_s11_s14/2}
 Rs11_s14_1_loss n11 n14 r={1/(2*pi*tan_delta*c_s11_s14/2*hertz+1e-12)}
 Cs11_s14_2 n12 n14 {c_s11_s14/2}
 Rs11_s14_2_loss n12 n14 r={1/(2*pi*tan_delta*c_s11_s14/2*hertz+1e-12)}
-Cs15_lead_1 n15 lc_node {c_s15_lead/2}
-Rs15_lead_1_loss n15 lc_node r={1/(2*pi*tan_delta*c_s15_lead/2*hertz+1e-12)}
-Cs15_lead_2 n16 lc_node {c_s15_lead/2}
-Rs15_lead_2_loss n16 lc_node r={1/(2*pi*tan_delta*c_s15_lead/2*hertz+1e-12)}
+Cs13_s16_1 n13 n17 {c_s13_s16/2}
+Rs13_s16_1_loss n13 n17 r={1/(2*pi*tan_delta*c_s13_s16/2*hertz+1e-12)}
+Cs13_s16_2 n14 n17 {c_s13_s16/2}
+Rs13_s16_2_loss n14 n17 r={1/(2*pi*tan_delta*c_s13_s16/2*hertz+1e-12)}
+Cs13_s17_1 n13 lb_strip {c_s13_s17/2}
+Rs13_s17_1_loss n13 lb_strip r={1/(2*pi*tan_delta*c_s13_s17/2*hertz+1e-12)}
+Cs13_s17_2 n14 n17 {c_s13_s17/2}
+Rs13_s17_2_loss n14 n17 r={1/(2*pi*tan_delta*c_s13_s17/2*hertz+1e-12)}
+Cs14_s16_1 n14 n17 {c_s14_s16/2}
+Rs14_s16_1_loss n14 n17 r={1/(2*pi*tan_delta*c_s14_s16/2*hertz+1e-12)}
+Cs14_s16_2 n15 n16 {c_s14_s16/2}
+Rs14_s16_2_loss n15 n16 r={1/(2*pi*tan_delta*c_s14_s16/2*hertz+1e-12)}
+Cs14_s17_1 n14 n17 {c_s14_s17/2}
+Rs14_s17_1_loss n14 n17 r={1/(2*pi*tan_delta*c_s14_s17/2*hertz+1e-12)}
+Cs14_s17_2 n15 n17 {c_s14_s17/2}
+Rs14_s17_2_loss n15 n17 r={1/(2*pi*tan_delta*c_s14_s17/2*hertz+1e-12)}
 Cgp1_1 la sub {cg_p1/2}
 Rgp1_1_loss la sub r={1/(2*pi*tan_delta*cg_p1/2*hertz+1e-12)}
 Cgp1_2 la_strip sub {cg_p1/2}

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from budrf import extract
-from budrf.primitives.folded_line import TABLE_I, FoldedLine
+from budrf.primitives.folded_line import TABLE_I, FoldedLine, NestedLine
 from closed_forms import grover_bar
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -17,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # Magic's capacitors
 def test_capacitors_are_read():
     text = "* magic\n.subckt folded_line P1 P2\nC0 P1 GND 12.5f\nC1 s00 s11 0.7fF\n.ends\n"
-    assert extract.read_capacitors(text) == [("P1", "GND", pytest.approx(12.5e-15)), ("s00", "s11", pytest.approx(0.7e-15))]
+    assert extract.read_capacitors(text) == [("P1", "GND", pytest.approx(12.5e-15, rel=1e-9, abs=0)), ("s00", "s11", pytest.approx(0.7e-15, rel=1e-9, abs=0))]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -70,10 +70,10 @@ def test_midpoint_line_matches_hand_values():
     text = extract.midpoint_line_model(40, 4)
     assert text.startswith(".subckt inductor2 la lb sub ")
     # Hand values: 23.80 pH by Grover, and 10 squares at the typical 11 mohm of TopMetal2
-    assert grover_bar(40, 4, 3) == pytest.approx(23.80e-12, rel=2e-3)
+    assert grover_bar(40, 4, 3) == pytest.approx(23.80e-12, rel=2e-3, abs=0)
     low_frequency = sum(model_value(text, key) for key in ("l_s00", "ls1_s00", "ls2_s00"))
     print(f"midpoint line: {low_frequency * 1e12:.2f} pH at low frequency, {model_value(text, 'l_s00') * 1e12:.2f} pH in series")
-    assert low_frequency == pytest.approx(grover_bar(40, 4, 3), rel=0.03)
+    assert low_frequency == pytest.approx(grover_bar(40, 4, 3), rel=0.03, abs=0)
     assert model_value(text, "l_s00") < low_frequency
     assert model_value(text, "r_s00") == pytest.approx(10 * 0.011, rel=0.01)
 
@@ -117,10 +117,10 @@ def test_ground_stays_on_its_pieces():
     nets = sorted({piece.net for piece in found})
     capacitors = [(net, "GND", (index + 1) * 1e-15) for index, net in enumerate(nets)]
     result = extract.capacitances(found, capacitors, {}, row_per_um())
-    assert sum(result.piece_ground.values()) == pytest.approx(sum(c for _, _, c in capacitors))
+    assert sum(result.piece_ground.values()) == pytest.approx(sum(c for _, _, c in capacitors), rel=1e-9, abs=0)
     # Pieces of one net share its capacitance equally
-    assert result.piece_ground["s08"] == pytest.approx(result.piece_ground["lead"])
-    assert result.piece_ground["s00"] == pytest.approx(capacitors[nets.index("s00")][2])
+    assert result.piece_ground["s08"] == pytest.approx(result.piece_ground["lead"], rel=1e-9, abs=0)
+    assert result.piece_ground["s00"] == pytest.approx(capacitors[nets.index("s00")][2], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("first, second", [("s00", "s17"), ("s17", "s00")])
@@ -129,13 +129,19 @@ def test_each_piece_keeps_its_own_ground(first, second):
     capacitors = [(piece.net, "GND", 10e-15 if piece.net == first else 1e-18) for piece in found]
     result = extract.capacitances(found, capacitors, {}, row_per_um())
     print(f"ground with {first} loaded: {result.piece_ground[first]:.3g} F on it, {result.piece_ground[second]:.3g} F on {second}")
-    assert result.piece_ground[first] == pytest.approx(10e-15)
-    assert result.piece_ground[second] == pytest.approx(1e-18)
+    assert result.piece_ground[first] == pytest.approx(10e-15, rel=1e-9, abs=0)
+    assert result.piece_ground[second] == pytest.approx(1e-18, rel=1e-9, abs=0)
 
 
 # Coupling of facing pieces by hand
 def facing_length_um(d):
-    """The length over which neighbouring runs face each other across a gap Wg, from the reading of Table I."""
+    """The length over which neighbouring runs face each other across a gap Wg, in the chosen reading."""
+    # Each inner arm faces its middle arm over La, and each middle arm its outer arm over Lb
+    return 2 * (d.La + d.Lb)
+
+
+def nested_facing_length_um(d):
+    """The same length in the nested reading."""
     # Inner and middle arms, the left pair stopping under the left fold
     inner_middle = (d.La + d.Wa) + (d.La - d.Wa)
     # Middle and outer arms, the right pair stopping under the right fold
@@ -145,16 +151,18 @@ def facing_length_um(d):
     return inner_middle + middle_outer + bars
 
 
-def test_solved_coupling_matches_hand_length():
-    found = extract.pieces(FoldedLine(TABLE_I))
+@pytest.mark.parametrize("line, hand_length", [(FoldedLine(TABLE_I), facing_length_um),
+                                               (NestedLine(TABLE_I), nested_facing_length_um)])
+def test_solved_coupling_matches_hand_length(line, hand_length):
+    found = extract.pieces(line)
     capacitors = [(piece.net, "GND", 1e-15) for piece in found]
     result = extract.capacitances(found, capacitors, {}, row_per_um(coupling=100e-18))
     by_name = {piece.name: piece for piece in found}
     solved = sum(farads for pair, farads in result.coupling_capacitance.items()
                  if extract.facing(by_name[pair[0]], by_name[pair[1]]))
-    hand = facing_length_um(TABLE_I) * 100e-18
-    print(f"coupling of facing pieces: model {solved * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF")
-    assert solved == pytest.approx(hand, rel=0.02)
+    hand = hand_length(TABLE_I) * 100e-18
+    print(f"coupling of facing pieces, {line.reading} reading: model {solved * 1e15:.2f} fF, hand {hand * 1e15:.2f} fF")
+    assert solved == pytest.approx(hand, rel=0.02, abs=0)
 
 
 def test_coupling_follows_the_row_solver():
@@ -165,14 +173,14 @@ def test_coupling_follows_the_row_solver():
     facing = [pair for pair in high.coupling_capacitance if extract.facing(by_name[pair[0]], by_name[pair[1]])]
     assert facing
     for pair in facing:
-        assert high.coupling_capacitance[pair] == pytest.approx(2 * low.coupling_capacitance[pair])
+        assert high.coupling_capacitance[pair] == pytest.approx(2 * low.coupling_capacitance[pair], rel=1e-9, abs=0)
 
 
 def test_overlapping_cut_fails():
     found = extract.pieces(FoldedLine(TABLE_I))
-    found.append(extract.Piece("stray", (-31, 100, -29, 120), (-30, 100), (-30, 120), 2, "x1", "x2"))
+    found.append(extract.Piece("stray", (-31, -50, -29, -30), (-30, -50), (-30, -30), 2, "x1", "x2"))
     with pytest.raises(ValueError, match="overlap"):
-        extract.cross_section(found, found[0], 110)
+        extract.cross_section(found, found[0], -40)
 
 
 # Magic's sidewall rule by hand
@@ -197,7 +205,7 @@ CASES = ROOT / "tests" / "cases"
 def test_count_adds_top_level_and_instance_values():
     own = extract.netlist_capacitance((CASES / "count_top_and_instance.spice").read_text())
     print(f"count: {own * 1e15:.3f} fF against 10 fF by hand")
-    assert own == pytest.approx(10e-15)
+    assert own == pytest.approx(10e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("own, magic, passes", [

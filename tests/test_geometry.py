@@ -1,58 +1,109 @@
-"""Folded strip-line geometry: deck sizes and outline"""
-
-import types
+"""Folded strip-line geometry: deck sizes, outline and the reading of the tables"""
 
 import klayout.db as db
 import pytest
 
-from budrf import layers
+from budrf import extract, layers
 from budrf.cells import folded_line_cell
 from budrf.primitives import CORE_AREA_LIMIT_UM2, box, check_outline, new_layout, outline_area_um2
-from budrf.primitives.folded_line import TABLE_I, TABLE_II, TABLE_III, Dimensions, FoldedLine, deck_sizes
+from budrf.primitives.folded_line import (TABLE_I, TABLE_II, TABLE_III, Dimensions, FoldedLine, MirroredLine, NestedLine,
+                                         _sizes)
+
+TABLES = {"Table I": TABLE_I, "Table II": TABLE_II, "Table III": TABLE_III}
 
 
-def marker_width(cell, layout):
-    """The width of the inductor marker's bounding box, in um."""
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layers.IND)))
-    assert not region.is_empty(), "the cell draws no inductor marker"
-    return region.bbox().width() * layout.dbu
+def layer_region(cell, layout, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def deck_d(cell, layout):
+    """d as the kit's deck measures it: the core's extent edges that neither touch a port nor meet an edge that does."""
+    marker = layer_region(cell, layout, layers.IND)
+    assert not marker.is_empty(), "the cell draws no inductor marker"
+    core = ((layer_region(cell, layout, layers.TOPMETAL2) + layer_region(cell, layout, layers.TOPMETAL1)) & marker).merged()
+    ports = (layer_region(cell, layout, layers.IND_PIN) & core).interacting(marker.edges())
+    edges = core.extents().edges()
+    kept = edges.not_interacting(edges.interacting(ports))
+    return kept.length() * layout.dbu
 
 
 # Deck sizes
 def test_drawn_d_is_above_zero():
     layout = new_layout()
     cell = folded_line_cell(layout)
-    sizes = deck_sizes(FoldedLine(TABLE_I))
-    # Measure d as the deck does: the marker's bottom edge less the turns' strips and gaps
-    drawn = marker_width(cell, layout) - 2 * (sizes["nr_r"] - 1) * sizes["s"] - 2 * sizes["nr_r"] * sizes["w"]
+    sizes = FoldedLine().deck_sizes()
+    # Measure d as the deck does, less the strips and gaps of the turns
+    drawn = deck_d(cell, layout) - 2 * (sizes["nr_r"] - 1) * sizes["s"] - 2 * sizes["nr_r"] * sizes["w"]
     assert drawn > 0
     assert drawn == pytest.approx(sizes["d"])
+    assert sizes == {"w": 2, "s": 2, "d": 64, "nr_r": 1}
+
+
+def test_nested_reading_d_matches_the_deck():
+    layout = new_layout()
+    cell = folded_line_cell(layout, NestedLine())
+    sizes = NestedLine().deck_sizes()
+    assert deck_d(cell, layout) - 2 * sizes["s"] - 4 * sizes["w"] == pytest.approx(sizes["d"])
     assert sizes == {"w": 2, "s": 2, "d": 56, "nr_r": 2}
 
 
+def test_port_on_the_measured_edge_leaves_no_d():
+    # A planted case: LC drawn down to the bottom edge hides it, as an earlier drawing did (the deck gave d = 0)
+    layout = new_layout()
+    cell = folded_line_cell(layout)
+    d = TABLE_I
+    cell.shapes(layout.layer(*layers.IND_PIN)).insert(box(-d.Wf / 2, -d.Lb, d.Wf / 2, -d.Lb + 1))
+    cell.shapes(layout.layer(*layers.IND)).insert(box(-d.Wf / 2, -d.Lb, d.Wf / 2, -d.La))
+    assert deck_d(cell, layout) == 0
+
+
 def test_table_iii_sizes():
-    assert deck_sizes(FoldedLine(TABLE_III))["d"] == pytest.approx(56)
+    assert MirroredLine(TABLE_III).deck_sizes()["d"] == pytest.approx(64)
+    assert MirroredLine(TABLE_II).deck_sizes()["d"] == pytest.approx(44)
 
 
 def test_d_at_or_below_zero_is_refused():
-    # Bypass Dimensions.check, which refuses every nesting that could give such a d
-    flat = Dimensions(Wa=2, Wb=2, Wc=0.5, Wd=1, We=1.5, Wf=2, Wg=0.5, La=258, Lb=262, Lc=268)
+    assert _sizes(2, 2, 5, 1)["d"] == pytest.approx(1)
     with pytest.raises(ValueError, match="above zero"):
-        deck_sizes(types.SimpleNamespace(dimensions=flat))
+        _sizes(2, 2, 4, 1)
 
 
+# The chosen reading refuses a set that breaks it
 @pytest.mark.parametrize("change, message", [
     ({"Wa": 0}, "above zero"),
     ({"Wg": -1}, "above zero"),
+    ({"Wd": 21}, "one gap Wg apart"),
+    ({"Wd": 19}, "one gap Wg apart"),
+    ({"We": 27}, "one gap Wg apart"),
+    ({"Wf": 2, "Wg": 4}, "one gap Wg apart"),
+    ({"La": 4}, "longer than its fold"),
+    ({"Lb": 258}, "grow outward"),
+    ({"Lc": 262}, "grow outward"),
+    ({"Wc": 1, "Wd": 5, "We": 11}, "clear the bottom folds"),
+])
+def test_bad_dimensions_are_refused(change, message):
+    values = dict(TABLE_I.__dict__) | change
+    with pytest.raises(ValueError, match=message):
+        MirroredLine(Dimensions(**values))
+
+
+def test_captions_of_fig_5_break_table_i():
+    # Fig. 5 fixes Wf = 2 um and Wg = 4 um; with Table I's offsets the inner and middle arms would overlap
+    values = dict(TABLE_I.__dict__) | {"Wf": 2, "Wg": 4}
+    with pytest.raises(ValueError, match=r"Wc \+ Wa \+ Wg = Wd"):
+        MirroredLine.check(Dimensions(**values))
+
+
+@pytest.mark.parametrize("change, message", [
     ({"Wd": 17}, "overlap"),
     ({"We": 25}, "overlap"),
     ({"Lb": 258}, "grow outward"),
     ({"Lc": 262}, "grow outward"),
 ])
-def test_bad_dimensions_are_refused(change, message):
+def test_nested_reading_refuses_a_broken_set(change, message):
     values = dict(TABLE_I.__dict__) | change
     with pytest.raises(ValueError, match=message):
-        Dimensions(**values).check()
+        NestedLine(Dimensions(**values))
 
 
 # Outline against the core area limit
@@ -106,39 +157,68 @@ def test_folded_line_fits():
 
 
 # Reading of Tables I to III, fixed from the text before the notch of the model is run
-def drawn_gaps(dimensions):
-    """Gaps in um between the drawn runs: left arms outer to inner, and bars outer to inner."""
-    line = FoldedLine(dimensions)
-    strip = db.Region()
+def strip_region(line):
+    region = db.Region()
     for rect in line.drawn_rects():
-        strip.insert(box(*rect))
-    strip.merge()
-    scale = 0.001
-
-    def spaces(cut):
-        across = cut.width() > cut.height()
-        boxes = [piece.bbox() for piece in (strip & db.Region(cut)).each()]
-        pieces = sorted((b.left, b.right) if across else (b.bottom, b.top) for b in boxes)
-        return [round((second[0] - first[1]) * scale, 3) for first, second in zip(pieces, pieces[1:])]
-
-    d = dimensions
-    # Cut across the left arms halfway up, and across the bars on the axis
-    arms = spaces((box(-(d.We + d.Wb) - 1, d.La / 2, 0, d.La / 2 + 0.001)))
-    bars = spaces((box(-0.5, -(d.Lc - d.La) - d.Wb - 1, 0.5, 1)))
-    return arms, bars
+        region.insert(box(*rect))
+    return region.merged()
 
 
-@pytest.mark.parametrize("name, dimensions, arm_gaps, bar_gaps, width", [
-    ("Table I", TABLE_I, [2, 2], [2, 2], 68),
-    ("Table II", TABLE_II, [2, 2], [4, 4], 48),
-    ("Table III", TABLE_III, [2, 2], [4, 4], 68),
-])
-def test_reading_of_the_tables(name, dimensions, arm_gaps, bar_gaps, width):
-    arms, bars = drawn_gaps(dimensions)
-    print(f"{name}: arms {arms} um apart, bars {bars} um apart, {2 * (dimensions.We + dimensions.Wb):g} um wide")
-    assert arms == arm_gaps
+def spaces(region, cut):
+    """Gaps in um between the pieces of a region along a thin cut."""
+    across = cut.width() > cut.height()
+    boxes = [piece.bbox() for piece in (region & db.Region(cut)).each()]
+    pieces = sorted((b.left, b.right) if across else (b.bottom, b.top) for b in boxes)
+    return [round((second[0] - first[1]) * 0.001, 3) for first, second in zip(pieces, pieces[1:])]
+
+
+def arm_length(region, x):
+    """The drawn length of the arm whose centre line is at x, along a thin cut."""
+    found = region & db.Region(box(x, -1000, x + 0.001, 1000))
+    assert found.count() == 1, f"the cut at x = {x} meets {found.count()} pieces"
+    return round(found.bbox().height() * 0.001, 3)
+
+
+def mirrored(region):
+    return region.transformed(db.Trans(db.Trans.M90))
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_chosen_reading_of_the_tables(name):
+    d = TABLES[name]
+    line = MirroredLine(d)
+    region = strip_region(line)
+    arms = spaces(region, box(-(d.We + d.Wb) - 1, -d.La / 2, 0, -d.La / 2 + 0.001))
+    lengths = [arm_length(region, -(d.Wc + d.Wa / 2)), arm_length(region, -(d.Wd + d.Wf / 2)),
+               arm_length(region, -(d.We + d.Wb / 2))]
+    print(f"{name}: arms {arms} um apart, arms {lengths} um long, {2 * (d.We + d.Wb):g} um wide")
+    # One strip, its halves mirror images, three arms a side one gap apart, La to Lc the arms' lengths
+    assert region.count() == 1
+    assert (region ^ mirrored(region)).is_empty()
+    assert arms == [d.Wg, d.Wg]
+    assert lengths == [d.La, d.Lb, d.Lc]
+
+
+def test_chosen_reading_has_equal_halves():
+    line = FoldedLine()
+    chain = [piece for piece in extract.pieces(line) if piece.name.startswith("s")]
+    half = len(chain) // 2
+    assert len(chain) == 2 * half
+    for first, second in zip(chain[:half], reversed(chain[half:])):
+        assert (first.length, first.width) == (second.length, second.width)
+        assert first.start == (-second.end[0], second.end[1])
+
+
+@pytest.mark.parametrize("name, bar_gaps", [("Table I", [2, 2]), ("Table II", [4, 4]), ("Table III", [4, 4])])
+def test_nested_reading_of_the_tables(name, bar_gaps):
+    d = TABLES[name]
+    region = strip_region(NestedLine(d))
+    arms = spaces(region, box(-(d.We + d.Wb) - 1, d.La / 2, 0, d.La / 2 + 0.001))
+    bars = spaces(region, box(-0.5, -(d.Lc - d.La) - d.Wb - 1, 0.5, 1))
+    print(f"{name}, nested: arms {arms} um apart, bars {bars} um apart")
+    assert arms == [2, 2]
     assert bars == bar_gaps
-    assert 2 * (dimensions.We + dimensions.Wb) == width
+    assert not (region ^ mirrored(region)).is_empty()
 
 
 @pytest.mark.parametrize("dimensions, outline", [(TABLE_I, 96), (TABLE_II, 76), (TABLE_III, 96)])
@@ -146,8 +226,9 @@ def test_tables_leave_14_um_each_side_of_the_papers_outline(dimensions, outline)
     assert (outline - 2 * (dimensions.We + dimensions.Wb)) / 2 == 14
 
 
-def test_reading_is_not_mirror_symmetric():
-    line = FoldedLine(TABLE_I)
-    ports = line.port_rects()
-    # LA sits on the outer left arm and LB on the inner right arm
-    assert ports["LA"][0] < -TABLE_I.We and TABLE_I.Wc <= ports["LB"][0] < TABLE_I.Wd
+def test_ports_sit_on_the_outer_arms_in_the_chosen_reading():
+    ports = FoldedLine().port_rects()
+    d = TABLE_I
+    assert ports["LA"][0] > -(d.We + d.Wb) and ports["LA"][2] < -d.We
+    assert ports["LB"] == (-ports["LA"][2], ports["LA"][1], -ports["LA"][0], ports["LA"][3])
+    assert ports["LC"][0] == -ports["LC"][2]

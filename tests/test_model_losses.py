@@ -8,11 +8,15 @@ import pytest
 import benchrun
 from budrf import extract
 from budrf.cells import folded_line_leads
-from budrf.primitives.folded_line import TABLE_I, FoldedLine
+from budrf.primitives.folded_line import TABLE_I, FoldedLine, NestedLine
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "inductors.spice"
 FREQUENCIES = (10e9, 28e9)
+
+# Squares of the Table I strip along its centre line, by hand: outer arm, bottom fold, middle arm, top fold, inner
+# arm and half the bar, twice
+STRIP_SQUARES = 2 * (266 / 8 + 8 / 4 + 259 / 4 + 5 / 2 + 256 / 2 + 17 / 2)
 
 
 def ground_capacitor_model(folder, tan_delta):
@@ -58,20 +62,33 @@ def test_leads_join_the_chain_at_both_ends():
     assert (by_name["lead"].second, by_name["mid"].first, by_name["mid"].second) == ("lc_stub", "lc_stub", "lc")
     assert [piece.name for piece in found if piece.name.startswith("s")] == \
         [piece.name for piece in extract.pieces(line) if piece.name.startswith("s")]
-    # Hand values: 262 um of TopMetal2 from the notch floor to the MID pin, 10 um leads on TopMetal1
-    assert by_name["mid"].length == pytest.approx(262)
+    # Hand values: Lb - La = 4 um of TopMetal2 from the inner bar to the marker's edge, then 10 um to the MID pin,
+    # and 10 um leads on TopMetal1 over the 6 um pads
+    assert by_name["lead"].length == pytest.approx(4) and by_name["lead"].layer == "TopMetal2"
+    assert by_name["mid"].length == pytest.approx(10)
+    assert by_name["mid"].start == (0.0, -262) and by_name["mid"].end == (0.0, -272)
     assert by_name["p1"].length == pytest.approx(10) and by_name["p1"].width == pytest.approx(6)
-    assert by_name["p2"].width == pytest.approx(2)
+    assert by_name["p2"].width == pytest.approx(6)
 
 
 def test_via_arrays_match_a_count_by_hand():
     line = FoldedLine(TABLE_I)
     leads = folded_line_leads(line)
-    # A 6 by 8 um pad takes 3 by 4 cuts, a 2 by 8 um pad 1 by 4, a 4 by 4 um pad 2 by 2; 1.1 ohm a cut
+    # A 6 by 8 um pad takes 3 by 4 cuts at 1.1 ohm a cut; the lead to LC stays on TopMetal2
     assert leads["P1"].via_resistance == pytest.approx(1.1 / 12)
+    assert leads["P2"].via_resistance == pytest.approx(1.1 / 12)
+    lead = [piece for piece in extract.pieces(line) if piece.name == "lead"][0]
+    assert lead.via_resistance == 0
+
+
+def test_nested_reading_via_arrays_match_a_count_by_hand():
+    line = NestedLine(TABLE_I)
+    leads = folded_line_leads(line)
+    # A 2 by 8 um pad takes 1 by 4 cuts, a 4 by 4 um pad 2 by 2, at each end of the underpass
     assert leads["P2"].via_resistance == pytest.approx(1.1 / 4)
     underpass = [piece for piece in extract.pieces(line) if piece.name == "lead"][0]
     assert underpass.via_resistance == pytest.approx(2 * 1.1 / 4)
+    assert folded_line_leads(line)["MID"].rect[3] - folded_line_leads(line)["MID"].rect[1] == pytest.approx(262)
 
 
 def test_unknown_lead_fails():
@@ -84,7 +101,7 @@ def test_unknown_lead_fails():
 # Extracted instance in plain ngspice
 def test_extracted_netlist_runs_in_plain_ngspice(tmp_path):
     values = extract.subcircuit_defaults(LIBRARY.read_text())
-    sizes = {"w": 2, "s": 2, "d": 56, "nr_r": 2}
+    sizes = FoldedLine().deck_sizes()
     keys = {key: float(value) for key, value in values.items() if key not in sizes}
     cell = tmp_path / "folded_line.spice"
     cell.write_text(extract.folded_line_netlist(keys, sizes))
@@ -106,7 +123,7 @@ def test_extracted_netlist_runs_in_plain_ngspice(tmp_path):
     output = benchrun.run_bench(deck, tmp_path, [LIBRARY, cell])
     match = re.search(r"^terminal_ohm\s*=\s*(\S+)", output, re.MULTILINE)
     assert match, output
-    # Hand value: 497.5 squares of TopMetal2, the two TopMetal1 leads and their via arrays
-    hand = 497.5 * 0.011 + (10 / 6 + 10 / 2) * 0.018 + 1.1 / 12 + 1.1 / 4
+    # Hand value: 478 squares of TopMetal2 along the centre line, the two TopMetal1 leads and their via arrays
+    hand = STRIP_SQUARES * 0.011 + 2 * (10 / 6) * 0.018 + 2 * 1.1 / 12
     print(f"extracted cell: {float(match[1]):.4f} ohm pin to pin, {hand:.4f} ohm by hand")
     assert float(match[1]) == pytest.approx(hand, rel=0.005)

@@ -53,7 +53,7 @@ def low_frequency_miss(loop):
     resistance, written = loop[1e9]
     print(f"loop at 1 GHz: model {written * 1e12:.1f} pH, partial sum {partial * 1e12:.1f} pH, {resistance:.3f} ohm")
     # The ladders are fitted from 10 to 70 GHz, so the model sits a little under the DC partial sum
-    if not (written == pytest.approx(partial, rel=0.03) and written < partial):
+    if not (written == pytest.approx(partial, rel=0.03, abs=0) and written < partial):
         return f"{written * 1e12:.1f} pH at 1 GHz against the partial sum {partial * 1e12:.1f} pH"
     return None
 
@@ -67,7 +67,7 @@ def high_frequency_miss(loop):
     resistance, written = loop[28e9]
     print(f"loop at 28 GHz: model {written * 1e12:.1f} pH and {resistance:.3f} ohm, "
           f"filament solve {solved * 1e12:.1f} pH and {impedance.real:.3f} ohm with {vias:.3f} ohm of vias")
-    if not (written == pytest.approx(solved, rel=0.01) and resistance == pytest.approx(impedance.real, rel=0.05)):
+    if not (written == pytest.approx(solved, rel=0.01, abs=0) and resistance == pytest.approx(impedance.real, rel=0.05, abs=0)):
         return f"{written * 1e12:.1f} pH and {resistance:.3f} ohm at 28 GHz against {solved * 1e12:.1f} pH and {impedance.real:.3f} ohm"
     return None
 

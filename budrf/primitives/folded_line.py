@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import layers
-from . import Pin, Primitive, box, um
+from . import Primitive, box, um
 
 TOPVIA2_SIZE = 0.9
 TOPVIA2_SPACE = 1.06
@@ -14,10 +14,17 @@ TOPVIA2_ENCLOSURE = 0.5
 # Resistance of one TopVia2 cut in the kit's typical interconnect technology file (RPV)
 TOPVIA2_RESISTANCE = 1.1
 
+# Tolerance on the closure of the tables, in um
+CLOSURE = 1e-9
+
 
 @dataclasses.dataclass(frozen=True)
 class Dimensions:
-    """The widths and lengths of the folded strip-line, in um, as the paper's tables name them."""
+    """The widths and lengths of the folded strip-line, in um, as the paper's tables name them.
+
+    The set only checks that every value is above zero; what each name means is a reading of Fig. 2, and each
+    reading checks the set against its own shape (MirroredLine.check, NestedLine.check).
+    """
 
     Wa: float
     Wb: float
@@ -34,12 +41,6 @@ class Dimensions:
         for name, value in dataclasses.asdict(self).items():
             if not value > 0:
                 raise ValueError(f"dimension {name} must be above zero, not {value}")
-        if not self.Wc + self.Wa + self.Wg <= self.Wd:
-            raise ValueError("the inner and middle runs overlap (Wc + Wa + Wg > Wd)")
-        if not self.Wd + self.Wf + self.Wg <= self.We:
-            raise ValueError("the middle and outer runs overlap (Wd + Wf + Wg > We)")
-        if not self.La + self.Wa < self.Lb < self.Lc:
-            raise ValueError("the runs must grow outward (La + Wa < Lb < Lc)")
         return self
 
 
@@ -51,7 +52,7 @@ TABLE_III = Dimensions(Wa=2, Wb=8, Wc=16, Wd=20, We=26, Wf=4, Wg=2, La=258, Lb=2
 
 @dataclasses.dataclass(frozen=True)
 class Run:
-    """A straight piece of the strip on TopMetal2: its centre line, width, and the half it belongs to."""
+    """A straight piece of the strip on TopMetal2: its centre line and width."""
 
     name: str
     start: tuple
@@ -66,25 +67,283 @@ class Run:
         return min(x1, x2), min(y1, y2) - half, max(x1, x2), max(y1, y2) + half
 
 
-class FoldedLine(Primitive):
-    """A TopMetal2 strip folded into three nested U shapes that open upward, run as one spiral.
+@dataclasses.dataclass(frozen=True)
+class MidLead:
+    """The strip's own lead from the midpoint to LC: its rectangle, centre line, layer and via resistance."""
 
-    The origin is on the axis at the top edge of the inner U's bar. The strip starts at LA on the outer left
-    arm, goes round the outer U, folds into the middle U at the top right, round it, folds into the inner U at
-    the top left, and ends at LB on the inner right arm. LC is taken from the middle of the middle U's bar on
-    TopMetal1 under the inner bar, up into the opening.
+    rect: tuple
+    start: tuple
+    end: tuple
+    layer: str
+    via_resistance: float = 0.0
+
+    @property
+    def width(self):
+        x1, y1, x2, y2 = self.rect
+        return x2 - x1 if self.start[0] == self.end[0] else y2 - y1
+
+
+class Reading(Primitive):
+    """One reading of Fig. 2: the strip drawn on TopMetal2 from a set of Dimensions, with LA, LB and LC.
+
+    A reading gives the strip as runs from LA to LB, their drawn rectangles, the midpoint and its lead to LC,
+    the inductor marker and the ports. Drawing, via arrays and the test cell's leads are shared.
     """
 
     name = "folded_line"
+    reading = ""
 
     def __init__(self, dimensions=TABLE_I, pad=8.0, lead=4.0, inset=1.0, device="inductor3"):
-        self.dimensions = dimensions.check()
+        self.dimensions = self.check(dimensions)
         self.pad = pad
         self.lead = lead
         self.inset = inset
         self.device = device
 
-    # Geometry
+    @classmethod
+    def check(cls, dimensions):
+        raise NotImplementedError
+
+    # Shape, given by each reading
+    def runs(self):
+        raise NotImplementedError
+
+    def drawn_rects(self):
+        raise NotImplementedError
+
+    @property
+    def midpoint(self):
+        raise NotImplementedError
+
+    def mid_lead(self):
+        raise NotImplementedError
+
+    @property
+    def marker(self):
+        raise NotImplementedError
+
+    def port_rects(self):
+        raise NotImplementedError
+
+    def mid_exit(self):
+        """Where the test cell's MID lead leaves the strip: the x span, the y it starts at, and +1 up or -1 down."""
+        raise NotImplementedError
+
+    def extra_metal(self):
+        """Rectangles drawn besides the runs, by layer name, and the rectangles filled with TopVia2."""
+        return {"TopMetal1": [], "TopMetal2": []}, []
+
+    def deck_sizes(self):
+        raise NotImplementedError
+
+    # Shared
+    @property
+    def extent(self):
+        """The bounding box of the drawn strip on TopMetal2, in um."""
+        rects = self.drawn_rects()
+        return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+    def draw(self, layout, cell=None):
+        cell = cell or layout.create_cell(self.name)
+        extra, via_rects = self.extra_metal()
+        metal = db.Region()
+        for rect in self.drawn_rects() + extra["TopMetal2"]:
+            metal.insert(box(*rect))
+        cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(metal.merged())
+        cell.shapes(layout.layer(*layers.IND)).insert(self.marker)
+
+        # Pads under LA and LB, and the reading's own TopMetal1 and vias
+        ports = self.port_rects()
+        tm1 = cell.shapes(layout.layer(*layers.TOPMETAL1))
+        for name in ("LA", "LB"):
+            tm1.insert(box(*ports[name]))
+            self.via_array(layout, cell, ports[name])
+        for rect in extra["TopMetal1"]:
+            tm1.insert(box(*rect))
+        for rect in via_rects:
+            self.via_array(layout, cell, rect)
+
+        # Port shapes and names
+        for name, rect in ports.items():
+            cell.shapes(layout.layer(*layers.IND_PIN)).insert(box(*rect))
+            x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+            cell.shapes(layout.layer(*layers.IND_TEXT)).insert(db.Text(name, um(x), um(y)))
+        d = self.dimensions
+        _, low, _, high = self.extent
+        cell.shapes(layout.layer(*layers.TEXT)).insert(db.Text(self.device, um(-(d.We + d.Wb / 2)), um((low + high) / 2)))
+        return cell
+
+    @staticmethod
+    def via_cuts(rect):
+        """The TopVia2 cuts that fill a rectangle at the kit's size, space and enclosure, as (x, y) lower left corners."""
+        x1, y1, x2, y2 = rect
+        pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
+        inner_w = x2 - x1 - 2 * TOPVIA2_ENCLOSURE
+        inner_h = y2 - y1 - 2 * TOPVIA2_ENCLOSURE
+        if inner_w < TOPVIA2_SIZE or inner_h < TOPVIA2_SIZE:
+            raise ValueError(f"no TopVia2 fits in {rect}")
+        columns = int((inner_w - TOPVIA2_SIZE) // pitch) + 1
+        rows = int((inner_h - TOPVIA2_SIZE) // pitch) + 1
+        x0 = x1 + (x2 - x1 - (columns - 1) * pitch - TOPVIA2_SIZE) / 2
+        y0 = y1 + (y2 - y1 - (rows - 1) * pitch - TOPVIA2_SIZE) / 2
+        return [(x0 + i * pitch, y0 + j * pitch) for i in range(columns) for j in range(rows)]
+
+    @classmethod
+    def via_array(cls, layout, cell, rect):
+        """Fill a rectangle with TopVia2 cuts."""
+        shapes = cell.shapes(layout.layer(*layers.TOPVIA2))
+        for x, y in cls.via_cuts(rect):
+            shapes.insert(box(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE))
+
+    @classmethod
+    def via_resistance(cls, rect):
+        """The resistance of the TopVia2 array in a rectangle, its cuts in parallel."""
+        return TOPVIA2_RESISTANCE / len(cls.via_cuts(rect))
+
+
+def _closes(low, step, high):
+    return abs(low + step - high) <= CLOSURE
+
+
+class MirroredLine(Reading):
+    """The chosen reading: one strip folded the same way in both halves, mirror-symmetric about the axis.
+
+    Each half has three arms, outer (Wb wide, We from the axis), middle (Wf, Wd) and inner (Wa, Wc), one gap Wg
+    apart. The strip starts at LA on top of the outer left arm, runs down it, folds at the bottom into the middle
+    arm, up it, folds at the top into the inner arm, down it, and crosses the axis on the inner bar, whose centre
+    is the midpoint; the right half is the mirror image and ends at LB. La, Lb and Lc are the lengths of the
+    inner, middle and outer arms, each from edge to edge with the folds at its ends. The origin is on the axis at
+    the top edge of the top folds; LC leaves the inner bar straight down between the bottom folds, through a cut
+    in the marker.
+    """
+
+    reading = "mirrored"
+
+    @classmethod
+    def check(cls, dimensions):
+        d = dimensions.check()
+        if not _closes(d.Wc, d.Wa + d.Wg, d.Wd):
+            raise ValueError(f"the inner and middle arms must be one gap Wg apart (Wc + Wa + Wg = Wd), "
+                             f"not {d.Wc:g} + {d.Wa:g} + {d.Wg:g} against {d.Wd:g}")
+        if not _closes(d.Wd, d.Wf + d.Wg, d.We):
+            raise ValueError(f"the middle and outer arms must be one gap Wg apart (Wd + Wf + Wg = We), "
+                             f"not {d.Wd:g} + {d.Wf:g} + {d.Wg:g} against {d.We:g}")
+        if not d.La > 2 * d.Wa:
+            raise ValueError("the inner arm must be longer than its fold and the bar together (La > 2 Wa)")
+        if not d.Lb > d.Wa + d.Wf:
+            raise ValueError("the middle arm must be longer than its two folds together (Lb > Wa + Wf)")
+        if not d.La < d.Lb < d.Lc:
+            raise ValueError("the arms must grow outward (La < Lb < Lc), so that LC leaves below the inner bar "
+                             "and LA and LB sit above the top folds")
+        if not d.Wf / 2 + 2 * d.Wg <= d.Wd:
+            raise ValueError("the lead from the midpoint and the marker's cut round it must clear the bottom folds "
+                             "(Wf / 2 + 2 Wg <= Wd)")
+        return d
+
+    @property
+    def top(self):
+        """The top of the outer arms, where LA and LB sit."""
+        d = self.dimensions
+        return d.Lc - d.Lb
+
+    def runs(self):
+        d = self.dimensions
+        outer_x, middle_x, inner_x = d.We + d.Wb / 2, d.Wd + d.Wf / 2, d.Wc + d.Wa / 2
+        bottom_y, top_y, bar_y = -d.Lb + d.Wf / 2, -d.Wa / 2, -d.La + d.Wa / 2
+        left = [
+            Run("outer_left", (-outer_x, self.top), (-outer_x, bottom_y), d.Wb),
+            Run("bottom_left", (-outer_x, bottom_y), (-middle_x, bottom_y), d.Wf),
+            Run("middle_left", (-middle_x, bottom_y), (-middle_x, top_y), d.Wf),
+            Run("top_left", (-middle_x, top_y), (-inner_x, top_y), d.Wa),
+            Run("inner_left", (-inner_x, top_y), (-inner_x, bar_y), d.Wa),
+        ]
+        right = [Run(run.name.replace("left", "right"), (-run.end[0], run.end[1]), (-run.start[0], run.start[1]), run.width)
+                 for run in reversed(left)]
+        return left + [Run("inner_bar", (-inner_x, bar_y), (inner_x, bar_y), d.Wa)] + right
+
+    def drawn_rects(self):
+        """The TopMetal2 rectangles of the strip, each run grown to the outer edges of the runs it joins."""
+        d = self.dimensions
+        outer, middle, inner = d.We + d.Wb, d.Wd + d.Wf, d.Wc + d.Wa
+        left = [
+            (-outer, -d.Lb, -d.We, self.top),
+            (-outer, -d.Lb, -d.Wd, -d.Lb + d.Wf),
+            (-middle, -d.Lb, -d.Wd, 0.0),
+            (-middle, -d.Wa, -d.Wc, 0.0),
+            (-inner, -d.La, -d.Wc, 0.0),
+        ]
+        right = [(-x2, y1, -x1, y2) for x1, y1, x2, y2 in reversed(left)]
+        return left + [(-inner, -d.La, inner, -d.La + d.Wa)] + right
+
+    @property
+    def midpoint(self):
+        return 0.0, -self.dimensions.La + self.dimensions.Wa / 2
+
+    def mid_lead(self):
+        """TopMetal2 from the inner bar's lower edge straight down to the marker's bottom edge, where LC sits."""
+        d = self.dimensions
+        return MidLead((-d.Wf / 2, -d.Lb, d.Wf / 2, -d.La), (0.0, -d.La), (0.0, -d.Lb), "TopMetal2")
+
+    def extra_metal(self):
+        return {"TopMetal1": [], "TopMetal2": [self.mid_lead().rect]}, []
+
+    @property
+    def notch(self):
+        """The cut in the marker under the inner bar; LC sits on its ceiling, away from every extent edge."""
+        d = self.dimensions
+        return -(d.Wd - d.Wg), -d.Lb, d.Wd - d.Wg, -(d.La + d.Lb) / 2
+
+    @property
+    def marker(self):
+        d = self.dimensions
+        outline = db.Region(box(-(d.We + d.Wb), -d.Lb, d.We + d.Wb, self.top))
+        return outline - db.Region(box(*self.notch))
+
+    def port_rects(self):
+        d = self.dimensions
+        top = self.top
+        # Keep LC off the bottom edge, the one that the deck's d measures
+        return {"LA": (-(d.We + d.Wb) + self.inset, top - self.pad, -d.We - self.inset, top),
+                "LB": (d.We + self.inset, top - self.pad, d.We + d.Wb - self.inset, top),
+                "LC": (-d.Wf / 2, self.notch[3], d.Wf / 2, -d.La)}
+
+    def mid_exit(self):
+        d = self.dimensions
+        return -d.Wf / 2, d.Wf / 2, -d.Lb, -d.Lb, -1
+
+    def deck_sizes(self):
+        """The w, s, d and nr_r that the kit's LVS deck measures on the drawn line.
+
+        w and s are the narrowest strip and gap, nr_r counts the TopMetal2 pieces (one: the lead to LC is part of
+        the strip), and d is the bottom extent edge, the only one that neither touches a port nor meets an edge
+        that does, less 2 (nr_r - 1) s and 2 nr_r w.
+        """
+        d = self.dimensions
+        return _sizes(min(d.Wa, d.Wb, d.Wf), d.Wg, 2 * (d.We + d.Wb), 1)
+
+
+class NestedLine(Reading):
+    """The earlier reading: a strip folded into three nested U shapes that open upward, run as one spiral.
+
+    The origin is on the axis at the top edge of the inner U's bar. The strip starts at LA on the outer left
+    arm, goes round the outer U, folds into the middle U at the top right, round it, folds into the inner U at
+    the top left, and ends at LB on the inner right arm. LC is taken from the middle of the middle U's bar on
+    TopMetal1 under the inner bar, up into the opening. The halves differ, so the drawing is not mirror-symmetric.
+    """
+
+    reading = "nested"
+
+    @classmethod
+    def check(cls, dimensions):
+        d = dimensions.check()
+        if not d.Wc + d.Wa + d.Wg <= d.Wd:
+            raise ValueError("the inner and middle runs overlap (Wc + Wa + Wg > Wd)")
+        if not d.Wd + d.Wf + d.Wg <= d.We:
+            raise ValueError("the middle and outer runs overlap (Wd + Wf + Wg > We)")
+        if not d.La + d.Wa < d.Lb < d.Lc:
+            raise ValueError("the runs must grow outward (La + Wa < Lb < Lc)")
+        return d
+
     @property
     def top(self):
         return self.dimensions.La
@@ -100,7 +359,6 @@ class FoldedLine(Primitive):
         return inner, middle, outer
 
     def runs(self):
-        """The strip as centre-line pieces in order from LA to LB."""
         d = self.dimensions
         top = self.top
         (inner_low, inner_high), (middle_low, middle_high), (outer_low, outer_high) = self.bars()
@@ -164,6 +422,16 @@ class FoldedLine(Primitive):
         (_, _), (middle_low, middle_high), _ = self.bars()
         return -d.Wf / 2, middle_low, d.Wf / 2, middle_high
 
+    def mid_lead(self):
+        """The TopMetal1 underpass, with a TopVia2 array at each end."""
+        x1, y1, x2, y2 = self.underpass_rect()
+        vias = self.via_resistance(self.middle_via_rect()) + self.via_resistance(self.stub_rect())
+        return MidLead((x1, y1, x2, y2), self.midpoint, ((x1 + x2) / 2, y2), "TopMetal1", vias)
+
+    def extra_metal(self):
+        return ({"TopMetal1": [self.underpass_rect()], "TopMetal2": [self.stub_rect()]},
+                [self.middle_via_rect(), self.stub_rect()])
+
     @property
     def notch(self):
         """The cut in the marker over the opening; LC sits on its floor, away from every extent edge."""
@@ -186,74 +454,34 @@ class FoldedLine(Primitive):
                 "LB": (d.Wc, top - self.pad, d.Wc + d.Wa, top),
                 "LC": (self.stub_rect()[0], self.notch[1] - self.lead / 2, self.stub_rect()[2], self.notch[1])}
 
-    # Drawing
-    def draw(self, layout, cell=None):
-        cell = cell or layout.create_cell(self.name)
-        metal = db.Region()
-        for rect in self.drawn_rects():
-            metal.insert(box(*rect))
-        metal.insert(box(*self.stub_rect()))
-        cell.shapes(layout.layer(*layers.TOPMETAL2)).insert(metal.merged())
-        cell.shapes(layout.layer(*layers.IND)).insert(self.marker)
+    def mid_exit(self):
+        x1, _, x2, _ = self.stub_rect()
+        return x1, x2, self.notch[1], self.top, 1
 
-        # Pads under LA and LB, and the midpoint underpass
-        ports = self.port_rects()
-        tm1 = cell.shapes(layout.layer(*layers.TOPMETAL1))
-        for name in ("LA", "LB"):
-            tm1.insert(box(*ports[name]))
-            self.via_array(layout, cell, ports[name])
-        tm1.insert(box(*self.underpass_rect()))
-        self.via_array(layout, cell, self.middle_via_rect())
-        self.via_array(layout, cell, self.stub_rect())
+    def deck_sizes(self):
+        """The w, s, d and nr_r that the kit's LVS deck measures on the drawn line.
 
-        # Port shapes and names
-        for name, rect in ports.items():
-            cell.shapes(layout.layer(*layers.IND_PIN)).insert(box(*rect))
-            x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
-            cell.shapes(layout.layer(*layers.IND_TEXT)).insert(db.Text(name, um(x), um(y)))
+        w and s are the narrowest strip and gap, nr_r counts the TopMetal2 pieces (the strip and the LC stub), and
+        d is the bottom extent edge, the only one that neither touches a port nor meets an edge that does, less
+        2 (nr_r - 1) s and 2 nr_r w.
+        """
         d = self.dimensions
-        cell.shapes(layout.layer(*layers.TEXT)).insert(db.Text(self.device, um(-(d.We + d.Wb / 2)), um(self.top / 2)))
-        return cell
-
-    @staticmethod
-    def via_cuts(rect):
-        """The TopVia2 cuts that fill a rectangle at the kit's size, space and enclosure, as (x, y) lower left corners."""
-        x1, y1, x2, y2 = rect
-        pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
-        inner_w = x2 - x1 - 2 * TOPVIA2_ENCLOSURE
-        inner_h = y2 - y1 - 2 * TOPVIA2_ENCLOSURE
-        if inner_w < TOPVIA2_SIZE or inner_h < TOPVIA2_SIZE:
-            raise ValueError(f"no TopVia2 fits in {rect}")
-        columns = int((inner_w - TOPVIA2_SIZE) // pitch) + 1
-        rows = int((inner_h - TOPVIA2_SIZE) // pitch) + 1
-        x0 = x1 + (x2 - x1 - (columns - 1) * pitch - TOPVIA2_SIZE) / 2
-        y0 = y1 + (y2 - y1 - (rows - 1) * pitch - TOPVIA2_SIZE) / 2
-        return [(x0 + i * pitch, y0 + j * pitch) for i in range(columns) for j in range(rows)]
-
-    @classmethod
-    def via_array(cls, layout, cell, rect):
-        """Fill a rectangle with TopVia2 cuts."""
-        shapes = cell.shapes(layout.layer(*layers.TOPVIA2))
-        for x, y in cls.via_cuts(rect):
-            shapes.insert(box(x, y, x + TOPVIA2_SIZE, y + TOPVIA2_SIZE))
-
-    @classmethod
-    def via_resistance(cls, rect):
-        """The resistance of the TopVia2 array in a rectangle, its cuts in parallel."""
-        return TOPVIA2_RESISTANCE / len(cls.via_cuts(rect))
+        return _sizes(min(d.Wa, d.Wb, d.Wf), d.Wg, 2 * (d.We + d.Wb), 2)
 
 
-def deck_sizes(line):
-    """The w, s, d and nr_r that the kit's LVS deck measures on the drawn line.
-
-    w and s are the narrowest strip and gap, nr_r counts the TopMetal2 pieces (the strip and the LC stub), and
-    d is the bottom extent edge, the only one that no port touches, less 2 (nr_r - 1) s and 2 nr_r w.
-    """
-    d = line.dimensions
-    width = min(d.Wa, d.Wb, d.Wf)
-    space = d.Wg
-    turns = 2
-    diameter = 2 * (d.We + d.Wb) - 2 * (turns - 1) * space - 2 * turns * width
+def _sizes(width, space, free_edges, turns):
+    """The deck's sizes from the length of the extent edges that it keeps for d."""
+    diameter = free_edges - 2 * (turns - 1) * space - 2 * turns * width
     if diameter <= 0:
         raise ValueError(f"the drawn line gives d = {diameter:g} um, and the deck's d must be above zero")
     return {"w": width, "s": space, "d": diameter, "nr_r": turns}
+
+
+# The reading chosen from the paper's text (doc/geometry.md); the other is kept for the study of both
+READINGS = {"mirrored": MirroredLine, "nested": NestedLine}
+FoldedLine = MirroredLine
+
+
+def deck_sizes(line):
+    """The w, s, d and nr_r that the kit's LVS deck measures on a drawn line."""
+    return line.deck_sizes()

@@ -6,12 +6,13 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
-from budrf.primitives.folded_line import TABLE_I, FoldedLine
+from budrf.primitives import new_layout
+from budrf.primitives.folded_line import TABLE_I, TABLE_III, FoldedLine, NestedLine
 
 SHOWN = {(134, 0), (126, 0), (133, 0)}
 
 
-def ruler(view, p1, p2, text, outside=False):
+def ruler(view, p1, p2, text):
     """Add a dimension ruler between two points in um, labelled with the dimension's name."""
     annotation = lay.Annotation()
     annotation.p1 = db.DPoint(*p1)
@@ -22,35 +23,51 @@ def ruler(view, p1, p2, text, outside=False):
     view.insert_annotation(annotation)
 
 
+def show(view):
+    """Show the top metals and TopVia2 only, in the kit's colours."""
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        properties = iterator.current()
+        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
+        iterator.next()
+
+
+def strip_view(line):
+    """A view of a strip drawn in memory, for the readings and tables that the built cell does not show."""
+    layout = new_layout()
+    line.draw(layout)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.show_layout(layout, True)
+    show(view)
+    return view, layout
+
+
 # Open the cell with the kit's layer colours on white
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-iterator = view.begin_layers()
-while not iterator.at_end():
-    properties = iterator.current()
-    properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
-    iterator.next()
+show(view)
 
-# Mark the lengths on the whole strip
-line = FoldedLine(TABLE_I)
-d = TABLE_I
-top = line.top
-(inner_low, inner_high), (middle_low, middle_high), (outer_low, outer_high) = line.bars()
-ruler(view, (-(d.Wc + d.Wa / 2), inner_high), (-(d.Wc + d.Wa / 2), top), "La")
-ruler(view, (d.Wd + d.Wf / 2, middle_high), (d.Wd + d.Wf / 2, top), "Lb")
-ruler(view, (-(d.We + d.Wb / 2), outer_high), (-(d.We + d.Wb / 2), top), "Lc")
-view.zoom_box(db.DBox(-45, outer_low - 6, 45, top + 16))
+# Mark the arms' lengths on the whole strip: inner, middle and outer arm of the left half
+line = FoldedLine()
+d = line.dimensions
+x1, bottom, x2, top = line.extent
+ruler(view, (-(d.Wc + d.Wa / 2), 0), (-(d.Wc + d.Wa / 2), -d.La), "La")
+ruler(view, (-(d.Wd + d.Wf / 2), 0), (-(d.Wd + d.Wf / 2), -d.Lb), "Lb")
+ruler(view, (-(d.We + d.Wb / 2), top), (-(d.We + d.Wb / 2), -d.Lb), "Lc")
+view.zoom_box(db.DBox(x1 - 11, bottom - 16, x2 + 11, top + 16))
 path = os.path.join(folder, "folded_line.png")
 view.save_image(path, 500, 1400)
 print(f"figure: wrote {path}")
 
 # Mark the widths, gaps and offsets on a close-up of the right arms
 view.clear_annotations()
-y = 180
+y = -180
 ruler(view, (0, y), (d.Wc, y), "Wc")
 ruler(view, (0, y - 8), (d.Wd, y - 8), "Wd")
 ruler(view, (0, y - 16), (d.We, y - 16), "We")
@@ -63,3 +80,17 @@ view.zoom_box(db.DBox(-2, y - 24, 38, y + 42))
 path = os.path.join(folder, "folded_line_widths.png")
 view.save_image(path, 800, 1300)
 print(f"figure: wrote {path}")
+
+# Draw the filter's strip (Table III) in the chosen reading, and Table I in the earlier, nested reading
+for line, name, marks in ((FoldedLine(TABLE_III), "folded_line_table3.png", True), (NestedLine(TABLE_I), "folded_line_nested.png", False)):
+    other, layout = strip_view(line)
+    d = line.dimensions
+    x1, bottom, x2, top = line.extent
+    if marks:
+        ruler(other, (-(d.Wc + d.Wa / 2), 0), (-(d.Wc + d.Wa / 2), -d.La), "La")
+        ruler(other, (-(d.Wd + d.Wf / 2), 0), (-(d.Wd + d.Wf / 2), -d.Lb), "Lb")
+        ruler(other, (-(d.We + d.Wb / 2), top), (-(d.We + d.Wb / 2), -d.Lb), "Lc")
+    other.zoom_box(db.DBox(x1 - 11, bottom - 16, x2 + 11, top + 16))
+    path = os.path.join(folder, name)
+    other.save_image(path, 500, 1400)
+    print(f"figure: wrote {path}")

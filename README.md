@@ -33,7 +33,7 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 | `mim_capacitor` | PLUS (TopMetal1), MINUS (Metal5) | the kit's cmim PCell, 8.11 um square, with its straps and pins |
 | `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
 
-`doc/geometry.md` gives the reading of the paper's dimensions, with pictures of the drawn strip.
+`doc/geometry.md` lists what the paper says about the strip's shape, holds two readings of its dimensions against it, and gives the one chosen, with pictures of the drawn strip.
 
 ## Results
 
@@ -67,9 +67,9 @@ Magic can't extract the strip-line, so `budrf.extract` writes the cell's netlist
 
 Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and the cross-section solve gives 88 to 90 aF/um, because the rule leaves out the fringe field over and under the gap. `make extract` prints both figures for every pair. The solve matches Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5% (`tests/test_capacitance.py`).
 
-The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 and 4 TopVia2 cuts), the underpass from the middle bar to LC, and the 262 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
+The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 TopVia2 cuts under each pad), the 4 um TopMetal2 lead from the inner bar to LC, and the 10 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
 
-The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 520.5 pH at 1 GHz against a partial-inductance sum of 528.1 pH, and 473.9 pH and 11.669 ohm at 28 GHz against 473.2 pH and 11.661 ohm from a filament solve of the whole strip with its leads, 0.367 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1908.5 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
+The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 504.3 pH at 1 GHz against a partial-inductance sum of 511.3 pH, and 461.1 pH and 10.854 ohm at 28 GHz against 460.6 pH and 10.839 ohm from a filament solve of the whole strip with its leads, 0.183 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1812.0 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
 
 ### Passivation over TopMetal2
 
