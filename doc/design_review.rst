@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Faults 15 and 16 come from the list of the strip-line model issue. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Faults 15 and 16 come from the list of the strip-line model issue, and fault 17 was found while the reading was fixed. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 1
      - The strip-line drawn as a plain TopMetal2 U-line gives no ``inductor3``, or one with d = 0, which signoff's own-extraction path refuses.
      - blocking
-     - TopVia2 down to TopMetal1 pads under LA and LB, pins on 27/2, labels on 27/25, the device name on 63/0, four nodes in the deck's order and all four sizes. The deck measures w = 2 um, s = 2 um, d = 56 um, nr_r = 2 on ``folded_line``.
-     - ``signoff run signoff/primitives.toml``: lvs and pex of ``folded_line`` pass. ``tests/test_geometry.py::test_drawn_d_is_above_zero``.
+     - TopVia2 down to TopMetal1 pads under LA and LB, pins on 27/2, labels on 27/25, the device name on 63/0, four nodes in the deck's order and all four sizes. The deck also drops every extent edge that meets an edge touching a port, so LC sits on the floor of a cut in the marker, off the bottom edge; with LC on the bottom edge it gave d = 0. It measures w = 2 um, s = 2 um, d = 64 um, nr_r = 1 on the chosen reading's ``folded_line``.
+     - ``signoff run signoff/primitives.toml``: lvs and pex of ``folded_line`` pass. ``tests/test_geometry.py::test_drawn_d_is_above_zero`` (d measured on the drawn cell by the deck's rule) and ``test_port_on_the_measured_edge_leaves_no_d``.
    * - 2
      - The paper's outline (96 um by 296 um, 28,416 um2) is over the 28,400 um2 limit, and every drawn layer counts.
      - blocking
-     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` passes through it (21,377 um2). The filter's budget and its ``core_area`` row come with the filter.
+     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` passes through it (21,364 um2). The filter's budget and its ``core_area`` row come with the filter.
      - ``tests/test_geometry.py::test_area_just_over_the_limit_is_refused`` (28,401 um2). The ``core_area`` row is open until the filter is drawn.
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
@@ -36,11 +36,11 @@ The review of the first plan found faults 1 to 7, and a second review of the str
      - A solve at typical does not hold the extreme corners, and cornerRES does not move the metal.
      - serious
      - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). The filter's corners and solve are open.
-     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 5.4725, 3.7312 and 7.2139 ohm. The filter's corner rows are open.
+     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 5.258, 3.5849 and 6.9311 ohm. The filter's corner rows are open.
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
-     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the model of attempt 5 gives 54.70 GHz, so the row is open and recorded as out of reach after five attempts. The sensitivity study needs the filter.
+     - The Table I notch must lie within 5% of 46.5 GHz. It does not: on the corrected model the chosen reading has no notch from 10 to 70 GHz (attempt 6, 130.00 GHz past the band), and attempts 7 to 9 trace the model without closing the miss, so the row is open and recorded as out of reach after attempts 6 to 9. The sensitivity study needs the filter.
      - The ``notch_frequency`` row in ``make standin`` (open), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
@@ -50,33 +50,33 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 8
      - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
      - blocking
-     - ``budrf.capacitance`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 102.3 fF in all against Magic's 66.7 fF, both printed for every pair. Magic's ground capacitance is kept.
+     - ``budrf.capacitance`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 92.96 fF in all against Magic's 60.52 fF on the chosen reading's strip, both printed for every pair. Magic's ground capacitance is kept.
      - ``tests/test_capacitance.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length``.
    * - 9
      - Each piece carried its self inductance and then the skin ladder's inductance on top, so the loop from LA to LB was 21% high.
      - serious
      - The ladder's fitted series inductance replaces the self inductance, and each K is computed from the values written. The ladder's filament solve also takes the piece's straight continuations and parallel pieces within 12 um, because with only the neighbours within 4.5 um the loop at 28 GHz was 5% low in inductance and 12% high in resistance.
-     - ``tests/test_strip_model.py``, from pin LA to pin LB with the leads: 520.5 pH at 1 GHz against the 528.1 pH partial sum (3%), 473.9 pH and 11.669 ohm at 28 GHz against 473.2 pH and 11.661 ohm from a filament solve of the whole strip with 0.367 ohm of vias (1% and 5%). ``test_planted_double_count_fails_both_loops`` applies ``tests/faults/double_self_inductance.patch`` to a copy and sees both comparisons fail (1908.5 pH at 1 GHz).
+     - ``tests/test_strip_model.py``, from pin LA to pin LB with the leads: 504.3 pH at 1 GHz against the 511.3 pH partial sum (3%), 461.1 pH and 10.854 ohm at 28 GHz against 460.6 pH and 10.839 ohm from a filament solve of the whole strip with 0.183 ohm of vias (1% and 5%). ``test_planted_double_count_fails_both_loops`` applies ``tests/faults/double_self_inductance.patch`` to a copy and sees both comparisons fail (1812.0 pH at 1 GHz).
    * - 10
      - Ground capacitance lumped at LA, LB and LC cannot load the resonance. Spread along the pieces, with findings 8 and 9 fixed, the notch is 52.1 to 53.8 GHz and about 11 dB deep.
      - serious
-     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. The notch (54.70 GHz) and its depth (10.40 dB) of attempt 5 are open, and the trace of the remaining miss is listed as ``budrf:study:notch_trace``.
+     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. On the chosen reading the notch and its depth are open (attempt 6: none from 10 to 70 GHz), and the trace of attempts 7 to 9 leaves the miss out of reach; ``budrf:study:reading_against_notch`` lists it.
      - The ``notch_frequency`` and ``notch_depth`` rows in ``make standin`` (both open), ``tests/test_extract.py::test_ground_stays_on_its_pieces``.
    * - 11
-     - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against 102.7 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
+     - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against Magic's 78 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
      - blocking
-     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (204.8 fF, 1.99 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
+     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (170.9 fF, 2.19 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
      - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``.
    * - 12
      - A ``metal_scale=1`` default on the ``.subckt`` line shadows a corner's global value, so a metal corner runs at typical metal.
      - serious
      - No default on any subcircuit line. ``models/inductors.spice`` sets ``.param metal_scale=1`` before its subcircuits, and signoff's corner value, which it repeats at the end of each deck, wins.
-     - The ``strip_resistance_metal_high`` row in ``make standin``: 7.2139 ohm, 1.318 times the 5.4725 ohm at typical. ``tests/test_extract.py::test_metal_scale_is_global_and_never_a_subcircuit_default``.
+     - The ``strip_resistance_metal_high`` row in ``make standin``: 6.9311 ohm, 1.318 times the 5.258 ohm at typical. ``tests/test_extract.py::test_metal_scale_is_global_and_never_a_subcircuit_default``.
    * - 13
      - signoff refuses top-level L and K in an own extraction, so the leads, straps and GND returns can't reach the simulated netlist outside a device.
      - serious
-     - The P1 and P2 leads with their TopVia2 arrays, the underpass and the 262 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
-     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.9592 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+     - The P1 and P2 leads with their TopVia2 arrays, the 4 um lead from the inner bar to LC and the 10 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
+     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.5013 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
    * - 14
      - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
      - serious
@@ -90,8 +90,13 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 16
      - The strip model's capacitors carried no dielectric loss, though Section II gives tan delta of 0.01.
      - minor
-     - A resistor ``1/(2 pi tan_delta C f)`` beside every capacitor, through ngspice's ``hertz``, with ``tan_delta`` set by ``.param``. At typical it moves the notch from 54.65 to 54.70 GHz and deepens it from 9.95 to 10.40 dB.
+     - A resistor ``1/(2 pi tan_delta C f)`` beside every capacitor, through ngspice's ``hertz``, with ``tan_delta`` set by ``.param``. On the nested reading's model of attempt 5, at typical, it moved the notch from 54.65 to 54.70 GHz and deepened it from 9.95 to 10.40 dB.
      - ``tests/test_model_losses.py::test_capacitors_carry_the_loss_tangent`` (the loss of a 200 fF capacitor against tan delta by hand at 10 and 28 GHz, for 0.01 and 0.02), ``test_library_sets_the_oxide_loss``.
+   * - 17
+     - Tests that compared capacitances and inductances in farads and henries used ``pytest.approx`` with its default absolute tolerance of 1e-12, so two capacitances within 1 pF of each other always passed (inductances within 1 pH): the coupling check passed with 104.0 fF against a hand value of 112.8 fF.
+     - serious
+     - Every such comparison in ``tests/test_extract.py`` and ``tests/test_strip_model.py`` sets ``abs=0`` with its relative tolerance. With the tolerance fixed, the nested reading's coupling lies 0.4% from its hand value, and the chosen reading's hand value was written for its own shape.
+     - ``tests/test_extract.py::test_solved_coupling_matches_hand_length`` for both readings (104.00 fF against 104.00 fF, 112.40 fF against 112.80 fF).
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -42,16 +42,16 @@ The first three rows come from `signoff run signoff/primitives.toml` on this che
 | Row | Limit | Figure | Status |
 | --- | --- | --- | --- |
 | `mim_capacitance` | 85 to 115 fF | 90.84 fF (best_cold) to 110.63 fF (worst_hot) | met |
-| `folded_line.area_um2` | | 21,377 um2 | |
+| `folded_line.area_um2` | | 21,364 um2 | |
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
-| `notch_frequency` | 44.175 to 48.825 GHz | 54.70 GHz at typical, 54.35 to 55.15 GHz over the metal corners | open, out of reach after five attempts |
-| `notch_depth` | at least 20 dB | 10.40 dB at typical, 10.10 to 10.65 dB over the metal corners | open |
-| `strip_resistance` | 5.363 to 5.582 ohm | 5.4725 ohm at typical, worst_hot and best_cold | met on the schematic |
-| `strip_resistance_metal_low` | 3.657 to 3.805 ohm | 3.7312 ohm at metal_low | met on the schematic |
-| `strip_resistance_metal_high` | 7.070 to 7.356 ohm | 7.2139 ohm at metal_high | met on the schematic |
-| `terminal_resistance` | 5.840 to 6.078 ohm | 5.9592 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
+| `notch_frequency` | 44.175 to 48.825 GHz | no notch from 10 to 70 GHz at any corner; 130.00 GHz past the band at typical | open, out of reach after attempts 6 to 9 |
+| `notch_depth` | at least 20 dB | no notch in the band; 12.49 dB at 130.00 GHz | open |
+| `strip_resistance` | 5.153 to 5.363 ohm | 5.258 ohm at typical, worst_hot and best_cold | met on the schematic |
+| `strip_resistance_metal_low` | 3.514 to 3.656 ohm | 3.5849 ohm at metal_low | met on the schematic |
+| `strip_resistance_metal_high` | 6.793 to 7.069 ohm | 6.9311 ohm at metal_high | met on the schematic |
+| `terminal_resistance` | 5.392 to 5.611 ohm | 5.5013 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
 
-DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 497.5 squares of TopMetal2, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
+DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 478 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
 
 ## Models and extraction
 

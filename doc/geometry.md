@@ -102,7 +102,7 @@ The cell measures 21,364 um2 over every layer (signoff's `folded_line.area_um2`)
 
 The resonator bench (`benches/resonator.sp`) places the cell between two 50 ohm ports, leaves MID open, and sweeps from 1 to 70 GHz. Its notch must lie within 5% of 46.5 GHz (44.175 to 48.825 GHz) and be at least 20 dB deep.
 
-Attempts 1 to 5 ran the earlier readings. The corrected model (the cross-section coupling, the ladder inductance counted once, the ground capacitance along the pieces, the leads, the vias and the oxide loss) is that of attempt 5.
+Attempts 1 to 5 ran the earlier readings; attempts 6 to 9 run the chosen reading on the corrected model (the cross-section coupling, the ladder inductance counted once, the ground capacitance along the pieces, the leads, the vias and the oxide loss). The notch tests the model only: a miss is traced in the model, and never changes the reading.
 
 | Attempt | Reading and model | Notch | Depth | Record |
 | --- | --- | --- | --- | --- |
@@ -111,5 +111,11 @@ Attempts 1 to 5 ran the earlier readings. The corrected model (the cross-section
 | 3 | nested, ground capacitance along the strip | 53.90 GHz | 7.9 dB | `doc/notch/attempt_3.md` |
 | 4 | nested; coupling from a cross-section solve, ladder inductance counted once, ground capacitance along the strip | 53.20 GHz | 10.8 dB | `doc/notch/attempt_4.md` |
 | 5 | nested, as 4 with the P1, P2 and MID leads, via resistance and oxide loss | 54.70 GHz | 10.4 dB | `doc/notch/attempt_5.md` |
+| 6 | mirrored (chosen), the model of 5 | none from 10 to 70 GHz; 130.00 GHz past the band | 12.49 dB | `doc/notch/attempt_6.md` |
+| 7 | as 6, with nitride filling the arms' gaps (coupling times 1.384) | 113.25 GHz | 16.68 dB | `doc/notch/attempt_7.md` |
+| 8 | as 6, with twice the ground capacitance | 124.60 GHz | 11.03 dB | `doc/notch/attempt_8.md` |
+| 9 | as 6, with the ends and bends (coupling times 1.05, inductance times 0.99) | 127.70 GHz | 12.74 dB | `doc/notch/attempt_9.md` |
 
-The notch of the chosen reading on the corrected model is run after this choice is committed, as attempt 6.
+The committed model is that of attempt 6. `make standin` runs the resonator bench on the schematic (signoff runs no bench on the extracted cell, see the README), and finds no notch from 10 to 70 GHz at any corner, so the `notch_frequency` and `notch_depth` rows read "not measured" and stand open in `signoff/pending`. The figures past 70 GHz come from `doc/notch/wide_sweep.sp` and `doc/notch/trace.py`; the ladders are fitted from 10 to 70 GHz, so they are estimates. The chosen reading reaches the window only with about eight times the solved coupling (attempt 9), so the row is recorded as out of reach after attempts 6 to 9.
+
+`doc/notch/other_reading.py` runs the nested reading through the same code: 54.70 GHz and 10.39 dB at typical, attempt 5's figure. It is printed as a study and did not change the choice. Note that this is the strongest fact against the chosen reading: on the same model the nested reading comes 2.4 times closer to the paper's notch. By the rule above, only new evidence from the text changes the reading, so the miss stands open (`budrf:study:reading_against_notch` in `signoff/pending`).

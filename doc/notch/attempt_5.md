@@ -14,7 +14,7 @@ The reading is that of attempt 4, unchanged. The model adds the parts of the str
 | Depth | 10.40 dB at typical, 10.10 to 10.65 dB over the metal corners |
 | Window | 44.175 to 48.825 GHz |
 
-The notch and depth come from `make standin` (which runs `signoff sim signoff/primitives.toml resonator --schematic`) on this checkout. signoff runs no bench on the extracted `folded_line`, for the reason given in the README, so the schematic run stands in. The loop inductances come from `tests/test_strip_model.py`.
+The notch and depth come from `make standin` (which runs `signoff sim signoff/primitives.toml resonator --schematic`) on the model of commit cfa86ed. signoff runs no bench on the extracted `folded_line`, for the reason given in the README, so the schematic run stands in. The loop inductances come from `tests/test_strip_model.py`.
 
 ## What each addition did
 
@@ -37,7 +37,7 @@ Against attempt 4 (53.20 GHz, 10.78 dB) the notch moved up by 1.5 GHz, and the o
 | as drawn, with the MID lead | 54.70 GHz | 10.39 dB |
 | without the MID lead | 59.00 GHz | 7.28 dB |
 
-The figures come from `ngspice -b mid_lead.sp` in `doc/notch` on this checkout. The bare strip is 27% above 46.5 GHz and shallower still.
+The figures come from `ngspice -b mid_lead.sp` in `doc/notch` at commit cfa86ed; the deck was removed with the nested reading's model, and the reproduction of this attempt's notch by `doc/notch/other_reading.py` is in attempt 6. The bare strip is 27% above 46.5 GHz and shallower still.
 
 ## Why the row stays open
 
