@@ -27,4 +27,4 @@ The `folded_line` cell brings the midpoint out to its MID pin through 262 um of 
 | as drawn, with the MID lead | 53.20 GHz | 10.78 dB |
 | without the MID lead's capacitance | 59.25 GHz | 6.48 dB |
 
-The figures came from `ngspice -b mid_lead.sp` in `doc/notch` in its form at commit 98af65c. The deck was rewritten for attempt 5, which gives its new figures, and removed after it. The lead lowers the notch by 6 GHz, so the bare strip is further from 46.5 GHz than the test cell. Both are listed in the trace of the notch in `signoff/pending`.
+The figures came from `ngspice -b mid_lead.sp` in `doc/notch` in its form at commit 98af65c. The deck was rewritten for attempt 5, which gives its new figures, and removed after it. The lead lowers the notch by 6 GHz, so the bare strip is further from 46.5 GHz than the test cell. Both were listed in the trace of the notch in `signoff/pending` until the reading was fixed from the text.
