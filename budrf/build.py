@@ -32,16 +32,21 @@ def schematic_of(name):
     raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
 
 
-def write_gds(name, folder="build/gds"):
-    path = pathlib.Path(folder) / f"{name}.gds"
+def save_cell(cell, path):
+    """Write a cell and its children to a GDS file."""
+    path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    layout, cell = layout_of(name)
     # Leave out KLayout's PCell context cell, which other readers would take for a second top cell
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     cell.write(str(path), options)
     print(f"build: wrote {path}", flush=True)
     return path
+
+
+def write_gds(name, folder="build/gds"):
+    layout, cell = layout_of(name)
+    return save_cell(cell, pathlib.Path(folder) / f"{name}.gds")
 
 
 def write_schematic(name, folder="netlists"):

@@ -88,7 +88,8 @@ def test_nested_reading_via_arrays_match_a_count_by_hand():
     assert leads["P2"].via_resistance == pytest.approx(1.1 / 4)
     underpass = [piece for piece in extract.pieces(line) if piece.name == "lead"][0]
     assert underpass.via_resistance == pytest.approx(2 * 1.1 / 4)
-    assert folded_line_leads(line)["MID"].rect[3] - folded_line_leads(line)["MID"].rect[1] == pytest.approx(262)
+    _, low, _, high = leads["MID"].rect
+    assert high - low == pytest.approx(262)
 
 
 def test_unknown_lead_fails():

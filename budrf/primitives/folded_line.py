@@ -480,8 +480,3 @@ def _sizes(width, space, free_edges, turns):
 # The reading chosen from the paper's text (doc/geometry.md); the other is kept for the study of both
 READINGS = {"mirrored": MirroredLine, "nested": NestedLine}
 FoldedLine = MirroredLine
-
-
-def deck_sizes(line):
-    """The w, s, d and nr_r that the kit's LVS deck measures on a drawn line."""
-    return line.deck_sizes()

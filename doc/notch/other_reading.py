@@ -11,12 +11,11 @@ import shutil
 import subprocess
 import sys
 
-import klayout.db as db
-
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from budrf import extract  # noqa: E402
+from budrf.build import save_cell  # noqa: E402
 from budrf.cells import folded_line_cell  # noqa: E402
 from budrf.primitives import new_layout  # noqa: E402
 from budrf.primitives.folded_line import NestedLine  # noqa: E402
@@ -28,13 +27,9 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     line = NestedLine()
 
-    # Draw the cell without the kit's PCell context, as budrf.build does
+    # Draw the cell as budrf.build does
     layout = new_layout()
-    cell = folded_line_cell(layout, line)
-    gds = FOLDER / "folded_line.gds"
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    cell.write(str(gds), options)
+    gds = save_cell(folded_line_cell(layout, line), FOLDER / "folded_line.gds")
 
     # Extract it and write its model and the extracted cell, whose instance plain ngspice reads as a subcircuit
     text, extraction, values, sizes = extract.extract_folded_line(gds, FOLDER / "extract", line)
