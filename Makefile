@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv gds netlists extract views figures signoff standin test lock clean
+.PHONY: all venv gds netlists extract views figures readings signoff standin test lock clean
 
 all: signoff
 
@@ -44,6 +44,10 @@ views: netlists extract
 # Draw the user guide's pictures of the strip-line
 figures: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
+
+# Draw, extract and sweep every reading of Fig. 2 on every case, and write doc/readings.md (not run in CI)
+readings: venv
+	$(PY) -m budrf.readings --workers 3 --folder build/readings --report doc/readings.md
 
 signoff: gds netlists extract
 	signoff run signoff/primitives.toml

@@ -33,9 +33,14 @@ def folded_line_leads(line):
     """The P1, P2 and MID leads of the test cell, each from its terminal of the strip to its pin."""
     ports = line.port_rects()
     leads = {}
+    exits = line.port_exits()
     for name, terminal in (("P1", "LA"), ("P2", "LB")):
-        x1, _, x2, top = ports[terminal]
-        leads[name] = Lead("TopMetal1", (x1, top, x2, top + LEAD), terminal, line.via_resistance(ports[terminal]))
+        x1, bottom, x2, top = ports[terminal]
+        vias = line.via_resistance(ports[terminal])
+        if exits[terminal] > 0:
+            leads[name] = Lead("TopMetal1", (x1, top, x2, top + LEAD), terminal, vias)
+        else:
+            leads[name] = Lead("TopMetal1", (x1, bottom - LEAD, x2, bottom), terminal, vias, pin_end="bottom")
     x1, x2, start, clear, direction = line.mid_exit()
     if direction > 0:
         leads["MID"] = Lead("TopMetal2", (x1, start, x2, clear + LEAD), "LC")

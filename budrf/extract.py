@@ -211,7 +211,7 @@ def adjacent_pairs(found):
 
 # Cut copy
 
-def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None):
+def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None, sections=SECTIONS):
     """Write a copy of the cell with the strip and its leads cut between their pieces and each piece labelled."""
     layout = db.Layout()
     layout.read(str(source))
@@ -219,7 +219,7 @@ def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None):
     if cell is None:
         raise ValueError(f"{source} has no cell {cell_name}")
     cell.flatten(True)
-    found = pieces(line, leads=leads)
+    found = pieces(line, sections=sections, leads=leads)
     dx, dy = origin
 
     # Cut each boundary between consecutive pieces, in the layers of both
@@ -740,7 +740,7 @@ def folded_line_netlist(values, sizes):
     ])
 
 
-def extract_folded_line(gds, folder, line=None, solve_row=None):
+def extract_folded_line(gds, folder, line=None, solve_row=None, sections=SECTIONS):
     """The project's extraction of the folded_line test cell, with each piece's capacitance along the strip."""
     from .cells import folded_line_leads
 
@@ -748,7 +748,7 @@ def extract_folded_line(gds, folder, line=None, solve_row=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cut = folder / "folded_line.cut.gds"
-    found = cut_copy(gds, cut, "folded_line", line, leads=folded_line_leads(line))
+    found = cut_copy(gds, cut, "folded_line", line, leads=folded_line_leads(line), sections=sections)
     print(f"extract: cut folded_line into {len(found)} pieces", flush=True)
     capacitors = magic_capacitors(cut, "folded_line", folder / "magic")
     aliases = {}

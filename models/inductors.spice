@@ -7,7 +7,7 @@
 * frequency of the analysis (ngspice's hertz; 1 pS at DC).
 .param metal_scale=1
 .param tan_delta=0.01
-.subckt inductor3 la lc lb sub w=2u s=2u d=64u nr_r=1
+.subckt inductor3 la lc lb sub w=2u s=2u d=664u nr_r=1
 + l_p1=2.95361e-12
 + r_p1=0.03
 + rs1_p1=0.0112367
@@ -15,54 +15,54 @@
 + rs2_p1=0.0580991
 + ls2_p1=1.44125e-13
 + rv_p1=0.0916667
-+ l_s00=9.29148e-11
-+ r_s00=0.182875
-+ rs1_s00=0.225535
-+ ls1_s00=3.38404e-12
-+ rs2_s00=0.588178
-+ ls2_s00=1.59557e-12
-+ l_s01=9.29935e-11
-+ r_s01=0.182875
-+ rs1_s01=0.222294
-+ ls1_s01=3.33455e-12
-+ rs2_s01=0.582744
-+ ls2_s01=1.57858e-12
-+ l_s02=2.20738e-12
-+ r_s02=0.022
-+ rs1_s02=0.018247
-+ ls1_s02=1.66012e-13
-+ rs2_s02=0.0431703
-+ ls2_s02=8.66718e-14
-+ l_s03=9.61194e-11
-+ r_s03=0.356125
-+ rs1_s03=0.502032
-+ ls1_s03=6.27346e-12
-+ rs2_s03=1.21893
-+ ls2_s03=2.91723e-12
-+ l_s04=9.64462e-11
-+ r_s04=0.356125
-+ rs1_s04=0.494778
-+ ls1_s04=6.12785e-12
-+ rs2_s04=1.20008
-+ ls2_s04=2.85205e-12
-+ l_s05=1.29197e-12
-+ r_s05=0.0275
-+ rs1_s05=0.0165633
-+ ls1_s05=8.30056e-14
-+ rs2_s05=0.0386686
-+ ls2_s05=5.8543e-14
-+ l_s06=1.0862e-10
-+ r_s06=0.704
-+ rs1_s06=0.538468
-+ ls1_s06=3.16327e-12
-+ rs2_s06=1.32652
-+ ls2_s06=2.352e-12
-+ l_s07=1.08769e-10
-+ r_s07=0.704
-+ rs1_s07=0.561744
-+ ls1_s07=3.20399e-12
-+ rs2_s07=1.33332
-+ ls2_s07=2.25654e-12
++ l_s00=9.32614e-11
++ r_s00=0.183562
++ rs1_s00=0.228562
++ ls1_s00=3.46177e-12
++ rs2_s00=0.598121
++ ls2_s00=1.62615e-12
++ l_s01=8.95612e-11
++ r_s01=0.183562
++ rs1_s01=0.355432
++ ls1_s01=5.93052e-12
++ rs2_s01=0.919243
++ ls2_s01=2.55757e-12
++ l_s02=3.43718e-11
++ r_s02=0.286
++ rs1_s02=0.211267
++ ls1_s02=1.46456e-12
++ rs2_s02=0.586558
++ ls2_s02=1.16545e-12
++ l_s03=9.66489e-11
++ r_s03=0.3575
++ rs1_s03=0.503025
++ ls1_s03=6.27358e-12
++ rs2_s03=1.22063
++ ls2_s03=2.91789e-12
++ l_s04=9.37021e-11
++ r_s04=0.3575
++ rs1_s04=0.517497
++ ls1_s04=7.35266e-12
++ rs2_s04=1.33644
++ ls2_s04=3.48362e-12
++ l_s05=2.36483e-11
++ r_s05=0.2145
++ rs1_s05=0.152157
++ ls1_s05=1.05269e-12
++ rs2_s05=0.435345
++ ls2_s05=8.71348e-13
++ l_s06=4.57095e-11
++ r_s06=0.352
++ rs1_s06=0.307137
++ ls1_s06=1.65137e-12
++ rs2_s06=0.695079
++ ls2_s06=1.04081e-12
++ l_s07=4.53267e-11
++ r_s07=0.352
++ rs1_s07=0.404008
++ ls1_s07=1.8188e-12
++ rs2_s07=2.86723
++ ls2_s07=1.40101e-12
 + l_s08=7.78684e-12
 + r_s08=0.0935
 + rs1_s08=0.0739958
@@ -75,54 +75,54 @@
 + ls1_s09=4.09854e-13
 + rs2_s09=0.168033
 + ls2_s09=2.72112e-13
-+ l_s10=1.08769e-10
-+ r_s10=0.704
-+ rs1_s10=0.561744
-+ ls1_s10=3.20399e-12
-+ rs2_s10=1.33332
-+ ls2_s10=2.25654e-12
-+ l_s11=1.0862e-10
-+ r_s11=0.704
-+ rs1_s11=0.538468
-+ ls1_s11=3.16327e-12
-+ rs2_s11=1.32652
-+ ls2_s11=2.352e-12
-+ l_s12=1.29197e-12
-+ r_s12=0.0275
-+ rs1_s12=0.0165633
-+ ls1_s12=8.30056e-14
-+ rs2_s12=0.0386686
-+ ls2_s12=5.8543e-14
-+ l_s13=9.64462e-11
-+ r_s13=0.356125
-+ rs1_s13=0.494778
-+ ls1_s13=6.12785e-12
-+ rs2_s13=1.20008
-+ ls2_s13=2.85205e-12
-+ l_s14=9.61194e-11
-+ r_s14=0.356125
-+ rs1_s14=0.502032
-+ ls1_s14=6.27346e-12
-+ rs2_s14=1.21893
-+ ls2_s14=2.91723e-12
-+ l_s15=2.20738e-12
-+ r_s15=0.022
-+ rs1_s15=0.018247
-+ ls1_s15=1.66012e-13
-+ rs2_s15=0.0431703
-+ ls2_s15=8.66718e-14
-+ l_s16=9.29935e-11
-+ r_s16=0.182875
-+ rs1_s16=0.222294
-+ ls1_s16=3.33455e-12
-+ rs2_s16=0.582744
-+ ls2_s16=1.57858e-12
-+ l_s17=9.29148e-11
-+ r_s17=0.182875
-+ rs1_s17=0.225535
-+ ls1_s17=3.38404e-12
-+ rs2_s17=0.588178
-+ ls2_s17=1.59557e-12
++ l_s10=4.53267e-11
++ r_s10=0.352
++ rs1_s10=0.404008
++ ls1_s10=1.8188e-12
++ rs2_s10=2.86715
++ ls2_s10=1.401e-12
++ l_s11=4.57095e-11
++ r_s11=0.352
++ rs1_s11=0.307137
++ ls1_s11=1.65137e-12
++ rs2_s11=0.695079
++ ls2_s11=1.04081e-12
++ l_s12=2.36483e-11
++ r_s12=0.2145
++ rs1_s12=0.152157
++ ls1_s12=1.05269e-12
++ rs2_s12=0.435345
++ ls2_s12=8.71348e-13
++ l_s13=9.37021e-11
++ r_s13=0.3575
++ rs1_s13=0.517497
++ ls1_s13=7.35266e-12
++ rs2_s13=1.33644
++ ls2_s13=3.48362e-12
++ l_s14=9.66489e-11
++ r_s14=0.3575
++ rs1_s14=0.503025
++ ls1_s14=6.27358e-12
++ rs2_s14=1.22063
++ ls2_s14=2.91789e-12
++ l_s15=3.43718e-11
++ r_s15=0.286
++ rs1_s15=0.211267
++ ls1_s15=1.46456e-12
++ rs2_s15=0.586558
++ ls2_s15=1.16545e-12
++ l_s16=8.95612e-11
++ r_s16=0.183562
++ rs1_s16=0.355432
++ ls1_s16=5.93052e-12
++ rs2_s16=0.919243
++ ls2_s16=2.55757e-12
++ l_s17=9.32614e-11
++ r_s17=0.183562
++ rs1_s17=0.228562
++ ls1_s17=3.46177e-12
++ rs2_s17=0.598121
++ ls2_s17=1.62615e-12
 + l_p2=2.95361e-12
 + r_p2=0.03
 + rs1_p2=0.0112367
@@ -143,182 +143,192 @@
 + rs2_mid=0.0621435
 + ls2_mid=1.27459e-13
 + k_lead_mid=0.469664
-+ k_p1_lead=0.0102852
-+ k_p1_mid=0.0118959
-+ k_p1_p2=-0.0563865
-+ k_p1_s00=0.187966
-+ k_p1_s01=0.0407084
-+ k_p1_s03=-0.038523
-+ k_p1_s04=-0.139059
-+ k_p1_s06=0.124333
-+ k_p1_s07=0.0361328
-+ k_p1_s10=-0.0351349
-+ k_p1_s11=-0.0868235
-+ k_p1_s13=0.0885421
-+ k_p1_s14=0.0371876
-+ k_p1_s16=-0.0387681
-+ k_p1_s17=-0.0896184
-+ k_p2_lead=-0.0102852
-+ k_p2_mid=-0.0118959
-+ k_s00_lead=0.0341915
-+ k_s00_mid=0.0391189
-+ k_s00_p2=-0.0896184
-+ k_s00_s01=0.195138
-+ k_s00_s03=-0.174431
-+ k_s00_s04=-0.715488
-+ k_s00_s06=0.546172
-+ k_s00_s07=0.162935
-+ k_s00_s10=-0.137236
-+ k_s00_s11=-0.270706
-+ k_s00_s13=0.270682
-+ k_s00_s14=0.141864
-+ k_s00_s16=-0.144418
-+ k_s00_s17=-0.255318
-+ k_s01_lead=0.109849
-+ k_s01_mid=0.119505
-+ k_s01_p2=-0.0387681
-+ k_s01_s03=-0.719521
-+ k_s01_s04=-0.195069
-+ k_s01_s06=0.172223
-+ k_s01_s07=0.546944
-+ k_s01_s10=-0.270686
-+ k_s01_s11=-0.141554
-+ k_s01_s13=0.14889
-+ k_s01_s14=0.271342
-+ k_s01_s16=-0.255102
-+ k_s01_s17=-0.144418
-+ k_s02_s05=0.009142
-+ k_s02_s08=0.203522
-+ k_s02_s09=0.0970062
-+ k_s02_s12=0.00900699
-+ k_s02_s15=0.0559353
-+ k_s03_lead=-0.121637
-+ k_s03_mid=-0.1291
-+ k_s03_p2=0.0371876
-+ k_s03_s04=0.184563
-+ k_s03_s06=-0.165152
-+ k_s03_s07=-0.750202
-+ k_s03_s10=0.294001
-+ k_s03_s11=0.138978
-+ k_s03_s13=-0.146473
-+ k_s03_s14=-0.292177
-+ k_s03_s16=0.271342
-+ k_s03_s17=0.141864
-+ k_s04_lead=-0.0337567
-+ k_s04_mid=-0.0385672
-+ k_s04_p2=0.0885421
-+ k_s04_s06=-0.750291
-+ k_s04_s07=-0.174281
-+ k_s04_s10=0.142259
-+ k_s04_s11=0.293784
-+ k_s04_s13=-0.291188
-+ k_s04_s14=-0.146473
-+ k_s04_s16=0.14889
-+ k_s04_s17=0.270682
-+ k_s05_s08=0.0104565
-+ k_s05_s09=0.0104042
-+ k_s05_s12=0.0497171
-+ k_s05_s15=0.00900699
-+ k_s06_lead=0.0313798
-+ k_s06_mid=0.0358509
-+ k_s06_p2=-0.0868235
-+ k_s06_s07=0.162045
-+ k_s06_s10=-0.135039
-+ k_s06_s11=-0.298548
-+ k_s06_s13=0.293784
-+ k_s06_s14=0.138978
-+ k_s06_s16=-0.141554
-+ k_s06_s17=-0.270706
-+ k_s07_lead=0.118493
-+ k_s07_mid=0.12259
-+ k_s07_p2=-0.0351349
-+ k_s07_s10=-0.298139
-+ k_s07_s11=-0.135039
-+ k_s07_s13=0.142259
-+ k_s07_s14=0.294001
-+ k_s07_s16=-0.270686
-+ k_s07_s17=-0.137236
++ k_p1_lead=0.019188
++ k_p1_mid=0.0217437
++ k_p1_p2=0.0118252
++ k_p1_s00=0.187834
++ k_p1_s01=0.0414853
++ k_p1_s03=-0.0371038
++ k_p1_s04=-0.0900282
++ k_p1_s06=0.139565
++ k_p1_s07=0.0523175
++ k_p1_s10=0.0313153
++ k_p1_s11=0.0230148
++ k_p1_s13=-0.0398504
++ k_p1_s14=-0.154728
++ k_p1_s16=0.0896479
++ k_p1_s17=0.0381885
++ k_p2_lead=0.01999
++ k_p2_mid=0.0249299
++ k_s00_lead=0.103987
++ k_s00_mid=0.11287
++ k_s00_p2=0.0381885
++ k_s00_s01=0.19923
++ k_s00_s03=-0.141901
++ k_s00_s04=-0.27588
++ k_s00_s06=0.43097
++ k_s00_s07=0.41353
++ k_s00_s10=0.131868
++ k_s00_s11=0.0812942
++ k_s00_s13=-0.188445
++ k_s00_s14=-0.720439
++ k_s00_s16=0.261158
++ k_s00_s17=0.14184
++ k_s01_lead=0.118073
++ k_s01_mid=0.150333
++ k_s01_p2=0.0896479
++ k_s01_s03=-0.277517
++ k_s01_s04=-0.154661
++ k_s01_s06=0.0892842
++ k_s01_s07=0.180622
++ k_s01_s10=0.213316
++ k_s01_s11=0.214354
++ k_s01_s13=-0.746165
++ k_s01_s14=-0.186285
++ k_s01_s16=0.153615
++ k_s01_s17=0.261158
++ k_s02_s05=-0.0272796
++ k_s02_s08=0.0406258
++ k_s02_s09=0.0404767
++ k_s02_s12=-0.666127
++ k_s02_s15=0.0296903
++ k_s03_lead=-0.12335
++ k_s03_mid=-0.161062
++ k_s03_p2=-0.154728
++ k_s03_s04=0.187461
++ k_s03_s06=-0.0794854
++ k_s03_s07=-0.13432
++ k_s03_s10=-0.569543
++ k_s03_s11=-0.588671
++ k_s03_s13=0.296745
++ k_s03_s14=0.142031
++ k_s03_s16=-0.186285
++ k_s03_s17=-0.720439
++ k_s04_lead=-0.121493
++ k_s04_mid=-0.128858
++ k_s04_p2=-0.0398504
++ k_s04_s06=-0.229482
++ k_s04_s07=-0.232385
++ k_s04_s10=-0.190353
++ k_s04_s11=-0.0864673
++ k_s04_s13=0.156157
++ k_s04_s14=0.296745
++ k_s04_s16=-0.746165
++ k_s04_s17=-0.188445
++ k_s05_s08=-0.037862
++ k_s05_s09=-0.0379565
++ k_s05_s12=0.025071
++ k_s05_s15=-0.666127
++ k_s06_lead=0.0469781
++ k_s06_mid=0.0519511
++ k_s06_p2=0.0230148
++ k_s06_s07=0.192054
++ k_s06_s10=0.0705075
++ k_s06_s11=0.0467745
++ k_s06_s13=-0.0864673
++ k_s06_s14=-0.588671
++ k_s06_s16=0.214354
++ k_s06_s17=0.0812942
++ k_s07_lead=0.13638
++ k_s07_mid=0.137733
++ k_s07_p2=0.0313153
++ k_s07_s10=0.135048
++ k_s07_s11=0.0705075
++ k_s07_s13=-0.190353
++ k_s07_s14=-0.569543
++ k_s07_s16=0.213316
++ k_s07_s17=0.131868
 + k_s08_s09=0.28635
-+ k_s08_s12=0.0104042
-+ k_s08_s15=0.0970062
-+ k_s09_s12=0.0104565
-+ k_s09_s15=0.203522
-+ k_s10_lead=-0.118493
-+ k_s10_mid=-0.12259
-+ k_s10_p2=0.0361328
-+ k_s10_s11=0.162045
-+ k_s10_s13=-0.174281
-+ k_s10_s14=-0.750202
-+ k_s10_s16=0.546944
-+ k_s10_s17=0.162935
-+ k_s11_lead=-0.0313798
-+ k_s11_mid=-0.0358509
-+ k_s11_p2=0.124333
-+ k_s11_s13=-0.750291
-+ k_s11_s14=-0.165152
-+ k_s11_s16=0.172223
-+ k_s11_s17=0.546172
-+ k_s12_s15=0.009142
-+ k_s13_lead=0.0337567
-+ k_s13_mid=0.0385672
-+ k_s13_p2=-0.139059
-+ k_s13_s14=0.184563
-+ k_s13_s16=-0.195069
-+ k_s13_s17=-0.715488
-+ k_s14_lead=0.121637
-+ k_s14_mid=0.1291
-+ k_s14_p2=-0.038523
-+ k_s14_s16=-0.719521
-+ k_s14_s17=-0.174431
-+ k_s16_lead=-0.109849
-+ k_s16_mid=-0.119505
-+ k_s16_p2=0.0407084
-+ k_s16_s17=0.195138
-+ k_s17_lead=-0.0341915
-+ k_s17_mid=-0.0391189
-+ k_s17_p2=0.187966
-+ c_s00_s03=0
-+ c_s00_s04=1.14413e-14
-+ c_s01_s03=1.18467e-14
-+ c_s01_s04=3.15311e-16
-+ c_s03_s06=0
-+ c_s03_s07=1.11926e-14
-+ c_s03_s08=0
-+ c_s04_s06=1.13243e-14
-+ c_s04_s07=1.31678e-16
++ k_s08_s12=-0.0379565
++ k_s08_s15=0.0404767
++ k_s09_s12=-0.037862
++ k_s09_s15=0.0406258
++ k_s10_lead=0.155048
++ k_s10_mid=0.206044
++ k_s10_p2=0.0523175
++ k_s10_s11=0.192054
++ k_s10_s13=-0.232385
++ k_s10_s14=-0.13432
++ k_s10_s16=0.180622
++ k_s10_s17=0.41353
++ k_s11_lead=0.0501281
++ k_s11_mid=0.0645747
++ k_s11_p2=0.139565
++ k_s11_s13=-0.229482
++ k_s11_s14=-0.0794854
++ k_s11_s16=0.0892842
++ k_s11_s17=0.43097
++ k_s12_s15=-0.0272796
++ k_s13_lead=-0.13271
++ k_s13_mid=-0.171394
++ k_s13_p2=-0.0900282
++ k_s13_s14=0.187461
++ k_s13_s16=-0.154661
++ k_s13_s17=-0.27588
++ k_s14_lead=-0.112239
++ k_s14_mid=-0.118914
++ k_s14_p2=-0.0371038
++ k_s14_s16=-0.277517
++ k_s14_s17=-0.141901
++ k_s16_lead=0.110115
++ k_s16_mid=0.119682
++ k_s16_p2=0.0414853
++ k_s16_s17=0.19923
++ k_s17_lead=0.111833
++ k_s17_mid=0.143093
++ k_s17_p2=0.187834
++ c_p1_s14=0
++ c_s00_s13=4.50449e-17
++ c_s00_s14=1.18018e-14
++ c_s01_s13=1.20183e-14
++ c_s01_s14=0
++ c_s02_s11=1.1588e-16
++ c_s02_s12=3.17346e-15
++ c_s02_s13=2.3276e-16
++ c_s03_s09=0
++ c_s03_s10=5.44301e-15
++ c_s03_s11=5.70638e-15
++ c_s03_s12=0
++ c_s03_s16=0
++ c_s03_s17=1.18018e-14
++ c_s03_p2=0
++ c_s04_s09=0
++ c_s04_s10=2.63356e-16
++ c_s04_s15=2.3276e-16
++ c_s04_s16=1.20183e-14
++ c_s04_s17=4.5036e-17
++ c_s05_s14=0
++ c_s05_s15=3.17346e-15
++ c_s06_s14=5.70638e-15
++ c_s06_s15=1.1588e-16
++ c_s07_s13=2.63356e-16
++ c_s07_s14=5.44301e-15
++ c_s08_s13=0
++ c_s08_s14=0
 + c_s08_mid=2.28465e-16
-+ c_s09_s14=0
 + c_s09_mid=2.28465e-16
-+ c_s10_s13=1.31678e-16
-+ c_s10_s14=1.11926e-14
-+ c_s11_s13=1.13243e-14
-+ c_s11_s14=0
-+ c_s13_s16=3.15311e-16
-+ c_s13_s17=1.14413e-14
-+ c_s14_s16=1.18467e-14
-+ c_s14_s17=0
-+ cg_p1=1.36763e-15
-+ cg_s00=1.0026e-14
-+ cg_s01=8.97771e-15
-+ cg_s02=1.5068e-16
-+ cg_s03=2.92921e-15
-+ cg_s04=2.80583e-15
-+ cg_s05=1.3713e-16
-+ cg_s06=5.53632e-15
-+ cg_s07=5.47889e-15
-+ cg_s08=8.2228e-16
-+ cg_s09=8.2228e-16
-+ cg_s10=5.47889e-15
-+ cg_s11=5.53632e-15
-+ cg_s12=1.3713e-16
-+ cg_s13=2.80583e-15
-+ cg_s14=2.92921e-15
-+ cg_s15=1.5068e-16
-+ cg_s16=8.87014e-15
-+ cg_s17=9.90726e-15
++ cg_p1=1.33244e-15
++ cg_s00=9.94888e-15
++ cg_s01=9.00907e-15
++ cg_s02=2.05747e-15
++ cg_s03=2.87094e-15
++ cg_s04=6.39319e-15
++ cg_s05=1.52115e-15
++ cg_s06=2.70061e-15
++ cg_s07=2.76167e-15
++ cg_s08=8.26397e-16
++ cg_s09=8.26397e-16
++ cg_s10=2.76184e-15
++ cg_s11=2.70046e-15
++ cg_s12=1.52895e-15
++ cg_s13=6.39341e-15
++ cg_s14=2.869e-15
++ cg_s15=2.03768e-15
++ cg_s16=8.89904e-15
++ cg_s17=9.82468e-15
 + cg_p2=1.3656e-15
-+ cg_lead=8.2228e-16
-+ cg_mid=8.9011e-16
++ cg_lead=8.26397e-16
++ cg_mid=9.1579e-16
 Rvp1 la p1_v {rv_p1}
 Rp1 p1_v p1_0 {r_p1*metal_scale}
 Lp1 p1_0 p1_1 {l_p1}
@@ -588,86 +598,126 @@ Ks16_s17 Ls16 Ls17 {k_s16_s17}
 Ks17_lead Ls17 Llead {k_s17_lead}
 Ks17_mid Ls17 Lmid {k_s17_mid}
 Ks17_p2 Ls17 Lp2 {k_s17_p2}
-Cs00_s03_1 la_strip n4 {c_s00_s03/2}
-Rs00_s03_1_loss la_strip n4 r={1/(2*pi*tan_delta*c_s00_s03/2*hertz+1e-12)}
-Cs00_s03_2 n1 n4 {c_s00_s03/2}
-Rs00_s03_2_loss n1 n4 r={1/(2*pi*tan_delta*c_s00_s03/2*hertz+1e-12)}
-Cs00_s04_1 la_strip n5 {c_s00_s04/2}
-Rs00_s04_1_loss la_strip n5 r={1/(2*pi*tan_delta*c_s00_s04/2*hertz+1e-12)}
-Cs00_s04_2 n1 n4 {c_s00_s04/2}
-Rs00_s04_2_loss n1 n4 r={1/(2*pi*tan_delta*c_s00_s04/2*hertz+1e-12)}
-Cs01_s03_1 n1 n4 {c_s01_s03/2}
-Rs01_s03_1_loss n1 n4 r={1/(2*pi*tan_delta*c_s01_s03/2*hertz+1e-12)}
-Cs01_s03_2 n2 n3 {c_s01_s03/2}
-Rs01_s03_2_loss n2 n3 r={1/(2*pi*tan_delta*c_s01_s03/2*hertz+1e-12)}
-Cs01_s04_1 n1 n4 {c_s01_s04/2}
-Rs01_s04_1_loss n1 n4 r={1/(2*pi*tan_delta*c_s01_s04/2*hertz+1e-12)}
-Cs01_s04_2 n2 n4 {c_s01_s04/2}
-Rs01_s04_2_loss n2 n4 r={1/(2*pi*tan_delta*c_s01_s04/2*hertz+1e-12)}
-Cs03_s06_1 n3 n7 {c_s03_s06/2}
-Rs03_s06_1_loss n3 n7 r={1/(2*pi*tan_delta*c_s03_s06/2*hertz+1e-12)}
-Cs03_s06_2 n4 n7 {c_s03_s06/2}
-Rs03_s06_2_loss n4 n7 r={1/(2*pi*tan_delta*c_s03_s06/2*hertz+1e-12)}
-Cs03_s07_1 n3 n8 {c_s03_s07/2}
-Rs03_s07_1_loss n3 n8 r={1/(2*pi*tan_delta*c_s03_s07/2*hertz+1e-12)}
-Cs03_s07_2 n4 n7 {c_s03_s07/2}
-Rs03_s07_2_loss n4 n7 r={1/(2*pi*tan_delta*c_s03_s07/2*hertz+1e-12)}
-Cs03_s08_1 n3 n8 {c_s03_s08/2}
-Rs03_s08_1_loss n3 n8 r={1/(2*pi*tan_delta*c_s03_s08/2*hertz+1e-12)}
-Cs03_s08_2 n4 n8 {c_s03_s08/2}
-Rs03_s08_2_loss n4 n8 r={1/(2*pi*tan_delta*c_s03_s08/2*hertz+1e-12)}
-Cs04_s06_1 n4 n7 {c_s04_s06/2}
-Rs04_s06_1_loss n4 n7 r={1/(2*pi*tan_delta*c_s04_s06/2*hertz+1e-12)}
-Cs04_s06_2 n5 n6 {c_s04_s06/2}
-Rs04_s06_2_loss n5 n6 r={1/(2*pi*tan_delta*c_s04_s06/2*hertz+1e-12)}
-Cs04_s07_1 n4 n7 {c_s04_s07/2}
-Rs04_s07_1_loss n4 n7 r={1/(2*pi*tan_delta*c_s04_s07/2*hertz+1e-12)}
-Cs04_s07_2 n5 n7 {c_s04_s07/2}
-Rs04_s07_2_loss n5 n7 r={1/(2*pi*tan_delta*c_s04_s07/2*hertz+1e-12)}
+Cp1_s14_1 la n15 {c_p1_s14/2}
+Rp1_s14_1_loss la n15 r={1/(2*pi*tan_delta*c_p1_s14/2*hertz+1e-12)}
+Cp1_s14_2 la_strip n15 {c_p1_s14/2}
+Rp1_s14_2_loss la_strip n15 r={1/(2*pi*tan_delta*c_p1_s14/2*hertz+1e-12)}
+Cs00_s13_1 la_strip n14 {c_s00_s13/2}
+Rs00_s13_1_loss la_strip n14 r={1/(2*pi*tan_delta*c_s00_s13/2*hertz+1e-12)}
+Cs00_s13_2 n1 n14 {c_s00_s13/2}
+Rs00_s13_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s13/2*hertz+1e-12)}
+Cs00_s14_1 la_strip n15 {c_s00_s14/2}
+Rs00_s14_1_loss la_strip n15 r={1/(2*pi*tan_delta*c_s00_s14/2*hertz+1e-12)}
+Cs00_s14_2 n1 n14 {c_s00_s14/2}
+Rs00_s14_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s14/2*hertz+1e-12)}
+Cs01_s13_1 n1 n14 {c_s01_s13/2}
+Rs01_s13_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s13/2*hertz+1e-12)}
+Cs01_s13_2 n2 n13 {c_s01_s13/2}
+Rs01_s13_2_loss n2 n13 r={1/(2*pi*tan_delta*c_s01_s13/2*hertz+1e-12)}
+Cs01_s14_1 n1 n14 {c_s01_s14/2}
+Rs01_s14_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*hertz+1e-12)}
+Cs01_s14_2 n2 n14 {c_s01_s14/2}
+Rs01_s14_2_loss n2 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*hertz+1e-12)}
+Cs02_s11_1 n2 n12 {c_s02_s11/2}
+Rs02_s11_1_loss n2 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*hertz+1e-12)}
+Cs02_s11_2 n3 n12 {c_s02_s11/2}
+Rs02_s11_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*hertz+1e-12)}
+Cs02_s12_1 n2 n13 {c_s02_s12/2}
+Rs02_s12_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s12/2*hertz+1e-12)}
+Cs02_s12_2 n3 n12 {c_s02_s12/2}
+Rs02_s12_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s12/2*hertz+1e-12)}
+Cs02_s13_1 n2 n13 {c_s02_s13/2}
+Rs02_s13_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*hertz+1e-12)}
+Cs02_s13_2 n3 n13 {c_s02_s13/2}
+Rs02_s13_2_loss n3 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*hertz+1e-12)}
+Cs03_s09_1 n3 n10 {c_s03_s09/2}
+Rs03_s09_1_loss n3 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*hertz+1e-12)}
+Cs03_s09_2 n4 n10 {c_s03_s09/2}
+Rs03_s09_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*hertz+1e-12)}
+Cs03_s10_1 n3 n11 {c_s03_s10/2}
+Rs03_s10_1_loss n3 n11 r={1/(2*pi*tan_delta*c_s03_s10/2*hertz+1e-12)}
+Cs03_s10_2 n4 n10 {c_s03_s10/2}
+Rs03_s10_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s10/2*hertz+1e-12)}
+Cs03_s11_1 n3 n12 {c_s03_s11/2}
+Rs03_s11_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s11/2*hertz+1e-12)}
+Cs03_s11_2 n4 n11 {c_s03_s11/2}
+Rs03_s11_2_loss n4 n11 r={1/(2*pi*tan_delta*c_s03_s11/2*hertz+1e-12)}
+Cs03_s12_1 n3 n12 {c_s03_s12/2}
+Rs03_s12_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*hertz+1e-12)}
+Cs03_s12_2 n4 n12 {c_s03_s12/2}
+Rs03_s12_2_loss n4 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*hertz+1e-12)}
+Cs03_s16_1 n3 n17 {c_s03_s16/2}
+Rs03_s16_1_loss n3 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*hertz+1e-12)}
+Cs03_s16_2 n4 n17 {c_s03_s16/2}
+Rs03_s16_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*hertz+1e-12)}
+Cs03_s17_1 n3 lb_strip {c_s03_s17/2}
+Rs03_s17_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_s17/2*hertz+1e-12)}
+Cs03_s17_2 n4 n17 {c_s03_s17/2}
+Rs03_s17_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s17/2*hertz+1e-12)}
+Cs03_p2_1 n3 lb_strip {c_s03_p2/2}
+Rs03_p2_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*hertz+1e-12)}
+Cs03_p2_2 n4 lb_strip {c_s03_p2/2}
+Rs03_p2_2_loss n4 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*hertz+1e-12)}
+Cs04_s09_1 n4 n10 {c_s04_s09/2}
+Rs04_s09_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*hertz+1e-12)}
+Cs04_s09_2 n5 n10 {c_s04_s09/2}
+Rs04_s09_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*hertz+1e-12)}
+Cs04_s10_1 n4 n10 {c_s04_s10/2}
+Rs04_s10_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*hertz+1e-12)}
+Cs04_s10_2 n5 n10 {c_s04_s10/2}
+Rs04_s10_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*hertz+1e-12)}
+Cs04_s15_1 n4 n16 {c_s04_s15/2}
+Rs04_s15_1_loss n4 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*hertz+1e-12)}
+Cs04_s15_2 n5 n16 {c_s04_s15/2}
+Rs04_s15_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*hertz+1e-12)}
+Cs04_s16_1 n4 n17 {c_s04_s16/2}
+Rs04_s16_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s16/2*hertz+1e-12)}
+Cs04_s16_2 n5 n16 {c_s04_s16/2}
+Rs04_s16_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s16/2*hertz+1e-12)}
+Cs04_s17_1 n4 n17 {c_s04_s17/2}
+Rs04_s17_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*hertz+1e-12)}
+Cs04_s17_2 n5 n17 {c_s04_s17/2}
+Rs04_s17_2_loss n5 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*hertz+1e-12)}
+Cs05_s14_1 n5 n15 {c_s05_s14/2}
+Rs05_s14_1_loss n5 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*hertz+1e-12)}
+Cs05_s14_2 n6 n15 {c_s05_s14/2}
+Rs05_s14_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*hertz+1e-12)}
+Cs05_s15_1 n5 n16 {c_s05_s15/2}
+Rs05_s15_1_loss n5 n16 r={1/(2*pi*tan_delta*c_s05_s15/2*hertz+1e-12)}
+Cs05_s15_2 n6 n15 {c_s05_s15/2}
+Rs05_s15_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s15/2*hertz+1e-12)}
+Cs06_s14_1 n6 n15 {c_s06_s14/2}
+Rs06_s14_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s14/2*hertz+1e-12)}
+Cs06_s14_2 n7 n14 {c_s06_s14/2}
+Rs06_s14_2_loss n7 n14 r={1/(2*pi*tan_delta*c_s06_s14/2*hertz+1e-12)}
+Cs06_s15_1 n6 n15 {c_s06_s15/2}
+Rs06_s15_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*hertz+1e-12)}
+Cs06_s15_2 n7 n15 {c_s06_s15/2}
+Rs06_s15_2_loss n7 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*hertz+1e-12)}
+Cs07_s13_1 n7 n14 {c_s07_s13/2}
+Rs07_s13_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*hertz+1e-12)}
+Cs07_s13_2 n8 n14 {c_s07_s13/2}
+Rs07_s13_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*hertz+1e-12)}
+Cs07_s14_1 n7 n14 {c_s07_s14/2}
+Rs07_s14_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*hertz+1e-12)}
+Cs07_s14_2 n8 n14 {c_s07_s14/2}
+Rs07_s14_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*hertz+1e-12)}
+Cs08_s13_1 n8 n14 {c_s08_s13/2}
+Rs08_s13_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s13/2*hertz+1e-12)}
+Cs08_s13_2 lc_node n14 {c_s08_s13/2}
+Rs08_s13_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s13/2*hertz+1e-12)}
+Cs08_s14_1 n8 n14 {c_s08_s14/2}
+Rs08_s14_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s14/2*hertz+1e-12)}
+Cs08_s14_2 lc_node n14 {c_s08_s14/2}
+Rs08_s14_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s14/2*hertz+1e-12)}
 Cs08_mid_1 n8 lc_stub {c_s08_mid/2}
 Rs08_mid_1_loss n8 lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
 Cs08_mid_2 lc_node lc_stub {c_s08_mid/2}
 Rs08_mid_2_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
-Cs09_s14_1 lc_node n15 {c_s09_s14/2}
-Rs09_s14_1_loss lc_node n15 r={1/(2*pi*tan_delta*c_s09_s14/2*hertz+1e-12)}
-Cs09_s14_2 n10 n15 {c_s09_s14/2}
-Rs09_s14_2_loss n10 n15 r={1/(2*pi*tan_delta*c_s09_s14/2*hertz+1e-12)}
 Cs09_mid_1 lc_node lc_stub {c_s09_mid/2}
 Rs09_mid_1_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
 Cs09_mid_2 n10 lc_stub {c_s09_mid/2}
 Rs09_mid_2_loss n10 lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
-Cs10_s13_1 n10 n14 {c_s10_s13/2}
-Rs10_s13_1_loss n10 n14 r={1/(2*pi*tan_delta*c_s10_s13/2*hertz+1e-12)}
-Cs10_s13_2 n11 n14 {c_s10_s13/2}
-Rs10_s13_2_loss n11 n14 r={1/(2*pi*tan_delta*c_s10_s13/2*hertz+1e-12)}
-Cs10_s14_1 n10 n15 {c_s10_s14/2}
-Rs10_s14_1_loss n10 n15 r={1/(2*pi*tan_delta*c_s10_s14/2*hertz+1e-12)}
-Cs10_s14_2 n11 n14 {c_s10_s14/2}
-Rs10_s14_2_loss n11 n14 r={1/(2*pi*tan_delta*c_s10_s14/2*hertz+1e-12)}
-Cs11_s13_1 n11 n14 {c_s11_s13/2}
-Rs11_s13_1_loss n11 n14 r={1/(2*pi*tan_delta*c_s11_s13/2*hertz+1e-12)}
-Cs11_s13_2 n12 n13 {c_s11_s13/2}
-Rs11_s13_2_loss n12 n13 r={1/(2*pi*tan_delta*c_s11_s13/2*hertz+1e-12)}
-Cs11_s14_1 n11 n14 {c_s11_s14/2}
-Rs11_s14_1_loss n11 n14 r={1/(2*pi*tan_delta*c_s11_s14/2*hertz+1e-12)}
-Cs11_s14_2 n12 n14 {c_s11_s14/2}
-Rs11_s14_2_loss n12 n14 r={1/(2*pi*tan_delta*c_s11_s14/2*hertz+1e-12)}
-Cs13_s16_1 n13 n17 {c_s13_s16/2}
-Rs13_s16_1_loss n13 n17 r={1/(2*pi*tan_delta*c_s13_s16/2*hertz+1e-12)}
-Cs13_s16_2 n14 n17 {c_s13_s16/2}
-Rs13_s16_2_loss n14 n17 r={1/(2*pi*tan_delta*c_s13_s16/2*hertz+1e-12)}
-Cs13_s17_1 n13 lb_strip {c_s13_s17/2}
-Rs13_s17_1_loss n13 lb_strip r={1/(2*pi*tan_delta*c_s13_s17/2*hertz+1e-12)}
-Cs13_s17_2 n14 n17 {c_s13_s17/2}
-Rs13_s17_2_loss n14 n17 r={1/(2*pi*tan_delta*c_s13_s17/2*hertz+1e-12)}
-Cs14_s16_1 n14 n17 {c_s14_s16/2}
-Rs14_s16_1_loss n14 n17 r={1/(2*pi*tan_delta*c_s14_s16/2*hertz+1e-12)}
-Cs14_s16_2 n15 n16 {c_s14_s16/2}
-Rs14_s16_2_loss n15 n16 r={1/(2*pi*tan_delta*c_s14_s16/2*hertz+1e-12)}
-Cs14_s17_1 n14 n17 {c_s14_s17/2}
-Rs14_s17_1_loss n14 n17 r={1/(2*pi*tan_delta*c_s14_s17/2*hertz+1e-12)}
-Cs14_s17_2 n15 n17 {c_s14_s17/2}
-Rs14_s17_2_loss n15 n17 r={1/(2*pi*tan_delta*c_s14_s17/2*hertz+1e-12)}
 Cgp1_1 la sub {cg_p1/2}
 Rgp1_1_loss la sub r={1/(2*pi*tan_delta*cg_p1/2*hertz+1e-12)}
 Cgp1_2 la_strip sub {cg_p1/2}

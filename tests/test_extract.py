@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from budrf import extract
-from budrf.primitives.folded_line import TABLE_I, FoldedLine, NestedLine
+from budrf.primitives.folded_line import TABLE_I, FoldedLine, MirroredLine, NestedLine
 from closed_forms import grover_bar
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -135,7 +135,14 @@ def test_each_piece_keeps_its_own_ground(first, second):
 
 # Coupling of facing pieces by hand
 def facing_length_um(d):
-    """The length over which neighbouring runs face each other across a gap Wg, in the chosen reading."""
+    """The length over which neighbouring runs face each other across a gap Wg, in the chosen half-turn reading."""
+    # Each middle arm faces the outer arm beside it over Lb, each inner arm its middle arm from the centre bar's far
+    # edge, (La + Wa) / 2, and each inner fold its outer fold between the inner edges of the arms, Wc + Wd
+    return 2 * d.Lb + (d.La + d.Wa) + 2 * (d.Wc + d.Wd)
+
+
+def mirrored_facing_length_um(d):
+    """The same length in the mirrored reading."""
     # Each inner arm faces its middle arm over La, and each middle arm its outer arm over Lb
     return 2 * (d.La + d.Lb)
 
@@ -152,6 +159,7 @@ def nested_facing_length_um(d):
 
 
 @pytest.mark.parametrize("line, hand_length", [(FoldedLine(TABLE_I), facing_length_um),
+                                               (MirroredLine(TABLE_I), mirrored_facing_length_um),
                                                (NestedLine(TABLE_I), nested_facing_length_um)])
 def test_solved_coupling_matches_hand_length(line, hand_length):
     found = extract.pieces(line)

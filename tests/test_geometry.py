@@ -6,8 +6,8 @@ import pytest
 from budrf import extract, layers
 from budrf.cells import folded_line_cell
 from budrf.primitives import CORE_AREA_LIMIT_UM2, box, check_outline, new_layout, outline_area_um2
-from budrf.primitives.folded_line import (TABLE_I, TABLE_II, TABLE_III, Dimensions, FoldedLine, MirroredLine, NestedLine,
-                                         _sizes)
+from budrf.primitives.folded_line import (READINGS, TABLE_I, TABLE_II, TABLE_III, Dimensions, FoldedLine, HalfTurnLine,
+                                         MirroredLine, NestedLine, _sizes)
 
 TABLES = {"Table I": TABLE_I, "Table II": TABLE_II, "Table III": TABLE_III}
 
@@ -28,15 +28,22 @@ def deck_d(cell, layout):
 
 
 # Deck sizes
-def test_drawn_d_is_above_zero():
+@pytest.mark.parametrize("reading, sizes", [(MirroredLine, {"w": 2, "s": 2, "d": 64, "nr_r": 1}),
+                                            (HalfTurnLine, {"w": 2, "s": 2, "d": 664, "nr_r": 1})])
+def test_drawn_d_is_above_zero(reading, sizes):
     layout = new_layout()
-    cell = folded_line_cell(layout)
-    sizes = FoldedLine().deck_sizes()
+    line = reading()
+    cell = folded_line_cell(layout, line)
     # Measure d as the deck does, less the strips and gaps of the turns
     drawn = deck_d(cell, layout) - 2 * (sizes["nr_r"] - 1) * sizes["s"] - 2 * sizes["nr_r"] * sizes["w"]
     assert drawn > 0
-    assert drawn == pytest.approx(sizes["d"])
-    assert sizes == {"w": 2, "s": 2, "d": 64, "nr_r": 1}
+    assert drawn == pytest.approx(line.deck_sizes()["d"])
+    assert line.deck_sizes() == sizes
+
+
+def test_chosen_reading_is_the_half_turn():
+    assert FoldedLine is HalfTurnLine
+    assert FoldedLine().deck_sizes() == {"w": 2, "s": 2, "d": 664, "nr_r": 1}
 
 
 def test_nested_reading_d_matches_the_deck():
@@ -50,7 +57,7 @@ def test_nested_reading_d_matches_the_deck():
 def test_port_on_the_measured_edge_leaves_no_d():
     # A planted case: LC drawn down to the bottom edge hides it, as an earlier drawing did (the deck gave d = 0)
     layout = new_layout()
-    cell = folded_line_cell(layout)
+    cell = folded_line_cell(layout, MirroredLine())
     d = TABLE_I
     cell.shapes(layout.layer(*layers.IND_PIN)).insert(box(-d.Wf / 2, -d.Lb, d.Wf / 2, -d.Lb + 1))
     cell.shapes(layout.layer(*layers.IND)).insert(box(-d.Wf / 2, -d.Lb, d.Wf / 2, -d.La))
@@ -60,6 +67,9 @@ def test_port_on_the_measured_edge_leaves_no_d():
 def test_table_iii_sizes():
     assert MirroredLine(TABLE_III).deck_sizes()["d"] == pytest.approx(64)
     assert MirroredLine(TABLE_II).deck_sizes()["d"] == pytest.approx(44)
+    # Hand values: 4 (We + Wb) + 2 (2 Lb - La) - 2 w
+    assert HalfTurnLine(TABLE_III).deck_sizes()["d"] == pytest.approx(4 * 34 + 2 * 270 - 4)
+    assert HalfTurnLine(TABLE_II).deck_sizes()["d"] == pytest.approx(4 * 24 + 2 * 270 - 4)
 
 
 def test_d_at_or_below_zero_is_refused():
@@ -68,7 +78,7 @@ def test_d_at_or_below_zero_is_refused():
         _sizes(2, 2, 4, 1)
 
 
-# The chosen reading refuses a set that breaks it
+# Each reading refuses a set that breaks it
 @pytest.mark.parametrize("change, message", [
     ({"Wa": 0}, "above zero"),
     ({"Wg": -1}, "above zero"),
@@ -81,17 +91,45 @@ def test_d_at_or_below_zero_is_refused():
     ({"Lc": 262}, "grow outward"),
     ({"Wc": 1, "Wd": 5, "We": 11}, "clear the bottom folds"),
 ])
-def test_bad_dimensions_are_refused(change, message):
+def test_mirrored_reading_refuses_a_broken_set(change, message):
     values = dict(TABLE_I.__dict__) | change
     with pytest.raises(ValueError, match=message):
         MirroredLine(Dimensions(**values))
 
 
-def test_captions_of_fig_5_break_table_i():
+@pytest.mark.parametrize("change, message", [
+    ({"Wa": 0}, "above zero"),
+    ({"Wd": 21}, "one gap Wg apart"),
+    ({"Wd": 19}, "one gap Wg apart"),
+    ({"We": 27}, "one gap Wg apart"),
+    ({"Wf": 2, "Wg": 4}, "one gap Wg apart"),
+    ({"Lb": 260}, "outer folds need height"),
+    ({"Lb": 258}, "outer folds need height"),
+    ({"La": 6, "Lb": 10, "Lc": 14}, "longer than its fold"),
+    ({"Lc": 265}, "reach past the outer folds"),
+    ({"Wc": 5, "Wd": 9, "We": 15}, "LC and the marker's hole"),
+    ({"La": 40, "Lb": 44, "Lc": 50}, "marker's hole under the centre bar"),
+])
+def test_half_turn_reading_refuses_a_broken_set(change, message):
+    values = dict(TABLE_I.__dict__) | change
+    with pytest.raises(ValueError, match=message):
+        HalfTurnLine(Dimensions(**values))
+
+
+@pytest.mark.parametrize("change", [{"Lb": 261}, {"Lc": 266}, {"Wc": 6, "Wd": 10, "We": 16}])
+def test_half_turn_reading_draws_the_sets_just_inside(change):
+    # Just inside each bound: a 1 um outer fold, outer arms that end level with the folds, LC's hole with no margin
+    values = dict(TABLE_I.__dict__) | change
+    line = HalfTurnLine(Dimensions(**values))
+    assert strip_region(line).count() == 1
+
+
+@pytest.mark.parametrize("reading", [MirroredLine, HalfTurnLine])
+def test_captions_of_fig_5_break_table_i(reading):
     # Fig. 5 fixes Wf = 2 um and Wg = 4 um; with Table I's offsets the inner and middle arms would overlap
     values = dict(TABLE_I.__dict__) | {"Wf": 2, "Wg": 4}
     with pytest.raises(ValueError, match=r"Wc \+ Wa \+ Wg = Wd"):
-        MirroredLine.check(Dimensions(**values))
+        reading.check(Dimensions(**values))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -156,7 +194,7 @@ def test_folded_line_fits():
     assert 20000 < area < CORE_AREA_LIMIT_UM2
 
 
-# Reading of Tables I to III, fixed from the text before the notch of the model is run
+# Readings of Tables I to III
 def strip_region(line):
     region = db.Region()
     for rect in line.drawn_rects():
@@ -179,34 +217,117 @@ def arm_length(region, x):
     return round(found.bbox().height() * 0.001, 3)
 
 
+def longest_piece(region, x):
+    """The bottom and top in um of the longest piece that a thin vertical cut at x meets."""
+    found = [piece.bbox() for piece in (region & db.Region(box(x, -1000, x + 0.001, 1000))).each()]
+    longest = max(found, key=lambda piece: piece.height())
+    return round(longest.bottom * 0.001, 3), round(longest.top * 0.001, 3)
+
+
+def facing_gaps(region, probe):
+    """The distinct gaps in um between facing edges of a region closer than probe um."""
+    pairs = region.space_check(int(round(probe * 1000)), False, db.Metrics.Projection)
+    return sorted({round(pair.distance() * 0.001, 3) for pair in pairs.each()})
+
+
+SYMMETRY = {"mirror": db.Trans(db.Trans.M90), "half_turn": db.Trans(db.Trans.R180)}
+
+
 def mirrored(region):
-    return region.transformed(db.Trans(db.Trans.M90))
+    return region.transformed(SYMMETRY["mirror"])
+
+
+def turned(region):
+    return region.transformed(SYMMETRY["half_turn"])
 
 
 @pytest.mark.parametrize("name", TABLES)
-def test_chosen_reading_of_the_tables(name):
-    d = TABLES[name]
-    line = MirroredLine(d)
+@pytest.mark.parametrize("reading", READINGS)
+def test_each_reading_is_one_shape_with_the_symmetry_it_claims(reading, name):
+    line = READINGS[reading](TABLES[name])
     region = strip_region(line)
+    assert region.count() == 1
+    for kind, transform in SYMMETRY.items():
+        assert (region ^ region.transformed(transform)).is_empty() == (kind == line.symmetry), kind
+
+
+@pytest.mark.parametrize("name", TABLES)
+@pytest.mark.parametrize("reading", READINGS)
+def test_every_facing_gap_is_wg(reading, name):
+    d = TABLES[name]
+    if reading == "nested" and name != "Table I":
+        pytest.xfail("listed miss: the nested reading's bars sit 4 um apart in Tables II and III (doc/geometry.md)")
+    gaps = facing_gaps(strip_region(READINGS[reading](d)), 3 * d.Wg)
+    print(f"{reading}, {name}: facing gaps under {3 * d.Wg:g} um: {gaps}")
+    assert gaps == [d.Wg]
+
+
+def test_facing_gaps_catch_a_wider_gap():
+    # A planted case: the outer arms of the half-turn reading moved out by 1 um leave a 3 um gap
+    d = TABLE_I
+    region = strip_region(HalfTurnLine(d))
+    region += db.Region(box(-(d.We + d.Wb) - 1, -100, -(d.We + d.Wb), 100))
+    region -= db.Region(box(-d.We - 1, -100, -d.We, 100))
+    assert facing_gaps(region.merged(), 3 * d.Wg) == [2, 3]
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_mirrored_reading_of_the_tables(name):
+    d = TABLES[name]
+    region = strip_region(MirroredLine(d))
     arms = spaces(region, box(-(d.We + d.Wb) - 1, -d.La / 2, 0, -d.La / 2 + 0.001))
     lengths = [arm_length(region, -(d.Wc + d.Wa / 2)), arm_length(region, -(d.Wd + d.Wf / 2)),
                arm_length(region, -(d.We + d.Wb / 2))]
-    print(f"{name}: arms {arms} um apart, arms {lengths} um long, {2 * (d.We + d.Wb):g} um wide")
-    # One strip, its halves mirror images, three arms a side one gap apart, La to Lc the arms' lengths
-    assert region.count() == 1
-    assert (region ^ mirrored(region)).is_empty()
+    print(f"{name}, mirrored: arms {arms} um apart, arms {lengths} um long, {2 * (d.We + d.Wb):g} um wide")
+    # Three arms a side one gap apart, La to Lc the arms' lengths
     assert arms == [d.Wg, d.Wg]
     assert lengths == [d.La, d.Lb, d.Lc]
 
 
-def test_chosen_reading_has_equal_halves():
-    line = FoldedLine()
-    chain = [piece for piece in extract.pieces(line) if piece.name.startswith("s")]
+@pytest.mark.parametrize("name", TABLES)
+def test_half_turn_reading_of_the_tables(name):
+    d = TABLES[name]
+    region = strip_region(HalfTurnLine(d))
+    # Three arms on each side of the opening, one gap apart, on cuts above and below the centre bar
+    left = spaces(region, box(-(d.We + d.Wb) - 1, d.La / 4, 0, d.La / 4 + 0.001))
+    right = spaces(region, box(0, -d.La / 4, d.We + d.Wb + 1, -d.La / 4 + 0.001))
+    # Two folds at each end, one gap apart, on a cut along the axis
+    folds = spaces(region, box(0, -1000, 0.001, 1000))
+    # La the inner pair's height, Lb a middle arm's length, Lc an outer arm's length
+    inner_left, inner_right = longest_piece(region, -(d.Wc + d.Wa / 2)), longest_piece(region, d.Wc + d.Wa / 2)
+    inner = inner_left[1] - inner_right[0]
+    middle = longest_piece(region, d.Wd + d.Wf / 2)
+    outer = longest_piece(region, -(d.We + d.Wb / 2))
+    lengths = [inner, middle[1] - middle[0], outer[1] - outer[0]]
+    print(f"{name}, half turn: arms {left} and {right} um apart, folds {folds} um apart, arms {lengths} um long")
+    assert left == [d.Wg, d.Wg] and right == [d.Wg, d.Wg]
+    assert folds[0] == d.Wg and folds[-1] == d.Wg
+    assert lengths == [d.La, d.Lb, d.Lc]
+    # The outer folds take the height that Lb - La leaves beside the gap
+    assert outer[0] == -(2 * d.Lb - d.La) / 2 and inner_right[0] == -d.La / 2
+
+
+@pytest.mark.parametrize("reading", [MirroredLine, HalfTurnLine])
+def test_halves_are_equal_under_the_claimed_symmetry(reading):
+    chain = [piece for piece in extract.pieces(reading()) if piece.name.startswith("s")]
+    flip = -1 if reading.symmetry == "half_turn" else 1
     half = len(chain) // 2
     assert len(chain) == 2 * half
     for first, second in zip(chain[:half], reversed(chain[half:])):
         assert (first.length, first.width) == (second.length, second.width)
-        assert first.start == (-second.end[0], second.end[1])
+        assert first.start == (-second.end[0], flip * second.end[1])
+
+
+def test_half_turn_halves_interleave():
+    # Neighbouring arms belong to different halves: the runs of the first half alternate with the second's
+    line = HalfTurnLine()
+    d = line.dimensions
+    runs = {run.name: run for run in line.runs()}
+    first = {run.name for run in line.runs()[:5]}
+    left = ["outer_left", "middle_left", "inner_left"]
+    assert [name in first for name in left] == [True, False, True]
+    assert [name in first for name in ("outer_right", "middle_right", "inner_right")] == [False, True, False]
+    assert runs["middle_left"].start[0] == -(d.Wd + d.Wf / 2)
 
 
 @pytest.mark.parametrize("name, bar_gaps", [("Table I", [2, 2]), ("Table II", [4, 4]), ("Table III", [4, 4])])
@@ -230,5 +351,10 @@ def test_ports_sit_on_the_outer_arms_in_the_chosen_reading():
     ports = FoldedLine().port_rects()
     d = TABLE_I
     assert ports["LA"][0] > -(d.We + d.Wb) and ports["LA"][2] < -d.We
-    assert ports["LB"] == (-ports["LA"][2], ports["LA"][1], -ports["LA"][0], ports["LA"][3])
+    assert ports["LB"] == (-ports["LA"][2], -ports["LA"][3], -ports["LA"][0], -ports["LA"][1])
     assert ports["LC"][0] == -ports["LC"][2]
+
+
+def test_ports_sit_on_the_outer_arms_in_the_mirrored_reading():
+    ports = MirroredLine().port_rects()
+    assert ports["LB"] == (-ports["LA"][2], ports["LA"][1], -ports["LA"][0], ports["LA"][3])

@@ -14,9 +14,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "models" / "inductors.spice"
 FREQUENCIES = (10e9, 28e9)
 
-# Squares of the Table I strip along its centre line, by hand: outer arm, bottom fold, middle arm, top fold, inner
-# arm and half the bar, twice
-STRIP_SQUARES = 2 * (266 / 8 + 8 / 4 + 259 / 4 + 5 / 2 + 256 / 2 + 17 / 2)
+# Squares of the Table I strip along its centre line, by hand: outer arm, outer fold, middle arm, inner fold, inner
+# arm and half the centre bar, twice
+STRIP_SQUARES = 2 * (267 / 8 + 52 / 2 + 260 / 4 + 39 / 2 + 128 / 2 + 17 / 2)
 
 
 def ground_capacitor_model(folder, tan_delta):
@@ -62,11 +62,11 @@ def test_leads_join_the_chain_at_both_ends():
     assert (by_name["lead"].second, by_name["mid"].first, by_name["mid"].second) == ("lc_stub", "lc_stub", "lc")
     assert [piece.name for piece in found if piece.name.startswith("s")] == \
         [piece.name for piece in extract.pieces(line) if piece.name.startswith("s")]
-    # Hand values: Lb - La = 4 um of TopMetal2 from the inner bar to the marker's edge, then 10 um to the MID pin,
-    # and 10 um leads on TopMetal1 over the 6 um pads
+    # Hand values: 4 um of TopMetal2 from the centre bar's lower edge (y = -1) to the marker's hole, then 10 um to
+    # the MID pin, and 10 um leads on TopMetal1 over the 6 um pads
     assert by_name["lead"].length == pytest.approx(4) and by_name["lead"].layer == "TopMetal2"
     assert by_name["mid"].length == pytest.approx(10)
-    assert by_name["mid"].start == (0.0, -262) and by_name["mid"].end == (0.0, -272)
+    assert by_name["mid"].start == (0.0, -5) and by_name["mid"].end == (0.0, -15)
     assert by_name["p1"].length == pytest.approx(10) and by_name["p1"].width == pytest.approx(6)
     assert by_name["p2"].width == pytest.approx(6)
 

@@ -23,7 +23,7 @@ class Dimensions:
     """The widths and lengths of the folded strip-line, in um, as the paper's tables name them.
 
     The set only checks that every value is above zero; what each name means is a reading of Fig. 2, and each
-    reading checks the set against its own shape (MirroredLine.check, NestedLine.check).
+    reading checks the set against its own shape (MirroredLine.check, NestedLine.check, HalfTurnLine.check).
     """
 
     Wa: float
@@ -92,6 +92,8 @@ class Reading(Primitive):
 
     name = "folded_line"
     reading = ""
+    # The symmetry that the reading claims for its strip: "mirror" about the axis, "half_turn" about the midpoint
+    symmetry = ""
 
     def __init__(self, dimensions=TABLE_I, pad=8.0, lead=4.0, inset=1.0, device="inductor3"):
         self.dimensions = self.check(dimensions)
@@ -132,6 +134,10 @@ class Reading(Primitive):
     def extra_metal(self):
         """Rectangles drawn besides the runs, by layer name, and the rectangles filled with TopVia2."""
         return {"TopMetal1": [], "TopMetal2": []}, []
+
+    def port_exits(self):
+        """The way the test cell's P1 and P2 leads leave LA and LB: +1 up, -1 down."""
+        return {"LA": 1, "LB": 1}
 
     def deck_sizes(self):
         raise NotImplementedError
@@ -206,7 +212,7 @@ def _closes(low, step, high):
 
 
 class MirroredLine(Reading):
-    """The chosen reading: one strip folded the same way in both halves, mirror-symmetric about the axis.
+    """A reading with one strip folded the same way in both halves, mirror-symmetric about the axis.
 
     Each half has three arms, outer (Wb wide, We from the axis), middle (Wf, Wd) and inner (Wa, Wc), one gap Wg
     apart. The strip starts at LA on top of the outer left arm, runs down it, folds at the bottom into the middle
@@ -218,6 +224,7 @@ class MirroredLine(Reading):
     """
 
     reading = "mirrored"
+    symmetry = "mirror"
 
     @classmethod
     def check(cls, dimensions):
@@ -477,6 +484,168 @@ def _sizes(width, space, free_edges, turns):
     return {"w": width, "s": space, "d": diameter, "nr_r": turns}
 
 
-# The reading chosen from the paper's text (doc/geometry.md); the other is kept for the study of both
-READINGS = {"mirrored": MirroredLine, "nested": NestedLine}
-FoldedLine = MirroredLine
+class HalfTurnLine(Reading):
+    """The chosen reading: a strip whose two halves are the same shape turned by half a turn about the midpoint, and interleave.
+
+    The arms sit where the other readings put them (inner Wa wide at Wc from the axis, middle Wf at Wd, outer Wb
+    at We), but neighbouring arms belong to different halves. The first half starts at LA on top of the outer left
+    arm, runs down it, along the outer bottom fold to the middle right arm, up it, along the inner top fold to the
+    inner left arm, down it to the centre bar, and along the bar to the midpoint at the origin. The second half is
+    the first turned by half a turn and ends at LB at the bottom of the outer right arm. Each half spirals in to
+    the centre.
+
+    La is the height of the inner pair (the inner left arm, the centre bar and the inner right arm), Lb the length
+    of a middle arm, and Lc the length of an outer arm to its port end. The inner folds are Wa wide and lie one gap
+    Wg inside the outer folds. The outer folds take the height that Lb - La leaves beside the gap, Lb - La - Wg
+    (2 um in Table I, 4 um in Tables II and III). The outer arms pass the outer folds by Lc - 2 Lb + La at their
+    port ends, where nothing faces them.
+
+    LC leaves the centre bar downward on TopMetal2 into the opening, inside a hole in the marker that also holds
+    the test cell's MID lead. LA and LB sit in notches of the marker, below the outer folds' edge, so that no port
+    touches the core's extent and the deck keeps all four of its edges for d.
+    """
+
+    reading = "half_turn"
+    symmetry = "half_turn"
+    hole = 16.0
+
+    @classmethod
+    def check(cls, dimensions):
+        d = dimensions.check()
+        if not _closes(d.Wc, d.Wa + d.Wg, d.Wd):
+            raise ValueError(f"the inner and middle arms must be one gap Wg apart (Wc + Wa + Wg = Wd), "
+                             f"not {d.Wc:g} + {d.Wa:g} + {d.Wg:g} against {d.Wd:g}")
+        if not _closes(d.Wd, d.Wf + d.Wg, d.We):
+            raise ValueError(f"the middle and outer arms must be one gap Wg apart (Wd + Wf + Wg = We), "
+                             f"not {d.Wd:g} + {d.Wf:g} + {d.Wg:g} against {d.We:g}")
+        if not d.Lb - d.La - d.Wg > 0:
+            raise ValueError(f"the outer folds need height between the inner pair and the middle arms "
+                             f"(Lb - La - Wg > 0), not {d.Lb:g} - {d.La:g} - {d.Wg:g}")
+        if not d.La > 3 * d.Wa:
+            raise ValueError("each inner arm must be longer than its fold and half the centre bar (La > 3 Wa)")
+        if not d.Lc >= 2 * d.Lb - d.La:
+            raise ValueError("the outer arms must reach past the outer folds to their ports (Lc >= 2 Lb - La)")
+        if not d.Wf / 2 + 2 * d.Wg <= d.Wc:
+            raise ValueError("LC and the marker's hole round it must fit between the inner arms (Wf / 2 + 2 Wg <= Wc)")
+        if not cls.hole + 4 * d.Wa < d.La / 2:
+            raise ValueError("the marker's hole under the centre bar must fit above the inner fold")
+        return d
+
+    @property
+    def fold(self):
+        """The height of the outer folds, Lb - La - Wg."""
+        d = self.dimensions
+        return d.Lb - d.La - d.Wg
+
+    @property
+    def half_height(self):
+        """The outer folds' outer edge above and below the centre, (2 Lb - La) / 2."""
+        d = self.dimensions
+        return (2 * d.Lb - d.La) / 2
+
+    @property
+    def top(self):
+        """The port end of the outer left arm, where LA sits."""
+        return -self.half_height + self.dimensions.Lc
+
+    @staticmethod
+    def turned(rect):
+        x1, y1, x2, y2 = rect
+        return -x2, -y2, -x1, -y1
+
+    def runs(self):
+        d = self.dimensions
+        outer_x, middle_x, inner_x = d.We + d.Wb / 2, d.Wd + d.Wf / 2, d.Wc + d.Wa / 2
+        low_fold_y = -self.half_height + self.fold / 2
+        high_fold_y = d.La / 2 - d.Wa / 2
+        first = [
+            Run("outer_left", (-outer_x, self.top), (-outer_x, low_fold_y), d.Wb),
+            Run("bottom_outer", (-outer_x, low_fold_y), (middle_x, low_fold_y), self.fold),
+            Run("middle_right", (middle_x, low_fold_y), (middle_x, high_fold_y), d.Wf),
+            Run("top_inner", (middle_x, high_fold_y), (-inner_x, high_fold_y), d.Wa),
+            Run("inner_left", (-inner_x, high_fold_y), (-inner_x, 0.0), d.Wa),
+        ]
+        names = {"outer_left": "outer_right", "bottom_outer": "top_outer", "middle_right": "middle_left",
+                 "top_inner": "bottom_inner", "inner_left": "inner_right"}
+        second = [Run(names[run.name], (-run.end[0], -run.end[1]), (-run.start[0], -run.start[1]), run.width)
+                  for run in reversed(first)]
+        return first + [Run("centre_bar", (-inner_x, 0.0), (inner_x, 0.0), d.Wa)] + second
+
+    def drawn_rects(self):
+        """The TopMetal2 rectangles of the strip, each run grown to the outer edges of the runs it joins."""
+        d = self.dimensions
+        outer, middle, inner = d.We + d.Wb, d.Wd + d.Wf, d.Wc + d.Wa
+        low = -self.half_height
+        high = d.La / 2
+        first = [
+            (-outer, low, -d.We, self.top),
+            (-outer, low, middle, low + self.fold),
+            (d.Wd, low, middle, high),
+            (-inner, high - d.Wa, middle, high),
+            (-inner, -d.Wa / 2, -d.Wc, high),
+        ]
+        second = [self.turned(rect) for rect in reversed(first)]
+        return first + [(-inner, -d.Wa / 2, inner, d.Wa / 2)] + second
+
+    @property
+    def midpoint(self):
+        return 0.0, 0.0
+
+    def mid_lead(self):
+        """TopMetal2 from the centre bar's lower edge straight down to the marker's hole, where LC sits."""
+        d = self.dimensions
+        return MidLead((-d.Wf / 2, -d.Wa / 2 - self.lead, d.Wf / 2, -d.Wa / 2), (0.0, -d.Wa / 2),
+                       (0.0, -d.Wa / 2 - self.lead), "TopMetal2")
+
+    def extra_metal(self):
+        return {"TopMetal1": [], "TopMetal2": [self.mid_lead().rect]}, []
+
+    @property
+    def notch(self):
+        """The hole in the marker under LC, which holds the test cell's MID lead."""
+        d = self.dimensions
+        ceiling = -d.Wa / 2 - self.lead
+        return -(d.Wf / 2 + d.Wg), ceiling - self.hole, d.Wf / 2 + d.Wg, ceiling
+
+    def port_notches(self):
+        """The marker's notches over the port ends of the outer arms, down to the outer folds' inner edge."""
+        d = self.dimensions
+        floor = self.half_height - self.fold
+        la = (-(d.We + d.Wb), floor, -d.We, self.top)
+        return la, self.turned(la)
+
+    @property
+    def marker(self):
+        d = self.dimensions
+        outline = db.Region(box(-(d.We + d.Wb), -self.top, d.We + d.Wb, self.top))
+        for rect in (self.notch,) + self.port_notches():
+            outline -= db.Region(box(*rect))
+        return outline
+
+    def port_rects(self):
+        d = self.dimensions
+        la = (-(d.We + d.Wb) + self.inset, self.top - self.pad, -d.We - self.inset, self.top)
+        lead = self.mid_lead().rect
+        return {"LA": la, "LB": self.turned(la), "LC": (lead[0], self.notch[3], lead[2], lead[3])}
+
+    def port_exits(self):
+        return {"LA": 1, "LB": -1}
+
+    def mid_exit(self):
+        d = self.dimensions
+        return -d.Wf / 2, d.Wf / 2, self.notch[3], self.notch[3], -1
+
+    def deck_sizes(self):
+        """The w, s, d and nr_r that the kit's LVS deck measures on the drawn line.
+
+        w and s are the narrowest strip and gap, nr_r counts the TopMetal2 pieces (one: the lead to LC is part of
+        the strip), and d is the whole perimeter of the core's extent, since no port touches it, less 2 nr_r w.
+        """
+        d = self.dimensions
+        width = min(d.Wa, d.Wb, d.Wf, self.fold)
+        return _sizes(width, d.Wg, 4 * (d.We + d.Wb) + 4 * self.half_height, 1)
+
+
+# The reading chosen by the rule of doc/geometry.md; the others are kept for the study of all three
+READINGS = {"mirrored": MirroredLine, "nested": NestedLine, "half_turn": HalfTurnLine}
+FoldedLine = HalfTurnLine

@@ -1,119 +1,89 @@
 """Trace of the chosen reading's notch through the model"""
 
 # Run from the project's root as: .venv/bin/python doc/notch/trace.py
-# Each variant changes values of the committed inductor3 on its instance line, for one physical reason, and
-# sweeps the Table I resonator from 1 to 150 GHz as the resonator bench does, MID open. The ladders are fitted
-# from 10 to 70 GHz, so a notch above 70 GHz is an estimate.
+# Draws and extracts the chosen reading's Table I test cell as make extract does, then sweeps it from 1 to 150 GHz
+# with MID open, as the resonator bench does: first re-extracted with 2, 4 and 8 sections an arm, then with values
+# of the extracted instance changed on its instance line, each for one physical reason. The ladders are fitted from
+# 10 to 70 GHz, so a dip above 70 GHz is an estimate. Attempts 6 to 9 ran an earlier form of this script on the
+# mirrored reading, at commit 4278514.
 
-import dataclasses
 import pathlib
-import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from budrf import capacitance, extract  # noqa: E402
+from budrf import extract, readings  # noqa: E402
+from budrf.primitives.folded_line import TABLE_I, FoldedLine  # noqa: E402
 
-LIBRARY = ROOT / "models" / "inductors.spice"
 FOLDER = ROOT / "build" / "study" / "trace"
-NITRIDE = 6.6
 
-# The arms of Table I across the strip, left to right, and their gaps
-ROW = ([8, 4, 2, 2, 4, 8], [2, 2, 32, 2, 2])
-
-
-def nitride_stack():
-    """The kit's stack with the gaps between the TopMetal2 strips filled with nitride instead of oxide."""
-    stack = capacitance.read_stack()
-    metal = stack.conductor("TopMetal2")
-    layers = []
-    for layer in stack.dielectrics:
-        inside = layer.bottom >= metal.bottom - 1e-9 and layer.top <= metal.top + 1e-9
-        layers.append(dataclasses.replace(layer, permittivity=NITRIDE) if inside else layer)
-    return dataclasses.replace(stack, dielectrics=tuple(layers))
+# Series inductance of the bare strip over a solid ground against the model's over the patterned shield, at 3 GHz
+# (the design review's full-wave solve, third round)
+SOLID_GROUND = 315 / 500
 
 
-def passivation_ratio():
-    """The coupling of the arms' gaps with nitride in the gaps over that with the planar layers, per pair."""
-    planar = capacitance.row_capacitance(*ROW)
-    filled = capacitance.row_capacitance(*ROW, stack=nitride_stack())
-    ratios = [b / a for a, b in zip(planar.coupling, filled.coupling)]
-    print(f"trace: arms' coupling {planar.coupling[0]:.1f} and {planar.coupling[1]:.1f} aF/um planar, "
-          f"{filled.coupling[0]:.1f} and {filled.coupling[1]:.1f} aF/um with nitride in the gaps")
-    return max(ratios[0], ratios[1])
+def scaled(defaults, prefixes, factor):
+    return {key: float(value) * factor for key, value in defaults.items() if key.startswith(prefixes)}
 
 
-def scaled(defaults, prefix, factor):
-    return {key: float(value) * factor for key, value in defaults.items() if key.startswith(prefix)}
+def magic_coupling(extraction, defaults):
+    """Magic's sidewall coupling in place of the cross-section solve, on every pair of facing pieces."""
+    by_name = {piece.name: piece for piece in extraction.pieces}
+    changes = {}
+    for key in defaults:
+        if key.startswith("c_"):
+            a, b = key[2:].split("_", 1)
+            if extract.facing(by_name[a], by_name[b]):
+                changes[key] = extraction.capacitance.magic_coupling.get(tuple(sorted((a, b))), 0.0)
+    return changes
 
 
-def variants(defaults):
-    ratio = passivation_ratio()
+def variants(extraction, defaults):
     return [
-        ("as committed (attempt 6)", {}),
-        (f"passivation: nitride in the gaps, coupling x {ratio:.3f} (attempt 7)", scaled(defaults, "c_", ratio)),
-        ("shield: no ground capacitance", scaled(defaults, "cg_", 1e-6)),
-        ("shield: ground capacitance x 2 (attempt 8)", scaled(defaults, "cg_", 2.0)),
-        ("ends and bends: coupling x 1.05, series inductance x 0.99 (attempt 9)",
-         scaled(defaults, "c_", 1.05) | scaled(defaults, "l_", 0.99)),
-        ("bound: coupling x 4", scaled(defaults, "c_", 4.0)),
-        ("bound: coupling x 8", scaled(defaults, "c_", 8.0)),
-        ("bound: coupling x 8, series inductance x 1.2", scaled(defaults, "c_", 8.0) | scaled(defaults, "l_", 1.2)),
+        ("as extracted", {}),
+        ("coupling: Magic's sidewall figure on every facing pair (attempt 11)", magic_coupling(extraction, defaults)),
+        ("shield: series inductance x 0.8 (attempt 12)", scaled(defaults, ("l_", "ls"), 0.8)),
+        (f"shield: series inductance x {SOLID_GROUND:.2f}, a solid ground's image currents (attempt 12)",
+         scaled(defaults, ("l_", "ls"), SOLID_GROUND)),
     ]
 
 
-def run(name, index, changes):
-    lines = [f"Trace variant {index}: {name}", f".include {LIBRARY}", "xcell P1 MID P2 0 inductor3"]
-    lines += [f"+ {key}={value:.6g}" for key, value in changes.items()]
-    lines += ["v1 P1 0 dc 0 ac 1 portnum 1 z0 50", "v2 P2 0 dc 0 ac 0 portnum 2 z0 50", ".control",
-              "sp lin 2981 1G 150G", "let s21_db = db(S_2_1)", f"wrdata variant_{index}.txt s21_db",
-              ".endc", ".end", ""]
-    deck = FOLDER / f"variant_{index}.sp"
-    deck.write_text("\n".join(lines))
-    result = subprocess.run([shutil.which("ngspice"), "-b", deck.name], cwd=FOLDER, capture_output=True, text=True,
-                            timeout=600)
-    output = result.stdout + result.stderr
-    table = FOLDER / f"variant_{index}.txt"
-    if result.returncode != 0 or not table.exists():
-        raise RuntimeError(f"ngspice gave no sweep for {name}:\n{output}")
-    notches = local_minima(read_sweep(table.read_text()))
-    shown = ", ".join(f"{frequency:.2f} GHz {depth:.2f} dB" for frequency, depth in notches) or "none"
-    print(f"trace: {name}: notches {shown}", flush=True)
-    return notches
+def run(folder, defaults, name, index, changes):
+    """Sweep the extracted cell with the instance's values changed, and print its dips."""
+    unknown = sorted(set(changes) - set(defaults))
+    if unknown:
+        raise ValueError(f"the instance has no values {', '.join(unknown)}")
+    sizes = FoldedLine(TABLE_I).deck_sizes()
+    lines = [f"* Trace variant {index}: {name}", ".subckt folded_line P1 P2 MID GND",
+             extract.instance_line("XL1", ["P1", "MID", "P2", "GND"], sizes, defaults | changes),
+             ".ends folded_line", ""]
+    variant = folder / f"variant_{index}"
+    variant.mkdir(parents=True, exist_ok=True)
+    (variant / "inductors.spice").write_text((folder / "inductors.spice").read_text())
+    (variant / "folded_line.spice").write_text("\n".join(lines))
+    dips = readings.local_minima(readings.run_sweep(variant))
+    shown = ", ".join(f"{frequency:.2f} GHz {depth:.2f} dB" for frequency, depth in dips) or "none"
+    print(f"trace: {name}: dips {shown}", flush=True)
+    return dips
 
 
-def read_sweep(text):
-    """(Hz, dB) pairs from ngspice's wrdata table; an empty or garbled table is an error."""
-    points = []
-    for row in text.splitlines():
-        words = row.split()
-        if not words:
-            continue
-        if len(words) < 2:
-            raise ValueError(f"cannot read the sweep row {row!r}")
-        points.append((float(words[0]), float(words[1])))
-    if len(points) < 3:
-        raise ValueError(f"the sweep holds {len(points)} points, too few to find a dip")
-    return points
-
-
-def local_minima(points, low=10e9, high=150e9, least=3.0):
-    """The dips of |S21| from low to high that are at least `least` dB deep, as (GHz, dB deep), edges left out."""
-    found = []
-    for (_, before), (frequency, value), (_, after) in zip(points, points[1:], points[2:]):
-        if low < frequency < high and value < before and value <= after and -value >= least:
-            found.append((frequency / 1e9, -value))
-    return found
+def sections(counts=(2, 4, 8)):
+    """Attempt 10: the chosen reading re-extracted with more sections an arm."""
+    for count in counts:
+        folder = FOLDER / f"sections_{count}"
+        readings.extract_case(FoldedLine.reading, TABLE_I, folder, sections=count)
+        dips = readings.local_minima(readings.run_sweep(folder))
+        shown = ", ".join(f"{frequency:.2f} GHz {depth:.2f} dB" for frequency, depth in dips) or "none"
+        print(f"trace: sections: {count} an arm (attempt 10): dips {shown}", flush=True)
 
 
 def main():
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / ".spiceinit").write_text("set num_threads=1\n")
-    defaults = extract.subcircuit_defaults(LIBRARY.read_text())
-    for index, (name, changes) in enumerate(variants(defaults)):
-        run(name, index, changes)
+    folder = FOLDER / "extracted"
+    _, extraction, defaults = readings.extract_case(FoldedLine.reading, TABLE_I, folder)
+    for index, (name, changes) in enumerate(variants(extraction, defaults)):
+        run(folder, defaults, name, index, changes)
+    sections()
     return 0
 
 
