@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, and a second review of the strip-line model, after the central cells, found faults 8 to 14. Faults 15 and 16 come from the list of the strip-line model issue, and fault 17 was found while the reading was fixed. Each row names the test or the run that covers it, and an open row names the part that will carry its test. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, and a third review of the reading against the measured resonator found faults 15 to 18. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract``, ``make readings`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 1
      - The strip-line drawn as a plain TopMetal2 U-line gives no ``inductor3``, or one with d = 0, which signoff's own-extraction path refuses.
      - blocking
-     - TopVia2 down to TopMetal1 pads under LA and LB, pins on 27/2, labels on 27/25, the device name on 63/0, four nodes in the deck's order and all four sizes. The deck also drops every extent edge that meets an edge touching a port, so LC sits on the floor of a cut in the marker, off the bottom edge; with LC on the bottom edge it gave d = 0. It measures w = 2 um, s = 2 um, d = 64 um, nr_r = 1 on the chosen reading's ``folded_line``.
-     - ``signoff run signoff/primitives.toml``: lvs and pex of ``folded_line`` pass. ``tests/test_geometry.py::test_drawn_d_is_above_zero`` (d measured on the drawn cell by the deck's rule) and ``test_port_on_the_measured_edge_leaves_no_d``.
+     - TopVia2 down to TopMetal1 pads under LA and LB, pins on 27/2, labels on 27/25, the device name on 63/0, four nodes in the deck's order and all four sizes. The deck also drops every extent edge that meets an edge touching a port, so LC sits on the floor of a cut in the marker, off the bottom edge; with LC on the bottom edge it gave d = 0. In the chosen half-turn reading no port touches the extent, and the deck measures w = 2 um, s = 2 um, d = 664 um, nr_r = 1 on ``folded_line``.
+     - ``signoff run signoff/primitives.toml``: lvs of ``folded_line`` passes; pex is open for fault 11. ``tests/test_geometry.py::test_drawn_d_is_above_zero`` (d measured on the drawn cell by the deck's rule, half-turn and mirrored readings) and ``test_port_on_the_measured_edge_leaves_no_d``.
    * - 2
      - The paper's outline (96 um by 296 um, 28,416 um2) is over the 28,400 um2 limit, and every drawn layer counts.
      - blocking
-     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` passes through it (21,364 um2). The filter's budget and its ``core_area`` row come with the filter.
+     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` passes through it (21,512 um2). The filter's budget and its ``core_area`` row come with the filter.
      - ``tests/test_geometry.py::test_area_just_over_the_limit_is_refused`` (28,401 um2). The ``core_area`` row is open until the filter is drawn.
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
@@ -36,12 +36,12 @@ The review of the first plan found faults 1 to 7, and a second review of the str
      - A solve at typical does not hold the extreme corners, and cornerRES does not move the metal.
      - serious
      - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). The filter's corners and solve are open.
-     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 5.258, 3.5849 and 6.9311 ohm. The filter's corner rows are open.
+     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 4.7603, 3.2455 and 6.2750 ohm. The filter's corner rows are open.
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
-     - The Table I notch must lie within 5% of 46.5 GHz. It does not: on the corrected model the chosen reading has no notch from 10 to 70 GHz (attempt 6, 130.00 GHz past the band), and attempts 7 to 9 trace the model without closing the miss, so the row is open and recorded as out of reach after attempts 6 to 9. The sensitivity study needs the filter.
-     - The ``notch_frequency`` row in ``make standin`` (open), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
+     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the chosen half-turn reading gives 41.25 GHz at typical (40.95 to 41.75 GHz over the corners, attempt 10), and attempts 10 to 12 trace the lumping, the coupling and the inductance without closing the miss, so the row is missed and recorded as out of reach after attempts 10 to 12. The sensitivity study needs the filter.
+     - The ``notch_frequency`` row in ``make standin`` (missed), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
      - minor
@@ -50,53 +50,88 @@ The review of the first plan found faults 1 to 7, and a second review of the str
    * - 8
      - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
      - blocking
-     - ``budrf.capacitance`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 90.1 and 87.8 aF/um at the arms' gaps, 92.96 fF in all against Magic's 60.52 fF on the chosen reading's strip, both printed for every pair. Magic's ground capacitance is kept.
-     - ``tests/test_capacitance.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length``.
+     - ``budrf.capacitance`` solves the cross-section in the kit's stack (its interconnect technology file), and ``budrf.extract`` takes the coupling of facing pieces from it: 78.06 fF in all against Magic's 51.22 fF on the chosen reading's strip, both printed for every pair. Magic's ground capacitance is kept.
+     - ``tests/test_capacitance.py`` (Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5%, grid convergence within 0.15%), ``tests/test_extract.py::test_solved_coupling_matches_hand_length`` (85.60 fF against 85.60 fF by hand on the chosen reading).
    * - 9
      - Each piece carried its self inductance and then the skin ladder's inductance on top, so the loop from LA to LB was 21% high.
      - serious
      - The ladder's fitted series inductance replaces the self inductance, and each K is computed from the values written. The ladder's filament solve also takes the piece's straight continuations and parallel pieces within 12 um, because with only the neighbours within 4.5 um the loop at 28 GHz was 5% low in inductance and 12% high in resistance.
-     - ``tests/test_strip_model.py``, from pin LA to pin LB with the leads: 504.3 pH at 1 GHz against the 511.3 pH partial sum (3%), 461.1 pH and 10.854 ohm at 28 GHz against 460.6 pH and 10.839 ohm from a filament solve of the whole strip with 0.183 ohm of vias (1% and 5%). ``test_planted_double_count_fails_both_loops`` applies ``tests/faults/double_self_inductance.patch`` to a copy and sees both comparisons fail (1812.0 pH at 1 GHz).
+     - ``tests/test_strip_model.py``, from pin LA to pin LB with the leads: 519.5 pH at 1 GHz against the 530.4 pH partial sum (3%), 469.2 pH and 10.702 ohm at 28 GHz against 472.4 pH and 10.573 ohm from a filament solve of the whole strip with 0.183 ohm of vias (1% and 5%). ``test_planted_double_count_fails_both_loops`` applies ``tests/faults/double_self_inductance.patch`` to a copy and sees both comparisons fail (1686.0 pH at 1 GHz).
    * - 10
      - Ground capacitance lumped at LA, LB and LC cannot load the resonance. Spread along the pieces, with findings 8 and 9 fixed, the notch is 52.1 to 53.8 GHz and about 11 dB deep.
      - serious
-     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. On the chosen reading the notch and its depth are open (attempt 6: none from 10 to 70 GHz), and the trace of attempts 7 to 9 leaves the miss out of reach; ``budrf:study:reading_against_notch`` lists it.
-     - The ``notch_frequency`` and ``notch_depth`` rows in ``make standin`` (both open), ``tests/test_extract.py::test_ground_stays_on_its_pieces``.
+     - Ground capacitance sits half at each end of every piece, inside the ``inductor3`` instance. On the chosen reading the notch and its depth are missed (attempt 10: 41.25 GHz and 4.31 dB at typical).
+     - The ``notch_frequency`` and ``notch_depth`` rows in ``make standin`` (both missed), ``tests/test_extract.py::test_ground_stays_on_its_pieces``.
    * - 11
-     - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against Magic's 78 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
+     - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against Magic's 80.41 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
      - blocking
-     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (170.9 fF, 2.19 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
+     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (158.4 fF, 1.97 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
      - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``.
    * - 12
      - A ``metal_scale=1`` default on the ``.subckt`` line shadows a corner's global value, so a metal corner runs at typical metal.
      - serious
      - No default on any subcircuit line. ``models/inductors.spice`` sets ``.param metal_scale=1`` before its subcircuits, and signoff's corner value, which it repeats at the end of each deck, wins.
-     - The ``strip_resistance_metal_high`` row in ``make standin``: 6.9311 ohm, 1.318 times the 5.258 ohm at typical. ``tests/test_extract.py::test_metal_scale_is_global_and_never_a_subcircuit_default``.
+     - The ``strip_resistance_metal_high`` row in ``make standin``: 6.2750 ohm, 1.318 times the 4.7603 ohm at typical. ``tests/test_extract.py::test_metal_scale_is_global_and_never_a_subcircuit_default``.
    * - 13
      - signoff refuses top-level L and K in an own extraction, so the leads, straps and GND returns can't reach the simulated netlist outside a device.
      - serious
-     - The P1 and P2 leads with their TopVia2 arrays, the 4 um lead from the inner bar to LC and the 10 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
-     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.5013 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+     - The P1 and P2 leads with their TopVia2 arrays, the 4 um lead from the centre bar to LC and the 10 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
+     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.0036 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
    * - 14
      - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
      - serious
-     - The geometry page of the user guide lists every statement of the text about the shape and holds the nested and a mirrored reading against each. The mirrored reading is chosen from the text alone (Section II.A's "symmetrically folded strip-line", the two equal half circuits of Fig. 3, Section IV's middle point in one metal layer), and committed before its notch was run. La, Lb and Lc are the arms' lengths, so every facing gap is Wg in all three tables; the captions' Wf and Wg overlap the arms with Table I's offsets, so the table is taken.
-     - ``tests/test_geometry.py::test_chosen_reading_of_the_tables`` on Tables I, II and III (one shape, mirror halves, gaps of Wg, arms La, Lb and Lc long), ``test_bad_dimensions_are_refused`` and ``test_captions_of_fig_5_break_table_i`` (sets that break the reading), ``test_nested_reading_of_the_tables`` (the other reading's 4 um bar gaps and its asymmetry).
+     - The geometry page of the user guide lists every statement of the text about the shape and holds three readings against each. The nested reading is out: it contradicts Section II.A and Fig. 3, and its bars face each other across 4 um in Tables II and III. The mirrored and half-turn readings take the tables as printed with every facing gap Wg; the captions' Wf and Wg overlap the arms with Table I's offsets, so the table is taken. Fault 15 changed the choice between the two that remain.
+     - ``tests/test_geometry.py``: ``test_each_reading_is_one_shape_with_the_symmetry_it_claims`` and ``test_every_facing_gap_is_wg`` on Tables I, II and III for every reading (the nested reading's 4 um gaps in Tables II and III are a listed miss), ``test_half_turn_reading_of_the_tables`` and ``test_mirrored_reading_of_the_tables`` (gaps and the lengths La, Lb and Lc), ``test_nested_reading_of_the_tables``, ``test_half_turn_reading_refuses_a_broken_set``, ``test_mirrored_reading_refuses_a_broken_set`` and ``test_captions_of_fig_5_break_table_i``.
    * - 15
+     - The rule "the reading is fixed from the text alone, and the notch tests only the model" kept the mirrored reading, whose Table I dip lies at 130.0 GHz against 46 GHz measured, and declared the window out of reach after attempts that traced only the model.
+     - blocking
+     - The rule is rewritten in the geometry page of the user guide: the text rules a reading out, and among the rest the Table I notch, the Lc sweep and the Table II zero decide, with the tables as printed and every facing gap Wg, because the model stands on checks that involve no reading. The study adds a half-turn reading whose halves interleave, and chooses it: 41.25 GHz on Table I against the mirrored reading's 130.00 GHz. The out_of_reach list was withdrawn, and set again only after attempts 10 to 12 on the half-turn reading missed the window.
+     - ``make readings`` and its report, ``doc/readings.md`` (not run in CI). ``tests/test_readings.py::test_chosen_reading_table_i_notch_matches_the_report`` runs the chosen reading's Table I case and holds it to the report within 1%. The ``notch_frequency`` row in ``make standin`` (missed, out of reach after attempts 10 to 12).
+   * - 16
+     - The filter's upper zero rests on the strip's self-resonance, and the mirrored reading's bare Table III strip passes 58 GHz at -1.22 dB.
+     - serious
+     - Open: the sizing comes with the sizing issue. In the chosen reading the bare Table III strip self-resonates at 41.05 GHz (-1.01 dB at 58 GHz), below the filter's 56 GHz rejection row, so the zero can't come from it either; the sizing must decide how it is made.
+     - Open, ``budrf:study:strip_zero`` in ``signoff/pending``; the sizing test that f0 equals the drawn strip's modelled notch within 2% comes with the sizing.
+   * - 17
+     - signoff 1.6c refuses every honest form of an own extraction whose capacitance sits along an ``inductor3``, so pex and every row of the extracted cell fail.
+     - serious
+     - The 'tool:' rows stay in ``signoff/pending``, quoting what signoff reports (0 fF of wiring against Magic's 80.41 fF). The model is never moved to the terminals. For ``folded_line`` the stand-in runs the cell's benches through ``signoff sim --schematic`` on the schematic, whose model defaults ``make extract`` checks equal to the extracted instance, at every corner. The filter's stand-in on its extracted netlist comes with the filter.
+     - ``make standin`` in ``.ci/run``, which fails when a row that is not pending is missed; ``tests/test_standin.py``. The filter's part is open with the filter.
+   * - 18
+     - A full-wave solve of the bare Table I strip finds no dip deeper than 3 dB from 20 to 150 GHz in the mirrored or the nested reading, so the model's dips are deeper than the full-wave solve's, and neither drawn reading is the paper's resonator.
+     - serious
+     - The study adds the half-turn family (fault 15). Attempt 13 traces one cause of the model's depth on a case that involves no reading, two coupled arms lumped in 1 to 16 sections: two sections an arm put the dip 2.2 dB deeper and 3.3% lower than the converged line. On the drawn strips finer lumping makes the dips slightly deeper (the mirrored reading's from 12.49 to 15.59 dB at eight sections), so the lumping does not explain their extra depth; the chosen reading's model is converged in its sections (attempt 10). No full-wave solver is on this machine, so the model's depth against a full-wave reference stays open, and attempt 12 leaves the shield's image currents open.
+     - ``doc/notch/depth_case.py`` (attempt 13) and ``tests/test_readings.py`` for its case; ``doc/notch/trace.py`` (attempts 10 to 12). Open: ``budrf:study:depth_reference`` and ``budrf:study:shield_image_current`` in ``signoff/pending``, and the ``notch_depth`` row (missed, 4.31 dB).
+
+Own findings
+------------
+
+These faults were found by the project itself. They keep their own numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - P1
      - The extracted instance was named ``L1``, which plain ngspice reads as an inductor ("unknown parameter (p2)").
      - minor
      - ``budrf.extract`` writes the instance as ``XL1``.
      - ``tests/test_model_losses.py::test_extracted_netlist_runs_in_plain_ngspice``.
-   * - 16
+   * - P2
      - The strip model's capacitors carried no dielectric loss, though Section II gives tan delta of 0.01.
      - minor
      - A resistor ``1/(2 pi tan_delta C f)`` beside every capacitor, through ngspice's ``hertz``, with ``tan_delta`` set by ``.param``. On the nested reading's model of attempt 5, at typical, it moved the notch from 54.65 to 54.70 GHz and deepened it from 9.95 to 10.40 dB.
      - ``tests/test_model_losses.py::test_capacitors_carry_the_loss_tangent`` (the loss of a 200 fF capacitor against tan delta by hand at 10 and 28 GHz, for 0.01 and 0.02), ``test_library_sets_the_oxide_loss``.
-   * - 17
+   * - P3
      - Tests that compared capacitances and inductances in farads and henries used ``pytest.approx`` with its default absolute tolerance of 1e-12, so two capacitances within 1 pF of each other always passed (inductances within 1 pH): the coupling check passed with 104.0 fF against a hand value of 112.8 fF.
      - serious
-     - Every such comparison in ``tests/test_extract.py`` and ``tests/test_strip_model.py`` sets ``abs=0`` with its relative tolerance. With the tolerance fixed, the nested reading's coupling lies 0.4% from its hand value, and the chosen reading's hand value was written for its own shape.
-     - ``tests/test_extract.py::test_solved_coupling_matches_hand_length`` for both readings (104.00 fF against 104.00 fF, 112.40 fF against 112.80 fF).
+     - Every such comparison in ``tests/test_extract.py`` and ``tests/test_strip_model.py`` sets ``abs=0`` with its relative tolerance. Each reading's hand value is written for its own shape.
+     - ``tests/test_extract.py::test_solved_coupling_matches_hand_length`` for the three readings (85.60 fF against 85.60 fF half turn, 104.00 fF against 104.00 fF mirrored, 112.40 fF against 112.80 fF nested).
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -120,8 +155,8 @@ A second review of the plan and the specification raised three cases by reading,
    * - 2
      - The Table I notch served both to choose the reading of Fig. 2 and to check the model, so a model error could be hidden by a change of reading.
      - fixed
-     - The reading is fixed from the text alone in the geometry page of the user guide, with every statement held against both candidates, and committed before the notch of the corrected model was run on it. The notch now tests only the model: a miss is traced in the model and never changes the reading, which changes only on new evidence from the text.
-     - ``tests/test_geometry.py`` (the reading on Tables I, II and III and the sets that break it). The notch rows in ``make standin``.
+     - The model is checked only on cases that involve no reading (the coupling against microstrip formulas, the inductance against partial sums and a filament solve, the current crowding against hand estimates), and is never tuned to the notch. The measured figures then judge the readings that the text leaves (the design review's fault 15), and never tune a reading: each takes the tables as printed with every facing gap Wg.
+     - ``tests/test_capacitance.py``, ``tests/test_strip_model.py``, ``tests/test_proximity.py`` for the model; ``make readings`` and ``tests/test_readings.py`` for the judgement; ``tests/test_geometry.py`` for the tables as printed.
    * - 3
      - The strip's resistance followed a square-root law per segment, as if each strip were alone, and missed the crowding of opposing currents at the facing edges of the arms.
      - already handled

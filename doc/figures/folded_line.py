@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from budrf.primitives import new_layout
-from budrf.primitives.folded_line import TABLE_I, TABLE_III, FoldedLine, NestedLine
+from budrf.primitives.folded_line import TABLE_I, TABLE_III, FoldedLine, MirroredLine, NestedLine
 
 SHOWN = {(134, 0), (126, 0), (133, 0)}
 
@@ -34,6 +34,20 @@ def show(view):
         iterator.next()
 
 
+def length_rulers(line):
+    """The rulers of La, Lb and Lc in a reading, as (start, end, name) in um; none for the nested reading."""
+    d = line.dimensions
+    inner, middle, outer = d.Wc + d.Wa / 2, d.Wd + d.Wf / 2, d.We + d.Wb / 2
+    if line.reading == "half_turn":
+        low = -line.half_height
+        return [((-inner, d.La / 2), (-inner, -d.La / 2), "La"), ((middle, low), (middle, low + d.Lb), "Lb"),
+                ((-outer, low), (-outer, line.top), "Lc")]
+    if line.reading == "mirrored":
+        return [((-inner, 0), (-inner, -d.La), "La"), ((-middle, 0), (-middle, -d.Lb), "Lb"),
+                ((-outer, line.top), (-outer, -d.Lb), "Lc")]
+    return []
+
+
 def strip_view(line):
     """A view of a strip drawn in memory, for the readings and tables that the built cell does not show."""
     layout = new_layout()
@@ -53,21 +67,20 @@ view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 show(view)
 
-# Mark the arms' lengths on the whole strip: inner, middle and outer arm of the left half
+# Mark the lengths on the whole strip of the chosen reading
 line = FoldedLine()
 d = line.dimensions
 x1, bottom, x2, top = line.extent
-ruler(view, (-(d.Wc + d.Wa / 2), 0), (-(d.Wc + d.Wa / 2), -d.La), "La")
-ruler(view, (-(d.Wd + d.Wf / 2), 0), (-(d.Wd + d.Wf / 2), -d.Lb), "Lb")
-ruler(view, (-(d.We + d.Wb / 2), top), (-(d.We + d.Wb / 2), -d.Lb), "Lc")
+for start, end, name in length_rulers(line):
+    ruler(view, start, end, name)
 view.zoom_box(db.DBox(x1 - 11, bottom - 16, x2 + 11, top + 16))
 path = os.path.join(folder, "folded_line.png")
 view.save_image(path, 500, 1400)
 print(f"figure: wrote {path}")
 
-# Mark the widths, gaps and offsets on a close-up of the right arms
+# Mark the widths, gaps and offsets on a close-up of the right arms, below the centre bar
 view.clear_annotations()
-y = -180
+y = -60
 ruler(view, (0, y), (d.Wc, y), "Wc")
 ruler(view, (0, y - 8), (d.Wd, y - 8), "Wd")
 ruler(view, (0, y - 16), (d.We, y - 16), "We")
@@ -81,15 +94,13 @@ path = os.path.join(folder, "folded_line_widths.png")
 view.save_image(path, 800, 1300)
 print(f"figure: wrote {path}")
 
-# Draw the filter's strip (Table III) in the chosen reading, and Table I in the earlier, nested reading
-for line, name, marks in ((FoldedLine(TABLE_III), "folded_line_table3.png", True), (NestedLine(TABLE_I), "folded_line_nested.png", False)):
+# Draw the filter's strip (Table III) in the chosen reading, and Table I in the mirrored and nested readings
+for line, name in ((FoldedLine(TABLE_III), "folded_line_table3.png"), (MirroredLine(TABLE_I), "folded_line_mirrored.png"),
+                   (NestedLine(TABLE_I), "folded_line_nested.png")):
     other, layout = strip_view(line)
-    d = line.dimensions
     x1, bottom, x2, top = line.extent
-    if marks:
-        ruler(other, (-(d.Wc + d.Wa / 2), 0), (-(d.Wc + d.Wa / 2), -d.La), "La")
-        ruler(other, (-(d.Wd + d.Wf / 2), 0), (-(d.Wd + d.Wf / 2), -d.Lb), "Lb")
-        ruler(other, (-(d.We + d.Wb / 2), top), (-(d.We + d.Wb / 2), -d.Lb), "Lc")
+    for start, end, text in length_rulers(line):
+        ruler(other, start, end, text)
     other.zoom_box(db.DBox(x1 - 11, bottom - 16, x2 + 11, top + 16))
     path = os.path.join(folder, name)
     other.save_image(path, 500, 1400)

@@ -2,11 +2,13 @@
 
 # Run from the project's root as: .venv/bin/python doc/notch/trace.py
 # Draws and extracts the chosen reading's Table I test cell as make extract does, then sweeps it from 1 to 150 GHz
-# with MID open, as the resonator bench does: first re-extracted with 2, 4 and 8 sections an arm, then with values
-# of the extracted instance changed on its instance line, each for one physical reason. The ladders are fitted from
+# with MID open, as the resonator bench does: with values of the extracted instance changed on its instance line,
+# each for one physical reason, then re-extracted with 2, 4 and 8 sections an arm. With --sections-of it re-extracts
+# other readings with 2 and 8 sections an arm. The ladders are fitted from
 # 10 to 70 GHz, so a dip above 70 GHz is an estimate. Attempts 6 to 9 ran an earlier form of this script on the
 # mirrored reading, at commit 4278514.
 
+import argparse
 import pathlib
 import sys
 
@@ -14,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from budrf import extract, readings  # noqa: E402
-from budrf.primitives.folded_line import TABLE_I, FoldedLine  # noqa: E402
+from budrf.primitives.folded_line import READINGS, TABLE_I, FoldedLine  # noqa: E402
 
 FOLDER = ROOT / "build" / "study" / "trace"
 
@@ -68,22 +70,30 @@ def run(folder, defaults, name, index, changes):
     return dips
 
 
-def sections(counts=(2, 4, 8)):
-    """Attempt 10: the chosen reading re-extracted with more sections an arm."""
+def sections(reading, counts):
+    """A reading's Table I cell re-extracted with more sections an arm (attempts 10 and 13)."""
     for count in counts:
-        folder = FOLDER / f"sections_{count}"
-        readings.extract_case(FoldedLine.reading, TABLE_I, folder, sections=count)
+        folder = FOLDER / f"{reading}_sections_{count}"
+        readings.extract_case(reading, TABLE_I, folder, sections=count)
         dips = readings.local_minima(readings.run_sweep(folder))
         shown = ", ".join(f"{frequency:.2f} GHz {depth:.2f} dB" for frequency, depth in dips) or "none"
-        print(f"trace: sections: {count} an arm (attempt 10): dips {shown}", flush=True)
+        print(f"trace: sections: {reading} reading, {count} an arm: dips {shown}", flush=True)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trace the chosen reading's notch through the model")
+    parser.add_argument("--sections-of", action="append", choices=sorted(READINGS),
+                        help="only re-extract these readings with 2 and 8 sections an arm")
+    args = parser.parse_args(argv)
+    if args.sections_of:
+        for reading in args.sections_of:
+            sections(reading, (2, 8))
+        return 0
     folder = FOLDER / "extracted"
     _, extraction, defaults = readings.extract_case(FoldedLine.reading, TABLE_I, folder)
     for index, (name, changes) in enumerate(variants(extraction, defaults)):
         run(folder, defaults, name, index, changes)
-    sections()
+    sections(FoldedLine.reading, (2, 4, 8))
     return 0
 
 

@@ -31,9 +31,9 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 | Cell | Ports | Contents |
 | --- | --- | --- |
 | `mim_capacitor` | PLUS (TopMetal1), MINUS (Metal5) | the kit's cmim PCell, 8.11 um square, with its straps and pins |
-| `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
+| `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2 in the half-turn reading, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
 
-`doc/geometry.md` lists what the paper says about the strip's shape, holds two readings of its dimensions against it, and gives the one chosen, with pictures of the drawn strip.
+`doc/geometry.md` gives the rule by which a reading of the strip's dimensions is chosen, holds three readings (mirrored, nested and half turn) against the paper's text and its measured resonator, and gives the one chosen, with pictures of the drawn strips. `make readings` draws, extracts and sweeps every reading on Tables I to III and on the Lc sweep of Section II.C, and writes `doc/readings.md`; it takes a few minutes and is not part of CI.
 
 ## Results
 
@@ -42,16 +42,16 @@ The first three rows come from `signoff run signoff/primitives.toml` on this che
 | Row | Limit | Figure | Status |
 | --- | --- | --- | --- |
 | `mim_capacitance` | 85 to 115 fF | 90.84 fF (best_cold) to 110.63 fF (worst_hot) | met |
-| `folded_line.area_um2` | | 21,364 um2 | |
+| `folded_line.area_um2` | | 21,512 um2 | |
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
-| `notch_frequency` | 44.175 to 48.825 GHz | no notch from 10 to 70 GHz at any corner; 130.00 GHz past the band at typical | open, out of reach after attempts 6 to 9 |
-| `notch_depth` | at least 20 dB | no notch in the band; 12.49 dB at 130.00 GHz | open |
-| `strip_resistance` | 5.153 to 5.363 ohm | 5.258 ohm at typical, worst_hot and best_cold | met on the schematic |
-| `strip_resistance_metal_low` | 3.514 to 3.656 ohm | 3.5849 ohm at metal_low | met on the schematic |
-| `strip_resistance_metal_high` | 6.793 to 7.069 ohm | 6.9311 ohm at metal_high | met on the schematic |
-| `terminal_resistance` | 5.392 to 5.611 ohm | 5.5013 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
+| `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical, worst_hot and best_cold; 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 10 to 12 |
+| `notch_depth` | at least 20 dB | 4.31 dB at typical; 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
+| `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic |
+| `strip_resistance_metal_low` | 3.181 to 3.311 ohm | 3.2455 ohm at metal_low | met on the schematic |
+| `strip_resistance_metal_high` | 6.149 to 6.400 ohm | 6.2750 ohm at metal_high | met on the schematic |
+| `terminal_resistance` | 4.904 to 5.104 ohm | 5.0036 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
 
-DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 478 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
+DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
 
 ## Models and extraction
 
@@ -67,9 +67,9 @@ Magic can't extract the strip-line, so `budrf.extract` writes the cell's netlist
 
 Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and the cross-section solve gives 88 to 90 aF/um, because the rule leaves out the fringe field over and under the gap. `make extract` prints both figures for every pair. The solve matches Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5% (`tests/test_capacitance.py`).
 
-The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 TopVia2 cuts under each pad), the 4 um TopMetal2 lead from the inner bar to LC, and the 10 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
+The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 TopVia2 cuts under each pad), the 4 um TopMetal2 lead from the centre bar to LC, and the 10 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
 
-The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 504.3 pH at 1 GHz against a partial-inductance sum of 511.3 pH, and 461.1 pH and 10.854 ohm at 28 GHz against 460.6 pH and 10.839 ohm from a filament solve of the whole strip with its leads, 0.183 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1812.0 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
+The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 519.5 pH at 1 GHz against a partial-inductance sum of 530.4 pH, and 469.2 pH and 10.702 ohm at 28 GHz against 472.4 pH and 10.573 ohm from a filament solve of the whole strip with its leads, 0.183 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1686.0 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
 
 ### Passivation over TopMetal2
 
@@ -89,4 +89,4 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 | `models/` | `inductors.spice` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | geometry, the design review table, the notch attempts |
+| `doc/` | geometry, the readings study's report, the design review table, the notch attempts |

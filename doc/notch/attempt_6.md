@@ -13,11 +13,11 @@ The reading is the mirrored one, fixed from the text of *Compact Millimeter-Wave
 | Past the band | dips at 96.40 GHz (3.83 dB) and 130.00 GHz (12.49 dB), at typical |
 | Window | 44.175 to 48.825 GHz, at least 20 dB deep |
 
-The figures in the band came from `make standin` (`signoff sim signoff/primitives.toml resonator --schematic`) on the model of the commit that records this attempt; the bench prints no figure for a minimum at the edge of its search, so both rows read "not measured". The figures past the band came from `ngspice -b wide_sweep.sp` in `doc/notch` and from `doc/notch/trace.py`, which sweep the same model to 150 GHz. The ladders are fitted from 10 to 70 GHz, so the dips past 70 GHz are estimates. The loop inductances come from `tests/test_strip_model.py`.
+The figures in the band came from `make standin` (`signoff sim signoff/primitives.toml resonator --schematic`) on the model of the commit that records this attempt; the bench prints no figure for a minimum at the edge of its search, so both rows read "not measured". The figures past the band came from `ngspice -b wide_sweep.sp` in `doc/notch` and from `doc/notch/trace.py` at commit 4278514, which swept the same model to 150 GHz; both now sweep the chosen half-turn reading's model. The ladders are fitted from 10 to 70 GHz, so the dips past 70 GHz are estimates. The loop inductances come from `tests/test_strip_model.py`.
 
 ## The other reading on the same model
 
-`doc/notch/other_reading.py` draws the nested reading, extracts it with the same code and runs the resonator bench on it: 54.70 GHz and 10.39 dB at typical. That is attempt 5's figure, so the code that draws both readings left the nested model as it was. This figure is a study; it had no part in the choice, and it does not change it.
+`doc/notch/other_reading.py` (at commit 4278514; `make readings` has since taken its place) drew the nested reading, extracted it with the same code and ran the resonator bench on it: 54.70 GHz and 10.39 dB at typical. That is attempt 5's figure, so the code that draws both readings left the nested model as it was. This figure is a study; it had no part in the choice, and it does not change it.
 
 ## What the miss says
 

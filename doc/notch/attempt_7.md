@@ -10,4 +10,4 @@ The reading is that of attempt 6. The cross-section solve reads the kit's passiv
 | Depth | 16.68 dB |
 | Window | 44.175 to 48.825 GHz |
 
-The figures came from `doc/notch/trace.py` (its `passivation` variant), which solves both cross-sections with `budrf.capacitance` and sweeps the committed model from 1 to 150 GHz with the changed values on the instance line. The notch moves down by 17 GHz and stays 2.4 times too high. The committed model keeps the planar reading, which is the one the kit's file states.
+The figures came from `doc/notch/trace.py` at commit 4278514 (its `passivation` variant), which solves both cross-sections with `budrf.capacitance` and sweeps the committed model from 1 to 150 GHz with the changed values on the instance line. The notch moves down by 17 GHz and stays 2.4 times too high. The committed model keeps the planar reading, which is the one the kit's file states.

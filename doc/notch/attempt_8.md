@@ -8,4 +8,4 @@ The reading is that of attempt 6. The shield enters the model through the ground
 | ground capacitance times 2 | 124.60 GHz | 11.03 dB |
 | no ground capacitance | 144.95 GHz | 24.88 dB |
 
-The figures came from `doc/notch/trace.py` (its `shield` variants) at typical, sweeping the committed model from 1 to 150 GHz. The window is 44.175 to 48.825 GHz. Doubling the ground capacitance moves the notch down by 5.4 GHz. Image currents in a shield that the slots did not cut would lower the strip's inductance and move the notch up, so they can't close the miss either.
+The figures came from `doc/notch/trace.py` at commit 4278514 (its `shield` variants) at typical, sweeping the committed model from 1 to 150 GHz. The window is 44.175 to 48.825 GHz. Doubling the ground capacitance moves the notch down by 5.4 GHz. Image currents in a shield that the slots did not cut would lower the strip's inductance and move the notch up, so they can't close the miss either.
