@@ -132,6 +132,11 @@ These faults were found by the project itself. They keep their own numbers.
      - serious
      - Every such comparison in ``tests/test_extract.py`` and ``tests/test_strip_model.py`` sets ``abs=0`` with its relative tolerance. Each reading's hand value is written for its own shape.
      - ``tests/test_extract.py::test_solved_coupling_matches_hand_length`` for the three readings (85.60 fF against 85.60 fF half turn, 104.00 fF against 104.00 fF mirrored, 112.40 fF against 112.80 fF nested).
+   * - P4
+     - The half-turn reading put the LA and LB labels at the centres of their pads, which lie partly in notches of the marker. In Table I each label fell on the notch's edge and the deck found the ports; in Tables II and III, the filter's table, it fell outside the marker, and the kit's deck extracted no ``inductor3`` (an empty layout netlist, LVS failed).
+     - serious
+     - Every reading names each port at the centre of the port's part inside the marker, and refuses a port wholly outside it.
+     - ``tests/test_geometry.py::test_deck_finds_each_port_by_its_name`` (every reading on Tables I, II and III), ``test_label_off_the_marker_leaves_no_port`` (the planted label at the pad's centre on Table III) and ``test_port_outside_the_marker_is_refused``; DRC and LVS of every reading on Tables I to III on copies (the geometry page of the user guide).
 
 Cases from the second review of the plan
 ----------------------------------------

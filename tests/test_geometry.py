@@ -54,6 +54,42 @@ def test_nested_reading_d_matches_the_deck():
     assert sizes == {"w": 2, "s": 2, "d": 56, "nr_r": 2}
 
 
+def deck_ports(cell, layout):
+    """The ports as the kit's deck finds them: each named pin's part inside the core that meets the marker's edges."""
+    marker = layer_region(cell, layout, layers.IND)
+    core = ((layer_region(cell, layout, layers.TOPMETAL2) + layer_region(cell, layout, layers.TOPMETAL1)) & marker).merged()
+    ports = (layer_region(cell, layout, layers.IND_PIN) & core).interacting(marker.edges())
+    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*layers.IND_TEXT)))
+    return {name: ports.interacting(texts.with_text(name, False)).count() for name in ("LA", "LB", "LC")}
+
+
+@pytest.mark.parametrize("name", TABLES)
+@pytest.mark.parametrize("reading", READINGS)
+def test_deck_finds_each_port_by_its_name(reading, name):
+    layout = new_layout()
+    cell = folded_line_cell(layout, READINGS[reading](TABLES[name]))
+    assert deck_ports(cell, layout) == {"LA": 1, "LB": 1, "LC": 1}
+
+
+def test_label_off_the_marker_leaves_no_port():
+    # A planted case: LA named at the centre of its pad, outside the marker, as Table III was first drawn
+    layout = new_layout()
+    line = HalfTurnLine(TABLE_III)
+    cell = folded_line_cell(layout, line)
+    texts = cell.shapes(layout.layer(*layers.IND_TEXT))
+    for shape in list(texts.each()):
+        if shape.text_string == "LA":
+            texts.erase(shape)
+    x1, y1, x2, y2 = line.port_rects()["LA"]
+    texts.insert(db.Text("LA", db.Trans(db.Point(round((x1 + x2) / 2 * 1000), round((y1 + y2) / 2 * 1000)))))
+    assert deck_ports(cell, layout)["LA"] == 0
+
+
+def test_port_outside_the_marker_is_refused():
+    with pytest.raises(ValueError, match="wholly outside"):
+        HalfTurnLine().label_point("LA", (-34, 200, -26, 208))
+
+
 def test_port_on_the_measured_edge_leaves_no_d():
     # A planted case: LC drawn down to the bottom edge hides it, as an earlier drawing did (the deck gave d = 0)
     layout = new_layout()

@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from .. import layers
-from . import Primitive, box, um
+from . import DBU, Primitive, box, um
 
 TOPVIA2_SIZE = 0.9
 TOPVIA2_SPACE = 1.06
@@ -169,15 +169,23 @@ class Reading(Primitive):
         for rect in via_rects:
             self.via_array(layout, cell, rect)
 
-        # Port shapes and names
+        # Port shapes, and their names inside the marker, where the kit's deck looks for them
         for name, rect in ports.items():
             cell.shapes(layout.layer(*layers.IND_PIN)).insert(box(*rect))
-            x, y = (rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2
+            x, y = self.label_point(name, rect)
             cell.shapes(layout.layer(*layers.IND_TEXT)).insert(db.Text(name, um(x), um(y)))
         d = self.dimensions
         _, low, _, high = self.extent
         cell.shapes(layout.layer(*layers.TEXT)).insert(db.Text(self.device, um(-(d.We + d.Wb / 2)), um((low + high) / 2)))
         return cell
+
+    def label_point(self, name, rect):
+        """The centre of the part of a port inside the marker, in um; a port wholly outside it is an error."""
+        inside = db.Region(box(*rect)) & self.marker
+        if inside.is_empty():
+            raise ValueError(f"the port {name} lies wholly outside the inductor marker")
+        centre = inside.bbox().center()
+        return centre.x * DBU, centre.y * DBU
 
     @staticmethod
     def via_cuts(rect):

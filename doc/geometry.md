@@ -74,13 +74,15 @@ All three take the widths the same way: each side of the opening has three arms,
 
 `tests/test_geometry.py` checks, on Tables I, II and III, that each reading is one shape with the symmetry it claims (the mirrored reading its mirror image, the half-turn reading its image turned by half a turn, the nested one neither), that every gap between facing edges closer than 3 Wg is Wg (a listed miss for the nested reading on Tables II and III, where its bars sit 4 um apart), that the drawn arms have the lengths above, and that a set that breaks each reading is refused: arms not one gap apart, the captions' Wf and Wg, outer folds with no height (Lb = La + Wg), outer arms that end inside the folds (Lc < 2 Lb - La), an inner arm too short for its fold and half the bar, and an opening too narrow for LC's hole, with the sets just inside each bound drawn.
 
-Each reading's Table I test cell passes the kit's DRC and LVS:
+Each reading's test cell passes the kit's DRC and LVS on Tables I, II and III. Table I of the chosen reading is the committed cell, run by `signoff run signoff/primitives.toml` on this checkout. Each other pair was run as `signoff run signoff/primitives.toml --only drc,lvs` on a copy of this checkout whose `FoldedLine` and default table were changed, with its netlists rebuilt and copied over the committed ones:
 
-| Reading | Run | Result |
-| --- | --- | --- |
-| half turn | `signoff run signoff/primitives.toml` on this checkout | drc and lvs pass, 21,512 um2 |
-| mirrored | `signoff run signoff/primitives.toml --only drc,lvs` on a copy with `FoldedLine = MirroredLine` and its netlists rebuilt | drc and lvs pass, 21,364 um2 |
-| nested | the same on a copy with `FoldedLine = NestedLine` | drc and lvs pass, 21,377 um2 |
+| Reading | Table I | Table II | Table III |
+| --- | --- | --- | --- |
+| half turn | pass, 21,512 um2, d = 664 um | pass, 15,929 um2, d = 632 um | pass, 21,809 um2, d = 672 um |
+| mirrored | pass, 21,364 um2, d = 64 um | pass, 15,821 um2, d = 44 um | pass, 21,661 um2, d = 64 um |
+| nested | pass, 21,377 um2, d = 56 um | pass, 15,830 um2, d = 36 um | pass, 21,674 um2, d = 56 um |
+
+The first run of the half-turn reading on Tables II and III failed LVS: the deck extracted no `inductor3`, because the LA and LB labels sat at the centres of their pads, outside the marker, and the deck looks for a port's name on the pad's part inside it. Each label now sits at the centre of its port's part inside the marker, and `tests/test_geometry.py` finds every port by its name as the deck does, for every reading on every table, with a planted label outside the marker that leaves no port.
 
 ## The study
 
