@@ -85,22 +85,23 @@ def value_at(points, frequency):
 
 # One case
 
-def sweep_deck(folder):
-    """The resonator fed end to end between two 50 ohm ports, MID open, swept to 150 GHz."""
+def sweep_deck(folder, title="Folded strip-line swept from 1 to 150 GHz, MID open",
+               includes=("inductors.spice", "folded_line.spice"), instance="xdut P1 P2 MID 0 folded_line", params=()):
+    """A two-port fed end to end between two 50 ohm ports and swept to 150 GHz; by default the resonator, MID open."""
     count = int(round((HIGH - 1e9) / STEP)) + 1
-    lines = ["Folded strip-line swept from 1 to 150 GHz, MID open",
-             f".include {folder / 'inductors.spice'}",
-             f".include {folder / 'folded_line.spice'}",
-             "xdut P1 P2 MID 0 folded_line",
-             "v1 P1 0 dc 0 ac 1 portnum 1 z0 50",
-             "v2 P2 0 dc 0 ac 0 portnum 2 z0 50",
-             ".control",
-             f"sp lin {count} 1G {HIGH / 1e9:g}G",
-             "let s21_db = db(S_2_1)",
-             "wrdata sweep.txt s21_db",
-             ".endc",
-             ".end",
-             ""]
+    lines = [title]
+    lines += [f".include {folder / name}" for name in includes]
+    lines += list(params)
+    lines += [instance,
+              "v1 P1 0 dc 0 ac 1 portnum 1 z0 50",
+              "v2 P2 0 dc 0 ac 0 portnum 2 z0 50",
+              ".control",
+              f"sp lin {count} 1G {HIGH / 1e9:g}G",
+              "let s21_db = db(S_2_1)",
+              "wrdata sweep.txt s21_db",
+              ".endc",
+              ".end",
+              ""]
     deck = folder / "sweep.sp"
     deck.write_text("\n".join(lines))
     return deck
@@ -141,7 +142,7 @@ def study_case(reading, case, folder):
         READINGS[reading].check(case.dimensions)
     except ValueError as error:
         return {"reading": reading, "case": case.name, "refused": str(error)}
-    _, _, values = extract_case(reading, case.dimensions, folder)
+    extract_case(reading, case.dimensions, folder)
     points = run_sweep(folder)
     result = {"reading": reading, "case": case.name, "dips": local_minima(points),
               "s21_46g": value_at(points, 46.5e9), "s21_58g": value_at(points, 58e9)}

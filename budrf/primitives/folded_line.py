@@ -219,6 +219,16 @@ def _closes(low, step, high):
     return abs(low + step - high) <= CLOSURE
 
 
+def _check_arm_gaps(d):
+    """Refuse a set whose inner, middle and outer arms are not one gap Wg apart."""
+    if not _closes(d.Wc, d.Wa + d.Wg, d.Wd):
+        raise ValueError(f"the inner and middle arms must be one gap Wg apart (Wc + Wa + Wg = Wd), "
+                         f"not {d.Wc:g} + {d.Wa:g} + {d.Wg:g} against {d.Wd:g}")
+    if not _closes(d.Wd, d.Wf + d.Wg, d.We):
+        raise ValueError(f"the middle and outer arms must be one gap Wg apart (Wd + Wf + Wg = We), "
+                         f"not {d.Wd:g} + {d.Wf:g} + {d.Wg:g} against {d.We:g}")
+
+
 class MirroredLine(Reading):
     """A reading with one strip folded the same way in both halves, mirror-symmetric about the axis.
 
@@ -237,12 +247,7 @@ class MirroredLine(Reading):
     @classmethod
     def check(cls, dimensions):
         d = dimensions.check()
-        if not _closes(d.Wc, d.Wa + d.Wg, d.Wd):
-            raise ValueError(f"the inner and middle arms must be one gap Wg apart (Wc + Wa + Wg = Wd), "
-                             f"not {d.Wc:g} + {d.Wa:g} + {d.Wg:g} against {d.Wd:g}")
-        if not _closes(d.Wd, d.Wf + d.Wg, d.We):
-            raise ValueError(f"the middle and outer arms must be one gap Wg apart (Wd + Wf + Wg = We), "
-                             f"not {d.Wd:g} + {d.Wf:g} + {d.Wg:g} against {d.We:g}")
+        _check_arm_gaps(d)
         if not d.La > 2 * d.Wa:
             raise ValueError("the inner arm must be longer than its fold and the bar together (La > 2 Wa)")
         if not d.Lb > d.Wa + d.Wf:
@@ -520,12 +525,7 @@ class HalfTurnLine(Reading):
     @classmethod
     def check(cls, dimensions):
         d = dimensions.check()
-        if not _closes(d.Wc, d.Wa + d.Wg, d.Wd):
-            raise ValueError(f"the inner and middle arms must be one gap Wg apart (Wc + Wa + Wg = Wd), "
-                             f"not {d.Wc:g} + {d.Wa:g} + {d.Wg:g} against {d.Wd:g}")
-        if not _closes(d.Wd, d.Wf + d.Wg, d.We):
-            raise ValueError(f"the middle and outer arms must be one gap Wg apart (Wd + Wf + Wg = We), "
-                             f"not {d.Wd:g} + {d.Wf:g} + {d.Wg:g} against {d.We:g}")
+        _check_arm_gaps(d)
         if not d.Lb - d.La - d.Wg > 0:
             raise ValueError(f"the outer folds need height between the inner pair and the middle arms "
                              f"(Lb - La - Wg > 0), not {d.Lb:g} - {d.La:g} - {d.Wg:g}")

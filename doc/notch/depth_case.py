@@ -63,26 +63,18 @@ def model_text(sections):
     extraction = extract.model(found, ground_capacitors(found), {}, extract.crosssection_row)
     values = extract.model_parameters(extraction)
     sizes = {"w": WIDTH, "s": GAP, "d": LENGTH, "nr_r": 1}
-    return (f".param metal_scale=1\n.param tan_delta={extract.TAN_DELTA:g}\n"
+    return (".param metal_scale=1\n"
             + extract.subcircuit(found, values, sizes, name="hairpin", ports=("la", "lb", "sub"))), values
 
 
 def sweep(folder, model, values, lossless):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "hairpin.spice").write_text(model)
-    count = int(round((readings.HIGH - 1e9) / readings.STEP)) + 1
     changes = " ".join(f"{key}=0" for key in values if key.startswith("r_")) if lossless else ""
-    lines = ["Two coupled arms joined at the far end, swept from 1 to 150 GHz",
-             f".include {folder / 'hairpin.spice'}",
-             f".param tan_delta={0 if lossless else extract.TAN_DELTA:g}",
-             f"xdut P1 P2 0 hairpin {changes}",
-             "v1 P1 0 dc 0 ac 1 portnum 1 z0 50",
-             "v2 P2 0 dc 0 ac 0 portnum 2 z0 50",
-             ".control", f"sp lin {count} 1G {readings.HIGH / 1e9:g}G", "let s21_db = db(S_2_1)",
-             "wrdata sweep.txt s21_db", ".endc", ".end", ""]
-    (folder / "sweep.sp").write_text("\n".join(lines))
-    return readings.run_sweep(folder, deck=folder / "sweep.sp")
-
+    deck = readings.sweep_deck(folder, title="Two coupled arms joined at the far end, swept from 1 to 150 GHz",
+                               includes=("hairpin.spice",), instance=f"xdut P1 P2 0 hairpin {changes}",
+                               params=(f".param tan_delta={0 if lossless else extract.TAN_DELTA:g}",))
+    return readings.run_sweep(folder, deck=deck)
 
 
 def main(argv=None):
@@ -95,8 +87,7 @@ def main(argv=None):
             points = sweep(FOLDER / f"n{sections}_{'lossless' if lossless else 'lossy'}", model, values, lossless)
             shown = "; ".join(f"{f:.2f} GHz {d:.2f} dB" for f, d in readings.local_minima(points)) or "none"
             kind = "without oxide loss and DC resistance" if lossless else "with the model's losses"
-            print(f"depth: {sections} sections an arm, {kind}: dips {shown}",
-                  flush=True)
+            print(f"depth: {sections} sections an arm, {kind}: dips {shown}", flush=True)
     return 0
 
 
