@@ -160,7 +160,7 @@ A second review of the plan and the specification raised three cases by reading,
    * - 2
      - The Table I notch served both to choose the reading of Fig. 2 and to check the model, so a model error could be hidden by a change of reading.
      - fixed
-     - The model is checked only on cases that involve no reading (the coupling against microstrip formulas, the inductance against partial sums and a filament solve, the current crowding against hand estimates), and is never tuned to the notch. The measured figures then judge the readings that the text leaves (the design review's fault 15), and never tune a reading: each takes the tables as printed with every facing gap Wg.
+     - The model is checked against hand values and second solves that do not depend on which reading is right (the coupling against microstrip formulas on straight strips, the inductance of the drawn strip against partial sums and a filament solve of the same drawing, the current crowding against hand estimates), and is never tuned to the notch. The measured figures then judge the readings that the text leaves (the design review's fault 15), and never tune a reading: each takes the tables as printed with every facing gap Wg.
      - ``tests/test_capacitance.py``, ``tests/test_strip_model.py``, ``tests/test_proximity.py`` for the model; ``make readings`` and ``tests/test_readings.py`` for the judgement; ``tests/test_geometry.py`` for the tables as printed.
    * - 3
      - The strip's resistance followed a square-root law per segment, as if each strip were alone, and missed the crowding of opposing currents at the facing edges of the arms.

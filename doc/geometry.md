@@ -7,7 +7,7 @@ The `folded_line` cell is the resonator of Section II of *Compact Millimeter-Wav
 1. A reading that contradicts a statement of the text is out.
 2. Among the rest, the measured figures decide, in this order: the Table I notch (46 GHz measured, 47 GHz simulated, Section V), then the Lc sweep (172 to 272 um moving the resonance from 72 to 46 GHz, Section II.C), then the Table II zero (58 GHz, which Section III says the resonator alone sets).
 3. A reading is never tuned. It takes Tables I to III as printed, and every gap between facing runs is Wg.
-4. The model stands on checks that involve no reading: the coupling against Hammerstad and Jensen's and Wheeler's microstrip formulas (`tests/test_capacitance.py`), the inductance against partial sums and a filament solve (`tests/test_strip_model.py`), the current crowding against hand estimates (`tests/test_proximity.py`). So the measured figures judge the reading, and never tune the model or the reading.
+4. The model stands on checks whose outcome does not depend on which reading is right: the coupling against Hammerstad and Jensen's and Wheeler's microstrip formulas on straight strips (`tests/test_capacitance.py`), the drawn strip's inductance against partial sums and a filament solve of the same drawing (`tests/test_strip_model.py`), the current crowding against hand estimates (`tests/test_proximity.py`). So the measured figures judge the reading, and never tune the model or the reading.
 
 Note that the resonator of Section II is a two-port: Section V measures it from P1 to P2 with nothing at its midpoint. A reading whose midpoint lead, needed only by the second filter, takes a second layer therefore contradicts no statement about the resonator.
 
