@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv gds netlists extract views figures readings signoff standin test lock clean
+.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size sensitivity paper signoff standin test lock clean
 
 all: signoff
 
@@ -28,9 +28,34 @@ $(VENV)/.done: pyproject.toml
 gds: venv
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -t -rd what=gds -r budrf/build.py
 
+# Make the Hdl21 venv, kept apart from the project's own
+hdl21: venv-hdl21/.done
+
+venv-hdl21/.done:
+	$(PYTHON) -m venv venv-hdl21
+	venv-hdl21/bin/pip install --quiet ihp-hdl21==7.0.0 hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 pydantic==2.6.4
+	touch $@
+
 # Write the schematics
-netlists: venv
+netlists: venv hdl21
 	$(PY) -m budrf.build netlists build/netlists
+	PYTHONPATH=$(CURDIR) venv-hdl21/bin/python -m budrf.generators.filter build/netlists/filter.spice
+
+# Write the filter's schematic with the plain writer, which needs only the standard library (signoff's fault builds)
+filter-netlist:
+	$(PYTHON) -m budrf.netlist netlists/filter.spice
+
+# Size the filter and write designs/filter.toml with its C2 fault patch (not run in CI)
+size: venv
+	$(PY) -m budrf.sizing size --workers 3
+
+# Run the committed design with every inductance scaled, and write doc/sensitivity.md (not run in CI)
+sensitivity: venv
+	$(PY) -m budrf.sizing sensitivity
+
+# Recompute the paper's worked example
+paper: venv
+	$(PY) -m budrf.sizing paper
 
 # Extract the strip-line and write its models
 extract: gds
@@ -51,6 +76,7 @@ readings: venv
 
 signoff: gds netlists extract
 	signoff run signoff/primitives.toml
+	signoff run signoff/filter.toml
 	$(MAKE) standin
 
 # Run the folded_line benches on the schematic in place of the rows that signoff can't simulate.
@@ -63,7 +89,7 @@ standin:
 	done
 	$(PY) -m budrf.standin primitives signoff/pending build/standin/resonator.txt build/standin/strip.txt
 
-test: venv
+test: venv hdl21
 	$(PY) -m pytest -q
 
 # Copy the locked limits (never run in CI)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, and a third review of the reading against the measured resonator found faults 15 to 18. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``make standin``, ``make extract``, ``make readings`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, and a third review of the reading against the measured resonator found faults 15 to 18. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -25,18 +25,18 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
      - serious
-     - Open: the sizing step and the loaded solve are not built yet.
-     - Open, listed in ``signoff/pending`` (the filter rows and ``budrf:study:paper_example``).
+     - ``budrf.sizing`` reports the feed bound (211.1 fF from (4) against at least 227.4 fF from (14) for the example at 28 GHz; 168.7 fF against 223.4 fF on the drawn strip at 28.5 GHz) and takes the joint solve of (4), (13), (14) and (15), with L1 + L2 from (2), as its starting point only. The loaded solve then sets C2, C3 and Cs on the whole circuit, with the drawn strip's three-port (its node capacitances at A, B and M inside) and the midpoint line in place, for the centre and the return loss together.
+     - ``make paper`` (in ``.ci/run``); ``tests/test_sizing.py``: ``test_example_has_no_solution_at_28_ghz``, ``test_feed_bound_just_inside_holds`` and ``test_feed_bound_just_past_stops``, ``test_joint_solve_meets_every_equation``, ``test_solve_reruns_to_the_committed_values``; the rows of ``signoff run signoff/filter.toml`` on the schematic (all met).
    * - 4
      - The C2 fault sits upstream of the trim that undoes it, and moves the peak by little.
      - serious
-     - Open: the faults come with the filter.
-     - Open, ``filter:faults:input_c2_doubled`` in ``signoff/pending``.
+     - ``make size`` writes ``tests/faults/input_c2_doubled.patch``, which doubles the input C2 of the committed design file, and ``signoff/filter.toml`` runs it twice with ``build = "make filter-netlist"``. The scikit-rf cascade of the fitted lumped circuit predicts the peak to move from 26.45 to 28.41 GHz and the return loss to rise from 10.99 to 12.73 dB at typical; the nodal analysis with the strip's three-port predicts 27.73 to 29.28 GHz and a fall from 13.02 to 9.83 dB. signoff's fault run agrees with the nodal analysis: the return loss falls to 8.44 dB at cap_bcs_res_bcs and the fault is caught, while the peak stays from 28.20 to 30.32 GHz and is not. The design is not weakened.
+     - The two ``[[fault]]`` entries in ``signoff run signoff/filter.toml``: ``input_c2_doubled_return_loss`` passes, ``input_c2_doubled_peak`` is a predicted miss in ``signoff/pending``; the cascade's wrong sense is ``budrf:study:cascade_fit``.
    * - 5
      - A solve at typical does not hold the extreme corners, and cornerRES does not move the metal.
      - serious
-     - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). The filter's corners and solve are open.
-     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 4.7603, 3.2455 and 6.2750 ohm. The filter's corner rows are open.
+     - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). ``signoff/filter.toml`` adds cap_wcs and cap_bcs at the high metal end. The loaded solve holds every row at all seven corners, and at each with all inductance 5% low and high, and aims at typical for a peak from 27 to 30 GHz, at most 3.2 dB and at least 23.5 dB at 14 GHz.
+     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 4.7603, 3.2455 and 6.2750 ohm. ``tests/test_sizing.py``: ``test_hold_just_past_each_limit``, ``test_aim_just_past_at_typical`` and ``test_worst_margin_picks_the_worse_corner_in_both_orders``. ``signoff run signoff/filter.toml``: the worst corner is cap_bcs_metal_high for the insertion loss (2.472 dB), the return loss (12.884 dB) and the 56 GHz rejection (21.677 dB).
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
@@ -45,8 +45,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
      - minor
-     - Open: comes with the sizing step.
-     - Open, listed with the sizing in ``signoff/pending``.
+     - ``make paper`` prints (11) as published (14.62 for the example) beside (9) (3.12), and the sizing never uses it. The slope of (10) is checked against a central difference of the loaded admittance.
+     - ``tests/test_sizing.py``: ``test_slope_against_derivative_of_loaded_admittance`` and ``test_example_poles_and_q``.
    * - 8
      - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
      - blocking
@@ -90,8 +90,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 16
      - The filter's upper zero rests on the strip's self-resonance, and the mirrored reading's bare Table III strip passes 58 GHz at -1.22 dB.
      - serious
-     - Open: the sizing comes with the sizing issue. In the chosen reading the bare Table III strip self-resonates at 41.05 GHz (-1.01 dB at 58 GHz), below the filter's 56 GHz rejection row, so the zero can't come from it either; the sizing must decide how it is made.
-     - Open, ``budrf:study:strip_zero`` in ``signoff/pending``; the sizing test that f0 equals the drawn strip's modelled notch within 2% comes with the sizing.
+     - The sizing takes f0 from the drawn strip's modelled notch and prints (2) on the fitted half circuit beside it (61.90 against 56.84 GHz). In the chosen reading Table III as printed resonates at 41.05 GHz, so the filter's strip takes Table III's widths with Lc = 172 um (own finding P5), whose loaded filter has its upper zero at 57.9 GHz.
+     - ``tests/test_sizing.py::test_design_f0_is_the_drawn_strips_notch`` sweeps the committed strip model and holds the design's f0 to its notch within 2%; ``make size`` (the candidates in ``designs/filter.toml``).
    * - 17
      - signoff 1.6c refuses every honest form of an own extraction whose capacitance sits along an ``inductor3``, so pex and every row of the extracted cell fail.
      - serious
@@ -137,6 +137,28 @@ These faults were found by the project itself. They keep their own numbers.
      - serious
      - Every reading names each port at the centre of the port's part inside the marker, and refuses a port wholly outside it.
      - ``tests/test_geometry.py::test_deck_finds_each_port_by_its_name`` (every reading on Tables I, II and III), ``test_label_off_the_marker_leaves_no_port`` (the planted label at the pad's centre on Table III) and ``test_port_outside_the_marker_is_refused``; DRC and LVS of every reading on Tables I to III on copies (the geometry page of the user guide).
+
+   * - P5
+     - The chosen reading's Table III strip, the filter's as planned, self-resonates at 41.05 GHz. The loaded solve on it misses by 8.32 dB (the return loss at cap_wcs_res_bcs), and with Lc = 222 um by 5.80 dB, because the strip's inductance near its resonance leaves no room for the feed and its zero lies below the 56 GHz row.
+     - serious
+     - The filter keeps Table III's widths and gaps and the steps of La and Lb below Lc, and takes Lc as the coarse tuning of Section II.C: ``make size`` sizes the strip at each Lc of the paper's sweep (172, 222 and 272 um) and keeps the longest that holds every row, 172 um (+0.17 dB). This departs from the plan's Table III strip and was not reviewed by anyone who had no part in it.
+     - ``make size`` and its candidates in ``designs/filter.toml``; the rows of ``signoff run signoff/filter.toml``.
+   * - P6
+     - The first loaded solve held every row at the seven corners, but with all inductance 5% low the return loss fell to 8.05 dB at cap_bcs_res_bcs and the 56 GHz rejection to 19.56 dB.
+     - serious
+     - The solve also holds every corner with all inductance of the strip and the midpoint line 5% low and 5% high. The worst margin at the seven corners fell from 1.10 to 0.19 dB.
+     - ``make sensitivity`` and ``doc/sensitivity.md`` (not run in CI): every row holds at 0.95 and 1.05 times; at 0.78 times, which would put the Table I notch at 46.5 GHz, the filter misses (``budrf:study:inductance_sensitivity``).
+   * - P7
+     - The sizing's nodal analysis left out the 55 mohm of the Cs MIM, 0.058 dB and 2.1 degrees off the scikit-rf cascade of the same circuit.
+     - minor
+     - Added before any design was written.
+     - ``tests/test_sizing.py::test_nodal_analysis_against_cascade`` (within 1e-6 dB); the design file's ``nodal_against_ngspice`` (9.1e-6 over every figure and corner).
+   * - P8
+     - The paper's lumped circuit, even with a term for the coupling of the interleaved halves, misses the drawn strip's filter by 1.28 GHz in peak and 2.0 dB in return loss, and predicts the C2 fault's return loss in the wrong sense.
+     - minor
+     - No fix. The sizing solves on the strip's own three-port, and the cascade's predictions are printed beside the nodal analysis's.
+     - ``budrf:study:cascade_fit`` in ``signoff/pending``; the prediction tables of ``designs/filter.toml``.
+
 
 Cases from the second review of the plan
 ----------------------------------------

@@ -1,0 +1,96 @@
+"""Filter schematic with Hdl21"""
+
+import argparse
+import io
+import re
+import sys
+from decimal import Decimal
+from pathlib import Path
+
+import hdl21 as h
+
+from budrf.netlist import DESIGN, PORTS, elements, read_design
+
+# Ports of each device, in the order of its subcircuit line
+DEVICE_PORTS = {
+    "cap_cmim": ("PLUS", "MINUS"),
+    "inductor3": ("la", "lc", "lb", "sub"),
+    "inductor2": ("la", "lb", "sub"),
+}
+
+PREFIXES = {"f": h.Prefix.FEMTO, "p": h.Prefix.PICO, "n": h.Prefix.NANO, "u": h.Prefix.MICRO, "m": h.Prefix.MILLI}
+QUANTITY = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
+
+
+def quantity(text):
+    """A parameter value of budrf.netlist as an Hdl21 number."""
+    match = QUANTITY.fullmatch(text)
+    if not match:
+        raise ValueError(f"parameter value {text!r} is not a number")
+    number, prefix = match.groups()
+    return h.Prefixed(number=Decimal(number), prefix=PREFIXES.get(prefix, h.Prefix.UNIT))
+
+
+def device(model, names):
+    """An external module for `model` with the parameters `names`, and its parameter class."""
+    fields = {name: h.Param(dtype=h.Scalar, desc=name) for name in names}
+    params = h.paramclass(type(f"{model}_params", (), fields))
+    ports = [h.Port(name=port) for port in DEVICE_PORTS[model]]
+    return h.ExternalModule(name=model, port_list=ports, paramtype=params), params
+
+
+def filter_module(design):
+    """The filter of `design` as an Hdl21 module."""
+    module = h.Module(name="filter")
+    nets = {port: module.add(h.Port(name=port)) for port in PORTS}
+    devices = {}
+    for instance, nodes, model, parameters in elements(design):
+
+        # Declare each device once
+        if model not in devices:
+            devices[model] = device(model, parameters)
+        external, params = devices[model]
+
+        # Add the inner nodes
+        for node in nodes:
+            if node not in nets:
+                nets[node] = module.add(h.Signal(name=node))
+
+        # Drop the leading X of the instance, since the netlister writes its own x before every name.
+        # Without that the line would read xXC2_IN, which ngspice and the kit's LVS take for another instance.
+        values = params(**{name: quantity(value) for name, value in parameters.items()})
+        connections = {port: nets[node] for port, node in zip(DEVICE_PORTS[model], nodes)}
+        name = instance[1:] if instance[:1] in ("x", "X") else instance
+        module.add(external(values)(**connections), name=name)
+    return module
+
+
+def filter_hdl21(design, source=DESIGN):
+    """The filter's schematic as ngspice text from Hdl21's netlister, under a title line."""
+    text = io.StringIO()
+    h.netlist(filter_module(design), dest=text, fmt="ngspice")
+    title = f"* filter schematic, written by budrf.generators.filter with Hdl21 from {source}; do not edit\n"
+    return title + text.getvalue()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the filter's schematic from its design file with Hdl21")
+    parser.add_argument("output")
+    parser.add_argument("--design", default=str(DESIGN))
+    args = parser.parse_args(argv)
+
+    # Read and write
+    print(f"generators.filter: reading {args.design}", flush=True)
+    try:
+        text = filter_hdl21(read_design(args.design), args.design)
+    except (OSError, ValueError) as error:
+        print(f"generators.filter: {error}", file=sys.stderr, flush=True)
+        return 1
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"generators.filter: wrote {args.output}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the central primitives: the MIM capacitor and the folded strip-line resonator with its ground shield, their models and benches. The filter, the driver and the other primitives are listed in `signoff/pending`.
+This release holds the central primitives (the MIM capacitor and the folded strip-line resonator with its ground shield, their models and benches) and the filter's sizing and schematic, signed off on the schematic. The filter's layout, the driver and the other primitives are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -13,9 +13,11 @@ make          # build every layout and netlist, extract, and sign off
 make test     # run the unit tests
 ```
 
-`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf and Hdl21 come with the filter's S-parameter proof and generators, and are not installed yet.
+`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade.
 
-You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make test`, runs `signoff run signoff/primitives.toml` and `make standin`, and prints `signoff/pending`.
+The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator declares the kit's `cap_cmim` itself, because ihp-hdl21's own MIM device always writes `m=1`. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
+
+You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -26,12 +28,15 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 - `make extract` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell, and fails under half.
 - `make standin` runs the cell's benches on its schematic with `signoff sim --schematic`. The schematic's `inductor3` takes the defaults of `models/inductors.spice`, which `make extract` checks equal to the extracted instance value by value, so the run simulates the extracted model. `budrf.standin` fails the job when a row that is not pending is missed there.
 
+The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the specification to the schematic until the layout lands, at the five locked corners and at two corners of the project's own (cap_wcs and cap_bcs with `metal_scale` at the high end of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. It ends in SIGNOFF OPEN, because each row also waits for the layout.
+
 ## Cells
 
 | Cell | Ports | Contents |
 | --- | --- | --- |
 | `mim_capacitor` | PLUS (TopMetal1), MINUS (Metal5) | the kit's cmim PCell, 8.11 um square, with its straps and pins |
 | `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2 in the half-turn reading, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
+| `filter` | IN, OUT, GND | schematic only: the strip-line (`inductor3`), the midpoint line (`inductor2`) and five `cap_cmim`, sized by `make size` into `designs/filter.toml` |
 
 `doc/geometry.md` gives the rule by which a reading of the strip's dimensions is chosen, holds three readings (mirrored, nested and half turn) against the paper's text and its measured resonator, and gives the one chosen, with pictures of the drawn strips. `make readings` draws, extracts and sweeps every reading on Tables I to III and on the Lc sweep of Section II.C, and writes `doc/readings.md`; it takes a few minutes and is not part of CI.
 
@@ -52,6 +57,21 @@ The first three rows come from `signoff run signoff/primitives.toml` on this che
 | `terminal_resistance` | 4.904 to 5.104 ohm | 5.0036 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
 
 DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
+
+### Filter
+
+From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/sizing.md` gives the sizing, the element values and the input C2 fault.
+
+| Row | Limit | Typical | Worst corner | Status |
+| --- | --- | --- | --- | --- |
+| `peak_frequency` | 26 to 31 GHz | 27.73 GHz | 26.95 GHz (cap_wcs_res_wcs) | met on the schematic |
+| `insertion_loss` | at most 3.5 dB | 2.076 dB | 2.472 dB (cap_bcs_metal_high) | met on the schematic |
+| `return_loss` | at least 10 dB | 13.023 dB | 12.884 dB (cap_bcs_metal_high) | met on the schematic |
+| `rejection_14ghz` | at least 20 dB | 23.688 dB | 23.631 dB (cap_wcs_metal_high) | met on the schematic |
+| `rejection_56ghz` | at least 20 dB | 22.197 dB | 21.677 dB (cap_bcs_metal_high) | met on the schematic |
+| `rejection_42ghz` (stretch) | at least 20 dB | 7.236 dB | 6.802 dB (cap_bcs_res_bcs) | missed |
+| `core_area` | at most 28,400 um2 | | | no layout yet |
+| mismatch rows, 40 cap_cmim samples | as above | every sample inside its row | | met on the schematic |
 
 ## Models and extraction
 
@@ -87,6 +107,7 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
+| `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | geometry, the readings study's report, the design review table, the notch attempts |
+| `doc/` | geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |
