@@ -315,3 +315,16 @@ def test_dips_takes_local_minima_deep_enough():
     network = sparams.skrf.Network(frequency=sparams.skrf.Frequency.from_f(frequencies, unit="Hz"),
                                    s=np.stack([np.zeros(6), s21, s21, np.zeros(6)], axis=1).reshape(-1, 2, 2).transpose(0, 2, 1))
     assert sizing.dips(network) == [2.0]
+
+
+def test_study_report_lists_each_missed_hold():
+    met = sparams.Figures(**FIGURES)
+    missed = sparams.Figures(**(FIGURES | {"return_loss_db": 9.99}))
+    results = {0.95: {"figures": {"typical": met, "cap_bcs_res_bcs": missed}, "margin": -0.01, "worst": "",
+                      "misses": ["return_loss_db (min) at cap_bcs_res_bcs"]}}
+    text = sizing.study_report(results, {"cap_bcs_metal_low": missed, "cap_wcs_metal_low": met})
+    print(text)
+    assert "| x0.95 | 28.50 to 28.50 GHz |" in text and "9.99 to 12.00 dB" in text
+    assert "return_loss_db (min) at cap_bcs_res_bcs |" in text
+    assert "| cap_bcs_metal_low | 28.50 GHz | 3.000 dB | 9.990 dB | 25.000 dB | 22.000 dB | return_loss_db (min) |" in text
+    assert "| cap_wcs_metal_low | 28.50 GHz | 3.000 dB | 12.000 dB | 25.000 dB | 22.000 dB | none |" in text

@@ -8,12 +8,12 @@ from decimal import Decimal
 from pathlib import Path
 
 import hdl21 as h
+import ihp_hdl21
 
 from budrf.netlist import DESIGN, PORTS, elements, read_design
 
-# Ports of each device, in the order of its subcircuit line
+# Ports of the project's own devices, in the order of their subcircuit lines
 DEVICE_PORTS = {
-    "cap_cmim": ("PLUS", "MINUS"),
     "inductor3": ("la", "lc", "lb", "sub"),
     "inductor2": ("la", "lb", "sub"),
 }
@@ -32,11 +32,18 @@ def quantity(text):
 
 
 def device(model, names):
-    """An external module for `model` with the parameters `names`, and its parameter class."""
+    """An external module for `model` with the parameters `names`, its parameter class and its port names.
+
+    The kit's MIM comes from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's class always
+    writes m=1, and the project puts no m on any instance.
+    """
     fields = {name: h.Param(dtype=h.Scalar, desc=name) for name in names}
     params = h.paramclass(type(f"{model}_params", (), fields))
+    if model == "cap_cmim":
+        external = ihp_hdl21.cap_module(model, 2, params)
+        return external, params, [port.name for port in external.port_list]
     ports = [h.Port(name=port) for port in DEVICE_PORTS[model]]
-    return h.ExternalModule(name=model, port_list=ports, paramtype=params), params
+    return h.ExternalModule(name=model, port_list=ports, paramtype=params), params, DEVICE_PORTS[model]
 
 
 def filter_module(design):
@@ -49,7 +56,7 @@ def filter_module(design):
         # Declare each device once
         if model not in devices:
             devices[model] = device(model, parameters)
-        external, params = devices[model]
+        external, params, ports = devices[model]
 
         # Add the inner nodes
         for node in nodes:
@@ -59,7 +66,7 @@ def filter_module(design):
         # Drop the leading X of the instance, since the netlister writes its own x before every name.
         # Without that the line would read xXC2_IN, which ngspice and the kit's LVS take for another instance.
         values = params(**{name: quantity(value) for name, value in parameters.items()})
-        connections = {port: nets[node] for port, node in zip(DEVICE_PORTS[model], nodes)}
+        connections = {port: nets[node] for port, node in zip(ports, nodes)}
         name = instance[1:] if instance[:1] in ("x", "X") else instance
         module.add(external(values)(**connections), name=name)
     return module

@@ -15,7 +15,7 @@ make test     # run the unit tests
 
 `make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade.
 
-The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator declares the kit's `cap_cmim` itself, because ihp-hdl21's own MIM device always writes `m=1`. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
+The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
 
 You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
 
@@ -60,7 +60,7 @@ DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench
 
 ### Filter
 
-From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/sizing.md` gives the sizing, the element values and the input C2 fault.
+From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/sizing.md` gives the sizing, the element values and the input C2 fault. `make size` reruns the sizing and rewrites `designs/filter.toml` and the fault's patch, and `make sensitivity` writes `doc/sensitivity.md`, the filter with every inductance scaled and at the crossings of the cap and metal corners; both take minutes and are not part of CI.
 
 | Row | Limit | Typical | Worst corner | Status |
 | --- | --- | --- | --- | --- |

@@ -12,3 +12,19 @@ Every series and skin-section inductance of the strip-line and the midpoint line
 | x0.78 | 31.26 to 33.18 GHz | 2.07 to 2.52 dB | 2.21 to 7.32 dB | 22.32 to 23.24 dB | 13.36 to 14.54 dB | peak_ghz (max) at typical; return_loss_db (min) at typical; rejection_56ghz_db (min) at typical; peak_ghz (max) at cap_wcs_res_wcs; return_loss_db (min) at cap_wcs_res_wcs; rejection_56ghz_db (min) at cap_wcs_res_wcs; peak_ghz (max) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; peak_ghz (max) at cap_wcs_res_bcs; return_loss_db (min) at cap_wcs_res_bcs; rejection_56ghz_db (min) at cap_wcs_res_bcs; peak_ghz (max) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; peak_ghz (max) at cap_wcs_metal_high; return_loss_db (min) at cap_wcs_metal_high; rejection_56ghz_db (min) at cap_wcs_metal_high; peak_ghz (max) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high |
 
 Each span runs over the five locked corners and the two high-metal corners.
+
+## Corner crossings
+
+The cap corners crossed with both ends of the TopMetal2 sheet resistance, including the low end (`metal_scale` = 0.6818), which neither the locked corners nor the solve hold.
+
+| Crossing | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
+| --- | --- | --- | --- | --- | --- | --- |
+| cap_bcs_metal_low | 28.57 GHz | 1.787 dB | 12.928 dB | 24.006 dB | 22.114 dB | none |
+| cap_bcs_metal_typ | 28.64 GHz | 2.148 dB | 12.966 dB | 23.976 dB | 21.992 dB | none |
+| cap_bcs_metal_high | 28.69 GHz | 2.472 dB | 12.884 dB | 23.959 dB | 21.677 dB | none |
+| cap_typ_metal_low | 27.66 GHz | 1.723 dB | 13.061 dB | 23.717 dB | 22.312 dB | none |
+| cap_typ_metal_typ | 27.73 GHz | 2.076 dB | 13.023 dB | 23.688 dB | 22.197 dB | none |
+| cap_typ_metal_high | 27.78 GHz | 2.394 dB | 12.824 dB | 23.673 dB | 21.887 dB | none |
+| cap_wcs_metal_low | 26.89 GHz | 1.674 dB | 13.846 dB | 23.669 dB | 22.535 dB | none |
+| cap_wcs_metal_typ | 26.95 GHz | 2.021 dB | 13.544 dB | 23.642 dB | 22.426 dB | none |
+| cap_wcs_metal_high | 26.99 GHz | 2.334 dB | 13.098 dB | 23.631 dB | 22.120 dB | none |

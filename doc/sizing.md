@@ -90,7 +90,7 @@ The same figures come out of the sizing's own ngspice runs (`designs/filter.toml
 
 ## Inductance tolerance
 
-`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. At 5% less and 5% more inductance every row holds (the typical aims of 23.5 dB at 14 GHz and a peak of at least 27 GHz are missed by 0.08 dB and 0.06 GHz). At 0.78 times, the scale that would put the Table I resonator's notch at the measured 46.5 GHz, the peak moves to 31.26 to 33.18 GHz and the filter misses its peak, return loss and 56 GHz rows at every corner. That case stays open in `signoff/pending` with the model's notch miss.
+`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. At 5% less and 5% more inductance every row holds (the typical aims of 23.5 dB at 14 GHz and a peak of at least 27 GHz are missed by 0.08 dB and 0.06 GHz). At 0.78 times, the scale that would put the Table I resonator's notch at the measured 46.5 GHz, the peak moves to 31.26 to 33.18 GHz and the filter misses its peak, return loss and 56 GHz rows at every corner. That case stays open in `signoff/pending` with the model's notch miss. The same page crosses the cap corners with both ends of the TopMetal2 sheet resistance, the low end included, and every row holds there. No temperature was crossed, because the strip models carry no temperature coefficient.
 
 ## The input C2 doubled
 
