@@ -540,8 +540,9 @@ def subcircuit(found, defaults, sizes, name="inductor3", ports=("la", "lc", "lb"
             a, b = key[2:].split("_", 1)
             lines.append(f"K{a}_{b} L{a} L{b} {{{key}}}")
 
-    # Give every capacitor the oxide's loss as a conductance beside it
+    # Give every capacitor the kit's parasitic corner and the oxide's loss as a conductance beside it
     def capacitor(name, first, second, value):
+        value = f"{value}*cap_cpara"
         return [f"C{name} {first} {second} {{{value}}}",
                 f"R{name}_loss {first} {second} r={{1/(2*pi*tan_delta*{value}*hertz+{LOSS_FLOOR:g})}}"]
 
@@ -596,6 +597,8 @@ def library_text(extraction, values, sizes):
               f"* inductor2: a straight TopMetal2 line, {MIDPOINT_LINE['length']:g} um by {MIDPOINT_LINE['width']:g} um by default,"
               " one piece of R, L and two skin sections.",
               "* Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.",
+              "* Every capacitor scales with the kit's cap_cpara, which each section of cornerCAP.lib sets (1, 0.9 or 1.1),",
+              "* as the kit's cparasitic does; a deck without that library sets .param cap_cpara=1 itself.",
               "* Every capacitor has a conductance beside it for the oxide's loss tangent, tan_delta, at the",
               "* frequency of the analysis (ngspice's hertz; 1 pS at DC).",
               ".param metal_scale=1",

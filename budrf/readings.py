@@ -91,7 +91,7 @@ def sweep_deck(folder, title="Folded strip-line swept from 1 to 150 GHz, MID ope
     count = int(round((HIGH - 1e9) / STEP)) + 1
     lines = [title]
     lines += [f".include {folder / name}" for name in includes]
-    lines += list(params)
+    lines += [".param cap_cpara=1", *params]
     lines += [instance,
               "v1 P1 0 dc 0 ac 1 portnum 1 z0 50",
               "v2 P2 0 dc 0 ac 0 portnum 2 z0 50",

@@ -221,22 +221,24 @@ SWEEPS = ((190, 1e9, 19.9e9), (2000, 20e9, 39.99e9), (301, 40e9, 70e9))
 
 
 # The drawn strip
-def strip_dimensions(lc):
-    """Table III's widths and gaps, with La and Lb at Table III's steps below Lc (Section II.C's coarse tuning)."""
-    from .primitives.folded_line import TABLE_III
-    return dataclasses.replace(TABLE_III, La=lc - (TABLE_III.Lc - TABLE_III.La), Lb=lc - (TABLE_III.Lc - TABLE_III.Lb),
-                               Lc=lc)
+def strip_dimensions(case):
+    """The dimensions of one of the paper's strips: a table, or Table I with Lc swept as in Section II.C."""
+    from . import readings
+    found = {known.name: known.dimensions for known in readings.cases()}
+    if case not in found:
+        raise ValueError(f"no strip {case!r} in the paper; the strips are {', '.join(found)}")
+    return found[case]
 
 
-def extract_strip(lc, folder):
-    """Draw the strip at this Lc as the folded_line test cell, extract it, and find its notch with MID open."""
+def extract_strip(case, folder):
+    """Draw one of the paper's strips as the folded_line test cell, extract it, and find its notch with MID open."""
     from . import readings
     from .primitives.folded_line import FoldedLine
     folder = Path(folder)
-    line, _, values = readings.extract_case(FoldedLine.reading, strip_dimensions(lc), folder)
+    line, _, values = readings.extract_case(FoldedLine.reading, strip_dimensions(case), folder)
     notch, depth = readings.deepest(readings.local_minima(readings.run_sweep(folder)))
-    print(f"size: strip with Lc = {lc:g} um: notch {notch:.2f} GHz, {depth:.2f} dB deep, MID open", flush=True)
-    return {"reading": FoldedLine.reading, "lc": lc, "sizes": line.deck_sizes(), "model": values,
+    print(f"size: {case}: notch {notch:.2f} GHz, {depth:.2f} dB deep, MID open", flush=True)
+    return {"reading": FoldedLine.reading, "case": case, "sizes": line.deck_sizes(), "model": values,
             "notch_ghz": notch, "notch_depth_db": depth}
 
 
@@ -270,11 +272,12 @@ def read_table(path, columns):
     return raw[:, 0], raw[:, 1::3] + 1j * raw[:, 2::3]
 
 
-def port_admittances(strip, metal_scale, folder):
+def port_admittances(strip, metal_scale, folder, cap=1.0):
     """The strip's three-port admittance (A, B, M to ground) on the bench's grid, from its model in ngspice."""
     folder = Path(folder)
     names = [f"S_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3)]
     lines = ["Strip-line as a three-port, A B M", f".include {LIBRARY.resolve()}", f".param metal_scale={metal_scale:g}",
+             f".param cap_cpara={cap:g}",
              instance_text("XL1", ("A", "M", "B", "0"), "inductor3", strip["sizes"], strip["model"]),
              "v1 A 0 dc 0 ac 1 portnum 1 z0 50", "v2 B 0 dc 0 ac 0 portnum 2 z0 50", "v3 M 0 dc 0 ac 0 portnum 3 z0 50",
              ".control"]
@@ -358,8 +361,9 @@ def fit_half_circuit(frequencies, admittance, notch):
 # The loaded circuit
 @dataclasses.dataclass(frozen=True)
 class Corner:
-    """A corner as the solve sees it: the kit's cornerCAP factor on the MIM's area term, metal_scale, and a factor on
-    every inductance of the strip and the midpoint line."""
+    """A corner as the solve sees it: the kit's cornerCAP factor (cap_carea on the MIM's area term, and cap_cpara on
+    the strip's own capacitance, which move together), metal_scale, and a factor on every inductance of the strip and
+    the midpoint line."""
 
     name: str
     cap: float
@@ -367,8 +371,10 @@ class Corner:
     inductance: float = 1.0
 
 
-# The five locked corners, and the cap corners at the high end of the TopMetal2 sheet resistance (14.5 against 11 mohm/sq)
+# The five locked corners, and the cap corners at both ends of the TopMetal2 sheet resistance (7.5 and 14.5 against
+# 11 mohm/sq)
 METAL_HIGH = 1.3182
+METAL_LOW = 0.6818
 CORNERS = (
     Corner("typical", 1.0, 1.0),
     Corner("cap_wcs_res_wcs", 1.1, 1.0),
@@ -377,6 +383,8 @@ CORNERS = (
     Corner("cap_bcs_res_wcs", 0.9, 1.0),
     Corner("cap_wcs_metal_high", 1.1, METAL_HIGH),
     Corner("cap_bcs_metal_high", 0.9, METAL_HIGH),
+    Corner("cap_wcs_metal_low", 1.1, METAL_LOW),
+    Corner("cap_bcs_metal_low", 0.9, METAL_LOW),
 )
 
 # The solve also holds every corner with all inductance 5% low and 5% high, the model's own tolerance
@@ -456,6 +464,12 @@ def margins(found, bounds):
     return result
 
 
+def hold_margin(by_corner, names=None):
+    """The smallest margin of the holds alone, at every corner or at the corners named."""
+    return min(margin for name, found in by_corner.items() if names is None or name in names
+               for margin in margins(found, HOLD).values())
+
+
 def worst_margin(by_corner):
     """The smallest margin of all holds at every corner and all aims at typical, with where it lies."""
     entries = []
@@ -517,7 +531,7 @@ class Loaded:
     def network(self, corner, c2, c3, cs, c2_out=None):
         caps = [corner_capacitance(value, corner.cap) if value is not None else None for value in (c2, c3, cs, c2_out)]
         midpoint = scaled_inductance(self.midpoint, corner.inductance)
-        return loaded_network(self.frequencies, self.strip[(corner.metal, corner.inductance)],
+        return loaded_network(self.frequencies, self.strip[(corner.metal, corner.inductance, corner.cap)],
                               line_impedance(midpoint, self.frequencies, corner.metal), *caps)
 
     def figures(self, c2, c3, cs, corners=CORNERS, c2_out=None):
@@ -530,10 +544,13 @@ class Loaded:
         return found
 
 
+# The margin kept on every hold at the sign-off corners before the aims and the inductance tolerance are served;
+# make sensitivity reports the most that the strip allows there
+RESERVE = 0.5
 BOUNDS = {"C2": (10e-15, 400e-15), "C3": (2e-15, 400e-15), "Cs": (20e-15, 5000e-15)}
 
 
-def solve_loaded(loaded, start, offsets=None, seed=1):
+def solve_loaded(loaded, start, offsets=None, seed=1, corners=None):
     """C2, C3 and Cs that give the largest worst margin over every hold and aim, from the equations' start.
 
     offsets holds, by corner, what ngspice read past the solve's own figures in the last pass; each figure of
@@ -551,9 +568,13 @@ def solve_loaded(loaded, start, offsets=None, seed=1):
             result[corner] = sparams.Figures(**moved)
         return result
 
+    # Keep RESERVE on every hold at the sign-off corners first: a shortfall there costs ten times more than an aim
+    # or a tolerance corner
+    signoff = {corner.name for corner in CORNERS}
+
     def cost(x):
-        found = shifted(loaded.figures(*np.exp(x), corners=SOLVE_CORNERS))
-        return -worst_margin(found)[0]
+        found = shifted(loaded.figures(*np.exp(x), corners=corners or SOLVE_CORNERS))
+        return -(worst_margin(found)[0] + 10 * min(hold_margin(found, signoff) - RESERVE, 0.0))
 
     x0 = np.clip(np.log([start[name] for name in names]), low, high)
     result = optimize.differential_evolution(cost, list(zip(low, high)), x0=x0, seed=seed, popsize=10, maxiter=60,
@@ -597,7 +618,7 @@ def schematic_figures(netlist_text, folder, corners=CORNERS):
 
 
 # Strip candidates: the Lc of Section II.C's sweep, each with Table III's widths and steps
-CANDIDATES = (172.0, 222.0, 272.0)
+CANDIDATES = ("Table III", "Table I, Lc = 222 um", "Table I, Lc = 172 um")
 MIDPOINT = {"length_um": 30.0, "width_um": 6.0}
 PROTOTYPE = Prototype(centre=28.5e9, low=26e9, high=31e9)
 LOWER_ZERO = 20e9
@@ -618,14 +639,14 @@ def equations(strip, loaded, prototype=PROTOTYPE, lower=LOWER_ZERO):
     """The paper's equations on the drawn strip: the fitted half circuit, (2) beside the modelled notch, the joint
     solve of (4), (13), (14) and (15), and Cs from (17)."""
     f0 = strip["notch_ghz"] * 1e9
-    half, error = fit_half_circuit(loaded.frequencies, loaded.strip[(1.0, 1.0)], f0)
+    half, error = fit_half_circuit(loaded.frequencies, loaded.strip[(1.0, 1.0, 1.0)], f0)
     ls = inductance_at(loaded.midpoint, lower)
-    even = fit_even_term(loaded.frequencies, loaded.strip[(1.0, 1.0)], half, f0)
+    even = fit_even_term(loaded.frequencies, loaded.strip[(1.0, 1.0, 1.0)], half, f0)
 
     # Polish the lumped strip on the whole three-port around the passband, for the cascade
     start = {"l1": half.l1, "l2": half.l2, "c1": half.c1, "rl1": half.r1, "rl2": half.r2, "ca": max(half.ca, 1e-15),
              "cm": half.cm, "lt": even["lt_ph"] * 1e-12, "ct": even["ct_ff"] * 1e-15, "rt": even["rt_ohm"]}
-    lumped, lumped_error = fit_lumped_strip(loaded.frequencies, loaded.strip[(1.0, 1.0)], start, LUMPED_BAND[0], LUMPED_BAND[1])
+    lumped, lumped_error = fit_lumped_strip(loaded.frequencies, loaded.strip[(1.0, 1.0, 1.0)], start, LUMPED_BAND[0], LUMPED_BAND[1])
     result = {"f0_ghz": f0 / 1e9, "f0_eq2_ghz": zero_frequency(half.l1, half.l2, half.c1) / 1e9,
               "fit_error": error, "l1_ph": half.l1 * 1e12, "l2_ph": half.l2 * 1e12, "c1_ff": half.c1 * 1e15,
               "r1_ohm": half.r1, "r2_ohm": half.r2, "ca_ff": half.ca * 1e15, "cm_ff": half.cm * 1e15,
@@ -646,30 +667,37 @@ def equations(strip, loaded, prototype=PROTOTYPE, lower=LOWER_ZERO):
     return result, half, start
 
 
-def candidate(lc, folder):
+def folder_name(case):
+    return case.replace(" ", "_").replace(",", "").replace("=", "")
+
+
+def candidate(case, folder):
     """One strip length: extract it, read its admittance, run the equations and the loaded solve."""
     folder = Path(folder)
-    strip = extract_strip(lc, folder / "strip")
+    strip = extract_strip(case, folder / "strip")
     loaded = loaded_for(strip, folder)
     result, half, start = equations(strip, loaded)
     begin = {"C2": start.c2 if start else 100e-15, "C3": start.c3 if start else 100e-15,
              "Cs": result["cs_eq17_ff"] * 1e-15}
-    values, margin = solve_loaded(loaded, begin)
-    _, corner, (figure, side) = worst_margin(loaded.figures(values["C2"], values["C3"], values["Cs"]))
+    values, _ = solve_loaded(loaded, begin)
+    found = loaded.figures(values["C2"], values["C3"], values["Cs"], SOLVE_CORNERS)
+    margin, corner, (figure, side) = worst_margin(found)
+    holds = hold_margin(found, {corner.name for corner in CORNERS})
     worst = f"{figure} ({side}) at {corner}"
-    print(f"size: Lc = {lc:g} um: C2 {values['C2'] * 1e15:.1f} fF, C3 {values['C3'] * 1e15:.1f} fF, "
-          f"Cs {values['Cs'] * 1e15:.1f} fF, worst margin {margin:.2f}, {worst}", flush=True)
-    return {"lc": lc, "strip": strip, "equations": result, "start": begin, "solved": values, "margin": margin,
-            "worst": worst}
+    print(f"size: {case}: C2 {values['C2'] * 1e15:.1f} fF, C3 {values['C3'] * 1e15:.1f} fF, "
+          f"Cs {values['Cs'] * 1e15:.1f} fF, worst margin {margin:.2f}, {worst}; holds at the sign-off corners {holds:.2f}",
+          flush=True)
+    return {"case": case, "strip": strip, "equations": result, "start": begin, "solved": values, "margin": margin,
+            "worst": worst, "holds": holds}
 
 
 def loaded_for(strip, folder, midpoint=None, corners=SOLVE_CORNERS):
-    """The strip's admittance at every metal_scale and inductance factor that the corners name."""
-    keys = sorted({(corner.metal, corner.inductance) for corner in corners})
+    """The strip's admittance at every metal_scale, inductance factor and parasitic corner that the corners name."""
+    keys = sorted({(corner.metal, corner.inductance, corner.cap) for corner in corners})
     admittances = {}
-    for metal, scale in keys:
+    for metal, scale, cap in keys:
         scaled = {"sizes": strip["sizes"], "model": scaled_inductance(strip["model"], scale)}
-        admittances[(metal, scale)] = port_admittances(scaled, metal, Path(folder) / f"ports_{metal:g}_{scale:g}")
+        admittances[(metal, scale, cap)] = port_admittances(scaled, metal, Path(folder) / f"ports_{metal:g}_{scale:g}_{cap:g}", cap)
     return Loaded(sparams.grid(), admittances, midpoint or midpoint_line()["model"])
 
 
@@ -677,7 +705,7 @@ def design_tables(chosen, results, capacitances, solve, figures):
     """Every table of the design file, in the order the file holds them."""
     strip = chosen["strip"]
     midpoint = midpoint_line()
-    dimensions = dataclasses.asdict(strip_dimensions(chosen["lc"]))
+    dimensions = dataclasses.asdict(strip_dimensions(chosen["case"]))
     capacitors = {}
     for _, _, _, name, element in CAPACITORS:
         side = mim_side(capacitances[element])
@@ -685,10 +713,11 @@ def design_tables(chosen, results, capacitances, solve, figures):
     return {
         "target": {"centre_ghz": PROTOTYPE.centre / 1e9, "band_ghz": [PROTOTYPE.low / 1e9, PROTOTYPE.high / 1e9],
                    "g0": PROTOTYPE.g0, "g1": PROTOTYPE.g1, "lower_zero_ghz": LOWER_ZERO / 1e9},
-        "strip": {"reading": strip["reading"], **dimensions, "notch_ghz": strip["notch_ghz"],
+        "strip": {"reading": strip["reading"], "case": strip["case"], **dimensions, "notch_ghz": strip["notch_ghz"],
                   "notch_depth_db": strip["notch_depth_db"],
-                  "candidates_lc_um": [result["lc"] for result in results],
+                  "candidates": [result["case"] for result in results],
                   "candidates_margin": [result["margin"] for result in results],
+                  "candidates_hold_margin": [result["holds"] for result in results],
                   "candidates_worst": [result["worst"] for result in results],
                   "candidates_notch_ghz": [result["strip"]["notch_ghz"] for result in results],
                   "sizes": strip["sizes"], "model": strip["model"]},
@@ -706,13 +735,13 @@ def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
     """Run the sizing on every candidate strip, then pass the chosen one through the schematic until it holds."""
     folder = Path(folder).resolve()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(candidate, CANDIDATES, [folder / f"lc{lc:g}" for lc in CANDIDATES]))
+        results = list(pool.map(candidate, CANDIDATES, [folder / folder_name(case) for case in CANDIDATES]))
 
-    # Take the longest strip whose solve holds every row, or else the best
-    holding = [result for result in results if result["margin"] >= 0]
-    chosen = max(holding, key=lambda result: result["lc"]) if holding else max(results, key=lambda result: result["margin"])
-    print(f"size: chose Lc = {chosen['lc']:g} um", flush=True)
-    loaded = loaded_for(chosen["strip"], folder / f"lc{chosen['lc']:g}")
+    # Take the first strip, in the order nearest Table III first, whose solve holds every row, or else the best
+    holding = [result for result in results if result["holds"] >= 0]
+    chosen = holding[0] if holding else max(results, key=lambda result: result["margin"])
+    print(f"size: chose {chosen['case']}", flush=True)
+    loaded = loaded_for(chosen["strip"], folder / folder_name(chosen["case"]))
 
     # Pass the snapped design through the schematic; move the solve's figures by what ngspice reads past them
     values, start, offsets, history = chosen["solved"], chosen["start"], {}, []
@@ -722,17 +751,23 @@ def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
         measured = schematic_figures(filter_netlist(tables), folder / f"pass{index}")
         predicted = loaded.figures(snapped["C2"], snapped["C3"], snapped["Cs"])
         margin, corner, (figure, side) = worst_margin(measured)
-        history.append({"margin": margin, "worst": f"{figure} ({side}) at {corner}",
+        history.append({"margin": margin, "worst": f"{figure} ({side}) at {corner}", "hold_margin": hold_margin(measured),
                         **{f"{name}_ff": value * 1e15 for name, value in snapped.items()}})
         print(f"size: pass {index}: worst margin {margin:.3f} in ngspice, {figure} ({side}) at {corner}", flush=True)
         if margin >= 0:
             break
+
+        # Stop where ngspice reads what the solve predicts, since another pass would give the same values
         offsets = {name: {key: getattr(measured[name], key) - getattr(predicted[name], key) for key in FIGURES}
                    for name in measured}
+        if max(abs(value) for table in offsets.values() for value in table.values()) < 0.01:
+            print("size: ngspice agrees with the solve within 0.01, so no pass can do better", flush=True)
+            break
         start = values
         values, _ = solve_loaded(loaded, start, offsets)
 
     solve = {"passes": len(history), "margin": history[-1]["margin"], "worst": history[-1]["worst"],
+             "hold_margin": history[-1]["hold_margin"],
              "start": {f"{name}_ff": value * 1e15 for name, value in start.items()},
              "solved": {f"{name}_ff": value * 1e15 for name, value in values.items()},
              "offsets": offsets, "history": {f"pass{index + 1}": entry for index, entry in enumerate(history)}}
@@ -920,8 +955,7 @@ def inductance_study(design_path=DESIGN, folder=Path("build/sensitivity"), scale
     return results
 
 
-# Crossings of the cap corners with both ends of the TopMetal2 sheet resistance (7.5 and 14.5 against 11 mohm/sq)
-METAL_LOW = 0.6818
+# Crossings of the cap corners with both ends of the TopMetal2 sheet resistance
 CROSSINGS = tuple(Corner(f"cap_{cap}_metal_{metal}", factor, scale)
                   for cap, factor in (("bcs", 0.9), ("typ", 1.0), ("wcs", 1.1))
                   for metal, scale in (("low", METAL_LOW), ("typ", 1.0), ("high", METAL_HIGH)))
@@ -942,7 +976,36 @@ def crossing_study(design_path=DESIGN, folder=Path("build/sensitivity")):
     return found
 
 
-def study_report(results, crossings=None):
+def reach_study(scale=INDUCTANCE_SCALES[-1], design_path=DESIGN, folder=Path("build/sensitivity")):
+    """The best worst margin that a solve reaches when it also holds every corner with all inductance times scale."""
+    design = read_design(design_path)
+    corners = SOLVE_CORNERS + tuple(dataclasses.replace(corner, name=f"{corner.name}_inductance_{scale:g}", inductance=scale)
+                                    for corner in CORNERS)
+    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
+    loaded = loaded_for(strip, folder, design["midpoint"]["model"], corners)
+    start = {name.removesuffix("_ff"): value * 1e-15 for name, value in design["solve"]["solved"].items()}
+    values, margin = solve_loaded(loaded, start, corners=corners)
+    _, corner, (figure, side) = worst_margin(loaded.figures(values["C2"], values["C3"], values["Cs"], corners))
+    print(f"reach: holding inductance x{scale:g} too, the best worst margin is {margin:.2f}, {figure} ({side}) at {corner}",
+          flush=True)
+    return {"scale": scale, "values": values, "margin": margin, "worst": f"{figure} ({side}) at {corner}"}
+
+
+def best_hold_margin(design_path=DESIGN, folder=Path("build/sensitivity"), seed=1):
+    """The largest margin on every hold at the sign-off corners that any C2, C3 and Cs give the committed strip."""
+    design = read_design(design_path)
+    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
+    loaded = loaded_for(strip, folder, design["midpoint"]["model"], CORNERS)
+    names = list(BOUNDS)
+    bounds = [(math.log(BOUNDS[name][0]), math.log(BOUNDS[name][1])) for name in names]
+    result = optimize.differential_evolution(lambda x: -hold_margin(loaded.figures(*np.exp(x))), bounds, seed=seed,
+                                             popsize=10, maxiter=60, tol=1e-6, polish=True, updating="immediate")
+    values = dict(zip(names, (float(value) for value in np.exp(result.x))))
+    print(f"best holds: {-result.fun:.2f} at the sign-off corners", flush=True)
+    return {"margin": -float(result.fun), "values": values}
+
+
+def study_report(results, crossings=None, reach=None, best=None):
     """doc/sensitivity.md from the study's results."""
     lines = ["# Inductance sensitivity of the filter", "",
              "This page was generated by `make sensitivity` (`budrf.sizing sensitivity`); do not edit it by hand.", "",
@@ -963,11 +1026,12 @@ def study_report(results, crossings=None):
         lines.append(f"| x{scale:g} | {span('peak_ghz', 'GHz')} | {span('insertion_loss_db', 'dB')} | "
                      f"{span('return_loss_db', 'dB')} | {span('rejection_14ghz_db', 'dB')} | "
                      f"{span('rejection_56ghz_db', 'dB')} | {misses} |")
-    lines += ["", "Each span runs over the five locked corners and the two high-metal corners.", ""]
+    lines += ["", "Each span runs over the nine corners of the filter's sign-off: the five locked ones and cap_wcs and cap_bcs at "
+              "both metal ends.", ""]
     if crossings:
         lines += ["## Corner crossings", "",
-                  "The cap corners crossed with both ends of the TopMetal2 sheet resistance, including the low end "
-                  "(`metal_scale` = 0.6818), which neither the locked corners nor the solve hold.", "",
+                  "Every cap corner, typical included, crossed with both ends of the TopMetal2 sheet resistance "
+                  "(`metal_scale` = 0.6818 and 1.3182).", "",
                   "| Crossing | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |",
                   "| --- | --- | --- | --- | --- | --- | --- |"]
         for name, figures in crossings.items():
@@ -976,6 +1040,19 @@ def study_report(results, crossings=None):
                          f"{figures.return_loss_db:.3f} dB | {figures.rejection_14ghz_db:.3f} dB | "
                          f"{figures.rejection_56ghz_db:.3f} dB | {misses or 'none'} |")
         lines.append("")
+    if reach:
+        lines += ["## Holding the paper's scale", "",
+                  f"A solve that also holds every corner with all inductance times {reach['scale']:g}, beside 0.95 and "
+                  f"1.05, reaches a worst margin of {reach['margin']:.2f} at best ({reach['worst']}), with C2 = "
+                  f"{reach['values']['C2'] * 1e15:.1f} fF, C3 = {reach['values']['C3'] * 1e15:.1f} fF and Cs = "
+                  f"{reach['values']['Cs'] * 1e15:.1f} fF. A negative margin means that no C2, C3 and Cs holds every row "
+                  "over that spread of inductance.", ""]
+    if best:
+        lines += ["## The most margin the strip allows", "",
+                  f"Solved for the holds at the nine sign-off corners alone, any C2, C3 and Cs leave at most "
+                  f"{best['margin']:.2f} dB or GHz on the tightest of them (C2 = {best['values']['C2'] * 1e15:.1f} fF, "
+                  f"C3 = {best['values']['C3'] * 1e15:.1f} fF, Cs = {best['values']['Cs'] * 1e15:.1f} fF). The sizing "
+                  f"keeps {RESERVE:g} of it before it serves the aims and the inductance tolerance.", ""]
     return "\n".join(lines)
 
 
@@ -1020,7 +1097,9 @@ def main(argv=None):
             print(line)
         return 0
     if args.what == "sensitivity":
-        Path("doc/sensitivity.md").write_text(study_report(inductance_study(Path(args.output)), crossing_study(Path(args.output))))
+        design = Path(args.output)
+        Path("doc/sensitivity.md").write_text(study_report(inductance_study(design), crossing_study(design),
+                                                           reach_study(design_path=design), best_hold_margin(design)))
         print("sensitivity: wrote doc/sensitivity.md", flush=True)
         return 0
     size(Path(args.folder), Path(args.output), workers=args.workers)

@@ -25,22 +25,22 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
      - serious
-     - ``budrf.sizing`` reports the feed bound (211.1 fF from (4) against at least 227.4 fF from (14) for the example at 28 GHz; 168.7 fF against 223.4 fF on the drawn strip at 28.5 GHz) and takes the joint solve of (4), (13), (14) and (15), with L1 + L2 from (2), as its starting point only. The loaded solve then sets C2, C3 and Cs on the whole circuit, with the drawn strip's three-port (its node capacitances at A, B and M inside) and the midpoint line in place, for the centre and the return loss together.
+     - ``budrf.sizing`` reports the feed bound (211.1 fF from (4) against at least 227.4 fF from (14) for the example at 28 GHz; 164.6 fF against 223.4 fF on the drawn strip at 28.5 GHz) and takes the joint solve of (4), (13), (14) and (15), with L1 + L2 from (2), as its starting point only. The loaded solve then sets C2, C3 and Cs on the whole circuit, with the drawn strip's three-port (its node capacitances at A, B and M inside) and the midpoint line in place, for the centre and the return loss together.
      - ``make paper`` (in ``.ci/run``); ``tests/test_sizing.py``: ``test_example_has_no_solution_at_28_ghz``, ``test_feed_bound_just_inside_holds`` and ``test_feed_bound_just_past_stops``, ``test_joint_solve_meets_every_equation``, ``test_solve_reruns_to_the_committed_values``; the rows of ``signoff run signoff/filter.toml`` on the schematic (all met).
    * - 4
      - The C2 fault sits upstream of the trim that undoes it, and moves the peak by little.
      - serious
-     - ``make size`` writes ``tests/faults/input_c2_doubled.patch``, which doubles the input C2 of the committed design file, and ``signoff/filter.toml`` runs it twice with ``build = "make filter-netlist"``. The scikit-rf cascade of the fitted lumped circuit predicts the peak to move from 26.45 to 28.41 GHz and the return loss to rise from 10.99 to 12.73 dB at typical; the nodal analysis with the strip's three-port predicts 27.73 to 29.28 GHz and a fall from 13.02 to 9.83 dB. signoff's fault run agrees with the nodal analysis: the return loss falls to 8.44 dB at cap_bcs_res_bcs and the fault is caught, while the peak stays from 28.20 to 30.32 GHz and is not. The design is not weakened.
+     - ``make size`` writes ``tests/faults/input_c2_doubled.patch``, which doubles the input C2 of the committed design file, and ``signoff/filter.toml`` runs it twice with ``build = "make filter-netlist"``. The scikit-rf cascade of the fitted lumped circuit predicts the peak to move from 26.35 to 27.96 GHz and the return loss to rise from 10.72 to 13.37 dB at typical; the nodal analysis with the strip's three-port predicts 27.61 to 28.87 GHz and a fall from 12.52 to 10.05 dB. signoff's fault run agrees with the nodal analysis: the return loss falls to 7.89 dB at cap_bcs_metal_low and the fault is caught, while the peak stays from 27.53 to 30.55 GHz and is not. The design is not weakened.
      - The two ``[[fault]]`` entries in ``signoff run signoff/filter.toml``: ``input_c2_doubled_return_loss`` passes, ``input_c2_doubled_peak`` is a predicted miss in ``signoff/pending``; the cascade's wrong sense is ``budrf:study:cascade_fit``.
    * - 5
      - A solve at typical does not hold the extreme corners, and cornerRES does not move the metal.
      - serious
-     - The inductor models scale their resistance with ``metal_scale``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). ``signoff/filter.toml`` adds cap_wcs and cap_bcs at the high metal end. The loaded solve holds every row at all seven corners, and at each with all inductance 5% low and high, and aims at typical for a peak from 27 to 30 GHz, at most 3.2 dB and at least 23.5 dB at 14 GHz.
-     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder. The ``strip_resistance`` rows in ``make standin`` give 4.7603, 3.2455 and 6.2750 ohm. ``tests/test_sizing.py``: ``test_hold_just_past_each_limit``, ``test_aim_just_past_at_typical`` and ``test_worst_margin_picks_the_worse_corner_in_both_orders``. ``signoff run signoff/filter.toml``: the worst corner is cap_bcs_metal_high for the insertion loss (2.472 dB), the return loss (12.884 dB) and the 56 GHz rejection (21.677 dB).
+     - The inductor models scale their resistance with ``metal_scale`` and their capacitance with the kit's ``cap_cpara``, and ``signoff/primitives.toml`` adds the metal_low and metal_high corners (7.5 and 14.5 against 11 mohm/sq). ``signoff/filter.toml`` adds cap_wcs and cap_bcs at both metal ends. The loaded solve keeps 0.5 on every hold at these nine corners, then serves the aims at typical (a peak from 27 to 30 GHz, at most 3.2 dB, at least 23.5 dB at 14 GHz) and the same holds with all inductance 5% low and high. The aim at 14 GHz and the inductance tolerance are missed and listed.
+     - ``tests/test_inductance.py`` covers ``metal_scale`` in the ladder, ``tests/test_model_losses.py::test_capacitors_follow_the_parasitic_corner`` the capacitance. ``tests/test_sizing.py``: ``test_hold_just_past_each_limit``, ``test_aim_just_past_at_typical``, ``test_worst_margin_picks_the_worse_corner_in_both_orders`` and ``test_hold_margin_leaves_the_aims_out``. ``signoff run signoff/filter.toml``: the tightest holds are the peak at cap_wcs_metal_low (26.50 GHz) and the 56 GHz rejection at cap_bcs_metal_low (20.498 dB); ``budrf:study:sizing_aims`` and ``budrf:study:inductance_sensitivity`` in ``signoff/pending``.
    * - 6
      - A 15% acceptance on the reading of the geometry is wider than the passband.
      - serious
-     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the chosen half-turn reading gives 41.25 GHz at typical (40.95 to 41.75 GHz over the corners, attempt 10), and attempts 10 to 12 trace the lumping, the coupling and the inductance without closing the miss, so the row is missed and recorded as out of reach after attempts 10 to 12. The sensitivity study needs the filter.
+     - The Table I notch must lie within 5% of 46.5 GHz. It does not: the chosen half-turn reading gives 41.25 GHz at typical (39.20 to 43.75 GHz over the corners, with the strip's capacitance on the kit's parasitic corner), and attempts 10 to 12 trace the lumping, the coupling and the inductance without closing the miss, so the row is missed and recorded as out of reach after attempts 10 to 12. The sensitivity study needs the filter.
      - The ``notch_frequency`` row in ``make standin`` (missed), ``tests/test_resonator.py`` for the bench against hand values. ``budrf:study:inductance_sensitivity`` is open.
    * - 7
      - Equation (11) as printed has inconsistent units and can't check (9).
@@ -90,7 +90,7 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 16
      - The filter's upper zero rests on the strip's self-resonance, and the mirrored reading's bare Table III strip passes 58 GHz at -1.22 dB.
      - serious
-     - The sizing takes f0 from the drawn strip's modelled notch and prints (2) on the fitted half circuit beside it (61.90 against 56.84 GHz). In the chosen reading Table III as printed resonates at 41.05 GHz, so the filter's strip takes Table III's widths with Lc = 172 um (own finding P5), whose loaded filter has its upper zero at 57.9 GHz.
+     - The sizing takes f0 from the drawn strip's modelled notch and prints (2) on the fitted half circuit beside it (61.40 against 56.08 GHz). In the chosen reading Table III resonates at 41.05 GHz, so the filter's strip is Table I's resonator with Lc = 172 um, the shortest of Section II.C's sweep (own finding P5), whose loaded filter has its upper zero at 57.1 GHz.
      - ``tests/test_sizing.py::test_design_f0_is_the_drawn_strips_notch`` sweeps the committed strip model and holds the design's f0 to its notch within 2%; ``make size`` (the candidates in ``designs/filter.toml``).
    * - 17
      - signoff 1.6c refuses every honest form of an own extraction whose capacitance sits along an ``inductor3``, so pex and every row of the extracted cell fail.
@@ -139,26 +139,62 @@ These faults were found by the project itself. They keep their own numbers.
      - ``tests/test_geometry.py::test_deck_finds_each_port_by_its_name`` (every reading on Tables I, II and III), ``test_label_off_the_marker_leaves_no_port`` (the planted label at the pad's centre on Table III) and ``test_port_outside_the_marker_is_refused``; DRC and LVS of every reading on Tables I to III on copies (the geometry page of the user guide).
 
    * - P5
-     - The chosen reading's Table III strip, the filter's as planned, self-resonates at 41.05 GHz. The loaded solve on it misses by 8.32 dB (the return loss at cap_wcs_res_bcs), and with Lc = 222 um by 5.80 dB, because the strip's inductance near its resonance leaves no room for the feed and its zero lies below the 56 GHz row.
+     - The chosen reading's Table III strip, the filter's as planned, self-resonates at 41.05 GHz. The loaded solve on it misses the sign-off holds by 8.46 (the return loss), and Table I's resonator with Lc = 222 um by 7.53, because the strip's inductance near its resonance leaves no room for the feed and its zero lies below the 56 GHz row.
      - serious
-     - The filter keeps Table III's widths and gaps and the steps of La and Lb below Lc, and takes Lc as the coarse tuning of Section II.C: ``make size`` sizes the strip at each Lc of the paper's sweep (172, 222 and 272 um) and keeps the longest that holds every row, 172 um (+0.17 dB). This departs from the plan's Table III strip and was not reviewed by anyone who had no part in it.
+     - The filter takes one of the paper's own strips: ``make size`` sizes Table III and Table I's resonator at Lc = 222 and 172 um (Section II.C, Fig. 5(a)), and keeps the first whose solve holds every row at the sign-off corners, Table I with Lc = 172 um (+0.50). The review of the sizing (below) found the first form of this fix, Table III's widths with La and Lb at Table III's steps, in no table of the paper.
      - ``make size`` and its candidates in ``designs/filter.toml``; the rows of ``signoff run signoff/filter.toml``.
    * - P6
-     - The first loaded solve held every row at the seven corners, but with all inductance 5% low the return loss fell to 8.05 dB at cap_bcs_res_bcs and the 56 GHz rejection to 19.56 dB.
+     - The first loaded solve held every row at the seven corners it then knew, but with all inductance 5% low the return loss fell to 8.05 dB at cap_bcs_res_bcs and the 56 GHz rejection to 19.56 dB.
      - serious
-     - The solve also holds every corner with all inductance of the strip and the midpoint line 5% low and 5% high. The worst margin at the seven corners fell from 1.10 to 0.19 dB.
-     - ``make sensitivity`` and ``doc/sensitivity.md`` (not run in CI): every row holds at 0.95 and 1.05 times; at 0.78 times, which would put the Table I notch at 46.5 GHz, the filter misses (``budrf:study:inductance_sensitivity``).
+     - The solve also serves the holds with all inductance 5% low and high, after a reserve of 0.5 on the sign-off corners. With the parasitic corner and the low metal end added (findings R2 and R3 below) the strip allows at most 0.68 on the sign-off holds alone, and the tolerance is no longer held: 8.43 dB return loss and 18.46 dB at 56 GHz at the cap_bcs corners with 5% less inductance, a 25.75 GHz peak at the cap_wcs corners with 5% more.
+     - ``make sensitivity`` and ``doc/sensitivity.md`` (not run in CI); ``budrf:study:inductance_sensitivity`` in ``signoff/pending``.
    * - P7
      - The sizing's nodal analysis left out the 55 mohm of the Cs MIM, 0.058 dB and 2.1 degrees off the scikit-rf cascade of the same circuit.
      - minor
      - Added before any design was written.
-     - ``tests/test_sizing.py::test_nodal_analysis_against_cascade`` (within 1e-6 dB); the design file's ``nodal_against_ngspice`` (9.1e-6 over every figure and corner).
+     - ``tests/test_sizing.py::test_nodal_analysis_against_cascade`` and ``test_lumped_three_port_against_cascade`` (within 1e-6 dB); the design file's ``nodal_against_ngspice`` (8.1e-6 over every figure and corner).
    * - P8
-     - The paper's lumped circuit, even with a term for the coupling of the interleaved halves, misses the drawn strip's filter by 1.28 GHz in peak and 2.0 dB in return loss, and predicts the C2 fault's return loss in the wrong sense.
+     - The paper's lumped circuit, even with a term for the coupling of the interleaved halves, misses the drawn strip's filter by 1.26 GHz in peak and 1.8 dB in return loss, and predicts the C2 fault's return loss in the wrong sense.
      - minor
      - No fix. The sizing solves on the strip's own three-port, and the cascade's predictions are printed beside the nodal analysis's.
      - ``budrf:study:cascade_fit`` in ``signoff/pending``; the prediction tables of ``designs/filter.toml``.
 
+Review of the filter's sizing
+-----------------------------
+
+The sizing changed the plan (own findings P5 and P6), so a separate review, given only the statement of work, the plan and the sized design, worked cases through it and ran the committed schematic in plain ngspice on copies. Its findings, each with the fix made here:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - The shortened strip was chosen by a model whose notch lies 15% low against the paper's sweep (61.40 against 72 GHz at Lc = 172 um). At 0.727 times the inductance the first design's peak was 33.53 GHz and its return loss 2.54 dB at typical, and its La = 158 um and Lb = 164 um appear in no table, against the statement of work's geometry "as in the paper's tables".
+     - blocking
+     - The strip is now one of the paper's own (Table I's resonator at Lc = 172 um, Section II.C). The model is not scaled to the paper's figures, because the paper's measured figures judge the model and never tune it. A solve that also holds 0.78 times the inductance reaches -8.03 at best, so no design serves both, and the risk stays open.
+     - ``make sensitivity`` (the 0.78 row and the solve that holds it); ``budrf:study:inductance_sensitivity`` and ``budrf:study:strip_zero`` in ``signoff/pending``.
+   * - R2
+     - The strip model's capacitance had no corner, though the kit's cornerCAP moves extracted parasitic capacitance by ``cap_cpara`` (0.9 and 1.1). With it, the first design's 56 GHz rejection fell to 18.85 dB at cap_bcs_res_bcs.
+     - serious
+     - Every capacitor of ``inductor2`` and ``inductor3`` is multiplied by ``cap_cpara``, as the kit's ``cparasitic`` is, and the sizing reads the strip at each parasitic corner. The primitives' notch moves to 39.20 GHz at worst_hot and 43.75 GHz at best_cold.
+     - ``tests/test_model_losses.py::test_capacitors_follow_the_parasitic_corner``; the rows of ``signoff run signoff/filter.toml``; ``make standin``.
+   * - R3
+     - The solve held no corner at the low end of the TopMetal2 sheet resistance. At cap_bcs with ``metal_scale`` = 0.6818 and 5% less inductance the return loss was 9.45 dB and the 56 GHz rejection 19.79 dB.
+     - serious
+     - ``signoff/filter.toml`` adds cap_wcs_metal_low and cap_bcs_metal_low, and the solve holds them.
+     - The two corners in ``signoff run signoff/filter.toml``; the crossings in ``doc/sensitivity.md``.
+   * - R4
+     - The pending row on the strip's zero gave candidate margins (-7.86 and -3.93) that the design file did not hold.
+     - minor
+     - The row is rewritten from the design file of the last ``make size``.
+     - ``signoff/pending`` against ``designs/filter.toml``.
+
+The review found no fault in the MIM's corner model, the bench, the mismatch budget or the figures of the user guide, and did not check temperature, because the kit gives no metal temperature coefficient.
 
 Cases from the second review of the plan
 ----------------------------------------

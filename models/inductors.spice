@@ -3,6 +3,8 @@
 * with the coupling of every parallel pair, the capacitance between neighbouring pieces and to ground.
 * inductor2: a straight TopMetal2 line, 40 um by 4 um by default, one piece of R, L and two skin sections.
 * Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.
+* Every capacitor scales with the kit's cap_cpara, which each section of cornerCAP.lib sets (1, 0.9 or 1.1),
+* as the kit's cparasitic does; a deck without that library sets .param cap_cpara=1 itself.
 * Every capacitor has a conductance beside it for the oxide's loss tangent, tan_delta, at the
 * frequency of the analysis (ngspice's hertz; 1 pS at DC).
 .param metal_scale=1
@@ -598,214 +600,214 @@ Ks16_s17 Ls16 Ls17 {k_s16_s17}
 Ks17_lead Ls17 Llead {k_s17_lead}
 Ks17_mid Ls17 Lmid {k_s17_mid}
 Ks17_p2 Ls17 Lp2 {k_s17_p2}
-Cp1_s14_1 la n15 {c_p1_s14/2}
-Rp1_s14_1_loss la n15 r={1/(2*pi*tan_delta*c_p1_s14/2*hertz+1e-12)}
-Cp1_s14_2 la_strip n15 {c_p1_s14/2}
-Rp1_s14_2_loss la_strip n15 r={1/(2*pi*tan_delta*c_p1_s14/2*hertz+1e-12)}
-Cs00_s13_1 la_strip n14 {c_s00_s13/2}
-Rs00_s13_1_loss la_strip n14 r={1/(2*pi*tan_delta*c_s00_s13/2*hertz+1e-12)}
-Cs00_s13_2 n1 n14 {c_s00_s13/2}
-Rs00_s13_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s13/2*hertz+1e-12)}
-Cs00_s14_1 la_strip n15 {c_s00_s14/2}
-Rs00_s14_1_loss la_strip n15 r={1/(2*pi*tan_delta*c_s00_s14/2*hertz+1e-12)}
-Cs00_s14_2 n1 n14 {c_s00_s14/2}
-Rs00_s14_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s14/2*hertz+1e-12)}
-Cs01_s13_1 n1 n14 {c_s01_s13/2}
-Rs01_s13_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s13/2*hertz+1e-12)}
-Cs01_s13_2 n2 n13 {c_s01_s13/2}
-Rs01_s13_2_loss n2 n13 r={1/(2*pi*tan_delta*c_s01_s13/2*hertz+1e-12)}
-Cs01_s14_1 n1 n14 {c_s01_s14/2}
-Rs01_s14_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*hertz+1e-12)}
-Cs01_s14_2 n2 n14 {c_s01_s14/2}
-Rs01_s14_2_loss n2 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*hertz+1e-12)}
-Cs02_s11_1 n2 n12 {c_s02_s11/2}
-Rs02_s11_1_loss n2 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*hertz+1e-12)}
-Cs02_s11_2 n3 n12 {c_s02_s11/2}
-Rs02_s11_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*hertz+1e-12)}
-Cs02_s12_1 n2 n13 {c_s02_s12/2}
-Rs02_s12_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s12/2*hertz+1e-12)}
-Cs02_s12_2 n3 n12 {c_s02_s12/2}
-Rs02_s12_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s12/2*hertz+1e-12)}
-Cs02_s13_1 n2 n13 {c_s02_s13/2}
-Rs02_s13_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*hertz+1e-12)}
-Cs02_s13_2 n3 n13 {c_s02_s13/2}
-Rs02_s13_2_loss n3 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*hertz+1e-12)}
-Cs03_s09_1 n3 n10 {c_s03_s09/2}
-Rs03_s09_1_loss n3 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*hertz+1e-12)}
-Cs03_s09_2 n4 n10 {c_s03_s09/2}
-Rs03_s09_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*hertz+1e-12)}
-Cs03_s10_1 n3 n11 {c_s03_s10/2}
-Rs03_s10_1_loss n3 n11 r={1/(2*pi*tan_delta*c_s03_s10/2*hertz+1e-12)}
-Cs03_s10_2 n4 n10 {c_s03_s10/2}
-Rs03_s10_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s10/2*hertz+1e-12)}
-Cs03_s11_1 n3 n12 {c_s03_s11/2}
-Rs03_s11_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s11/2*hertz+1e-12)}
-Cs03_s11_2 n4 n11 {c_s03_s11/2}
-Rs03_s11_2_loss n4 n11 r={1/(2*pi*tan_delta*c_s03_s11/2*hertz+1e-12)}
-Cs03_s12_1 n3 n12 {c_s03_s12/2}
-Rs03_s12_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*hertz+1e-12)}
-Cs03_s12_2 n4 n12 {c_s03_s12/2}
-Rs03_s12_2_loss n4 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*hertz+1e-12)}
-Cs03_s16_1 n3 n17 {c_s03_s16/2}
-Rs03_s16_1_loss n3 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*hertz+1e-12)}
-Cs03_s16_2 n4 n17 {c_s03_s16/2}
-Rs03_s16_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*hertz+1e-12)}
-Cs03_s17_1 n3 lb_strip {c_s03_s17/2}
-Rs03_s17_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_s17/2*hertz+1e-12)}
-Cs03_s17_2 n4 n17 {c_s03_s17/2}
-Rs03_s17_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s17/2*hertz+1e-12)}
-Cs03_p2_1 n3 lb_strip {c_s03_p2/2}
-Rs03_p2_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*hertz+1e-12)}
-Cs03_p2_2 n4 lb_strip {c_s03_p2/2}
-Rs03_p2_2_loss n4 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*hertz+1e-12)}
-Cs04_s09_1 n4 n10 {c_s04_s09/2}
-Rs04_s09_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*hertz+1e-12)}
-Cs04_s09_2 n5 n10 {c_s04_s09/2}
-Rs04_s09_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*hertz+1e-12)}
-Cs04_s10_1 n4 n10 {c_s04_s10/2}
-Rs04_s10_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*hertz+1e-12)}
-Cs04_s10_2 n5 n10 {c_s04_s10/2}
-Rs04_s10_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*hertz+1e-12)}
-Cs04_s15_1 n4 n16 {c_s04_s15/2}
-Rs04_s15_1_loss n4 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*hertz+1e-12)}
-Cs04_s15_2 n5 n16 {c_s04_s15/2}
-Rs04_s15_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*hertz+1e-12)}
-Cs04_s16_1 n4 n17 {c_s04_s16/2}
-Rs04_s16_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s16/2*hertz+1e-12)}
-Cs04_s16_2 n5 n16 {c_s04_s16/2}
-Rs04_s16_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s16/2*hertz+1e-12)}
-Cs04_s17_1 n4 n17 {c_s04_s17/2}
-Rs04_s17_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*hertz+1e-12)}
-Cs04_s17_2 n5 n17 {c_s04_s17/2}
-Rs04_s17_2_loss n5 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*hertz+1e-12)}
-Cs05_s14_1 n5 n15 {c_s05_s14/2}
-Rs05_s14_1_loss n5 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*hertz+1e-12)}
-Cs05_s14_2 n6 n15 {c_s05_s14/2}
-Rs05_s14_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*hertz+1e-12)}
-Cs05_s15_1 n5 n16 {c_s05_s15/2}
-Rs05_s15_1_loss n5 n16 r={1/(2*pi*tan_delta*c_s05_s15/2*hertz+1e-12)}
-Cs05_s15_2 n6 n15 {c_s05_s15/2}
-Rs05_s15_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s15/2*hertz+1e-12)}
-Cs06_s14_1 n6 n15 {c_s06_s14/2}
-Rs06_s14_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s14/2*hertz+1e-12)}
-Cs06_s14_2 n7 n14 {c_s06_s14/2}
-Rs06_s14_2_loss n7 n14 r={1/(2*pi*tan_delta*c_s06_s14/2*hertz+1e-12)}
-Cs06_s15_1 n6 n15 {c_s06_s15/2}
-Rs06_s15_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*hertz+1e-12)}
-Cs06_s15_2 n7 n15 {c_s06_s15/2}
-Rs06_s15_2_loss n7 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*hertz+1e-12)}
-Cs07_s13_1 n7 n14 {c_s07_s13/2}
-Rs07_s13_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*hertz+1e-12)}
-Cs07_s13_2 n8 n14 {c_s07_s13/2}
-Rs07_s13_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*hertz+1e-12)}
-Cs07_s14_1 n7 n14 {c_s07_s14/2}
-Rs07_s14_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*hertz+1e-12)}
-Cs07_s14_2 n8 n14 {c_s07_s14/2}
-Rs07_s14_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*hertz+1e-12)}
-Cs08_s13_1 n8 n14 {c_s08_s13/2}
-Rs08_s13_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s13/2*hertz+1e-12)}
-Cs08_s13_2 lc_node n14 {c_s08_s13/2}
-Rs08_s13_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s13/2*hertz+1e-12)}
-Cs08_s14_1 n8 n14 {c_s08_s14/2}
-Rs08_s14_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s14/2*hertz+1e-12)}
-Cs08_s14_2 lc_node n14 {c_s08_s14/2}
-Rs08_s14_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s14/2*hertz+1e-12)}
-Cs08_mid_1 n8 lc_stub {c_s08_mid/2}
-Rs08_mid_1_loss n8 lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
-Cs08_mid_2 lc_node lc_stub {c_s08_mid/2}
-Rs08_mid_2_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*hertz+1e-12)}
-Cs09_mid_1 lc_node lc_stub {c_s09_mid/2}
-Rs09_mid_1_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
-Cs09_mid_2 n10 lc_stub {c_s09_mid/2}
-Rs09_mid_2_loss n10 lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*hertz+1e-12)}
-Cgp1_1 la sub {cg_p1/2}
-Rgp1_1_loss la sub r={1/(2*pi*tan_delta*cg_p1/2*hertz+1e-12)}
-Cgp1_2 la_strip sub {cg_p1/2}
-Rgp1_2_loss la_strip sub r={1/(2*pi*tan_delta*cg_p1/2*hertz+1e-12)}
-Cgs00_1 la_strip sub {cg_s00/2}
-Rgs00_1_loss la_strip sub r={1/(2*pi*tan_delta*cg_s00/2*hertz+1e-12)}
-Cgs00_2 n1 sub {cg_s00/2}
-Rgs00_2_loss n1 sub r={1/(2*pi*tan_delta*cg_s00/2*hertz+1e-12)}
-Cgs01_1 n1 sub {cg_s01/2}
-Rgs01_1_loss n1 sub r={1/(2*pi*tan_delta*cg_s01/2*hertz+1e-12)}
-Cgs01_2 n2 sub {cg_s01/2}
-Rgs01_2_loss n2 sub r={1/(2*pi*tan_delta*cg_s01/2*hertz+1e-12)}
-Cgs02_1 n2 sub {cg_s02/2}
-Rgs02_1_loss n2 sub r={1/(2*pi*tan_delta*cg_s02/2*hertz+1e-12)}
-Cgs02_2 n3 sub {cg_s02/2}
-Rgs02_2_loss n3 sub r={1/(2*pi*tan_delta*cg_s02/2*hertz+1e-12)}
-Cgs03_1 n3 sub {cg_s03/2}
-Rgs03_1_loss n3 sub r={1/(2*pi*tan_delta*cg_s03/2*hertz+1e-12)}
-Cgs03_2 n4 sub {cg_s03/2}
-Rgs03_2_loss n4 sub r={1/(2*pi*tan_delta*cg_s03/2*hertz+1e-12)}
-Cgs04_1 n4 sub {cg_s04/2}
-Rgs04_1_loss n4 sub r={1/(2*pi*tan_delta*cg_s04/2*hertz+1e-12)}
-Cgs04_2 n5 sub {cg_s04/2}
-Rgs04_2_loss n5 sub r={1/(2*pi*tan_delta*cg_s04/2*hertz+1e-12)}
-Cgs05_1 n5 sub {cg_s05/2}
-Rgs05_1_loss n5 sub r={1/(2*pi*tan_delta*cg_s05/2*hertz+1e-12)}
-Cgs05_2 n6 sub {cg_s05/2}
-Rgs05_2_loss n6 sub r={1/(2*pi*tan_delta*cg_s05/2*hertz+1e-12)}
-Cgs06_1 n6 sub {cg_s06/2}
-Rgs06_1_loss n6 sub r={1/(2*pi*tan_delta*cg_s06/2*hertz+1e-12)}
-Cgs06_2 n7 sub {cg_s06/2}
-Rgs06_2_loss n7 sub r={1/(2*pi*tan_delta*cg_s06/2*hertz+1e-12)}
-Cgs07_1 n7 sub {cg_s07/2}
-Rgs07_1_loss n7 sub r={1/(2*pi*tan_delta*cg_s07/2*hertz+1e-12)}
-Cgs07_2 n8 sub {cg_s07/2}
-Rgs07_2_loss n8 sub r={1/(2*pi*tan_delta*cg_s07/2*hertz+1e-12)}
-Cgs08_1 n8 sub {cg_s08/2}
-Rgs08_1_loss n8 sub r={1/(2*pi*tan_delta*cg_s08/2*hertz+1e-12)}
-Cgs08_2 lc_node sub {cg_s08/2}
-Rgs08_2_loss lc_node sub r={1/(2*pi*tan_delta*cg_s08/2*hertz+1e-12)}
-Cgs09_1 lc_node sub {cg_s09/2}
-Rgs09_1_loss lc_node sub r={1/(2*pi*tan_delta*cg_s09/2*hertz+1e-12)}
-Cgs09_2 n10 sub {cg_s09/2}
-Rgs09_2_loss n10 sub r={1/(2*pi*tan_delta*cg_s09/2*hertz+1e-12)}
-Cgs10_1 n10 sub {cg_s10/2}
-Rgs10_1_loss n10 sub r={1/(2*pi*tan_delta*cg_s10/2*hertz+1e-12)}
-Cgs10_2 n11 sub {cg_s10/2}
-Rgs10_2_loss n11 sub r={1/(2*pi*tan_delta*cg_s10/2*hertz+1e-12)}
-Cgs11_1 n11 sub {cg_s11/2}
-Rgs11_1_loss n11 sub r={1/(2*pi*tan_delta*cg_s11/2*hertz+1e-12)}
-Cgs11_2 n12 sub {cg_s11/2}
-Rgs11_2_loss n12 sub r={1/(2*pi*tan_delta*cg_s11/2*hertz+1e-12)}
-Cgs12_1 n12 sub {cg_s12/2}
-Rgs12_1_loss n12 sub r={1/(2*pi*tan_delta*cg_s12/2*hertz+1e-12)}
-Cgs12_2 n13 sub {cg_s12/2}
-Rgs12_2_loss n13 sub r={1/(2*pi*tan_delta*cg_s12/2*hertz+1e-12)}
-Cgs13_1 n13 sub {cg_s13/2}
-Rgs13_1_loss n13 sub r={1/(2*pi*tan_delta*cg_s13/2*hertz+1e-12)}
-Cgs13_2 n14 sub {cg_s13/2}
-Rgs13_2_loss n14 sub r={1/(2*pi*tan_delta*cg_s13/2*hertz+1e-12)}
-Cgs14_1 n14 sub {cg_s14/2}
-Rgs14_1_loss n14 sub r={1/(2*pi*tan_delta*cg_s14/2*hertz+1e-12)}
-Cgs14_2 n15 sub {cg_s14/2}
-Rgs14_2_loss n15 sub r={1/(2*pi*tan_delta*cg_s14/2*hertz+1e-12)}
-Cgs15_1 n15 sub {cg_s15/2}
-Rgs15_1_loss n15 sub r={1/(2*pi*tan_delta*cg_s15/2*hertz+1e-12)}
-Cgs15_2 n16 sub {cg_s15/2}
-Rgs15_2_loss n16 sub r={1/(2*pi*tan_delta*cg_s15/2*hertz+1e-12)}
-Cgs16_1 n16 sub {cg_s16/2}
-Rgs16_1_loss n16 sub r={1/(2*pi*tan_delta*cg_s16/2*hertz+1e-12)}
-Cgs16_2 n17 sub {cg_s16/2}
-Rgs16_2_loss n17 sub r={1/(2*pi*tan_delta*cg_s16/2*hertz+1e-12)}
-Cgs17_1 n17 sub {cg_s17/2}
-Rgs17_1_loss n17 sub r={1/(2*pi*tan_delta*cg_s17/2*hertz+1e-12)}
-Cgs17_2 lb_strip sub {cg_s17/2}
-Rgs17_2_loss lb_strip sub r={1/(2*pi*tan_delta*cg_s17/2*hertz+1e-12)}
-Cgp2_1 lb_strip sub {cg_p2/2}
-Rgp2_1_loss lb_strip sub r={1/(2*pi*tan_delta*cg_p2/2*hertz+1e-12)}
-Cgp2_2 lb sub {cg_p2/2}
-Rgp2_2_loss lb sub r={1/(2*pi*tan_delta*cg_p2/2*hertz+1e-12)}
-Cglead_1 lc_node sub {cg_lead/2}
-Rglead_1_loss lc_node sub r={1/(2*pi*tan_delta*cg_lead/2*hertz+1e-12)}
-Cglead_2 lc_stub sub {cg_lead/2}
-Rglead_2_loss lc_stub sub r={1/(2*pi*tan_delta*cg_lead/2*hertz+1e-12)}
-Cgmid_1 lc_stub sub {cg_mid/2}
-Rgmid_1_loss lc_stub sub r={1/(2*pi*tan_delta*cg_mid/2*hertz+1e-12)}
-Cgmid_2 lc sub {cg_mid/2}
-Rgmid_2_loss lc sub r={1/(2*pi*tan_delta*cg_mid/2*hertz+1e-12)}
+Cp1_s14_1 la n15 {c_p1_s14/2*cap_cpara}
+Rp1_s14_1_loss la n15 r={1/(2*pi*tan_delta*c_p1_s14/2*cap_cpara*hertz+1e-12)}
+Cp1_s14_2 la_strip n15 {c_p1_s14/2*cap_cpara}
+Rp1_s14_2_loss la_strip n15 r={1/(2*pi*tan_delta*c_p1_s14/2*cap_cpara*hertz+1e-12)}
+Cs00_s13_1 la_strip n14 {c_s00_s13/2*cap_cpara}
+Rs00_s13_1_loss la_strip n14 r={1/(2*pi*tan_delta*c_s00_s13/2*cap_cpara*hertz+1e-12)}
+Cs00_s13_2 n1 n14 {c_s00_s13/2*cap_cpara}
+Rs00_s13_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s13/2*cap_cpara*hertz+1e-12)}
+Cs00_s14_1 la_strip n15 {c_s00_s14/2*cap_cpara}
+Rs00_s14_1_loss la_strip n15 r={1/(2*pi*tan_delta*c_s00_s14/2*cap_cpara*hertz+1e-12)}
+Cs00_s14_2 n1 n14 {c_s00_s14/2*cap_cpara}
+Rs00_s14_2_loss n1 n14 r={1/(2*pi*tan_delta*c_s00_s14/2*cap_cpara*hertz+1e-12)}
+Cs01_s13_1 n1 n14 {c_s01_s13/2*cap_cpara}
+Rs01_s13_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s13/2*cap_cpara*hertz+1e-12)}
+Cs01_s13_2 n2 n13 {c_s01_s13/2*cap_cpara}
+Rs01_s13_2_loss n2 n13 r={1/(2*pi*tan_delta*c_s01_s13/2*cap_cpara*hertz+1e-12)}
+Cs01_s14_1 n1 n14 {c_s01_s14/2*cap_cpara}
+Rs01_s14_1_loss n1 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*cap_cpara*hertz+1e-12)}
+Cs01_s14_2 n2 n14 {c_s01_s14/2*cap_cpara}
+Rs01_s14_2_loss n2 n14 r={1/(2*pi*tan_delta*c_s01_s14/2*cap_cpara*hertz+1e-12)}
+Cs02_s11_1 n2 n12 {c_s02_s11/2*cap_cpara}
+Rs02_s11_1_loss n2 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*cap_cpara*hertz+1e-12)}
+Cs02_s11_2 n3 n12 {c_s02_s11/2*cap_cpara}
+Rs02_s11_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s11/2*cap_cpara*hertz+1e-12)}
+Cs02_s12_1 n2 n13 {c_s02_s12/2*cap_cpara}
+Rs02_s12_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s12/2*cap_cpara*hertz+1e-12)}
+Cs02_s12_2 n3 n12 {c_s02_s12/2*cap_cpara}
+Rs02_s12_2_loss n3 n12 r={1/(2*pi*tan_delta*c_s02_s12/2*cap_cpara*hertz+1e-12)}
+Cs02_s13_1 n2 n13 {c_s02_s13/2*cap_cpara}
+Rs02_s13_1_loss n2 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*cap_cpara*hertz+1e-12)}
+Cs02_s13_2 n3 n13 {c_s02_s13/2*cap_cpara}
+Rs02_s13_2_loss n3 n13 r={1/(2*pi*tan_delta*c_s02_s13/2*cap_cpara*hertz+1e-12)}
+Cs03_s09_1 n3 n10 {c_s03_s09/2*cap_cpara}
+Rs03_s09_1_loss n3 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*cap_cpara*hertz+1e-12)}
+Cs03_s09_2 n4 n10 {c_s03_s09/2*cap_cpara}
+Rs03_s09_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s09/2*cap_cpara*hertz+1e-12)}
+Cs03_s10_1 n3 n11 {c_s03_s10/2*cap_cpara}
+Rs03_s10_1_loss n3 n11 r={1/(2*pi*tan_delta*c_s03_s10/2*cap_cpara*hertz+1e-12)}
+Cs03_s10_2 n4 n10 {c_s03_s10/2*cap_cpara}
+Rs03_s10_2_loss n4 n10 r={1/(2*pi*tan_delta*c_s03_s10/2*cap_cpara*hertz+1e-12)}
+Cs03_s11_1 n3 n12 {c_s03_s11/2*cap_cpara}
+Rs03_s11_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s11/2*cap_cpara*hertz+1e-12)}
+Cs03_s11_2 n4 n11 {c_s03_s11/2*cap_cpara}
+Rs03_s11_2_loss n4 n11 r={1/(2*pi*tan_delta*c_s03_s11/2*cap_cpara*hertz+1e-12)}
+Cs03_s12_1 n3 n12 {c_s03_s12/2*cap_cpara}
+Rs03_s12_1_loss n3 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*cap_cpara*hertz+1e-12)}
+Cs03_s12_2 n4 n12 {c_s03_s12/2*cap_cpara}
+Rs03_s12_2_loss n4 n12 r={1/(2*pi*tan_delta*c_s03_s12/2*cap_cpara*hertz+1e-12)}
+Cs03_s16_1 n3 n17 {c_s03_s16/2*cap_cpara}
+Rs03_s16_1_loss n3 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*cap_cpara*hertz+1e-12)}
+Cs03_s16_2 n4 n17 {c_s03_s16/2*cap_cpara}
+Rs03_s16_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s16/2*cap_cpara*hertz+1e-12)}
+Cs03_s17_1 n3 lb_strip {c_s03_s17/2*cap_cpara}
+Rs03_s17_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_s17/2*cap_cpara*hertz+1e-12)}
+Cs03_s17_2 n4 n17 {c_s03_s17/2*cap_cpara}
+Rs03_s17_2_loss n4 n17 r={1/(2*pi*tan_delta*c_s03_s17/2*cap_cpara*hertz+1e-12)}
+Cs03_p2_1 n3 lb_strip {c_s03_p2/2*cap_cpara}
+Rs03_p2_1_loss n3 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*cap_cpara*hertz+1e-12)}
+Cs03_p2_2 n4 lb_strip {c_s03_p2/2*cap_cpara}
+Rs03_p2_2_loss n4 lb_strip r={1/(2*pi*tan_delta*c_s03_p2/2*cap_cpara*hertz+1e-12)}
+Cs04_s09_1 n4 n10 {c_s04_s09/2*cap_cpara}
+Rs04_s09_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*cap_cpara*hertz+1e-12)}
+Cs04_s09_2 n5 n10 {c_s04_s09/2*cap_cpara}
+Rs04_s09_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s09/2*cap_cpara*hertz+1e-12)}
+Cs04_s10_1 n4 n10 {c_s04_s10/2*cap_cpara}
+Rs04_s10_1_loss n4 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*cap_cpara*hertz+1e-12)}
+Cs04_s10_2 n5 n10 {c_s04_s10/2*cap_cpara}
+Rs04_s10_2_loss n5 n10 r={1/(2*pi*tan_delta*c_s04_s10/2*cap_cpara*hertz+1e-12)}
+Cs04_s15_1 n4 n16 {c_s04_s15/2*cap_cpara}
+Rs04_s15_1_loss n4 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*cap_cpara*hertz+1e-12)}
+Cs04_s15_2 n5 n16 {c_s04_s15/2*cap_cpara}
+Rs04_s15_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s15/2*cap_cpara*hertz+1e-12)}
+Cs04_s16_1 n4 n17 {c_s04_s16/2*cap_cpara}
+Rs04_s16_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s16/2*cap_cpara*hertz+1e-12)}
+Cs04_s16_2 n5 n16 {c_s04_s16/2*cap_cpara}
+Rs04_s16_2_loss n5 n16 r={1/(2*pi*tan_delta*c_s04_s16/2*cap_cpara*hertz+1e-12)}
+Cs04_s17_1 n4 n17 {c_s04_s17/2*cap_cpara}
+Rs04_s17_1_loss n4 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*cap_cpara*hertz+1e-12)}
+Cs04_s17_2 n5 n17 {c_s04_s17/2*cap_cpara}
+Rs04_s17_2_loss n5 n17 r={1/(2*pi*tan_delta*c_s04_s17/2*cap_cpara*hertz+1e-12)}
+Cs05_s14_1 n5 n15 {c_s05_s14/2*cap_cpara}
+Rs05_s14_1_loss n5 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*cap_cpara*hertz+1e-12)}
+Cs05_s14_2 n6 n15 {c_s05_s14/2*cap_cpara}
+Rs05_s14_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s14/2*cap_cpara*hertz+1e-12)}
+Cs05_s15_1 n5 n16 {c_s05_s15/2*cap_cpara}
+Rs05_s15_1_loss n5 n16 r={1/(2*pi*tan_delta*c_s05_s15/2*cap_cpara*hertz+1e-12)}
+Cs05_s15_2 n6 n15 {c_s05_s15/2*cap_cpara}
+Rs05_s15_2_loss n6 n15 r={1/(2*pi*tan_delta*c_s05_s15/2*cap_cpara*hertz+1e-12)}
+Cs06_s14_1 n6 n15 {c_s06_s14/2*cap_cpara}
+Rs06_s14_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s14/2*cap_cpara*hertz+1e-12)}
+Cs06_s14_2 n7 n14 {c_s06_s14/2*cap_cpara}
+Rs06_s14_2_loss n7 n14 r={1/(2*pi*tan_delta*c_s06_s14/2*cap_cpara*hertz+1e-12)}
+Cs06_s15_1 n6 n15 {c_s06_s15/2*cap_cpara}
+Rs06_s15_1_loss n6 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*cap_cpara*hertz+1e-12)}
+Cs06_s15_2 n7 n15 {c_s06_s15/2*cap_cpara}
+Rs06_s15_2_loss n7 n15 r={1/(2*pi*tan_delta*c_s06_s15/2*cap_cpara*hertz+1e-12)}
+Cs07_s13_1 n7 n14 {c_s07_s13/2*cap_cpara}
+Rs07_s13_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*cap_cpara*hertz+1e-12)}
+Cs07_s13_2 n8 n14 {c_s07_s13/2*cap_cpara}
+Rs07_s13_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s13/2*cap_cpara*hertz+1e-12)}
+Cs07_s14_1 n7 n14 {c_s07_s14/2*cap_cpara}
+Rs07_s14_1_loss n7 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*cap_cpara*hertz+1e-12)}
+Cs07_s14_2 n8 n14 {c_s07_s14/2*cap_cpara}
+Rs07_s14_2_loss n8 n14 r={1/(2*pi*tan_delta*c_s07_s14/2*cap_cpara*hertz+1e-12)}
+Cs08_s13_1 n8 n14 {c_s08_s13/2*cap_cpara}
+Rs08_s13_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s13/2*cap_cpara*hertz+1e-12)}
+Cs08_s13_2 lc_node n14 {c_s08_s13/2*cap_cpara}
+Rs08_s13_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s13/2*cap_cpara*hertz+1e-12)}
+Cs08_s14_1 n8 n14 {c_s08_s14/2*cap_cpara}
+Rs08_s14_1_loss n8 n14 r={1/(2*pi*tan_delta*c_s08_s14/2*cap_cpara*hertz+1e-12)}
+Cs08_s14_2 lc_node n14 {c_s08_s14/2*cap_cpara}
+Rs08_s14_2_loss lc_node n14 r={1/(2*pi*tan_delta*c_s08_s14/2*cap_cpara*hertz+1e-12)}
+Cs08_mid_1 n8 lc_stub {c_s08_mid/2*cap_cpara}
+Rs08_mid_1_loss n8 lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*cap_cpara*hertz+1e-12)}
+Cs08_mid_2 lc_node lc_stub {c_s08_mid/2*cap_cpara}
+Rs08_mid_2_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s08_mid/2*cap_cpara*hertz+1e-12)}
+Cs09_mid_1 lc_node lc_stub {c_s09_mid/2*cap_cpara}
+Rs09_mid_1_loss lc_node lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*cap_cpara*hertz+1e-12)}
+Cs09_mid_2 n10 lc_stub {c_s09_mid/2*cap_cpara}
+Rs09_mid_2_loss n10 lc_stub r={1/(2*pi*tan_delta*c_s09_mid/2*cap_cpara*hertz+1e-12)}
+Cgp1_1 la sub {cg_p1/2*cap_cpara}
+Rgp1_1_loss la sub r={1/(2*pi*tan_delta*cg_p1/2*cap_cpara*hertz+1e-12)}
+Cgp1_2 la_strip sub {cg_p1/2*cap_cpara}
+Rgp1_2_loss la_strip sub r={1/(2*pi*tan_delta*cg_p1/2*cap_cpara*hertz+1e-12)}
+Cgs00_1 la_strip sub {cg_s00/2*cap_cpara}
+Rgs00_1_loss la_strip sub r={1/(2*pi*tan_delta*cg_s00/2*cap_cpara*hertz+1e-12)}
+Cgs00_2 n1 sub {cg_s00/2*cap_cpara}
+Rgs00_2_loss n1 sub r={1/(2*pi*tan_delta*cg_s00/2*cap_cpara*hertz+1e-12)}
+Cgs01_1 n1 sub {cg_s01/2*cap_cpara}
+Rgs01_1_loss n1 sub r={1/(2*pi*tan_delta*cg_s01/2*cap_cpara*hertz+1e-12)}
+Cgs01_2 n2 sub {cg_s01/2*cap_cpara}
+Rgs01_2_loss n2 sub r={1/(2*pi*tan_delta*cg_s01/2*cap_cpara*hertz+1e-12)}
+Cgs02_1 n2 sub {cg_s02/2*cap_cpara}
+Rgs02_1_loss n2 sub r={1/(2*pi*tan_delta*cg_s02/2*cap_cpara*hertz+1e-12)}
+Cgs02_2 n3 sub {cg_s02/2*cap_cpara}
+Rgs02_2_loss n3 sub r={1/(2*pi*tan_delta*cg_s02/2*cap_cpara*hertz+1e-12)}
+Cgs03_1 n3 sub {cg_s03/2*cap_cpara}
+Rgs03_1_loss n3 sub r={1/(2*pi*tan_delta*cg_s03/2*cap_cpara*hertz+1e-12)}
+Cgs03_2 n4 sub {cg_s03/2*cap_cpara}
+Rgs03_2_loss n4 sub r={1/(2*pi*tan_delta*cg_s03/2*cap_cpara*hertz+1e-12)}
+Cgs04_1 n4 sub {cg_s04/2*cap_cpara}
+Rgs04_1_loss n4 sub r={1/(2*pi*tan_delta*cg_s04/2*cap_cpara*hertz+1e-12)}
+Cgs04_2 n5 sub {cg_s04/2*cap_cpara}
+Rgs04_2_loss n5 sub r={1/(2*pi*tan_delta*cg_s04/2*cap_cpara*hertz+1e-12)}
+Cgs05_1 n5 sub {cg_s05/2*cap_cpara}
+Rgs05_1_loss n5 sub r={1/(2*pi*tan_delta*cg_s05/2*cap_cpara*hertz+1e-12)}
+Cgs05_2 n6 sub {cg_s05/2*cap_cpara}
+Rgs05_2_loss n6 sub r={1/(2*pi*tan_delta*cg_s05/2*cap_cpara*hertz+1e-12)}
+Cgs06_1 n6 sub {cg_s06/2*cap_cpara}
+Rgs06_1_loss n6 sub r={1/(2*pi*tan_delta*cg_s06/2*cap_cpara*hertz+1e-12)}
+Cgs06_2 n7 sub {cg_s06/2*cap_cpara}
+Rgs06_2_loss n7 sub r={1/(2*pi*tan_delta*cg_s06/2*cap_cpara*hertz+1e-12)}
+Cgs07_1 n7 sub {cg_s07/2*cap_cpara}
+Rgs07_1_loss n7 sub r={1/(2*pi*tan_delta*cg_s07/2*cap_cpara*hertz+1e-12)}
+Cgs07_2 n8 sub {cg_s07/2*cap_cpara}
+Rgs07_2_loss n8 sub r={1/(2*pi*tan_delta*cg_s07/2*cap_cpara*hertz+1e-12)}
+Cgs08_1 n8 sub {cg_s08/2*cap_cpara}
+Rgs08_1_loss n8 sub r={1/(2*pi*tan_delta*cg_s08/2*cap_cpara*hertz+1e-12)}
+Cgs08_2 lc_node sub {cg_s08/2*cap_cpara}
+Rgs08_2_loss lc_node sub r={1/(2*pi*tan_delta*cg_s08/2*cap_cpara*hertz+1e-12)}
+Cgs09_1 lc_node sub {cg_s09/2*cap_cpara}
+Rgs09_1_loss lc_node sub r={1/(2*pi*tan_delta*cg_s09/2*cap_cpara*hertz+1e-12)}
+Cgs09_2 n10 sub {cg_s09/2*cap_cpara}
+Rgs09_2_loss n10 sub r={1/(2*pi*tan_delta*cg_s09/2*cap_cpara*hertz+1e-12)}
+Cgs10_1 n10 sub {cg_s10/2*cap_cpara}
+Rgs10_1_loss n10 sub r={1/(2*pi*tan_delta*cg_s10/2*cap_cpara*hertz+1e-12)}
+Cgs10_2 n11 sub {cg_s10/2*cap_cpara}
+Rgs10_2_loss n11 sub r={1/(2*pi*tan_delta*cg_s10/2*cap_cpara*hertz+1e-12)}
+Cgs11_1 n11 sub {cg_s11/2*cap_cpara}
+Rgs11_1_loss n11 sub r={1/(2*pi*tan_delta*cg_s11/2*cap_cpara*hertz+1e-12)}
+Cgs11_2 n12 sub {cg_s11/2*cap_cpara}
+Rgs11_2_loss n12 sub r={1/(2*pi*tan_delta*cg_s11/2*cap_cpara*hertz+1e-12)}
+Cgs12_1 n12 sub {cg_s12/2*cap_cpara}
+Rgs12_1_loss n12 sub r={1/(2*pi*tan_delta*cg_s12/2*cap_cpara*hertz+1e-12)}
+Cgs12_2 n13 sub {cg_s12/2*cap_cpara}
+Rgs12_2_loss n13 sub r={1/(2*pi*tan_delta*cg_s12/2*cap_cpara*hertz+1e-12)}
+Cgs13_1 n13 sub {cg_s13/2*cap_cpara}
+Rgs13_1_loss n13 sub r={1/(2*pi*tan_delta*cg_s13/2*cap_cpara*hertz+1e-12)}
+Cgs13_2 n14 sub {cg_s13/2*cap_cpara}
+Rgs13_2_loss n14 sub r={1/(2*pi*tan_delta*cg_s13/2*cap_cpara*hertz+1e-12)}
+Cgs14_1 n14 sub {cg_s14/2*cap_cpara}
+Rgs14_1_loss n14 sub r={1/(2*pi*tan_delta*cg_s14/2*cap_cpara*hertz+1e-12)}
+Cgs14_2 n15 sub {cg_s14/2*cap_cpara}
+Rgs14_2_loss n15 sub r={1/(2*pi*tan_delta*cg_s14/2*cap_cpara*hertz+1e-12)}
+Cgs15_1 n15 sub {cg_s15/2*cap_cpara}
+Rgs15_1_loss n15 sub r={1/(2*pi*tan_delta*cg_s15/2*cap_cpara*hertz+1e-12)}
+Cgs15_2 n16 sub {cg_s15/2*cap_cpara}
+Rgs15_2_loss n16 sub r={1/(2*pi*tan_delta*cg_s15/2*cap_cpara*hertz+1e-12)}
+Cgs16_1 n16 sub {cg_s16/2*cap_cpara}
+Rgs16_1_loss n16 sub r={1/(2*pi*tan_delta*cg_s16/2*cap_cpara*hertz+1e-12)}
+Cgs16_2 n17 sub {cg_s16/2*cap_cpara}
+Rgs16_2_loss n17 sub r={1/(2*pi*tan_delta*cg_s16/2*cap_cpara*hertz+1e-12)}
+Cgs17_1 n17 sub {cg_s17/2*cap_cpara}
+Rgs17_1_loss n17 sub r={1/(2*pi*tan_delta*cg_s17/2*cap_cpara*hertz+1e-12)}
+Cgs17_2 lb_strip sub {cg_s17/2*cap_cpara}
+Rgs17_2_loss lb_strip sub r={1/(2*pi*tan_delta*cg_s17/2*cap_cpara*hertz+1e-12)}
+Cgp2_1 lb_strip sub {cg_p2/2*cap_cpara}
+Rgp2_1_loss lb_strip sub r={1/(2*pi*tan_delta*cg_p2/2*cap_cpara*hertz+1e-12)}
+Cgp2_2 lb sub {cg_p2/2*cap_cpara}
+Rgp2_2_loss lb sub r={1/(2*pi*tan_delta*cg_p2/2*cap_cpara*hertz+1e-12)}
+Cglead_1 lc_node sub {cg_lead/2*cap_cpara}
+Rglead_1_loss lc_node sub r={1/(2*pi*tan_delta*cg_lead/2*cap_cpara*hertz+1e-12)}
+Cglead_2 lc_stub sub {cg_lead/2*cap_cpara}
+Rglead_2_loss lc_stub sub r={1/(2*pi*tan_delta*cg_lead/2*cap_cpara*hertz+1e-12)}
+Cgmid_1 lc_stub sub {cg_mid/2*cap_cpara}
+Rgmid_1_loss lc_stub sub r={1/(2*pi*tan_delta*cg_mid/2*cap_cpara*hertz+1e-12)}
+Cgmid_2 lc sub {cg_mid/2*cap_cpara}
+Rgmid_2_loss lc sub r={1/(2*pi*tan_delta*cg_mid/2*cap_cpara*hertz+1e-12)}
 .ends inductor3
 
 .subckt inductor2 la lb sub w=4u s=2u d=40u nr_r=1

@@ -41,7 +41,10 @@ def run_bench(deck, folder, includes, libraries=()):
     return output
 
 
-def ac_points(folder, name, circuit, frequencies, expressions, includes):
+CAP_TYPICAL = ((MODELS / "cornerCAP.lib", "cap_typ"),)
+
+
+def ac_points(folder, name, circuit, frequencies, expressions, includes, libraries=()):
     """Run one AC point a frequency and return, for each frequency, the named expressions' real values in order."""
     deck = pathlib.Path(folder) / f"{name}.sp"
     names = list(expressions)
@@ -57,7 +60,7 @@ def ac_points(folder, name, circuit, frequencies, expressions, includes):
         ".end",
         "",
     ]))
-    output = run_bench(deck, folder, includes)
+    output = run_bench(deck, folder, includes, libraries)
     pattern = r"^(" + "|".join(names) + r")\s*=\s*(\S+)\s*$"
     found = re.findall(pattern, output, re.MULTILINE)
     expected = [key for _ in frequencies for key in names]

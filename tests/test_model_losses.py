@@ -19,7 +19,7 @@ FREQUENCIES = (10e9, 28e9)
 STRIP_SQUARES = 2 * (267 / 8 + 52 / 2 + 260 / 4 + 39 / 2 + 128 / 2 + 17 / 2)
 
 
-def ground_capacitor_model(folder, tan_delta):
+def ground_capacitor_model(folder, tan_delta, section="cap_typ"):
     """One straight piece with 200 fF to ground, driven at both ends so that only its capacitors carry current."""
     found = extract.straight_line(40, 4)
     values = extract.straight_line_parameters(found) | {"cg_s00": 200e-15}
@@ -30,7 +30,8 @@ def ground_capacitor_model(folder, tan_delta):
     circuit = ["x1 a a 0 piece", "vdrive a 0 dc 0 ac 1"]
     expressions = {"loss_tangent": "real(-i(vdrive)) / imag(-i(vdrive))",
                    "capacitance_ff": "imag(-i(vdrive)) / (2 * pi * {frequency}) * 1e15"}
-    values = benchrun.ac_points(folder, "loss", circuit, FREQUENCIES, expressions, [model])
+    values = benchrun.ac_points(folder, "loss", circuit, FREQUENCIES, expressions, [model],
+                                ((benchrun.MODELS / "cornerCAP.lib", section),))
     return [(frequency, *values[frequency]) for frequency in FREQUENCIES]
 
 
@@ -99,6 +100,15 @@ def test_unknown_lead_fails():
         extract.pieces(line, leads={"P3": leads["P1"]})
 
 
+# The kit's parasitic corner: cornerCAP's cap_cpara of 0.9 and 1.1 moves the capacitance, not the loss tangent
+@pytest.mark.parametrize("section, factor", [("cap_bcs", 0.9), ("cap_typ", 1.0), ("cap_wcs", 1.1)])
+def test_capacitors_follow_the_parasitic_corner(tmp_path, section, factor):
+    for frequency, tangent, capacitance in ground_capacitor_model(tmp_path, 0.01, section):
+        print(f"{section} at {frequency / 1e9:g} GHz: {capacitance:.2f} fF, loss tangent {tangent:.5f}")
+        assert capacitance == pytest.approx(200 * factor, rel=1e-3)
+        assert tangent == pytest.approx(0.01, rel=1e-3)
+
+
 # Extracted instance in plain ngspice
 def test_extracted_netlist_runs_in_plain_ngspice(tmp_path):
     values = extract.subcircuit_defaults(LIBRARY.read_text())
@@ -121,7 +131,7 @@ def test_extracted_netlist_runs_in_plain_ngspice(tmp_path):
         ".end",
         "",
     ]))
-    output = benchrun.run_bench(deck, tmp_path, [LIBRARY, cell])
+    output = benchrun.run_bench(deck, tmp_path, [LIBRARY, cell], benchrun.CAP_TYPICAL)
     match = re.search(r"^terminal_ohm\s*=\s*(\S+)", output, re.MULTILINE)
     assert match, output
     # Hand value: 478 squares of TopMetal2 along the centre line, the two TopMetal1 leads and their via arrays

@@ -328,3 +328,9 @@ def test_study_report_lists_each_missed_hold():
     assert "return_loss_db (min) at cap_bcs_res_bcs |" in text
     assert "| cap_bcs_metal_low | 28.50 GHz | 3.000 dB | 9.990 dB | 25.000 dB | 22.000 dB | return_loss_db (min) |" in text
     assert "| cap_wcs_metal_low | 28.50 GHz | 3.000 dB | 12.000 dB | 25.000 dB | 22.000 dB | none |" in text
+
+
+def test_hold_margin_leaves_the_aims_out():
+    found = {"typical": sparams.Figures(**(FIGURES | {"insertion_loss_db": 3.3, "return_loss_db": 10.4}))}
+    assert sizing.worst_margin(found)[0] == pytest.approx(-0.1)
+    assert sizing.hold_margin(found) == pytest.approx(0.2)

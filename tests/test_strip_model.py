@@ -38,7 +38,7 @@ def written_loop(folder, library=LIBRARY):
     assert capacitances, "the model holds no capacitance values"
     circuit = ["x1 la lc 0 0 inductor3", *[f"+ {name}=0" for name in capacitances], "vdrive la 0 dc 0 ac 1"]
     expressions = {"loop_ohm": "real(-1 / i(vdrive))", "loop_henry": "imag(-1 / i(vdrive)) / (2 * pi * {frequency})"}
-    return benchrun.ac_points(folder, "loop", circuit, FREQUENCIES, expressions, [library])
+    return benchrun.ac_points(folder, "loop", circuit, FREQUENCIES, expressions, [library], benchrun.CAP_TYPICAL)
 
 
 @pytest.fixture(scope="module")

@@ -28,7 +28,7 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 - `make extract` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell, and fails under half.
 - `make standin` runs the cell's benches on its schematic with `signoff sim --schematic`. The schematic's `inductor3` takes the defaults of `models/inductors.spice`, which `make extract` checks equal to the extracted instance value by value, so the run simulates the extracted model. `budrf.standin` fails the job when a row that is not pending is missed there.
 
-The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the specification to the schematic until the layout lands, at the five locked corners and at two corners of the project's own (cap_wcs and cap_bcs with `metal_scale` at the high end of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. It ends in SIGNOFF OPEN, because each row also waits for the layout.
+The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the specification to the schematic until the layout lands, at the five locked corners and at four corners of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. It ends in SIGNOFF OPEN, because each row also waits for the layout.
 
 ## Cells
 
@@ -49,8 +49,8 @@ The first three rows come from `signoff run signoff/primitives.toml` on this che
 | `mim_capacitance` | 85 to 115 fF | 90.84 fF (best_cold) to 110.63 fF (worst_hot) | met |
 | `folded_line.area_um2` | | 21,512 um2 | |
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
-| `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical, worst_hot and best_cold; 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 10 to 12 |
-| `notch_depth` | at least 20 dB | 4.31 dB at typical; 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
+| `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical; 39.20 GHz at worst_hot, 43.75 GHz at best_cold, 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 10 to 12 |
+| `notch_depth` | at least 20 dB | 4.31 dB at typical; 4.43 dB at worst_hot, 4.19 dB at best_cold, 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
 | `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic |
 | `strip_resistance_metal_low` | 3.181 to 3.311 ohm | 3.2455 ohm at metal_low | met on the schematic |
 | `strip_resistance_metal_high` | 6.149 to 6.400 ohm | 6.2750 ohm at metal_high | met on the schematic |
@@ -64,12 +64,12 @@ From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/s
 
 | Row | Limit | Typical | Worst corner | Status |
 | --- | --- | --- | --- | --- |
-| `peak_frequency` | 26 to 31 GHz | 27.73 GHz | 26.95 GHz (cap_wcs_res_wcs) | met on the schematic |
-| `insertion_loss` | at most 3.5 dB | 2.076 dB | 2.472 dB (cap_bcs_metal_high) | met on the schematic |
-| `return_loss` | at least 10 dB | 13.023 dB | 12.884 dB (cap_bcs_metal_high) | met on the schematic |
-| `rejection_14ghz` | at least 20 dB | 23.688 dB | 23.631 dB (cap_wcs_metal_high) | met on the schematic |
-| `rejection_56ghz` | at least 20 dB | 22.197 dB | 21.677 dB (cap_bcs_metal_high) | met on the schematic |
-| `rejection_42ghz` (stretch) | at least 20 dB | 7.236 dB | 6.802 dB (cap_bcs_res_bcs) | missed |
+| `peak_frequency` | 26 to 31 GHz | 27.61 GHz | 26.50 GHz (cap_wcs_metal_low) | met on the schematic |
+| `insertion_loss` | at most 3.5 dB | 2.365 dB | 2.753 dB (cap_wcs_metal_high) | met on the schematic |
+| `return_loss` | at least 10 dB | 12.523 dB | 11.641 dB (cap_wcs_metal_high) | met on the schematic |
+| `rejection_14ghz` | at least 20 dB | 21.959 dB | 21.716 dB (cap_wcs_metal_high) | met on the schematic |
+| `rejection_56ghz` | at least 20 dB | 24.008 dB | 20.498 dB (cap_bcs_metal_low) | met on the schematic |
+| `rejection_42ghz` (stretch) | at least 20 dB | 8.760 dB | 6.350 dB (cap_bcs_metal_low) | missed |
 | `core_area` | at most 28,400 um2 | | | no layout yet |
 | mismatch rows, 40 cap_cmim samples | as above | every sample inside its row | | met on the schematic |
 
@@ -84,6 +84,7 @@ Magic can't extract the strip-line, so `budrf.extract` writes the cell's netlist
 | series inductance and skin sections | a two-section ladder from `budrf.inductance`, fitted from 10 to 70 GHz to a filament solve of the piece with its close neighbours and straight continuations |
 | coupling factors | the partial mutual inductance of every parallel pair over the ladders' series inductances |
 | oxide loss | a resistor beside every capacitor, `1/(2 pi tan_delta C f)` through ngspice's `hertz`, with `tan_delta = 0.01` (Section II) set by `.param` |
+| parasitic corner | every capacitor times the kit's `cap_cpara`, which cornerCAP.lib sets to 0.9, 1 or 1.1 with the MIM's corner, as the kit's own `cparasitic` does; a deck without the kit's library sets `.param cap_cpara=1` |
 
 Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and the cross-section solve gives 88 to 90 aF/um, because the rule leaves out the fringe field over and under the gap. `make extract` prints both figures for every pair. The solve matches Hammerstad and Jensen's and Wheeler's microstrip formulas within 0.5% (`tests/test_capacitance.py`).
 

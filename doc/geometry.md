@@ -162,6 +162,6 @@ Attempts 1 to 5 ran earlier readings and models, attempts 6 to 9 the mirrored re
 | 12 | as 10, with the inductance times 0.8 and times 0.63 (image currents in the shield) | 45.85 and 51.50 GHz | 4.62 and 5.03 dB | `doc/notch/attempt_12.md` |
 | 13 | no reading: two coupled arms lumped in 1 to 16 sections | 51.70 GHz at 2 sections, 53.45 GHz at 16 | 14.43 and 12.21 dB | `doc/notch/attempt_13.md` |
 
-The committed model is that of attempt 10. `make standin` runs the resonator bench on the schematic (signoff runs no bench on the extracted cell, see the README): 41.25 GHz at typical, worst_hot and best_cold, 41.75 GHz at metal_low and 40.95 GHz at metal_high; 4.31, 3.69 and 4.84 dB deep. Both rows are missed and stand open in `signoff/pending`. Attempts 10 to 12 trace the lumping, the coupling and the inductance; none of the checked values reaches the window, so `notch_frequency` is recorded as out of reach after attempts 10 to 12, with its best figure, 41.75 GHz at metal_low. Attempt 12 names the one cause that reaches the window, image currents under the shield, which the drawn shield blocks and no reading-free check sets; it stays open as `budrf:study:shield_image_current`. Attempt 13 finds that two sections an arm deepen the dip of two coupled arms by 2.2 dB against the converged line, while on the drawn strips finer lumping deepens the dips slightly, so the lumping does not explain the model's extra depth there; the depth row stays open, and the model's depth against a full-wave reference stays open as `budrf:study:depth_reference`.
+The committed model is that of attempt 10. `make standin` runs the resonator bench on the schematic (signoff runs no bench on the extracted cell, see the README): 41.25 GHz at typical, 39.20 GHz at worst_hot and 43.75 GHz at best_cold (the strip's capacitance follows the kit's parasitic corner, cap_cpara), 41.75 GHz at metal_low and 40.95 GHz at metal_high; 4.31 dB deep at typical, 3.69 to 4.84 dB over the corners. Both rows are missed and stand open in `signoff/pending`. Attempts 10 to 12 trace the lumping, the coupling and the inductance; none of the checked values reaches the window, so `notch_frequency` is recorded as out of reach after attempts 10 to 12, with its best figure, 43.75 GHz at best_cold. Attempt 12 names the one cause that reaches the window, image currents under the shield, which the drawn shield blocks and no reading-free check sets; it stays open as `budrf:study:shield_image_current`. Attempt 13 finds that two sections an arm deepen the dip of two coupled arms by 2.2 dB against the converged line, while on the drawn strips finer lumping deepens the dips slightly, so the lumping does not explain the model's extra depth there; the depth row stays open, and the model's depth against a full-wave reference stays open as `budrf:study:depth_reference`.
 
 `doc/notch/trace.py` gives the figures of attempts 10 to 12 and `doc/notch/depth_case.py` those of attempt 13. `doc/notch/wide_sweep.sp` sweeps the committed model to 150 GHz.

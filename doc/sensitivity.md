@@ -6,25 +6,33 @@ Every series and skin-section inductance of the strip-line and the midpoint line
 
 | Inductance | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
 | --- | --- | --- | --- | --- | --- | --- |
-| x0.95 | 27.79 to 29.57 GHz | 2.03 to 2.48 dB | 10.18 to 14.15 dB | 23.27 to 23.78 dB | 20.18 to 20.72 dB | none |
-| x1 | 26.95 to 28.69 GHz | 2.02 to 2.47 dB | 12.88 to 13.54 dB | 23.63 to 23.98 dB | 21.68 to 22.43 dB | none |
-| x1.05 | 26.17 to 27.88 GHz | 2.02 to 2.47 dB | 11.80 to 13.23 dB | 23.98 to 24.19 dB | 22.37 to 23.60 dB | none |
-| x0.78 | 31.26 to 33.18 GHz | 2.07 to 2.52 dB | 2.21 to 7.32 dB | 22.32 to 23.24 dB | 13.36 to 14.54 dB | peak_ghz (max) at typical; return_loss_db (min) at typical; rejection_56ghz_db (min) at typical; peak_ghz (max) at cap_wcs_res_wcs; return_loss_db (min) at cap_wcs_res_wcs; rejection_56ghz_db (min) at cap_wcs_res_wcs; peak_ghz (max) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; peak_ghz (max) at cap_wcs_res_bcs; return_loss_db (min) at cap_wcs_res_bcs; rejection_56ghz_db (min) at cap_wcs_res_bcs; peak_ghz (max) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; peak_ghz (max) at cap_wcs_metal_high; return_loss_db (min) at cap_wcs_metal_high; rejection_56ghz_db (min) at cap_wcs_metal_high; peak_ghz (max) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high |
+| x0.95 | 27.31 to 29.77 GHz | 1.96 to 2.77 dB | 8.43 to 13.49 dB | 21.51 to 22.29 dB | 18.46 to 25.09 dB | return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
+| x1 | 26.50 to 28.90 GHz | 1.96 to 2.75 dB | 11.64 to 13.20 dB | 21.72 to 22.41 dB | 20.50 to 24.87 dB | none |
+| x1.05 | 25.75 to 28.09 GHz | 1.96 to 2.74 dB | 10.96 to 12.93 dB | 21.95 to 22.53 dB | 21.10 to 24.56 dB | peak_ghz (min) at cap_wcs_res_wcs; peak_ghz (min) at cap_wcs_res_bcs; peak_ghz (min) at cap_wcs_metal_high; peak_ghz (min) at cap_wcs_metal_low |
+| x0.78 | 30.65 to 33.36 GHz | 1.97 to 2.83 dB | 1.61 to 8.09 dB | 20.96 to 21.99 dB | 12.30 to 18.80 dB | peak_ghz (max) at typical; return_loss_db (min) at typical; rejection_56ghz_db (min) at typical; return_loss_db (min) at cap_wcs_res_wcs; rejection_56ghz_db (min) at cap_wcs_res_wcs; peak_ghz (max) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_wcs_res_bcs; rejection_56ghz_db (min) at cap_wcs_res_bcs; peak_ghz (max) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_wcs_metal_high; rejection_56ghz_db (min) at cap_wcs_metal_high; peak_ghz (max) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_wcs_metal_low; rejection_56ghz_db (min) at cap_wcs_metal_low; peak_ghz (max) at cap_bcs_metal_low; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
 
-Each span runs over the five locked corners and the two high-metal corners.
+Each span runs over the nine corners of the filter's sign-off: the five locked ones and cap_wcs and cap_bcs at both metal ends.
 
 ## Corner crossings
 
-The cap corners crossed with both ends of the TopMetal2 sheet resistance, including the low end (`metal_scale` = 0.6818), which neither the locked corners nor the solve hold.
+Every cap corner, typical included, crossed with both ends of the TopMetal2 sheet resistance (`metal_scale` = 0.6818 and 1.3182).
 
 | Crossing | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
 | --- | --- | --- | --- | --- | --- | --- |
-| cap_bcs_metal_low | 28.57 GHz | 1.787 dB | 12.928 dB | 24.006 dB | 22.114 dB | none |
-| cap_bcs_metal_typ | 28.64 GHz | 2.148 dB | 12.966 dB | 23.976 dB | 21.992 dB | none |
-| cap_bcs_metal_high | 28.69 GHz | 2.472 dB | 12.884 dB | 23.959 dB | 21.677 dB | none |
-| cap_typ_metal_low | 27.66 GHz | 1.723 dB | 13.061 dB | 23.717 dB | 22.312 dB | none |
-| cap_typ_metal_typ | 27.73 GHz | 2.076 dB | 13.023 dB | 23.688 dB | 22.197 dB | none |
-| cap_typ_metal_high | 27.78 GHz | 2.394 dB | 12.824 dB | 23.673 dB | 21.887 dB | none |
-| cap_wcs_metal_low | 26.89 GHz | 1.674 dB | 13.846 dB | 23.669 dB | 22.535 dB | none |
-| cap_wcs_metal_typ | 26.95 GHz | 2.021 dB | 13.544 dB | 23.642 dB | 22.426 dB | none |
-| cap_wcs_metal_high | 26.99 GHz | 2.334 dB | 13.098 dB | 23.631 dB | 22.120 dB | none |
+| cap_bcs_metal_low | 28.75 GHz | 1.958 dB | 12.952 dB | 22.406 dB | 20.498 dB | none |
+| cap_bcs_metal_typ | 28.84 GHz | 2.356 dB | 12.936 dB | 22.377 dB | 21.010 dB | none |
+| cap_bcs_metal_high | 28.90 GHz | 2.715 dB | 12.786 dB | 22.362 dB | 21.256 dB | none |
+| cap_typ_metal_low | 27.55 GHz | 1.959 dB | 12.769 dB | 21.988 dB | 24.559 dB | none |
+| cap_typ_metal_typ | 27.61 GHz | 2.365 dB | 12.523 dB | 21.959 dB | 24.008 dB | none |
+| cap_typ_metal_high | 27.65 GHz | 2.732 dB | 12.134 dB | 21.947 dB | 23.397 dB | none |
+| cap_wcs_metal_low | 26.50 GHz | 1.965 dB | 13.203 dB | 21.754 dB | 24.867 dB | none |
+| cap_wcs_metal_typ | 26.55 GHz | 2.378 dB | 12.396 dB | 21.726 dB | 23.262 dB | none |
+| cap_wcs_metal_high | 26.57 GHz | 2.753 dB | 11.641 dB | 21.716 dB | 22.198 dB | none |
+
+## Holding the paper's scale
+
+A solve that also holds every corner with all inductance times 0.78, beside 0.95 and 1.05, reaches a worst margin of -8.03 at best (return_loss_db (min) at cap_bcs_metal_low_inductance_0.78), with C2 = 89.5 fF, C3 = 44.8 fF and Cs = 280.1 fF. A negative margin means that no C2, C3 and Cs holds every row over that spread of inductance.
+
+## The most margin the strip allows
+
+Solved for the holds at the nine sign-off corners alone, any C2, C3 and Cs leave at most 0.68 dB or GHz on the tightest of them (C2 = 81.9 fF, C3 = 43.5 fF, Cs = 269.0 fF). The sizing keeps 0.5 of it before it serves the aims and the inductance tolerance.
