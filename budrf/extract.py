@@ -606,8 +606,8 @@ def library_text(extraction, values, sizes):
     return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + midpoint_line_model()
 
 
-def instance_line(name, nodes, sizes, values):
-    words = [f"{name} {' '.join(nodes)} inductor3 w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']}"]
+def instance_line(name, nodes, sizes, values, model="inductor3"):
+    words = [f"{name} {' '.join(nodes)} {model} w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']}"]
     words += [f"+ {key}={_value(value)}" for key, value in values.items()]
     return "\n".join(words)
 

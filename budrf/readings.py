@@ -3,14 +3,11 @@
 import argparse
 import concurrent.futures
 import dataclasses
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from . import extract
+from . import extract, ngspice
 from .build import save_cell
 from .cells import folded_line_cell
 from .primitives import new_layout
@@ -111,15 +108,8 @@ def run_sweep(folder, deck=None):
     """Run a sweep deck (by default the resonator's) in its folder on one thread and return its (Hz, dB) points."""
     folder = Path(folder).resolve()
     deck = Path(deck) if deck else sweep_deck(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    ngspice.run(folder, deck.name, outputs=("sweep.txt",))
     table = folder / "sweep.txt"
-    table.unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=900)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not table.exists():
-        raise RuntimeError(f"ngspice gave no sweep in {folder} (exit {result.returncode}); see {folder / 'ngspice.out'}")
     return read_sweep(table.read_text())
 
 

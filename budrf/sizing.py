@@ -4,21 +4,17 @@ import argparse
 import concurrent.futures
 import dataclasses
 import math
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from . import extract, sparams
-from .netlist import CAPACITORS, filter_netlist, number, read_design
+from . import extract, ngspice, sparams
+from .netlist import CAPACITORS, filter_netlist, read_design
 
 Y0 = 1 / 50
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 LIBRARY = Path("models/inductors.spice")
 BENCH = Path("benches/sparam.sp")
 DESIGN = Path("designs/filter.toml")
@@ -242,28 +238,6 @@ def extract_strip(case, folder):
             "notch_ghz": notch, "notch_depth_db": depth}
 
 
-def instance_text(name, nodes, model, sizes, values):
-    words = [f"{name} {' '.join(nodes)} {model} w={sizes['w']:g}u s={sizes['s']:g}u d={sizes['d']:g}u nr_r={sizes['nr_r']}"]
-    words += [f"+ {key}={number(value)}" for key, value in values.items()]
-    return "\n".join(words)
-
-
-def run_ngspice(folder, deck_text, name="run.sp"):
-    """Run a deck in its folder on one thread; a failed run is an error that points at its output."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=900)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or "error" in output.lower() and "no error" not in output.lower():
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}); see {folder / 'ngspice.out'}")
-    return output
-
-
 def read_table(path, columns):
     """ngspice wrdata of complex vectors: a frequency and a real and imaginary column each."""
     raw = np.loadtxt(path, ndmin=2)
@@ -278,15 +252,14 @@ def port_admittances(strip, metal_scale, folder, cap=1.0):
     names = [f"S_{i}_{j}" for i in (1, 2, 3) for j in (1, 2, 3)]
     lines = ["Strip-line as a three-port, A B M", f".include {LIBRARY.resolve()}", f".param metal_scale={metal_scale:g}",
              f".param cap_cpara={cap:g}",
-             instance_text("XL1", ("A", "M", "B", "0"), "inductor3", strip["sizes"], strip["model"]),
+             extract.instance_line("XL1", ("A", "M", "B", "0"), strip["sizes"], strip["model"]),
              "v1 A 0 dc 0 ac 1 portnum 1 z0 50", "v2 B 0 dc 0 ac 0 portnum 2 z0 50", "v3 M 0 dc 0 ac 0 portnum 3 z0 50",
              ".control"]
     for index, (count, start, stop) in enumerate(SWEEPS):
         lines += [f"sp lin {count} {start:g} {stop:g}", f"wrdata part{index}.txt {' '.join(names)}"]
     lines += [".endc", ".end", ""]
-    for index in range(len(SWEEPS)):
-        (folder / f"part{index}.txt").unlink(missing_ok=True)
-    run_ngspice(folder, "\n".join(lines), "ports.sp")
+    tables = [f"part{index}.txt" for index in range(len(SWEEPS))]
+    ngspice.run(folder, "ports.sp", "\n".join(lines), tables)
     parts = [read_table(folder / f"part{index}.txt", 9) for index in range(len(SWEEPS))]
     frequencies = np.concatenate([part[0] for part in parts])
     s = np.concatenate([part[1] for part in parts]).reshape(-1, 3, 3)
@@ -398,13 +371,17 @@ def mim_capacitance(w_um, l_um, cap=1.0):
     return MIM_AREA * cap * w_um * l_um + MIM_EDGE * 2 * (w_um + l_um)
 
 
-def mim_side(capacitance):
-    """The side of a square MIM of this capacitance at typical, on the kit's grid."""
+def square_side(capacitance):
+    """The side of a square MIM of this capacitance at typical, off the grid."""
     if not capacitance > 0:
         raise ValueError(f"a MIM needs a capacitance above zero, not {capacitance}")
     edge = 4 * MIM_EDGE
-    side = (-edge + math.sqrt(edge * edge + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
-    return max(MIM_MIN_SIDE, round(side / MIM_GRID) * MIM_GRID)
+    return (-edge + math.sqrt(edge * edge + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
+
+
+def mim_side(capacitance):
+    """The side of a square MIM of this capacitance at typical, on the kit's grid."""
+    return max(MIM_MIN_SIDE, round(square_side(capacitance) / MIM_GRID) * MIM_GRID)
 
 
 def loaded_network(frequencies, strip_admittance, midpoint_impedance, c2_in, c3, cs, c2_out=None):
@@ -515,9 +492,8 @@ def design_text(design, comments=()):
 # Solve on the loaded circuit
 def corner_capacitance(capacitance, cap):
     """A MIM sized for this capacitance at typical, at a cornerCAP factor."""
-    edge = 4 * MIM_EDGE
-    side = (-edge + math.sqrt(edge * edge + 4 * MIM_AREA * capacitance)) / (2 * MIM_AREA)
-    return MIM_AREA * cap * side * side + edge * side
+    side = square_side(capacitance)
+    return mim_capacitance(side, side, cap)
 
 
 @dataclasses.dataclass
@@ -613,7 +589,7 @@ def schematic_figures(netlist_text, folder, corners=CORNERS):
         (Path(folder) / corner.name).mkdir(parents=True, exist_ok=True)
         (Path(folder) / corner.name / "filter.spice").write_text(netlist_text)
         deck = [bench[0], *header, ".include filter.spice", *bench[1:], ""]
-        found[corner.name] = read_figures(run_ngspice(Path(folder) / corner.name, "\n".join(deck), "sparam.sp"))
+        found[corner.name] = read_figures(ngspice.run(Path(folder) / corner.name, "sparam.sp", "\n".join(deck)))
     return found
 
 

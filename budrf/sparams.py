@@ -3,13 +3,12 @@
 import dataclasses
 import functools
 import math
-import os
 import pathlib
-import shutil
-import subprocess
 
 import numpy as np
 import skrf
+
+from . import ngspice
 
 Z0 = 50.0
 TABLE = "sparams.txt"
@@ -203,26 +202,8 @@ def read_table(text, frequencies):
 def run_deck(deck, frequencies, folder):
     """Run a deck in plain ngspice on one thread in the folder, and read back its table."""
     frequencies = checked_frequencies(frequencies)
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise RuntimeError("ngspice is not on PATH")
-    folder = pathlib.Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "filter.cir").write_text(deck)
-    table = folder / TABLE
-    table.unlink(missing_ok=True)
-
-    # Run in batch mode
-    print(f"running ngspice on {folder / 'filter.cir'}")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "filter.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{output}")
-    if not table.is_file():
-        raise RuntimeError(f"ngspice wrote no {TABLE}:\n{output}")
+    ngspice.run(folder, "filter.cir", deck, (TABLE,), timeout=300)
+    table = pathlib.Path(folder) / TABLE
     return read_table(table.read_text(), frequencies)
 
 

@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from budrf import netlist, readings, sizing, sparams
+from budrf import extract, netlist, readings, sizing, sparams
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 EXAMPLE = sizing.EXAMPLE
@@ -212,7 +212,7 @@ def test_design_f0_is_the_drawn_strips_notch(tmp_path):
     committed = design()
     strip = committed["strip"]
     deck = readings.sweep_deck(tmp_path, "Filter strip swept from 1 to 150 GHz, MID open", includes=(),
-                               instance=sizing.instance_text("XL1", ("P1", "MID", "P2", "0"), "inductor3", strip["sizes"], strip["model"]),
+                               instance=extract.instance_line("XL1", ("P1", "MID", "P2", "0"), strip["sizes"], strip["model"]),
                                params=(f".include {ROOT / 'models' / 'inductors.spice'}",))
     notch, depth = readings.deepest(readings.local_minima(readings.run_sweep(tmp_path, deck)))
     f0 = committed["equations"]["f0_ghz"]

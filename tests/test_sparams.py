@@ -133,6 +133,9 @@ def faulty_sparams(folder, patch):
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
     spec = importlib.util.spec_from_file_location(f"faulty_{patch.stem}", copy / "budrf" / "sparams.py")
     module = importlib.util.module_from_spec(spec)
+
+    # Resolve the copy's relative imports against the project's own package
+    module.__package__ = "budrf"
     spec.loader.exec_module(module)
     return module
 
