@@ -35,7 +35,7 @@ def device(model, names):
     """An external module for `model` with the parameters `names`, its parameter class and its port names.
 
     The kit's MIM comes from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's class always
-    writes m=1, and the project puts no m on any instance.
+    writes m=1, which the plain writer does not, and both writers must give the same circuit.
     """
     fields = {name: h.Param(dtype=h.Scalar, desc=name) for name in names}
     params = h.paramclass(type(f"{model}_params", (), fields))
