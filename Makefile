@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size sensitivity paper signoff standin test lock clean
+.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size sensitivity paper rules signoff standin test lock clean
 
 all: signoff
 
@@ -66,15 +66,20 @@ views: netlists extract
 	cp build/netlists/*.spice netlists/
 	cp build/extract/inductors.spice models/inductors.spice
 
-# Draw the user guide's pictures of the strip-line
+# Draw the user guide's pictures of the strip-line and the driver's cells
 figures: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/driver_cells.py -rd folder=build/gds -rd out=doc/figures
 
 # Draw, extract and sweep every reading of Fig. 2 on every case, and write doc/readings.md (not run in CI)
 readings: venv
 	$(PY) -m budrf.readings --workers 3 --folder build/readings --report doc/readings.md
 
-signoff: gds netlists extract
+# Check LU.b and the wide-line spacing rules on every layout with the own script
+rules: gds
+	$(PY) -m budrf.rules build/gds/*.gds
+
+signoff: gds netlists extract rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/filter.toml
 	$(MAKE) standin

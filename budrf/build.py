@@ -6,30 +6,36 @@ import sys
 import klayout.db as db
 
 from budrf.cells import folded_line_cell, folded_line_schematic
-from budrf.primitives import new_layout
+from budrf.primitives import new_layout, npn_pair, resistor
 from budrf.primitives.folded_line import FoldedLine
 from budrf.primitives import mim
 
-CELLS = ("folded_line", "mim_capacitor")
+DRAWERS = {
+    "folded_line": folded_line_cell,
+    "mim_capacitor": mim.mim_capacitor_cell,
+    "npn_pair": lambda layout: npn_pair.NpnPair().draw(layout),
+    "bias_resistor": lambda layout: resistor.BiasResistor().draw(layout),
+}
+SCHEMATICS = {
+    "folded_line": lambda: folded_line_schematic(FoldedLine().deck_sizes()),
+    "mim_capacitor": mim.schematic_netlist,
+    "npn_pair": npn_pair.schematic_netlist,
+    "bias_resistor": resistor.schematic_netlist,
+}
+CELLS = tuple(DRAWERS)
 
 
 def layout_of(name):
-    layout = new_layout()
-    if name == "folded_line":
-        cell = folded_line_cell(layout)
-    elif name == "mim_capacitor":
-        cell = mim.mim_capacitor_cell(layout)
-    else:
+    if name not in DRAWERS:
         raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
-    return layout, cell
+    layout = new_layout()
+    return layout, DRAWERS[name](layout)
 
 
 def schematic_of(name):
-    if name == "folded_line":
-        return folded_line_schematic(FoldedLine().deck_sizes())
-    if name == "mim_capacitor":
-        return mim.schematic_netlist()
-    raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
+    if name not in SCHEMATICS:
+        raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
+    return SCHEMATICS[name]()
 
 
 def save_cell(cell, path):

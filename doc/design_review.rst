@@ -158,6 +158,26 @@ These faults were found by the project itself. They keep their own numbers.
      - minor
      - No fix. The sizing solves on the strip's own three-port, and the cascade's predictions are printed beside the nodal analysis's.
      - ``budrf:study:cascade_fit`` in ``signoff/pending``; the prediction tables of ``designs/filter.toml``.
+   * - P9
+     - The offset rows of ``npn_pair`` were first written from kT/q ln(1.1), 3.66 mV of sigma, as if the pair ran at low current. At 1 mA the single stripe runs in high injection: the first sign-off run gave 7.89 mV of sigma over the 40 samples and a sample at -18.42 mV against the bound of 15 mV first written.
+     - minor
+     - The rows take the sigma from a second simulation of the kit's device at two emitter areas, 5.11 mV for 10% more area and 7.58 mV of sigma, before they landed. Every sample must lie within four sigma and the sigma within half and twice that value.
+     - ``tests/test_npn_pair.py::test_offset_rows_follow_the_kit_card``; ``npn_offset`` and ``npn_offset_sigma`` in ``signoff run signoff/primitives.toml``.
+   * - P10
+     - The ``npn_pair`` test cell loses 12% of its transit frequency on extraction (310.7 to 273.0 GHz at typical, 220.3 to 196.3 GHz at worst_hot), because its base lead and the ring add about 1.1 fF to the device's input, so the 200 GHz row misses at worst_hot.
+     - minor
+     - No fix yet. Two emitter stripes at 1 mA reach only 175 GHz at worst_hot on the schematic.
+     - ``primitives:spec:npn_ft`` in ``signoff/pending``; ``signoff sim signoff/primitives.toml npn_ft --schematic`` for the schematic figures.
+   * - P11
+     - The substrate tie placed its contacts off the 5 nm grid for some sizes, so the first guard ring of ``bias_resistor`` failed the kit's deck (``cont_drw_Offgrid``, ``Cnt.b`` and ``CntB.a1`` on its side bars).
+     - minor
+     - The tie puts its first contact and its contact row on the grid, and the guard ring rounds its inner edge out to the grid and refuses a width off it.
+     - ``tests/test_guard_ring.py::test_contacts_are_on_the_grid_and_spaced`` (a ring round an off-grid rectangle); DRC of every cell in ``signoff run signoff/primitives.toml``.
+   * - P12
+     - The rppd segment length was first computed with a width bias of 6 nm, the rppd subcircuit's, and gave 1991.1 ohm for the 2 kohm cell in plain ngspice, because the r3_cmc card's ``xw`` adds 6 nm more.
+     - minor
+     - The segment length uses both biases, 12 nm.
+     - ``tests/test_resistor.py::test_bench_matches_hand_value``, whose hand value reads both biases from the kit's model files.
 
 Review of the filter's sizing
 -----------------------------

@@ -1,5 +1,6 @@
 """ngspice runs of the benches"""
 
+import math
 import os
 import pathlib
 import re
@@ -67,3 +68,17 @@ def ac_points(folder, name, circuit, frequencies, expressions, includes, librari
     assert [key for key, _ in found] == expected, f"expected {expected}, got {found}:\n{output}"
     values = [float(value) for _, value in found]
     return {frequency: values[index * len(names):(index + 1) * len(names)] for index, frequency in enumerate(frequencies)}
+
+
+def read_figure(text, name):
+    """The one plain, finite value that a bench printed as `name = value`."""
+    values = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"expected one {name} line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {values[0]!r}")
+    return value

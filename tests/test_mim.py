@@ -1,6 +1,5 @@
 """MIM capacitor bench and hand value"""
 
-import math
 import pathlib
 import re
 
@@ -51,17 +50,7 @@ def hand_capacitance_ff(w, l, area, perimeter):
 
 # Bench output
 def read_capacitance(text):
-    """The one plain, finite value printed as capacitance_ff."""
-    values = re.findall(rf"^{FIGURE}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise ValueError(f"expected one {FIGURE} line, found {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise ValueError(f"{FIGURE} is not a number: {values[0]!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{FIGURE} is not finite: {values[0]!r}")
-    return value
+    return benchrun.read_figure(text, FIGURE)
 
 
 def agrees(measured, expected, tolerance=TOLERANCE):

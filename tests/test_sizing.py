@@ -1,6 +1,5 @@
 """Filter sizing against hand values"""
 
-import dataclasses
 import math
 import pathlib
 

@@ -40,13 +40,21 @@ class Primitive:
 
     @property
     def pins(self):
-        return []
+        return getattr(self, "drawn_pins", [])
 
-    def add_pins(self, layout, cell):
+    def add_pins(self, layout, cell, pins=None):
+        """Draw each pin's shape and text; pins found while drawing are kept as the primitive's."""
+        if pins is not None:
+            self.drawn_pins = pins
         for pin in self.pins:
             cell.shapes(layout.layer(*pin.layer)).insert(box(*pin.rect))
             x, y = (pin.rect[0] + pin.rect[2]) / 2, (pin.rect[1] + pin.rect[3]) / 2
             cell.shapes(layout.layer(*pin.text_layer)).insert(db.Text(pin.name, um(x), um(y)))
+
+
+def spice_um(value):
+    """A length in um as a SPICE value with the u suffix."""
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def new_layout():

@@ -5,7 +5,7 @@ import pathlib
 import klayout.db as db
 
 from budrf import layers
-from budrf.primitives import Pin, Primitive, box, kit_pcell, new_layout
+from budrf.primitives import Pin, Primitive, box, kit_pcell, new_layout, spice_um
 
 MODEL = "cap_cmim"
 GRID = 0.005
@@ -20,10 +20,6 @@ CELL_SIDE = 8.11
 
 # The kit's PCell rings the MIM with this much Metal5 (rule MIM.c)
 METAL5_ENCLOSURE = 0.6
-
-
-def spice_um(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 class MimCapacitor(Primitive):

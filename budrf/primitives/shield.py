@@ -9,6 +9,7 @@ CONT_SIZE = 0.16
 CONT_SPACE = 0.18
 ACTIV_ENCLOSURE = 0.07
 PSD_ENCLOSURE = 0.18
+GRID = 0.005
 
 
 class SubstrateTie(Primitive):
@@ -22,7 +23,7 @@ class SubstrateTie(Primitive):
 
     def draw(self, layout, cell):
         x1, y1, x2, y2 = self.rect
-        if min(x2 - x1, y2 - y1) < self.width:
+        if min(x2 - x1, y2 - y1) < self.width - 1e-6:
             raise ValueError(f"a substrate tie of {self.rect} is narrower than {self.width} um")
         cell.shapes(layout.layer(*layers.ACTIV)).insert(box(x1, y1, x2, y2))
         cell.shapes(layout.layer(*layers.PSD)).insert(box(x1 - PSD_ENCLOSURE, y1 - PSD_ENCLOSURE,
@@ -34,8 +35,8 @@ class SubstrateTie(Primitive):
         vertical = (y2 - y1) >= (x2 - x1)
         span = (y2 - y1) if vertical else (x2 - x1)
         count = int((span - 2 * ACTIV_ENCLOSURE - CONT_SIZE) // pitch) + 1
-        start = ((span - (count - 1) * pitch - CONT_SIZE) / 2)
-        across = (((x1 + x2) if vertical else (y1 + y2)) / 2) - CONT_SIZE / 2
+        start = round((span - (count - 1) * pitch - CONT_SIZE) / 2 / GRID) * GRID
+        across = round(((((x1 + x2) if vertical else (y1 + y2)) / 2) - CONT_SIZE / 2) / GRID) * GRID
         shapes = cell.shapes(layout.layer(*layers.CONT))
         for n in range(count):
             along = (y1 if vertical else x1) + start + n * pitch

@@ -2,14 +2,14 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the central primitives (the MIM capacitor and the folded strip-line resonator with its ground shield, their models and benches) and the filter's sizing and schematic, signed off on the schematic. The filter's layout, the driver and the other primitives are listed in `signoff/pending`.
+This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter's sizing and schematic, signed off on the schematic. The filter's layout and the driver are listed in `signoff/pending`.
 
 ## Set-up
 
 On a fresh machine, from the checkout:
 
 ```
-make          # build every layout and netlist, extract, and sign off
+make          # build every layout and netlist, extract, check the own rules, and sign off
 make test     # run the unit tests
 ```
 
@@ -17,7 +17,7 @@ make test     # run the unit tests
 
 The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
 
-You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
+You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -36,27 +36,38 @@ The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the
 | --- | --- | --- |
 | `mim_capacitor` | PLUS (TopMetal1), MINUS (Metal5) | the kit's cmim PCell, 8.11 um square, with its straps and pins |
 | `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2 in the half-turn reading, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
+| `npn_pair` | C1, C2, B1, B2, E (Metal2), GND (Metal1) | two npn13G2 PCells mirrored about the axis, a dummy beyond each, one guard ring |
+| `bias_resistor` | PLUS, MINUS (Metal2), GND (Metal1) | 2 kohm of rppd, four 500 ohm PCell segments in series, in a guard ring |
 | `filter` | IN, OUT, GND | schematic only: the strip-line (`inductor3`), the midpoint line (`inductor2`) and five `cap_cmim`, sized by `make size` into `designs/filter.toml` |
+
+`doc/driver_primitives.md` describes the guard ring, the pair and the resistor, their benches and their figures.
 
 `doc/geometry.md` gives the rule by which a reading of the strip's dimensions is chosen, holds three readings (mirrored, nested and half turn) against the paper's text and its measured resonator, and gives the one chosen, with pictures of the drawn strips. `make readings` draws, extracts and sweeps every reading on Tables I to III and on the Lc sweep of Section II.C, and writes `doc/readings.md`; it takes a few minutes and is not part of CI.
 
 ## Results
 
-The first three rows come from `signoff run signoff/primitives.toml` on this checkout (SIGNOFF OPEN), the rest from `signoff sim signoff/primitives.toml resonator --schematic` and `signoff sim signoff/primitives.toml strip --schematic`.
+The rows of the folded strip-line's benches (the notch and the resistances) come from `signoff sim signoff/primitives.toml resonator --schematic` and `signoff sim signoff/primitives.toml strip --schematic`, the others from `signoff run signoff/primitives.toml` on this checkout (SIGNOFF OPEN).
 
 | Row | Limit | Figure | Status |
 | --- | --- | --- | --- |
 | `mim_capacitance` | 85 to 115 fF | 90.84 fF (best_cold) to 110.63 fF (worst_hot) | met |
 | `folded_line.area_um2` | | 21,512 um2 | |
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
+| `npn_pair.area_um2` | | 442.38 um2 | |
+| `bias_resistor.area_um2` | | 112.71 um2 | |
 | `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical; 39.20 GHz at worst_hot, 43.75 GHz at best_cold, 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 10 to 12 |
 | `notch_depth` | at least 20 dB | 4.31 dB at typical; 4.43 dB at worst_hot, 4.19 dB at best_cold, 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
 | `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic |
 | `strip_resistance_metal_low` | 3.181 to 3.311 ohm | 3.2455 ohm at metal_low | met on the schematic |
 | `strip_resistance_metal_high` | 6.149 to 6.400 ohm | 6.2750 ohm at metal_high | met on the schematic |
 | `terminal_resistance` | 4.904 to 5.104 ohm | 5.0036 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
+| `npn_offset` | -30.3 to 30.3 mV in each of 40 samples | -18.42 to 12.23 mV | met |
+| `npn_offset_sigma` | 3.79 to 15.2 mV | 7.89 mV over 40 samples | met |
+| `npn_ft` | at least 200 GHz | 273.0 GHz at typical; 196.3 GHz at worst_hot, 377.7 GHz at best_cold | missed at worst_hot |
+| `bias_resistance` | 1700 to 2300 ohm | 2013.0 ohm at typical; 1841.6 ohm at best_cold, 2201.3 ohm at worst_hot | met |
+| `bias_resistance_typical` | 1980 to 2020 ohm | 2013.0 ohm | met |
 
-DRC and LVS pass on both cells, and extraction on `mim_capacitor`. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
+DRC and LVS pass on every cell, and extraction on every cell but `folded_line`. The pair's and the resistor's rows are signed off on the extracted netlists; `doc/driver_primitives.md` gives the hand values they are checked against. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
 
 ### Filter
 
@@ -72,6 +83,10 @@ From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/s
 | `rejection_42ghz` (stretch) | at least 20 dB | 8.760 dB | 6.350 dB (cap_bcs_metal_low) | missed |
 | `core_area` | at most 28,400 um2 | | | no layout yet |
 | mismatch rows, 40 cap_cmim samples | as above | every sample inside its row | | met on the schematic |
+
+## Own rule script
+
+`make rules` runs `budrf.rules` on every layout in `build/gds`. It measures LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2, with the values of the kit's rule table, and fails on any violation or on a layout it can't read. `doc/rules.md` gives the rules, the planted cases and what the kit's deck says on the same cases, and where the two readings of LU.b differ.
 
 ## Models and extraction
 
@@ -111,4 +126,4 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 | `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |
+| `doc/` | the driver's primitives, the own rule script, geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |
