@@ -64,4 +64,4 @@ From `signoff run signoff/primitives.toml` on this checkout. The offset rows run
 
 The extracted pair's offset is 0 at every corner without mismatch (`signoff sim signoff/primitives.toml npn_offset --samples 0`), so the -3.37 mV mean of the samples is their own spread, 2.7 standard errors from zero.
 
-The transit frequency misses at worst_hot. On the schematic, `signoff sim signoff/primitives.toml npn_ft --schematic` gives 310.7 GHz at typical, 220.3 GHz at worst_hot and 435.6 GHz at best_cold. The extracted test cell loses 12% of that, because its base lead and the ring add about 1.1 fF (Magic's 0.85 fF from B1 to GND and 0.18 fF from B1 to E) to an input capacitance of about 13 fF at 1 mA. Two emitter stripes (Nx = 2) at the same current run at half the density and reach only 175 GHz at worst_hot on the schematic, so the single stripe stays. The row is open in `signoff/pending`.
+The transit frequency misses at worst_hot. On the schematic, `signoff sim signoff/primitives.toml npn_ft --schematic` gives 310.7 GHz at typical, 220.3 GHz at worst_hot and 435.6 GHz at best_cold. The extracted test cell loses 12% of that, because its base lead and the ring add about 1.1 fF (Magic's 0.85 fF from B1 to GND and 0.18 fF from B1 to E) to an input capacitance of about 13 fF at 1 mA. Two emitter stripes (Nx = 2) at the same current run at half the density and reach only 175 GHz at worst_hot on the schematic, so the single stripe stays. A probe on a copy with 0.4 um base leads and a 0.6 um via zone took 0.20 fF off B1 (Magic, `signoff extract`), under 2% of the input, so the leads stay as drawn. Most of the rest is the PCell's own base strip beside the emitter. The row is open in `signoff/pending`.
