@@ -75,16 +75,28 @@ def filter_netlist(design, source=DESIGN):
     return "\n".join(lines)
 
 
-def main(argv=None):
+def write_from_design(tag, write, argv=None):
+    """Read a design file, write a schematic from it with write(design, path), and save it; 1 on a bad design."""
     parser = argparse.ArgumentParser(description="Write the filter's schematic from its design file")
     parser.add_argument("output")
     parser.add_argument("--design", default=str(DESIGN))
     args = parser.parse_args(argv)
-    text = filter_netlist(read_design(args.design), args.design)
+
+    # Read and write
+    print(f"{tag}: reading {args.design}", flush=True)
+    try:
+        text = write(read_design(args.design), args.design)
+    except (OSError, ValueError) as error:
+        print(f"{tag}: {error}", file=sys.stderr, flush=True)
+        return 1
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
-    print(f"netlist: wrote {args.output}", flush=True)
+    print(f"{tag}: wrote {args.output}", flush=True)
     return 0
+
+
+def main(argv=None):
+    return write_from_design("netlist", filter_netlist, argv)
 
 
 if __name__ == "__main__":

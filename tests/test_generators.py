@@ -10,6 +10,7 @@ import pytest
 
 import benchrun
 from budrf.netlist import DESIGN, filter_netlist, read_design
+from budrf.netlist import main as netlist_main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -357,4 +358,15 @@ def test_generator_stops_on_design_without_capacitors(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert f"{design} has no [capacitors]" in result.stderr
+    assert not output.exists()
+
+
+def test_plain_writer_stops_on_missing_design(tmp_path, capsys):
+    missing = tmp_path / "missing.toml"
+    output = tmp_path / "filter.spice"
+    code = netlist_main([str(output), "--design", str(missing)])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1
+    assert f"no design file {missing}" in error
     assert not output.exists()

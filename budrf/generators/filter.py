@@ -1,16 +1,14 @@
 """Filter schematic with Hdl21"""
 
-import argparse
 import io
 import re
 import sys
 from decimal import Decimal
-from pathlib import Path
 
 import hdl21 as h
 import ihp_hdl21
 
-from budrf.netlist import DESIGN, PORTS, elements, read_design
+from budrf.netlist import DESIGN, PORTS, elements, write_from_design
 
 # Ports of the project's own devices, in the order of their subcircuit lines
 DEVICE_PORTS = {
@@ -81,22 +79,7 @@ def filter_hdl21(design, source=DESIGN):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the filter's schematic from its design file with Hdl21")
-    parser.add_argument("output")
-    parser.add_argument("--design", default=str(DESIGN))
-    args = parser.parse_args(argv)
-
-    # Read and write
-    print(f"generators.filter: reading {args.design}", flush=True)
-    try:
-        text = filter_hdl21(read_design(args.design), args.design)
-    except (OSError, ValueError) as error:
-        print(f"generators.filter: {error}", file=sys.stderr, flush=True)
-        return 1
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(text)
-    print(f"generators.filter: wrote {args.output}", flush=True)
-    return 0
+    return write_from_design("generators.filter", filter_hdl21, argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ The LO driver is built from three primitives besides the MIM capacitor: a substr
 
 ## Guard ring
 
-`GuardRing(around, width=1.0, clearance=1.0)` draws a closed p+ ring (Activ, pSD, Cont and Metal1) round the rectangle `around`, which is usually the bounding box of the cell's contents. The ring's inner edge lies `clearance` outside that rectangle, rounded out to the 5 nm grid, and contacts run all the way round, so no part of the tie is further than LU.d (6 um) from a contact. The ring refuses a width under one contact with its Activ enclosure (0.30 um), a width off the grid and a clearance under the Activ space (0.21 um). Every rule value comes from the kit's rule table through `budrf.kitrules`.
+`GuardRing(around, width=1.0, clearance=1.0)` draws a closed p+ ring (Activ, pSD, Cont and Metal1) round the rectangle `around`, which is usually the bounding box of the cell's contents. The ring's inner edge lies `clearance` outside that rectangle, rounded out to the 5 nm grid, and contacts run all the way round, so no part of the tie is further than the 6 um of LU.d1 from a contact. The ring refuses a width under one contact with its Activ enclosure (0.30 um), a width off the grid and a clearance under the Activ space (0.21 um). Every rule value comes from the kit's rule table through `budrf.kitrules`.
 
 The ring is the GND of every cell that has devices. `ring.pin("GND", side)` gives a Metal1 pin over one side.
 
