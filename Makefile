@@ -11,7 +11,7 @@ export OPENBLAS_NUM_THREADS := 1
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size sensitivity paper rules signoff standin test lock clean
+.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size resize sensitivity paper rules signoff standin standin-faults test lock clean
 
 all: signoff
 
@@ -24,9 +24,12 @@ $(VENV)/.done: pyproject.toml
 	echo $(CURDIR) > $$($(PY) -c "import sysconfig; print(sysconfig.get_paths()['purelib'])")/budrf.pth
 	touch $@
 
-# Draw the layouts with the kit's PCells
+# Draw the layouts with the kit's PCells.
+# Each run gets its own TMPDIR, because the kit's PCell library writes its preprocessed modules under one fixed name
+# there, and two runs at once (signoff's fault builds) read each other's half-written files.
 gds: venv
-	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -t -rd what=gds -r budrf/build.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) \
+		$(KLAYOUT) -zz -t -rd what=gds -r budrf/build.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # Make the Hdl21 venv, kept apart from the project's own
 hdl21: venv-hdl21/.done
@@ -45,9 +48,16 @@ netlists: venv hdl21
 filter-netlist:
 	$(PYTHON) -m budrf.netlist netlists/filter.spice
 
-# Size the filter and write designs/filter.toml with its C2 fault patch (not run in CI)
+# Size the filter on the test cell's strip, then solve again on the filter's own extraction, and write
+# designs/filter.toml with its C2 fault patch (not run in CI)
 size: venv
 	$(PY) -m budrf.sizing size --workers 3
+	$(MAKE) resize
+
+# Solve C2, C3 and Cs again on the extraction of the filter as drawn from the design file (not run in CI)
+resize: venv
+	$(MAKE) gds extract
+	$(PY) -m budrf.sizing resize --folder build/resize
 
 # Run the committed design with every inductance scaled, and write doc/sensitivity.md (not run in CI)
 sensitivity: venv
@@ -57,19 +67,21 @@ sensitivity: venv
 paper: venv
 	$(PY) -m budrf.sizing paper
 
-# Extract the strip-line and write its models
+# Extract the strip-line and write its models, then extract the filter against them
 extract: gds
 	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library build/extract/inductors.spice
+	$(PY) -m budrf.extract build/gds/filter.gds build/extract/filter.spice --cell filter --folder build/extract/filter --library build/extract/inductors.spice
 
 # Copy the built schematics and models over the committed ones
 views: netlists extract
 	cp build/netlists/*.spice netlists/
 	cp build/extract/inductors.spice models/inductors.spice
 
-# Draw the user guide's pictures of the strip-line and the driver's cells
+# Draw the user guide's pictures of the strip-line, the driver's cells and the filter
 figures: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/driver_cells.py -rd folder=build/gds -rd out=doc/figures
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
 
 # Draw, extract and sweep every reading of Fig. 2 on every case, and write doc/readings.md (not run in CI)
 readings: venv
@@ -84,7 +96,8 @@ signoff: gds netlists extract rules
 	signoff run signoff/filter.toml
 	$(MAKE) standin
 
-# Run the folded_line benches on the schematic in place of the rows that signoff can't simulate.
+# Run the folded_line benches on the schematic, and the filter's on its extracted netlist in place of its schematic,
+# for the rows that signoff can't simulate.
 # signoff sim exits 1 on any missed row, pending or not, so budrf.standin judges its row lines instead.
 standin:
 	mkdir -p build/standin
@@ -92,7 +105,23 @@ standin:
 		signoff sim signoff/primitives.toml $$bench --schematic > build/standin/$$bench.txt; \
 		cat build/standin/$$bench.txt; \
 	done
+	signoff sim signoff/filter.toml sparam --schematic -D netlist=build/extract/filter.spice --samples 40 \
+		--out build/standin/filter > build/standin/filter.txt; cat build/standin/filter.txt
 	$(PY) -m budrf.standin primitives signoff/pending build/standin/resonator.txt build/standin/strip.txt
+	$(PY) -m budrf.standin filter signoff/pending --limits signoff/filter.limits.toml build/standin/filter.txt
+	$(MAKE) standin-faults
+
+# Run the input C2 doubled on the extracted netlist, since signoff's fault run can't: the extraction's MIMs are
+# written again from the patched design file, and the return loss must miss
+standin-faults:
+	mkdir -p build/standin/input_c2_doubled
+	patch -s -o build/standin/input_c2_doubled/filter.toml designs/filter.toml tests/faults/input_c2_doubled.patch
+	$(PY) -m budrf.extract build/extract/filter.spice build/standin/input_c2_doubled/filter.spice --cell filter \
+		--mims-from build/standin/input_c2_doubled/filter.toml
+	signoff sim signoff/filter.toml sparam --schematic -D netlist=build/standin/input_c2_doubled/filter.spice \
+		--samples 0 --out build/standin/input_c2_doubled/sim > build/standin/input_c2_doubled.txt; \
+		cat build/standin/input_c2_doubled.txt
+	$(PY) -m budrf.standin filter signoff/pending --caught return_loss build/standin/input_c2_doubled.txt
 
 test: venv hdl21
 	$(PY) -m pytest -q

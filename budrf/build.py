@@ -5,6 +5,7 @@ import sys
 
 import klayout.db as db
 
+from budrf.blocks.filter import filter_cell
 from budrf.cells import folded_line_cell, folded_line_schematic
 from budrf.primitives import new_layout, npn_pair, resistor
 from budrf.primitives.folded_line import FoldedLine
@@ -15,6 +16,7 @@ DRAWERS = {
     "mim_capacitor": mim.mim_capacitor_cell,
     "npn_pair": lambda layout: npn_pair.NpnPair().draw(layout),
     "bias_resistor": lambda layout: resistor.BiasResistor().draw(layout),
+    "filter": filter_cell,
 }
 SCHEMATICS = {
     "folded_line": lambda: folded_line_schematic(FoldedLine().deck_sizes()),
@@ -34,7 +36,7 @@ def layout_of(name):
 
 def schematic_of(name):
     if name not in SCHEMATICS:
-        raise ValueError(f"no cell {name}; the cells are {', '.join(CELLS)}")
+        raise ValueError(f"no schematic of {name} here; these are written here: {', '.join(SCHEMATICS)}")
     return SCHEMATICS[name]()
 
 
@@ -68,8 +70,8 @@ def main(argv):
     if not argv or argv[0] not in ("gds", "netlists"):
         print("usage: build.py gds|netlists [FOLDER]", file=sys.stderr)
         return 2
-    write = write_gds if argv[0] == "gds" else write_schematic
-    for name in CELLS:
+    write, names = (write_gds, CELLS) if argv[0] == "gds" else (write_schematic, tuple(SCHEMATICS))
+    for name in names:
         if len(argv) > 1:
             write(name, argv[1])
         else:

@@ -262,8 +262,8 @@ def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None, sec
 
 # Magic
 
-def magic_capacitors(gds, cell_name, folder):
-    """Run Magic's R-less extraction of a GDS cell and return its capacitors as (net, net, farads)."""
+def magic_netlist(gds, cell_name, folder):
+    """Run Magic's R-less extraction of a GDS cell and return its SPICE text."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set")
@@ -275,25 +275,20 @@ def magic_capacitors(gds, cell_name, folder):
     netlist = folder / f"{cell_name}.magic.spice"
     netlist.unlink(missing_ok=True)
     script = folder / "extract.tcl"
-    script.write_text("\n".join([
-        "gds readonly true",
-        f"gds read {Path(gds).resolve()}",
-        f"load {cell_name}",
-        "select top cell",
-        "extract do local",
-        "extract no resistance",
-        "extract all",
-        "ext2spice cthresh 0",
-        f"ext2spice -o {netlist.resolve()}",
-        "quit -noprompt",
-        "",
-    ]))
+    script.write_text("\n".join(["gds readonly true", f"gds read {Path(gds).resolve()}", f"load {cell_name}",
+                                 "select top cell", "extract do local", "extract no resistance", "extract all",
+                                 "ext2spice cthresh 0", f"ext2spice -o {netlist.resolve()}", "quit -noprompt", ""]))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())],
                             cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "magic.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not netlist.exists():
         raise RuntimeError(f"Magic failed on {gds} (exit {result.returncode}); see {folder / 'magic.log'}")
-    return read_capacitors(netlist.read_text())
+    return netlist.read_text()
+
+
+def magic_capacitors(gds, cell_name, folder):
+    """Run Magic's R-less extraction of a GDS cell and return its capacitors as (net, net, farads)."""
+    return read_capacitors(magic_netlist(gds, cell_name, folder))
 
 
 def _farads(text):
@@ -589,13 +584,59 @@ def midpoint_line_model(length=MIDPOINT_LINE["length"], width=MIDPOINT_LINE["wid
     return subcircuit(found, straight_line_parameters(found), sizes, name="inductor2", ports=("la", "lb", "sub"))
 
 
-def library_text(extraction, values, sizes):
-    """models/inductors.spice: the inductor3 of the folded strip-line and the inductor2 of the midpoint line."""
+def branch_pieces(runs):
+    """The midpoint branch's runs as pieces in series from la to lb, each from its lower end up, as the filter's
+    FilterLayout.branch gives them."""
+    found = []
+    for index, (name, start, end, width, layer, vias) in enumerate(runs):
+        (x, low), (_, high) = start, end
+        if not (high > low and width > 0):
+            raise ValueError(f"the branch's {name} run must rise and have a width, not {start} to {end}, {width} um")
+        first = "la" if index == 0 else f"n{index}"
+        second = "lb" if index == len(runs) - 1 else f"n{index + 1}"
+        found.append(Piece(f"s{index:02d}", (x - width / 2, low, x + width / 2, high), start, end, width, first, second,
+                           net=name, layer=layer, thickness=inductance.LAYERS[layer].thickness, via_resistance=vias))
+    return found
+
+
+def branch_parameters(found, metal_scale=1.0):
+    """The inductor2 values of the midpoint branch: each piece's ladder and via resistance, and their coupling."""
+    ladders, _, couplings = inductances(found, metal_scale)
+    values = {}
+    for piece in found:
+        values |= piece_values(piece.name, ladders[piece.name])
+        if piece.via_resistance:
+            values[f"rv_{piece.name}"] = piece.via_resistance
+    for (a, b), factor in sorted(couplings.items()):
+        values[f"k_{a}_{b}"] = factor
+    return values
+
+
+def branch_model(runs, sizes):
+    """The inductor2 subcircuit of the midpoint branch, its values as defaults."""
+    found = branch_pieces(runs)
+    return subcircuit(found, branch_parameters(found), sizes, name="inductor2", ports=("la", "lb", "sub"))
+
+
+def filter_branch_model(design=None):
+    """The inductor2 subcircuit of the filter's drawn midpoint branch."""
+    from .blocks.filter import FilterLayout
+    from .netlist import read_design
+
+    drawing = FilterLayout(design or read_design())
+    return branch_model(drawing.branch(), drawing.midpoint_sizes())
+
+
+def library_text(extraction, values, sizes, midpoint=None):
+    """models/inductors.spice: the inductor3 of the folded strip-line and the inductor2 of the midpoint line.
+
+    midpoint is the inductor2 subcircuit to write; a straight line of MIDPOINT_LINE by default.
+    """
     header = ["* Models of the strip-lines, written by budrf.extract --library; do not edit",
               "* inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,",
               "* with the coupling of every parallel pair, the capacitance between neighbouring pieces and to ground.",
-              f"* inductor2: a straight TopMetal2 line, {MIDPOINT_LINE['length']:g} um by {MIDPOINT_LINE['width']:g} um by default,"
-              " one piece of R, L and two skin sections.",
+              "* inductor2: the filter's midpoint branch, the midpoint line with the strap into Cs and Cs's return to its",
+              "* GND pin, in pieces of R, L and two skin sections in series, with their coupling.",
               "* Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.",
               "* Every capacitor scales with the kit's cap_cpara, which each section of cornerCAP.lib sets (1, 0.9 or 1.1),",
               "* as the kit's cparasitic does; a deck without that library sets .param cap_cpara=1 itself.",
@@ -603,7 +644,7 @@ def library_text(extraction, values, sizes):
               "* frequency of the analysis (ngspice's hertz; 1 pS at DC).",
               ".param metal_scale=1",
               f".param tan_delta={TAN_DELTA:g}", ""]
-    return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + midpoint_line_model()
+    return "\n".join(header) + subcircuit(extraction.pieces, values, sizes) + "\n" + (midpoint or midpoint_line_model())
 
 
 def instance_line(name, nodes, sizes, values, model="inductor3"):
@@ -771,17 +812,31 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("output")
     parser.add_argument("--folder", default="build/extract/folded_line")
-    parser.add_argument("--library", help="also write the inductor3 model with these values as defaults")
+    parser.add_argument("--library", help="also write the inductor3 model with these values as defaults; with "
+                                          "--cell filter, the model library that the extraction must fit")
+    parser.add_argument("--cell", choices=("folded_line", "filter"), default="folded_line")
+    parser.add_argument("--mims-from", help="with --cell filter: write the extracted filter given in place of the GDS "
+                                            "again with the MIMs of this design file, as a planted fault's stand-in")
     parser.add_argument("--reading", choices=sorted(READINGS), default=FoldedLine.reading,
                         help="the reading of Fig. 2 that the cell was drawn with (default: the chosen one)")
     args = parser.parse_args(argv)
+    if args.cell == "filter" and args.mims_from:
+        from .netlist import read_design
+        Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.output).write_text(with_mims(Path(args.gds).read_text(), read_design(args.mims_from)))
+        print(f"extract: wrote {args.output}, {args.gds} with the MIMs of {args.mims_from}", flush=True)
+        return 0
+    if args.cell == "filter":
+        if not args.library:
+            parser.error("the filter's extraction needs --library, the models it must fit")
+        return filter_main(args)
     line = READINGS[args.reading]()
     text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, line)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)
     if args.library:
-        library = library_text(extraction, values, sizes)
+        library = library_text(extraction, values, sizes, filter_branch_model())
         count = check_same_values(text, library)
         Path(args.library).write_text(library)
         print(f"extract: wrote {args.library}, whose defaults equal the extraction's {count} values", flush=True)
@@ -792,6 +847,196 @@ def main(argv=None):
     ratio = check_capacitance_count(own, magic)
     print(f"extract: {own * 1e15:.4g} fF in the extraction, {ratio:.2f} times Magic's {magic * 1e15:.4g} fF on the uncut cell "
           f"(at least {HALF:g} needed)", flush=True)
+    return 0
+
+
+
+# Filter
+
+FILTER_STRIP_PARTS = ("strip", "shield", "ground")
+MARKER_LAYERS = (layers.IND, layers.IND_PIN, layers.IND_TEXT, layers.TEXT)
+
+
+def read_wiring(text, devices=5):
+    """Magic's capacitors of the filter's wiring and its MIMs; any other element, or a MIM count off, is an error."""
+    capacitors, mims = [], []
+    for line in _joined(text):
+        words = line.split()
+        if words[0].startswith("."):
+            continue
+        if words[0][0] in "Cc" and len(words) >= 4:
+            capacitors.append((words[1], words[2], _farads(words[3])))
+        elif words[0][0] in "Xx" and len(words) >= 4 and words[3] == "cap_cmim":
+            mims.append(words[1:3])
+        else:
+            raise ValueError(f"Magic wrote an element that is neither a capacitor nor a MIM: {line!r}")
+    if len(mims) != devices:
+        raise ValueError(f"Magic found {len(mims)} MIMs in the wiring, not {devices}")
+    return capacitors, mims
+
+
+def wiring_capacitors(capacitors, nets, ground="GND", aliases=(("sub", "GND"),)):
+    """Magic's capacitors summed by pair of nets, ground last; a net that is not the filter's is an error."""
+    aliases = dict(aliases)
+    known = set(nets) | {ground}
+    summed = {}
+    for a, b, farads in capacitors:
+        a, b = aliases.get(a, a), aliases.get(b, b)
+        for net in (a, b):
+            if net not in known:
+                raise ValueError(f"Magic's net {net} is none of the filter's nets {', '.join(sorted(known))}")
+        if a == b:
+            continue
+        pair = tuple(sorted((a, b), key=lambda net: (net == ground, net)))
+        summed[pair] = summed.get(pair, 0.0) + farads
+    return summed
+
+
+def view_gds(filter_layout, parts, path):
+    """Write a view of the filter with some of its parts, and without the inductor markers."""
+    from .build import save_cell
+    from .primitives import new_layout
+
+    layout = new_layout()
+    cell = filter_layout.draw(layout, parts)
+    clear_markers(layout, cell)
+    return save_cell(cell, path)
+
+
+def clear_markers(layout, cell):
+    for info in layout.layer_infos():
+        if (info.layer, info.datatype) in MARKER_LAYERS:
+            cell.shapes(layout.layer(info)).clear()
+
+
+def without_parts(gds, filter_layout, parts, path, labels=()):
+    """Write the built filter, flattened, less the shapes of some of its parts and the inductor markers, with labels.
+
+    The parts are drawn again here without the kit's PCells, so none of them may hold a MIM.
+    """
+    from .blocks.filter import CELL_NAME
+    from .build import save_cell
+    from .primitives import new_layout
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(CELL_NAME)
+    if cell is None:
+        raise ValueError(f"{gds} has no cell {CELL_NAME}")
+    cell.flatten(True)
+    removed_layout = new_layout()
+    removed = filter_layout.draw(removed_layout, parts)
+    for info in removed_layout.layer_infos():
+        index = layout.layer(info)
+        kept = db.Region(cell.shapes(index)) - db.Region(removed.shapes(removed_layout.layer(info)))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    clear_markers(layout, cell)
+    for name, layer, (x, y) in labels:
+        cell.shapes(layout.layer(*layer)).insert(db.Text(name, um(x), um(y)))
+    return save_cell(cell, path)
+
+
+def check_same_keys(values, library, subcircuit_name):
+    """Refuse instance values whose names differ from the model's defaults, which would leave some at the default."""
+    defaults = set(subcircuit_defaults(library, subcircuit_name)) - {"w", "s", "d", "nr_r"}
+    extra, missing = sorted(set(values) - defaults), sorted(defaults - set(values))
+    if extra or missing:
+        raise ValueError(f"the extracted {subcircuit_name} values differ in name from the model's: "
+                         f"{len(extra)} not in the model ({', '.join(extra[:4])}), {len(missing)} missing ({', '.join(missing[:4])})")
+
+
+def filter_netlist_text(design, strip_values, strip_sizes, branch_values, branch_sizes, wiring):
+    """The extracted filter: the design's MIMs, the strip and the midpoint branch as models, Magic's wiring on top."""
+    from .netlist import CAPACITORS, MIDPOINT, STRIP, um as spice_length
+
+    lines = ["* filter, extracted by budrf.extract: the strip-line and the midpoint branch as the project's models,",
+             "* with Magic's capacitance of the wiring and the MIMs' plates on the top level; wiring resistance not extracted",
+             ".subckt filter IN OUT GND"]
+    for instance, top, bottom, name, _ in CAPACITORS:
+        entry = design["capacitors"][name]
+        lines.append(f"{instance} {top} {bottom} cap_cmim w={spice_length(entry['w_um'])} l={spice_length(entry['l_um'])}")
+    lines.append(instance_line(STRIP[0], STRIP[1], strip_sizes, strip_values))
+    lines.append(instance_line(MIDPOINT[0], MIDPOINT[1], branch_sizes, branch_values, model="inductor2"))
+    for index, ((a, b), farads) in enumerate(sorted(wiring.items())):
+        lines.append(f"Cw{index} {a} {b} {_value(farads)}")
+    lines += [".ends filter", ""]
+    return "\n".join(lines)
+
+
+def extract_filter(gds, folder, library, design=None, solve_row=None):
+    """The project's extraction of the filter: text of the netlist, and the capacitance of its wiring by pair of nets."""
+    from .blocks.filter import FilterLayout
+    from .netlist import read_design
+
+    design = design or read_design()
+    drawing = FilterLayout(design)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Strip-line with its leads, over the shield and beside the ground, cut into pieces
+    strip_view = view_gds(drawing, FILTER_STRIP_PARTS, folder / "strip_view.gds")
+    found = cut_copy(strip_view, folder / "strip_cut.gds", "filter", drawing.line, leads=drawing.leads())
+    print(f"extract: cut the filter's strip into {len(found)} pieces", flush=True)
+    extraction = model(found, magic_capacitors(folder / "strip_cut.gds", "filter", folder / "strip"), {},
+                       solve_row or crosssection_row)
+    for text in report(extraction):
+        print(text, flush=True)
+    strip_values = model_parameters(extraction)
+    check_same_keys(strip_values, library, "inductor3")
+
+    # Midpoint branch
+    branch_values = branch_parameters(branch_pieces(drawing.branch()))
+    check_same_keys(branch_values, library, "inductor2")
+
+    # Wiring outside the models, each inner net named where Magic can read it
+    a_bar = drawing.feed_rects()[0]
+    middle = ((a_bar[0] + a_bar[2]) / 2, (a_bar[1] + a_bar[3]) / 2)
+    labels = [("A", layers.TOPMETAL1_TEXT, middle), ("B", layers.TOPMETAL1_TEXT, (-middle[0], -middle[1])),
+              ("S", layers.TOPMETAL1_TEXT, ((drawing.s_pad[0] + drawing.s_pad[2]) / 2, (drawing.s_pad[1] + drawing.s_pad[3]) / 2))]
+    wiring_view = without_parts(gds, drawing, ("strip",), folder / "wiring_view.gds", labels)
+    capacitors, _ = read_wiring(magic_netlist(wiring_view, "filter", folder / "wiring"))
+    wiring = wiring_capacitors(capacitors, ("A", "B", "S", "IN", "OUT"))
+    for (a, b), farads in sorted(wiring.items()):
+        print(f"extract: wiring {a}-{b} {farads * 1e15:.3f} fF", flush=True)
+
+    text = filter_netlist_text(design, strip_values, drawing.line.deck_sizes(), branch_values,
+                               drawing.midpoint_sizes(), wiring)
+    return text, extraction, wiring
+
+
+def with_mims(text, design):
+    """An extracted filter with its five MIMs written from another design file, every other line kept."""
+    from .netlist import CAPACITORS, um as spice_length
+
+    mims = {instance: (top, bottom, design["capacitors"][name]) for instance, top, bottom, name, _ in CAPACITORS}
+    lines, found = [], set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in mims:
+            top, bottom, entry = mims[words[0]]
+            line = f"{words[0]} {top} {bottom} cap_cmim w={spice_length(entry['w_um'])} l={spice_length(entry['l_um'])}"
+            found.add(words[0])
+        lines.append(line)
+    missing = sorted(set(mims) - found)
+    if missing:
+        raise ValueError(f"the extracted filter has no {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def filter_main(args):
+    """Extract the filter and count its capacitance against Magic's on the whole cell."""
+    library = Path(args.library).read_text()
+    text, _, _ = extract_filter(args.gds, args.folder, library)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"extract: wrote {args.output}", flush=True)
+    capacitors, _ = read_wiring(magic_netlist(args.gds, "filter", Path(args.folder) / "uncut"))
+    magic = sum(farads for _, _, farads in capacitors)
+    own = netlist_capacitance(text)
+    ratio = check_capacitance_count(own, magic)
+    print(f"extract: {own * 1e15:.4g} fF in the extraction, {ratio:.2f} times Magic's {magic * 1e15:.4g} fF on the whole "
+          f"filter (at least {HALF:g} needed)", flush=True)
     return 0
 
 

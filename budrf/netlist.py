@@ -17,9 +17,11 @@ CAPACITORS = (
     ("XC2_OUT", "B", "OUT", "C2_out", "C2"),
 )
 
-# The strip-line from A through its midpoint M to B, and the midpoint line from M to the top plate of Cs
+# The strip-line from A through its midpoint M to B, and the midpoint line between M and the top plate of Cs.
+# The kit's deck orders an inductor's ports by their lower left corners, so the midpoint line's first port is S,
+# the lower one.
 STRIP = ("XL1", ("A", "M", "B", "GND"), "inductor3", "strip")
-MIDPOINT = ("XL2", ("M", "S", "GND"), "inductor2", "midpoint")
+MIDPOINT = ("XL2", ("S", "M", "GND"), "inductor2", "midpoint")
 
 
 def read_design(path=DESIGN):

@@ -270,12 +270,22 @@ def port_admittances(strip, metal_scale, folder, cap=1.0):
 
 
 def line_impedance(values, frequencies, metal_scale=1.0):
-    """The impedance of a straight line's inductor2: R and L in series with two parallel R-L skin sections."""
+    """The impedance of an inductor2 with its pieces in series: each piece's R and L with two parallel R-L skin
+    sections and its via resistance, and the mutual inductance of every coupled pair."""
     w = 2 * np.pi * frequencies
-    impedance = values["r_s00"] * metal_scale + 1j * w * values["l_s00"]
-    for section in (1, 2):
-        r, l = values[f"rs{section}_s00"] * metal_scale, values[f"ls{section}_s00"]
-        impedance = impedance + r * 1j * w * l / (r + 1j * w * l)
+    names = sorted(key[2:] for key in values if key.startswith("l_"))
+    if not names:
+        raise ValueError("the line's model holds no piece")
+    impedance = np.zeros(len(frequencies), complex)
+    for name in names:
+        impedance = impedance + values[f"r_{name}"] * metal_scale + values.get(f"rv_{name}", 0.0) + 1j * w * values[f"l_{name}"]
+        for section in (1, 2):
+            r, l = values[f"rs{section}_{name}"] * metal_scale, values[f"ls{section}_{name}"]
+            impedance = impedance + r * 1j * w * l / (r + 1j * w * l)
+    for key, factor in values.items():
+        if key.startswith("k_"):
+            first, second = key[2:].split("_", 1)
+            impedance = impedance + 2j * w * factor * np.sqrt(values[f"l_{first}"] * values[f"l_{second}"])
     return impedance
 
 
@@ -384,10 +394,25 @@ def mim_side(capacitance):
     return max(MIM_MIN_SIDE, round(square_side(capacitance) / MIM_GRID) * MIM_GRID)
 
 
-def loaded_network(frequencies, strip_admittance, midpoint_impedance, c2_in, c3, cs, c2_out=None):
+WIRING_NODES = {"IN": 0, "OUT": 1, "A": 2, "B": 3, "M": 4, "GND": None}
+
+
+def loaded_network(frequencies, strip_admittance, midpoint_impedance, c2_in, c3, cs, c2_out=None, wiring=None,
+                   c3_return=0.0):
     """The whole filter by nodal analysis: the strip's three-port with the MIMs (each with its 55 mohm) and the
-    midpoint line; C2 at OUT may differ from C2 at IN."""
+    midpoint line; C2 at OUT may differ from C2 at IN.
+
+    wiring holds the extraction's capacitance between the filter's nets by pair, in F. Capacitance from S to GND is
+    taken beside Cs, because S lies between the midpoint branch and Cs. c3_return is an inductance in series with
+    each C3, in H.
+    """
     c2_out = c2_in if c2_out is None else c2_out
+    wiring = dict(wiring or {})
+    for pair in list(wiring):
+        if "S" in pair:
+            if set(pair) != {"S", "GND"}:
+                raise ValueError(f"the nodal analysis takes S only to GND, not {pair}")
+            cs = cs + wiring.pop(pair)
     w = 2 * np.pi * frequencies
     count = len(frequencies)
 
@@ -406,9 +431,17 @@ def loaded_network(frequencies, strip_admittance, midpoint_impedance, c2_in, c3,
 
     add(0, 2, mim(c2_in))
     add(1, 3, mim(c2_out))
-    add(2, None, mim(c3))
-    add(3, None, mim(c3))
+    shunt = 1 / (1 / mim(c3) + 1j * w * c3_return)
+    add(2, None, shunt)
+    add(3, None, shunt)
     add(4, None, 1 / (midpoint_impedance + MIM_RESISTANCE + 1 / (1j * w * cs)))
+    for (first, second), capacitance in wiring.items():
+        if first not in WIRING_NODES or second not in WIRING_NODES or first == second:
+            raise ValueError(f"no wiring between {first} and {second} in the nodal analysis")
+        ends = [WIRING_NODES[first], WIRING_NODES[second]]
+        if None in ends:
+            ends = [end for end in ends if end is not None] + [None]
+        add(ends[0], ends[1], 1j * w * capacitance)
     order = [2, 3, 4]
     for row in range(3):
         for column in range(3):
@@ -503,12 +536,13 @@ class Loaded:
     frequencies: np.ndarray
     strip: dict
     midpoint: dict
+    wiring: dict = dataclasses.field(default_factory=dict)
 
     def network(self, corner, c2, c3, cs, c2_out=None):
         caps = [corner_capacitance(value, corner.cap) if value is not None else None for value in (c2, c3, cs, c2_out)]
         midpoint = scaled_inductance(self.midpoint, corner.inductance)
         return loaded_network(self.frequencies, self.strip[(corner.metal, corner.inductance, corner.cap)],
-                              line_impedance(midpoint, self.frequencies, corner.metal), *caps)
+                              line_impedance(midpoint, self.frequencies, corner.metal), *caps, wiring=self.wiring)
 
     def figures(self, c2, c3, cs, corners=CORNERS, c2_out=None):
         found, seen = {}, {}
@@ -600,11 +634,17 @@ PROTOTYPE = Prototype(centre=28.5e9, low=26e9, high=31e9)
 LOWER_ZERO = 20e9
 
 
-def midpoint_line():
-    found = extract.straight_line(MIDPOINT["length_um"], MIDPOINT["width_um"])
-    values = extract.straight_line_parameters(found)
-    sizes = {"w": MIDPOINT["width_um"], "s": 2.0, "d": MIDPOINT["length_um"], "nr_r": 1}
-    return {**MIDPOINT, "sizes": sizes, "model": values}
+def midpoint_line(design_path=DESIGN):
+    """The midpoint branch as the filter draws it: the midpoint line of MIDPOINT, the strap into Cs and Cs's return.
+
+    The return's length follows the MIMs of the design file, so a solve holds the branch of the last design fixed.
+    """
+    from .blocks.filter import FilterLayout
+    design = read_design(design_path)
+    design["midpoint"] |= MIDPOINT
+    drawing = FilterLayout(design)
+    values = extract.branch_parameters(extract.branch_pieces(drawing.branch()))
+    return {**MIDPOINT, "sizes": drawing.midpoint_sizes(), "model": values}
 
 
 def inductance_at(values, frequency):
@@ -707,24 +747,17 @@ def design_tables(chosen, results, capacitances, solve, figures):
     }
 
 
-def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
-    """Run the sizing on every candidate strip, then pass the chosen one through the schematic until it holds."""
-    folder = Path(folder).resolve()
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(candidate, CANDIDATES, [folder / folder_name(case) for case in CANDIDATES]))
+def pass_through(loaded, values, start, netlist_of, folder, passes=8):
+    """Run the snapped design through ngspice at every corner, and solve again on what ngspice reads past the solve,
+    until every row holds or another pass can't do better.
 
-    # Take the first strip, in the order nearest Table III first, whose solve holds every row, or else the best
-    holding = [result for result in results if result["holds"] >= 0]
-    chosen = holding[0] if holding else max(results, key=lambda result: result["margin"])
-    print(f"size: chose {chosen['case']}", flush=True)
-    loaded = loaded_for(chosen["strip"], folder / folder_name(chosen["case"]))
-
-    # Pass the snapped design through the schematic; move the solve's figures by what ngspice reads past them
-    values, start, offsets, history = chosen["solved"], chosen["start"], {}, []
+    netlist_of(values) gives the filter's netlist for the solved values. Returns the last values, their start, the
+    offsets, the history of the passes and the figures that ngspice read in the last pass.
+    """
+    offsets, history = {}, []
     for index in range(1, passes + 1):
         snapped = {name: mim_capacitance(mim_side(value), mim_side(value)) for name, value in values.items()}
-        tables = design_tables(chosen, results, values, {}, {})
-        measured = schematic_figures(filter_netlist(tables), folder / f"pass{index}")
+        measured = schematic_figures(netlist_of(values), Path(folder) / f"pass{index}")
         predicted = loaded.figures(snapped["C2"], snapped["C3"], snapped["Cs"])
         margin, corner, (figure, side) = worst_margin(measured)
         history.append({"margin": margin, "worst": f"{figure} ({side}) at {corner}", "hold_margin": hold_margin(measured),
@@ -742,6 +775,15 @@ def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
         start = values
         values, _ = solve_loaded(loaded, start, offsets)
 
+        # Stop where the solve snaps to the MIMs just run, since ngspice would read the same again
+        if {name: mim_side(value) for name, value in values.items()} == {name: mim_side(value) for name, value in start.items()}:
+            print("size: the solve gives the same MIMs again, so no pass can do better", flush=True)
+            break
+    return values, start, offsets, history, measured
+
+
+def solve_record(loaded, values, start, offsets, history, measured):
+    """The design file's [solve] table for the last pass."""
     solve = {"passes": len(history), "margin": history[-1]["margin"], "worst": history[-1]["worst"],
              "hold_margin": history[-1]["hold_margin"],
              "start": {f"{name}_ff": value * 1e15 for name, value in start.items()},
@@ -756,13 +798,112 @@ def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
                                          for name in measured for key in FIGURES)
     solve["zeros_ghz"] = dips(loaded.network(CORNERS[0], snapped["C2"], snapped["C3"], snapped["Cs"]))
     solve["lower_zero_eq17_ghz"] = lower_zero(inductance_at(loaded.midpoint, LOWER_ZERO), snapped["Cs"]) / 1e9
+    return solve, snapped
+
+
+def size(folder=Path("build/size"), output=DESIGN, passes=8, workers=3):
+    """Run the sizing on every candidate strip, then pass the chosen one through the schematic until it holds."""
+    folder = Path(folder).resolve()
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(candidate, CANDIDATES, [folder / folder_name(case) for case in CANDIDATES]))
+
+    # Take the first strip, in the order nearest Table III first, whose solve holds every row, or else the best
+    holding = [result for result in results if result["holds"] >= 0]
+    chosen = holding[0] if holding else max(results, key=lambda result: result["margin"])
+    print(f"size: chose {chosen['case']}", flush=True)
+    loaded = loaded_for(chosen["strip"], folder / folder_name(chosen["case"]))
+
+    # Pass the snapped design through the schematic; move the solve's figures by what ngspice reads past them
+    values, start, offsets, history, measured = pass_through(
+        loaded, chosen["solved"], chosen["start"],
+        lambda values: filter_netlist(design_tables(chosen, results, values, {}, {})), folder, passes)
+    solve, snapped = solve_record(loaded, values, start, offsets, history, measured)
     solve["input_c2_doubled"] = doubled_input_prediction(loaded, chosen["equations"], snapped)
     tables = design_tables(chosen, results, values, solve, measured)
-    comments = ["The strip is drawn and extracted as the folded_line test cell; the layout's own leads come with the filter's layout.",
+    comments = ["The strip is drawn and extracted as the folded_line test cell; make resize solves again on the filter's own extraction.",
                 "Figures are the sparam bench on this schematic in plain ngspice at each corner (the last pass)."]
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(design_text(tables, comments))
     print(f"size: wrote {output}", flush=True)
+    return tables
+
+
+# The loaded solve again, on the filter's own extraction
+EXTRACTED = Path("build/extract/filter.spice")
+
+
+def extracted_filter(path=EXTRACTED):
+    """The strip-line's values and sizes, and the wiring's capacitance by pair of nets, from the filter's extraction."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no extracted filter {path}; run make extract")
+    text = path.read_text()
+    parameters = extract.instance_parameters(text, "inductor3")
+    try:
+        sizes = {name: float(parameters.pop(name).removesuffix("u")) for name in ("w", "s", "d")}
+        sizes["nr_r"] = int(parameters.pop("nr_r"))
+        model = {name: float(value) for name, value in parameters.items()}
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"cannot read the strip-line's instance in {path}: {error}") from None
+    wiring = {}
+    for line in extract._joined(text):
+        words = line.split()
+        if words[0].startswith("Cw"):
+            if len(words) != 4:
+                raise ValueError(f"cannot read the wiring capacitor {line!r} in {path}")
+            wiring[(words[1], words[2])] = float(words[3])
+    if not wiring:
+        raise ValueError(f"{path} holds no wiring capacitance")
+    return {"sizes": sizes, "model": model}, wiring
+
+
+def resized_tables(design, values, strip, midpoint, solve, figures):
+    """The design file with new MIMs, the strip-line's and branch's models from the drawing, a solve and figures."""
+    tables = {key: dict(value) if isinstance(value, dict) else value for key, value in design.items()}
+    tables["strip"] = {**design["strip"], "sizes": strip["sizes"], "model": strip["model"]}
+    tables["midpoint"] = {"length_um": midpoint["length_um"], "width_um": midpoint["width_um"],
+                          "ls_ph": inductance_at(midpoint["model"], LOWER_ZERO) * 1e12,
+                          "sizes": midpoint["sizes"], "model": midpoint["model"]}
+    capacitors = {}
+    for _, _, _, name, element in CAPACITORS:
+        side = mim_side(values[element])
+        capacitors[name] = {"w_um": side, "l_um": side, "capacitance_ff": mim_capacitance(side, side) * 1e15}
+    tables["capacitors"] = capacitors
+    tables["solve"] = solve
+    tables["figures"] = {corner: dataclasses.asdict(found) for corner, found in figures.items()}
+    return tables
+
+
+def resize(folder=Path("build/resize"), design_path=DESIGN, passes=8):
+    """Solve C2, C3 and Cs again on the filter's extraction: its strip-line with its own leads, the drawn midpoint
+    branch and the wiring's capacitance, passing each result through the extracted netlist in ngspice."""
+    folder = Path(folder).resolve()
+    design = read_design(design_path)
+    strip, wiring = extracted_filter()
+    midpoint = midpoint_line(design_path)
+    loaded = loaded_for(strip, folder, midpoint["model"])
+    loaded.wiring = wiring
+    start = {element: design["capacitors"][name]["capacitance_ff"] * 1e-15
+             for _, _, _, name, element in CAPACITORS if name in ("C2_in", "C3_a", "Cs")}
+    print(f"size: solving again on {EXTRACTED}, from C2 {start['C2'] * 1e15:.1f} fF, C3 {start['C3'] * 1e15:.1f} fF, "
+          f"Cs {start['Cs'] * 1e15:.1f} fF", flush=True)
+    values, _ = solve_loaded(loaded, start)
+
+    def netlist_of(values):
+        tables = resized_tables(design, values, strip, midpoint, {}, {})
+        return extract.filter_netlist_text(tables, strip["model"], strip["sizes"], midpoint["model"],
+                                           midpoint["sizes"], wiring)
+
+    values, start, offsets, history, measured = pass_through(loaded, values, start, netlist_of, folder, passes)
+    solve, _ = solve_record(loaded, values, start, offsets, history, measured)
+    solve["on"] = str(EXTRACTED)
+    solve["wiring_ff"] = {f"{a}_{b}": farads * 1e15 for (a, b), farads in sorted(wiring.items())}
+    tables = resized_tables(design, values, strip, midpoint, solve, measured)
+    comments = ["Solved again by make resize on the filter's own extraction: the strip-line with its leads as drawn, the",
+                "midpoint branch as drawn and the wiring's capacitance. Figures are the sparam bench on that netlist with",
+                "these MIMs in plain ngspice at each corner (the last pass)."]
+    Path(design_path).write_text(design_text(tables, comments))
+    print(f"size: wrote {design_path}", flush=True)
     return tables
 
 
@@ -1063,7 +1204,7 @@ def doubled_input_patch(design_path=DESIGN):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the two-zero filter, or recompute the paper's example")
-    parser.add_argument("what", choices=("size", "paper", "sensitivity"))
+    parser.add_argument("what", choices=("size", "resize", "paper", "sensitivity"))
     parser.add_argument("--folder", default="build/size")
     parser.add_argument("--output", default=str(DESIGN))
     parser.add_argument("--workers", type=int, default=3)
@@ -1078,7 +1219,10 @@ def main(argv=None):
                                                            reach_study(design_path=design), best_hold_margin(design)))
         print("sensitivity: wrote doc/sensitivity.md", flush=True)
         return 0
-    size(Path(args.folder), Path(args.output), workers=args.workers)
+    if args.what == "resize":
+        resize(Path(args.folder), Path(args.output))
+    else:
+        size(Path(args.folder), Path(args.output), workers=args.workers)
     FAULT.write_text(doubled_input_patch(Path(args.output)))
     print(f"size: wrote {FAULT}", flush=True)
     return 0

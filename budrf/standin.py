@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)( on the schematic)?: ")
@@ -32,28 +33,62 @@ def pending_keys(text):
     return {line.split()[0] for line in text.splitlines() if line.strip()}
 
 
-def unlisted_misses(verdicts, pending, design):
-    """Rows missed or not measured that the pending list does not hold as DESIGN:spec:ROW.
+def stretch_rows(text):
+    """The names of the rows marked stretch in a limits file, which gate nothing."""
+    rows = tomllib.loads(text).get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) and "name" in row for row in rows):
+        raise ValueError("the limits file's [[spec]] rows have no names")
+    return {row["name"] for row in rows if row.get("stretch") is True}
+
+
+def unlisted_misses(verdicts, pending, design, stretch=()):
+    """Rows missed or not measured that the pending list does not hold as DESIGN:spec:ROW, stretch rows aside.
 
     A key with * is taken as written and never expanded, so a row that the list names only by a pattern (for
     signoff's sake) still fails here when it is missed.
     """
     return sorted(name for name, verdict in verdicts.items()
-                  if verdict != "met" and f"{design}:spec:{name}" not in pending)
+                  if verdict != "met" and name not in stretch and f"{design}:spec:{name}" not in pending)
+
+
+def uncaught(verdicts, rows):
+    """Rows of a planted fault's run that the fault should make miss but that are met, or not measured at all."""
+    absent = [name for name in rows if name not in verdicts]
+    if absent:
+        raise ValueError(f"the fault's run judges no {', '.join(absent)}")
+    return sorted(name for name in rows if verdicts[name] != "missed")
 
 
 def main(argv):
-    """Usage: standin.py DESIGN PENDING SIM_OUTPUT..."""
+    """Usage: standin.py DESIGN PENDING [--limits LIMITS | --caught ROW,...] SIM_OUTPUT..."""
+    stretch, caught = set(), None
+    if len(argv) > 3 and argv[2] == "--limits":
+        stretch = stretch_rows(Path(argv[3]).read_text())
+        argv = argv[:2] + argv[4:]
+    elif len(argv) > 3 and argv[2] == "--caught":
+        caught = [name for name in argv[3].split(",") if name]
+        argv = argv[:2] + argv[4:]
     if len(argv) < 3:
-        print("usage: standin.py DESIGN PENDING SIM_OUTPUT...", file=sys.stderr)
+        print("usage: standin.py DESIGN PENDING [--limits LIMITS | --caught ROW,...] SIM_OUTPUT...", file=sys.stderr)
         return 2
+    if caught is not None:
+        failed = False
+        for path in argv[2:]:
+            verdicts = row_verdicts(Path(path).read_text())
+            for name, verdict in sorted(verdicts.items()):
+                print(f"standin: {path}: {name} {verdict}{' (the fault must make it miss)' if name in caught else ''}")
+            missed = uncaught(verdicts, caught)
+            if missed:
+                print(f"standin: {path}: the planted fault is not caught by {', '.join(missed)}")
+                failed = True
+        return 1 if failed else 0
     design, pending = argv[0], pending_keys(Path(argv[1]).read_text())
     failed = False
     for path in argv[2:]:
         verdicts = row_verdicts(Path(path).read_text())
         for name, verdict in sorted(verdicts.items()):
-            print(f"standin: {path}: {name} {verdict}")
-        misses = unlisted_misses(verdicts, pending, design)
+            print(f"standin: {path}: {name} {verdict}{' (stretch, gates nothing)' if name in stretch else ''}")
+        misses = unlisted_misses(verdicts, pending, design, stretch)
         if misses:
             print(f"standin: {path}: missed and not pending: {', '.join(misses)}")
             failed = True

@@ -20,8 +20,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 2
      - The paper's outline (96 um by 296 um, 28,416 um2) is over the 28,400 um2 limit, and every drawn layer counts.
      - blocking
-     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` passes through it (21,512 um2). The filter's budget and its ``core_area`` row come with the filter.
-     - ``tests/test_geometry.py::test_area_just_over_the_limit_is_refused`` (28,401 um2). The ``core_area`` row is open until the filter is drawn.
+     - ``check_outline`` in ``budrf.primitives`` refuses a bounding box over the limit, and ``folded_line`` (21,512 um2) and the filter (18,083 um2, every drawn layer counted) pass through it. The filter places its five MIMs above, below and inside the strip's outline, Cs in the strip's lower opening.
+     - ``tests/test_geometry.py::test_area_just_over_the_limit_is_refused`` (28,401 um2); ``tests/test_filter.py::test_filter_over_the_area_is_refused`` (the filter with a 60 um C2, drawn with the kit's PCells) and ``test_committed_filter_fits``; the ``core_area`` row in ``signoff run signoff/filter.toml`` (met, 18,083 um2).
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
      - serious
@@ -65,8 +65,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 11
      - signoff counts only top-level capacitors of an own extraction against half of Magic's, so pex reports 0 fF against Magic's 80.41 fF and fails. It then runs no bench on the cell, so every row of ``folded_line`` goes unmeasured.
      - blocking
-     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (158.4 fF, 1.97 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values.
-     - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``.
+     - The capacitance stays inside the instance. The pex item and the cell's rows stand in ``signoff/pending`` with reasons that start with 'tool:'. ``make extract`` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell (158.4 fF, 1.97 times), and ``make standin`` runs the cell's benches on the schematic, whose model defaults ``make extract`` checks equal to the extracted values. The filter meets the same wall: signoff counts 23.35 fF of top-level wiring against Magic's 77.69 fF. ``make extract`` counts 131.8 fF in the filter's extraction, 1.89 times Magic's 69.69 fF on the whole filter, and fails under half.
+     - ``tests/test_extract.py`` (the count with a case just under half, the defaults against the instance in both orders), ``tests/test_standin.py``; the filter's count in ``make extract`` (in ``.ci/run``) and ``filter:pex:filter`` in ``signoff/pending``.
    * - 12
      - A ``metal_scale=1`` default on the ``.subckt`` line shadows a corner's global value, so a metal corner runs at typical metal.
      - serious
@@ -75,8 +75,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 13
      - signoff refuses top-level L and K in an own extraction, so the leads, straps and GND returns can't reach the simulated netlist outside a device.
      - serious
-     - The P1 and P2 leads with their TopVia2 arrays, the 4 um lead from the centre bar to LC and the 10 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. The midpoint line's ``inductor2`` with its return, the bound on each drawn GND return and the cascade come with the filter.
-     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.0036 ohm). The returns are open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+     - The P1 and P2 leads with their TopVia2 arrays, the 4 um lead from the centre bar to LC and the 10 um MID lead are inside the ``inductor3`` model, each with R, a ladder's inductance and mutual terms to the strip. In the filter the strip's own leads to A, B and M take their place. The midpoint line's ``inductor2`` carries the whole branch in series: Cs's Metal5 return to its GND pin (52.5 um), the strap into Cs and the line, with their mutual terms, 67.85 pH at 20 GHz against 14.2 pH for the line alone. Each C3 has 14.49 pH of strap and return in series, kept out of the netlist because signoff refuses top-level inductors; with them in the solve's nodal analysis every row still holds (return loss 10.027 dB at least, against 10.198 dB without).
+     - ``tests/test_model_losses.py`` (the leads join the chain at both ends, via counts by hand), the ``terminal_resistance`` row in ``make standin`` (5.0036 ohm). ``tests/test_filter.py``: ``test_return_adds_its_hand_value`` (a 40 um by 5 um return adds Grover's 25.7 pH and twice its 4.1 pH mutual term to the branch, within 3%), ``test_drawn_branch_against_the_partial_sum`` and ``test_c3_return_against_grover`` (14.49 against 14.46 pH); ``python -m budrf.returns`` for the rows with and without the C3 returns (``doc/filter.md``).
    * - 14
      - The reading closes on Table I but not on Tables II and III, the drawn strip is not mirror-symmetric though Section II calls it symmetrically folded, and the captions of Fig. 5 reverse Wf and Wg.
      - serious
@@ -95,8 +95,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 17
      - signoff 1.6c refuses every honest form of an own extraction whose capacitance sits along an ``inductor3``, so pex and every row of the extracted cell fail.
      - serious
-     - The 'tool:' rows stay in ``signoff/pending``, quoting what signoff reports (0 fF of wiring against Magic's 80.41 fF). The model is never moved to the terminals. For ``folded_line`` the stand-in runs the cell's benches through ``signoff sim --schematic`` on the schematic, whose model defaults ``make extract`` checks equal to the extracted instance, at every corner. The filter's stand-in on its extracted netlist comes with the filter.
-     - ``make standin`` in ``.ci/run``, which fails when a row that is not pending is missed; ``tests/test_standin.py``. The filter's part is open with the filter.
+     - The 'tool:' rows stay in ``signoff/pending``, quoting what signoff reports (0 fF of wiring against Magic's 80.41 fF on ``folded_line``, 23.35 fF against 77.69 fF on the filter). The model is never moved to the terminals. For ``folded_line`` the stand-in runs the cell's benches through ``signoff sim --schematic`` on the schematic, whose model defaults ``make extract`` checks equal to the extracted instance, at every corner. For the filter it runs the ``sparam`` bench through ``signoff sim`` on the extracted netlist itself, swapped in for the schematic by ``-D netlist=build/extract/filter.spice``, at all nine corners and 40 mismatch samples, and every binding row is met. The filter's rows stand as one pattern row, ``filter:spec:*``, so that the stand-in, which reads keys as written, still fails when one is missed. The input C2 doubled runs the same way on the extracted netlist with the patched MIMs, and the return loss must miss.
+     - ``make standin`` and ``make standin-faults`` in ``.ci/run``, which fail when a binding row is missed or the return loss with the doubled C2 is not; ``tests/test_standin.py``.
    * - 18
      - A full-wave solve of the bare Table I strip finds no dip deeper than 3 dB from 20 to 150 GHz in the mirrored or the nested reading, so the model's dips are deeper than the full-wave solve's, and neither drawn reading is the paper's resonator.
      - serious
@@ -232,9 +232,9 @@ A second review of the plan and the specification raised three cases by reading,
      - Test or run that covers it
    * - 1
      - The GND returns of Cs and C3 and the capacitor straps carry no inductance, so the even mode of the filter sees less inductance in simulation than in silicon, and its resonance sits about 10% high.
-     - not built yet
-     - The rule goes with the filter: each drawn GND return and strap gets its inductance and mutual terms in the simulated netlist, and the GND port's position is stated.
-     - Open, ``budrf:study:return_inductance`` in ``signoff/pending``.
+     - fixed
+     - The case held, and more strongly than it said. The drawn branch from M through Cs to its GND pin is 67.85 pH against the 14.2 pH the design before the layout took, and on that design's extracted netlist the peak fell to 25.08 GHz and the return loss to 8.36 dB at typical. The midpoint line's ``inductor2`` now carries the whole branch with its mutual terms, the filter takes GND at one pin on each side (C3 at A to the top pin, C3 at B and Cs to the bottom one, which the shield joins), the C3 returns are bounded by hand and run with and without in the nodal analysis, and ``make resize`` solved C2, C3 and Cs again on the extraction. Every binding row holds on the extracted netlist.
+     - ``tests/test_filter.py::test_return_adds_its_hand_value`` and ``test_c3_return_against_grover``; ``make standin`` on the extracted netlist; ``doc/filter.md`` for the passes and the returns.
    * - 2
      - The Table I notch served both to choose the reading of Fig. 2 and to check the model, so a model error could be hidden by a change of reading.
      - fixed

@@ -1,7 +1,8 @@
 * Models of the strip-lines, written by budrf.extract --library; do not edit
 * inductor3: the folded strip-line of the folded_line cell, in pieces of R, L and two skin sections,
 * with the coupling of every parallel pair, the capacitance between neighbouring pieces and to ground.
-* inductor2: a straight TopMetal2 line, 40 um by 4 um by default, one piece of R, L and two skin sections.
+* inductor2: the filter's midpoint branch, the midpoint line with the strap into Cs and Cs's return to its
+* GND pin, in pieces of R, L and two skin sections in series, with their coupling.
 * Set metal_scale here and never on a subcircuit line, where it would shadow a corner's global value.
 * Every capacitor scales with the kit's cap_cpara, which each section of cornerCAP.lib sets (1, 0.9 or 1.1),
 * as the kit's cparasitic does; a deck without that library sets .param cap_cpara=1 itself.
@@ -63,8 +64,8 @@
 + r_s07=0.352
 + rs1_s07=0.404008
 + ls1_s07=1.8188e-12
-+ rs2_s07=2.86723
-+ ls2_s07=1.40101e-12
++ rs2_s07=2.86724
++ ls2_s07=1.40102e-12
 + l_s08=7.78684e-12
 + r_s08=0.0935
 + rs1_s08=0.0739958
@@ -81,8 +82,8 @@
 + r_s10=0.352
 + rs1_s10=0.404008
 + ls1_s10=1.8188e-12
-+ rs2_s10=2.86715
-+ ls2_s10=1.401e-12
++ rs2_s10=2.86725
++ ls2_s10=1.40102e-12
 + l_s11=4.57095e-11
 + r_s11=0.352
 + rs1_s11=0.307137
@@ -225,7 +226,7 @@
 + k_s06_mid=0.0519511
 + k_s06_p2=0.0230148
 + k_s06_s07=0.192054
-+ k_s06_s10=0.0705075
++ k_s06_s10=0.0705076
 + k_s06_s11=0.0467745
 + k_s06_s13=-0.0864673
 + k_s06_s14=-0.588671
@@ -810,17 +811,49 @@ Cgmid_2 lc sub {cg_mid/2*cap_cpara}
 Rgmid_2_loss lc sub r={1/(2*pi*tan_delta*cg_mid/2*cap_cpara*hertz+1e-12)}
 .ends inductor3
 
-.subckt inductor2 la lb sub w=4u s=2u d=40u nr_r=1
-+ l_s00=2.21444e-11
-+ r_s00=0.11
-+ rs1_s00=0.114866
-+ ls1_s00=1.12335e-12
-+ rs2_s00=0.269256
-+ ls2_s00=5.59803e-13
+.subckt inductor2 la lb sub w=2u s=2u d=68u nr_r=1
++ l_s00=3.10161e-11
++ r_s00=0.577885
++ rs1_s00=0.110688
++ ls1_s00=7.31841e-13
++ rs2_s00=0.263259
++ ls2_s00=4.48573e-13
++ l_s01=3.27888e-12
++ r_s01=0.032145
++ rs1_s01=0.0122792
++ ls1_s01=1.51331e-13
++ rs2_s01=0.0631241
++ ls2_s01=1.56977e-13
++ rv_s01=0.122222
++ l_s02=1.5591e-11
++ r_s02=0.0605
++ rs1_s02=0.0625457
++ ls1_s02=8.19324e-13
++ rs2_s02=0.162978
++ ls2_s02=4.25572e-13
++ k_s00_s01=0.254923
++ k_s00_s02=0.166386
++ k_s01_s02=0.270976
 Rs00 la s00_0 {r_s00*metal_scale}
 Ls00 s00_0 s00_1 {l_s00}
 Rs00_skin1 s00_1 s00_2 {rs1_s00*metal_scale}
 Ls00_skin1 s00_1 s00_2 {ls1_s00}
-Rs00_skin2 s00_2 lb {rs2_s00*metal_scale}
-Ls00_skin2 s00_2 lb {ls2_s00}
+Rs00_skin2 s00_2 n1 {rs2_s00*metal_scale}
+Ls00_skin2 s00_2 n1 {ls2_s00}
+Rvs01 n1 s01_v {rv_s01}
+Rs01 s01_v s01_0 {r_s01*metal_scale}
+Ls01 s01_0 s01_1 {l_s01}
+Rs01_skin1 s01_1 s01_2 {rs1_s01*metal_scale}
+Ls01_skin1 s01_1 s01_2 {ls1_s01}
+Rs01_skin2 s01_2 n2 {rs2_s01*metal_scale}
+Ls01_skin2 s01_2 n2 {ls2_s01}
+Rs02 n2 s02_0 {r_s02*metal_scale}
+Ls02 s02_0 s02_1 {l_s02}
+Rs02_skin1 s02_1 s02_2 {rs1_s02*metal_scale}
+Ls02_skin1 s02_1 s02_2 {ls1_s02}
+Rs02_skin2 s02_2 lb {rs2_s02*metal_scale}
+Ls02_skin2 s02_2 lb {ls2_s02}
+Ks00_s01 Ls00 Ls01 {k_s00_s01}
+Ks00_s02 Ls00 Ls02 {k_s00_s02}
+Ks01_s02 Ls01 Ls02 {k_s01_s02}
 .ends inductor2

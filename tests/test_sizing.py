@@ -224,6 +224,7 @@ def test_solve_reruns_to_the_committed_values(tmp_path):
     strip = {"sizes": committed["strip"]["sizes"], "model": committed["strip"]["model"]}
     loaded = sizing.loaded_for(strip, tmp_path, committed["midpoint"]["model"])
     solve = committed["solve"]
+    loaded.wiring = {tuple(pair.split("_")): value * 1e-15 for pair, value in solve.get("wiring_ff", {}).items()}
     start = {name.removesuffix("_ff"): value * 1e-15 for name, value in solve["start"].items()}
     offsets = solve.get("offsets", {})
     values, margin = sizing.solve_loaded(loaded, start, offsets)
@@ -333,3 +334,102 @@ def test_hold_margin_leaves_the_aims_out():
     found = {"typical": sparams.Figures(**(FIGURES | {"insertion_loss_db": 3.3, "return_loss_db": 10.4}))}
     assert sizing.worst_margin(found)[0] == pytest.approx(-0.1)
     assert sizing.hold_margin(found) == pytest.approx(0.2)
+
+
+# Wiring and returns in the nodal analysis
+def uncoupled_strip(frequencies):
+    """A three-port of two 150 pH halves from A to M and M to B, with 10 fF at each node."""
+    w = 2 * np.pi * frequencies
+    half = 1 / (1.0 + 1j * w * 150e-12)
+    strip = np.zeros((len(frequencies), 3, 3), complex)
+    strip[:, 0, 0] = strip[:, 1, 1] = half + 1j * w * 10e-15
+    strip[:, 2, 2] = 2 * half + 1j * w * 10e-15
+    strip[:, 0, 2] = strip[:, 2, 0] = strip[:, 1, 2] = strip[:, 2, 1] = -half
+    return strip
+
+
+MIDPOINT = {"r_s00": 0.2, "l_s00": 40e-12, "rs1_s00": 1e9, "ls1_s00": 0.0, "rs2_s00": 1e9, "ls2_s00": 0.0}
+
+
+@pytest.mark.parametrize("pair", [("S", "GND"), ("GND", "S")])
+def test_wiring_at_s_sits_beside_cs(pair):
+    frequencies = sparams.grid()
+    line = sizing.line_impedance(MIDPOINT, frequencies)
+    strip = uncoupled_strip(frequencies)
+    wired = sizing.loaded_network(frequencies, strip, line, 80e-15, 40e-15, 200e-15, wiring={pair: 7e-15})
+    larger = sizing.loaded_network(frequencies, strip, line, 80e-15, 40e-15, 207e-15)
+    magnitude, phase = sparams.compare(wired, larger)
+    print(f"S to GND against a larger Cs: {magnitude:.2e} dB, {phase:.2e} degrees")
+    assert magnitude < 1e-9 and phase < 1e-7
+
+
+@pytest.mark.parametrize("pairs", [(("A", "GND"), ("B", "GND")), (("GND", "A"), ("GND", "B"))])
+def test_wiring_at_a_and_b_acts_as_more_c3(pairs):
+    frequencies = sparams.grid()
+    line = sizing.line_impedance(MIDPOINT, frequencies)
+    strip = uncoupled_strip(frequencies)
+    wired = sizing.loaded_network(frequencies, strip, line, 80e-15, 40e-15, 200e-15, wiring={pair: 5e-15 for pair in pairs})
+    larger = sizing.loaded_network(frequencies, strip, line, 80e-15, 45e-15, 200e-15)
+    unwired = sizing.loaded_network(frequencies, strip, line, 80e-15, 40e-15, 200e-15)
+    magnitude, phase = sparams.compare(wired, larger)
+    moved, _ = sparams.compare(wired, unwired)
+    print(f"A and B to GND against a larger C3: {magnitude:.2e} dB, {phase:.2e} degrees; {moved:.3f} dB from none")
+    # Only the MIM's 55 mohm, which the wiring lacks, keeps them apart
+    assert magnitude < 0.01 and phase < 0.05
+    assert moved > 0.1
+
+
+@pytest.mark.parametrize("pair", [("S", "A"), ("X", "GND"), ("A", "A")])
+def test_wiring_off_the_analysis_nodes_is_refused(pair):
+    frequencies = sparams.grid()[:3]
+    with pytest.raises(ValueError):
+        sizing.loaded_network(frequencies, uncoupled_strip(frequencies), sizing.line_impedance(MIDPOINT, frequencies),
+                              80e-15, 40e-15, 200e-15, wiring={pair: 1e-15})
+
+
+def test_line_impedance_adds_each_mutual_term():
+    values = {"r_s00": 0.1, "l_s00": 30e-12, "rs1_s00": 1e9, "ls1_s00": 2e-12, "rs2_s00": 1e9, "ls2_s00": 1e-12,
+              "r_s01": 0.2, "l_s01": 20e-12, "rs1_s01": 1e9, "ls1_s01": 1e-12, "rs2_s01": 1e9, "ls2_s01": 0.0,
+              "rv_s01": 0.05, "k_s00_s01": 0.25}
+    impedance = sizing.line_impedance(values, np.array([1e9]))[0]
+    hand = 30e-12 + 3e-12 + 20e-12 + 1e-12 + 2 * 0.25 * (30e-12 * 20e-12) ** 0.5
+    print(f"two pieces: {impedance.imag / (2 * np.pi * 1e9) * 1e12:.4f} pH against {hand * 1e12:.4f} pH, "
+          f"{impedance.real:.4f} ohm against 0.35 ohm")
+    assert impedance.imag / (2 * np.pi * 1e9) == pytest.approx(hand, rel=1e-6)
+    assert impedance.real == pytest.approx(0.35, rel=1e-6)
+    with pytest.raises(ValueError):
+        sizing.line_impedance({"r_s00": 0.1}, np.array([1e9]))
+
+
+# The filter's extraction read back
+def test_extracted_filter_reads_back(tmp_path):
+    committed = design()
+    wiring = {("A", "GND"): 2.5e-15, ("IN", "GND"): 4.25e-15}
+    text = extract.filter_netlist_text(committed, committed["strip"]["model"], committed["strip"]["sizes"],
+                                       committed["midpoint"]["model"], committed["midpoint"]["sizes"], wiring)
+    path = tmp_path / "filter.spice"
+    path.write_text(text)
+    strip, found = sizing.extracted_filter(path)
+    assert strip["sizes"] == pytest.approx(committed["strip"]["sizes"])
+    assert strip["model"] == pytest.approx(committed["strip"]["model"], rel=1e-5)
+    assert found == pytest.approx(wiring, rel=1e-5)
+
+
+@pytest.mark.parametrize("change", [("Cw0 A GND 2.5e-15", "Cw0 A GND"), ("Cw0 A GND 2.5e-15", "Cw0 A GND 2.5q"),
+                                    ("Cw0 A GND 2.5e-15\n", ""), (" d=472u", " d=four")])
+def test_garbled_extracted_filter_is_refused(tmp_path, change):
+    committed = design()
+    text = extract.filter_netlist_text(committed, committed["strip"]["model"], committed["strip"]["sizes"],
+                                       committed["midpoint"]["model"], committed["midpoint"]["sizes"],
+                                       {("A", "GND"): 2.5e-15})
+    old, new = change
+    assert old in text
+    path = tmp_path / "filter.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ValueError):
+        sizing.extracted_filter(path)
+
+
+def test_missing_extracted_filter_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        sizing.extracted_filter(tmp_path / "none.spice")

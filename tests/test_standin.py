@@ -65,3 +65,68 @@ def test_pattern_row_does_not_excuse_a_miss():
     found = verdicts("sim_strip_missed.txt")
     listed = PENDING + "primitives:spec:strip_resistance*   tool: signoff can't run it\n"
     assert standin.unlisted_misses(found, standin.pending_keys(listed), "primitives") == ["strip_resistance_metal_high"]
+
+
+# Stretch rows, from the limits file
+LIMITS = """
+[[spec]]
+name = "rejection_56ghz"
+min = 20
+
+[[spec]]
+name = "rejection_42ghz"
+min = 20
+stretch = true
+"""
+
+
+def test_stretch_row_missed_gates_nothing():
+    found = verdicts("sim_filter_stretch_missed.txt")
+    stretch = standin.stretch_rows(LIMITS)
+    print(f"standin: {found}, stretch {stretch}")
+    assert stretch == {"rejection_42ghz"}
+    assert standin.unlisted_misses(found, standin.pending_keys(PENDING), "filter", stretch) == []
+    assert standin.unlisted_misses(found, standin.pending_keys(PENDING), "filter") == ["rejection_42ghz"]
+
+
+def test_binding_row_missed_still_fails_beside_a_stretch_row():
+    found = verdicts("sim_filter_stretch_missed.txt") | {"rejection_56ghz": "missed"}
+    stretch = standin.stretch_rows(LIMITS)
+    assert standin.unlisted_misses(found, standin.pending_keys(PENDING), "filter", stretch) == ["rejection_56ghz"]
+
+
+@pytest.mark.parametrize("text", ["[[spec]]\nmin = 20\n", "spec = 3\n", "[[spec]\nname = 'x'\n"])
+def test_garbled_limits_fail(text):
+    with pytest.raises(ValueError):
+        standin.stretch_rows(text)
+
+
+def test_main_reads_the_limits(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    limits = tmp_path / "filter.limits.toml"
+    limits.write_text(LIMITS)
+    case = str(CASES / "sim_filter_stretch_missed.txt")
+    assert standin.main(["filter", str(pending), "--limits", str(limits), case]) == 0
+    assert standin.main(["filter", str(pending), case]) == 1
+
+
+# Planted faults run on the extracted netlist
+@pytest.mark.parametrize("verdict, expected", [("missed", []), ("met", ["return_loss"]), ("not measured", ["return_loss"])])
+def test_fault_is_caught_only_by_a_miss(verdict, expected):
+    found = {"return_loss": verdict, "peak_frequency": "met"}
+    assert standin.uncaught(found, ["return_loss"]) == expected
+
+
+def test_fault_row_absent_from_the_run_fails():
+    with pytest.raises(ValueError, match="judges no return_loss"):
+        standin.uncaught({"peak_frequency": "missed"}, ["return_loss"])
+
+
+def test_main_with_caught_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(PENDING)
+    case = str(CASES / "sim_filter_stretch_missed.txt")
+    assert standin.main(["filter", str(pending), "--caught", "rejection_42ghz", case]) == 0
+    assert standin.main(["filter", str(pending), "--caught", "rejection_42ghz,return_loss", case]) == 1
+    assert standin.main(["filter", str(pending), "--caught", "return_loss,rejection_42ghz", case]) == 1

@@ -2,7 +2,7 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter's sizing and schematic, signed off on the schematic. The filter's layout and the driver are listed in `signoff/pending`.
+This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The driver is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -19,6 +19,8 @@ The filter's schematic is written by an Hdl21 generator (`budrf.generators.filte
 
 You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
 
+`make gds` gives each KLayout run its own `TMPDIR`, because the kit's PCell library writes its preprocessed modules under one fixed name there, and signoff's fault builds, which run at once, read each other's half-written files.
+
 ## Sign-off
 
 `signoff run signoff/primitives.toml` runs the kit's DRC and LVS, extracts the cells, runs the benches on the extracted netlists and holds each figure against its row. It runs at the locked typical, worst_hot and best_cold corners, and at two corners of the project's own (metal_low and metal_high) that set `metal_scale` for the ends of the TopMetal2 sheet resistance, which the kit's cornerRES leaves alone. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
@@ -28,7 +30,12 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 - `make extract` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell, and fails under half.
 - `make standin` runs the cell's benches on its schematic with `signoff sim --schematic`. The schematic's `inductor3` takes the defaults of `models/inductors.spice`, which `make extract` checks equal to the extracted instance value by value, so the run simulates the extracted model. `budrf.standin` fails the job when a row that is not pending is missed there.
 
-The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the specification to the schematic until the layout lands, at the five locked corners and at four corners of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. It ends in SIGNOFF OPEN, because each row also waits for the layout.
+The filter's sign-off, `signoff run signoff/filter.toml`, runs the kit's DRC and LVS on `build/gds/filter.gds` (both pass), measures its area (18,083 um2) and runs the two layout faults: Cs shorted by a Metal5 to TopMetal1 bridge fails LVS, and one strip gap drawn at 1.9 um fails DRC. Its corners are the five locked ones and four of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. The filter meets the same wall as `folded_line`: signoff's pex counts only the 23.35 fF of top-level capacitors of `build/extract/filter.spice` against Magic's 77.69 fF, so it runs no bench on the filter and every row stands in `signoff/pending` with a reason that starts with 'tool:'. The run ends in SIGNOFF OPEN.
+
+Two more stand-ins cover the filter in `make standin`:
+
+- `signoff sim signoff/filter.toml sparam --schematic -D netlist=build/extract/filter.spice --samples 40` runs signoff's own simulation of the bench on the extracted netlist in place of the schematic, at all nine corners and the 40 samples, and `budrf.standin` fails the job when a binding row is missed. Stretch rows are read from `signoff/filter.limits.toml` and gate nothing.
+- `make standin-faults` writes the extracted netlist again with the MIMs of the design file patched by `tests/faults/input_c2_doubled.patch`, runs the bench on it, and fails the job unless the return loss misses.
 
 ## Cells
 
@@ -38,7 +45,7 @@ The filter's sign-off, `signoff run signoff/filter.toml`, holds every row of the
 | `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2 in the half-turn reading, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
 | `npn_pair` | C1, C2, B1, B2, E (Metal2), GND (Metal1) | two npn13G2 PCells mirrored about the axis, a dummy beyond each, one guard ring |
 | `bias_resistor` | PLUS, MINUS (Metal2), GND (Metal1) | 2 kohm of rppd, four 500 ohm PCell segments in series, in a guard ring |
-| `filter` | IN, OUT, GND | schematic only: the strip-line (`inductor3`), the midpoint line (`inductor2`) and five `cap_cmim`, sized by `make size` into `designs/filter.toml` |
+| `filter` | IN, OUT, GND (TopMetal2; GND is a pin at each end) | the two-zero filter drawn whole from `designs/filter.toml`: the strip-line (`inductor3`), the midpoint line (`inductor2`), five `cap_cmim`, the shield and the ground; `doc/filter.md` |
 
 `doc/driver_primitives.md` describes the guard ring, the pair and the resistor, their benches and their figures.
 
@@ -71,18 +78,17 @@ DRC and LVS pass on every cell, and extraction on every cell but `folded_line`. 
 
 ### Filter
 
-From `signoff run signoff/filter.toml` on the schematic of this checkout. `doc/sizing.md` gives the sizing, the element values and the input C2 fault. `make size` reruns the sizing and rewrites `designs/filter.toml` and the fault's patch, and `make sensitivity` writes `doc/sensitivity.md`, the filter with every inductance scaled and at the crossings of the cap and metal corners; both take minutes and are not part of CI.
+From `make standin` on the extracted netlist of this checkout (`build/extract/filter.spice`), at the nine corners and 40 cap_cmim samples; the area from `signoff run signoff/filter.toml`. `doc/filter.md` gives the layout, the extraction, the ground returns and the sizing passes, and `doc/sizing.md` the sizing. `make size` reruns the sizing on the test cell's strip and then `make resize` on the filter's own extraction, and rewrites `designs/filter.toml` and the C2 fault's patch. `make sensitivity` writes `doc/sensitivity.md`. These take minutes and are not part of CI.
 
-| Row | Limit | Typical | Worst corner | Status |
-| --- | --- | --- | --- | --- |
-| `peak_frequency` | 26 to 31 GHz | 27.61 GHz | 26.50 GHz (cap_wcs_metal_low) | met on the schematic |
-| `insertion_loss` | at most 3.5 dB | 2.365 dB | 2.753 dB (cap_wcs_metal_high) | met on the schematic |
-| `return_loss` | at least 10 dB | 12.523 dB | 11.641 dB (cap_wcs_metal_high) | met on the schematic |
-| `rejection_14ghz` | at least 20 dB | 21.959 dB | 21.716 dB (cap_wcs_metal_high) | met on the schematic |
-| `rejection_56ghz` | at least 20 dB | 24.008 dB | 20.498 dB (cap_bcs_metal_low) | met on the schematic |
-| `rejection_42ghz` (stretch) | at least 20 dB | 8.760 dB | 6.350 dB (cap_bcs_metal_low) | missed |
-| `core_area` | at most 28,400 um2 | | | no layout yet |
-| mismatch rows, 40 cap_cmim samples | as above | every sample inside its row | | met on the schematic |
+| Row | Limit | Typical | Worst corner | 40 mismatch samples | Status |
+| --- | --- | --- | --- | --- | --- |
+| `peak_frequency` | 26 to 31 GHz | 27.88 GHz | 26.61 GHz (cap_wcs_metal_low) | 27.87 to 27.90 GHz | met, stand-in |
+| `insertion_loss` | at most 3.5 dB | 2.674 dB | 3.081 dB (cap_bcs_metal_high) | 2.670 to 2.678 dB | met, stand-in |
+| `return_loss` | at least 10 dB | 10.391 dB | 10.197 dB (cap_bcs_metal_low) | 10.345 to 10.445 dB | met, stand-in |
+| `rejection_14ghz` | at least 20 dB | 20.658 dB | 20.216 dB (cap_wcs_metal_high) | 20.626 to 20.689 dB | met, stand-in |
+| `rejection_56ghz` | at least 20 dB | 24.286 dB | 20.222 dB (cap_bcs_metal_low) | 24.262 to 24.300 dB | met, stand-in |
+| `rejection_42ghz` (stretch) | at least 20 dB | 8.382 dB | 5.945 dB (cap_bcs_metal_low) | | missed |
+| `core_area` | at most 28,400 um2 | 18,083 um2 | | | met |
 
 ## Own rule script
 
@@ -105,7 +111,9 @@ Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, and
 
 The wiring outside the strip is in the model too. The P1 and P2 leads (TopMetal1, with 12 TopVia2 cuts under each pad), the 4 um TopMetal2 lead from the centre bar to LC, and the 10 um TopMetal2 lead from LC to the MID pin each carry their resistance, a ladder's inductance and their mutual terms to the strip's pieces, with the lead's ground capacitance along it. Via resistance does not scale with `metal_scale`.
 
-The subcircuits `inductor3` (the folded strip-line) and `inductor2` (a straight line, for the midpoint line) are written to `models/inductors.spice`, with the extracted values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 519.5 pH at 1 GHz against a partial-inductance sum of 530.4 pH, and 469.2 pH and 10.702 ohm at 28 GHz against 472.4 pH and 10.573 ohm from a filament solve of the whole strip with its leads, 0.183 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1686.0 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
+The filter's extraction (`make extract`, into `build/extract/filter.spice`) draws the filter's strip with its own leads to A, B and M over the shield and extracts it the same way, gives the midpoint branch its values, and takes Magic's capacitance of the rest of the filter, without resistance, as top-level capacitors. `doc/filter.md` gives the steps and the figures.
+
+The subcircuits `inductor3` (the folded strip-line) and `inductor2` (the filter's midpoint branch: the midpoint line, the strap into Cs and Cs's return to its GND pin, in series with their mutual terms) are written to `models/inductors.spice`, with the `folded_line` cell's and the drawn branch's values as defaults. Their resistors scale with `metal_scale`, which the file sets by `.param` and never on a subcircuit line, where it would shadow a corner's value. The extracted instance is named `XL1`, so plain ngspice reads it as a subcircuit. The loop from the LA pin to the LB pin, leads included, is 519.5 pH at 1 GHz against a partial-inductance sum of 530.4 pH, and 469.2 pH and 10.702 ohm at 28 GHz against 472.4 pH and 10.573 ohm from a filament solve of the whole strip with its leads, 0.183 ohm of which is vias (`tests/test_strip_model.py`). The same test applies `tests/faults/double_self_inductance.patch`, a deliberate bug that adds each piece's self inductance on top of its ladder, to a copy of the library; the loop then reads 1686.0 pH at 1 GHz and fails both comparisons. `tests/test_model_losses.py` checks the oxide loss of a capacitor against tan delta by hand, and that the extracted netlist runs in plain ngspice. `make views` copies the built schematics and models over the committed ones, and signoff's rebuilt check compares them.
 
 ### Passivation over TopMetal2
 
@@ -119,11 +127,11 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 
 | Folder | Holds |
 | --- | --- |
-| `budrf/` | the library |
+| `budrf/` | the library: `primitives/`, `blocks/` (the filter), the models, the extraction, the sizing |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
 | `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | the driver's primitives, the own rule script, geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |
+| `doc/` | the filter's user guide, the driver's primitives, the own rule script, geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |

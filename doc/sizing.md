@@ -9,7 +9,7 @@ The two-zero filter is the second filter of *Compact Millimeter-Wave Bandpass Fi
 | C2 | IN to A, and B to OUT | kit `cap_cmim`, top plate at A and B |
 | C3 | A to GND, and B to GND | kit `cap_cmim`, top plate at A and B |
 | strip-line | A through its midpoint M to B | `inductor3` (la = A, lc = M, lb = B, sub = GND), the half-turn reading on TopMetal2 |
-| midpoint line | M to S | `inductor2`, 30 um by 6 um of TopMetal2 |
+| midpoint branch | S to M | `inductor2` (la = S, lb = M, sub = GND): the 30 um by 6 um midpoint line of TopMetal2, the strap into Cs and Cs's Metal5 return to its GND pin, in series |
 | Cs | S to GND | kit `cap_cmim` |
 
 | Port | Meaning |
@@ -18,7 +18,7 @@ The two-zero filter is the second filter of *Compact Millimeter-Wave Bandpass Fi
 | OUT | output, 50 ohm |
 | GND | ground and substrate |
 
-The strip's model values sit on the `inductor3` instance. They come from the `folded_line` test cell drawn with the filter's dimensions and extracted as `make extract` does, so the test cell's leads (TopMetal1 leads with their TopVia2 arrays at LA and LB, a 10 um TopMetal2 lead at LC) are part of the model until the filter's layout brings its own. Every capacitor of the model follows the kit's parasitic corner, `cap_cpara`, which moves with the MIM's corner.
+The strip's model values sit on the `inductor3` instance. `make size` takes them from the `folded_line` test cell drawn with the filter's dimensions and extracted as `make extract` does, with the test cell's leads. `make resize` then takes them from the filter's own extraction, with the filter's leads to A, B and M, and the design file holds those. The midpoint branch's values sit on the `inductor2` instance, from the branch as the filter draws it. Every capacitor of the model follows the kit's parasitic corner, `cap_cpara`, which moves with the MIM's corner.
 
 ## The strip
 
@@ -26,11 +26,11 @@ The strip is one of the paper's own: Table III, or Table I's resonator with Lc s
 
 | Strip | Notch of the bare strip, MID open | Least margin of the holds at the sign-off corners | Worst margin with aims and inductance tolerance |
 | --- | --- | --- | --- |
-| Table III | 41.05 GHz | -8.46 | -9.14 |
-| Table I, Lc = 222 um | 48.90 GHz | -7.53 | -8.54 |
-| Table I, Lc = 172 um | 61.40 GHz | +0.50 | -1.55 |
+| Table III | 41.05 GHz | -8.87 | -9.35 |
+| Table I, Lc = 222 um | 48.90 GHz | -7.29 | -8.51 |
+| Table I, Lc = 172 um | 61.40 GHz | +0.18 | -2.85 |
 
-Table III resonates at 41.05 GHz in the chosen reading, below the 56 GHz row, and no feed makes up for it. The shortest strip of Section II.C's sweep is taken. Its notch of 61.40 GHz moves to 57.1 GHz in the loaded filter, and the filter's lower zero lies at 19.7 GHz (the local minima of |S21| in the solve's nodal analysis at typical). Equation (17) with the solved Cs and the midpoint line alone would put the lower zero at 79.9 GHz, so the lower zero comes from the interleaved halves together with the midpoint branch, not from Ls and Cs alone.
+Table III resonates at 41.05 GHz in the chosen reading, below the 56 GHz row, and no feed makes up for it. The shortest strip of Section II.C's sweep is taken. Its notch of 61.40 GHz moves to 57.7 GHz in the loaded filter, and the filter's lower zero lies at 20.8 GHz (the local minima of |S21| in the solve's nodal analysis at typical, `make resize`). Equation (17) with the solved Cs and the midpoint branch alone would put the lower zero at 43.4 GHz, so the lower zero comes from the interleaved halves together with the midpoint branch, not from Ls and Cs alone.
 
 ## Equations
 
@@ -42,13 +42,13 @@ The paper's half circuit (equation (1): L2 beside L1 in series with C1) is fitte
 | feed bound at 28.5 GHz, drawn L1, L2, C1 | (4) against (14) | 164.6 fF left for C2 + C3, at least 223.4 fF needed |
 | joint solve at 28.5 GHz, FBW = 5/28.5, g0 = 1, g1 = 2 | (4), (13), (14), (15) with L1 + L2 from (2) | L1 = 140.7 pH, L2 = 90.6 pH, C2 = 47.3 fF, C3 = 263.5 fF |
 | susceptance slope and external Q | (10), (9); (12) | b = 34.72 mS, Qex = 3.47; 8.06 |
-| lower zero at 20 GHz with Ls = 14.2 pH | (17) | Cs = 4459 fF |
+| lower zero at 20 GHz with the branch's Ls = 68.1 pH | (17) | Cs = 930 fF |
 
 The feed bound fails on the drawn strip, so no C2 and C3 that meet (13) and (14) exist for it. The joint solve finds a solution only by moving inductance from L2 to L1, which the drawn strip can't do. Its values are therefore the starting point of the loaded solve and nothing more. Equation (11) is printed by `make paper` and never used, because its last term is in F ohm. Equation (9) is checked against a numerical derivative of the loaded admittance in `tests/test_sizing.py`.
 
 ## Loaded solve
 
-The loaded solve works on the whole filter: the drawn strip's three-port admittance from its model in ngspice at each metal and parasitic corner, the midpoint line's impedance, and each MIM as the kit's `cap_cmim` (1.5 fF/um2 scaled by the corner, 40 aF/um of edge, 55 mohm). It chooses C2, C3 and Cs against these bounds.
+The loaded solve works on the whole filter: the drawn strip's three-port admittance from its model in ngspice at each metal and parasitic corner, the midpoint branch's impedance, each MIM as the kit's `cap_cmim` (1.5 fF/um2 scaled by the corner, 40 aF/um of edge, 55 mohm), and, in `make resize`, the extraction's wiring capacitance between the filter's nets (that at S beside Cs). It chooses C2, C3 and Cs against these bounds.
 
 | Figure | Held at every corner | Aimed at typical |
 | --- | --- | --- |
@@ -60,53 +60,38 @@ The loaded solve works on the whole filter: the drawn strip's three-port admitta
 
 The sign-off corners are the five locked ones and four of the project's own, cap_wcs and cap_bcs at both ends of the TopMetal2 sheet resistance (`metal_scale` = 0.6818 and 1.3182). The solve first keeps 0.5 dB or GHz on every hold at these corners. It then serves the aims and the same holds with all inductance of the strip and the midpoint line 5% low and 5% high, by maximising the worst of them. The MIMs are then snapped to square sides on the kit's 5 nm grid, and the schematic is run through the `sparam` bench in plain ngspice at every corner. Where a figure misses, the next pass moves the solve's figures by what ngspice read past them and solves again, at most 8 passes, and stops early where ngspice already reads what the solve predicts.
 
-The one pass held every row at every sign-off corner with 0.498 to spare, the peak at cap_wcs_metal_low and the 56 GHz rejection at cap_bcs_metal_low being the tightest. The aim of 23.5 dB at 14 GHz is missed at typical (21.96 dB), and the inductance tolerance is not held: with 5% less inductance the return loss falls to 8.43 dB and the 56 GHz rejection to 18.46 dB at the cap_bcs corners, and with 5% more the peak falls to 25.75 GHz at the cap_wcs corners. The strip allows at most 0.68 on the sign-off holds alone (`make sensitivity`), so the tolerance can't be held with them. Both misses are listed in `signoff/pending`. The solve's nodal analysis lies within 1e-5 of ngspice on every figure at every corner.
+On the test cell's strip, with the midpoint branch as the filter draws it, `make size` held every row at every sign-off corner with 0.18 to spare. `make resize` then solved again on the filter's own extraction and gave the MIMs below, which hold every row with 0.21 to spare (the return loss at cap_bcs_metal_low), and a second pass gave the same MIMs. The aim of 23.5 dB at 14 GHz is missed at typical (20.66 dB), and the inductance tolerance is not held (-2.86 with it). Both misses are listed in `signoff/pending`. The solve's nodal analysis lies within 0.01 of ngspice on the extracted netlist on every figure at every corner.
 
 ## Element values
 
-From `designs/filter.toml` (`make size`).
+From `designs/filter.toml` (`make size`, then `make resize`).
 
 | Element | Value | MIM |
 | --- | --- | --- |
-| C2 | 82.21 fF | 7.35 um square |
-| C3 | 42.74 fF | 5.285 um square |
-| Cs | 279.21 fF | 13.59 um square |
+| C2 | 77.83 fF | 7.15 um square |
+| C3 | 39.68 fF | 5.09 um square |
+| Cs | 197.80 fF | 11.43 um square |
 | strip-line | Table I with Lc = 172 um, Lb = 166 um, La = 162 um; w = 2 um, s = 2 um, d = 472 um, nr_r = 1 | |
-| midpoint line | 30 um by 6 um, Ls = 14.2 pH at 20 GHz | |
+| midpoint branch | the 30 um by 6 um line, the strap into Cs and Cs's return, 67.85 pH at 20 GHz; w = 2 um, s = 2 um, d = 68 um, nr_r = 1 | |
 
 ## Results
 
-From `signoff run signoff/filter.toml` on the schematic (SIGNOFF OPEN, because the layout is not built).
-
-| Row | Limit | Typical | Worst corner |
-| --- | --- | --- | --- |
-| peak_frequency | 26 to 31 GHz | 27.61 GHz | 26.50 GHz (cap_wcs_metal_low), 28.90 GHz (cap_bcs_metal_high) |
-| insertion_loss | at most 3.5 dB | 2.365 dB | 2.753 dB (cap_wcs_metal_high) |
-| return_loss | at least 10 dB | 12.523 dB | 11.641 dB (cap_wcs_metal_high) |
-| rejection_14ghz | at least 20 dB | 21.959 dB | 21.716 dB (cap_wcs_metal_high) |
-| rejection_56ghz | at least 20 dB | 24.008 dB | 20.498 dB (cap_bcs_metal_low) |
-| rejection_42ghz (stretch) | at least 20 dB | 8.760 dB | 6.350 dB (cap_bcs_metal_low), missed |
-| mismatch, 40 cap_cmim samples at typical | as above | peak 27.60 to 27.63 GHz, insertion loss 2.362 to 2.368 dB, return loss 12.458 to 12.601 dB, rejection 21.927 to 21.992 dB at 14 GHz and 23.983 to 24.022 dB at 56 GHz | all met |
-
-The same figures come out of the sizing's own ngspice runs (`designs/filter.toml`), to the digits printed.
+The filter's figures on its extracted netlist, at every corner and mismatch sample, are in `doc/filter.md` (from `make standin`). The sizing's own runs in `designs/filter.toml` give the same figures at the nine corners.
 
 ## Inductance tolerance
 
-`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. It also crosses every cap corner with both metal ends, and solves twice more: once for the holds at the sign-off corners alone, which gives the most margin the strip allows there, and once holding the case of 0.78 times the inductance as well. That scale would put the Table I resonator's notch at the measured 46.5 GHz. At it the committed filter misses 23 holds (the peak reaches 33.36 GHz, the return loss falls to 1.61 dB), and a solve that holds it beside the others reaches a worst margin of -8.03 at best, so no C2, C3 and Cs serve both. No temperature was crossed, because the strip models carry no temperature coefficient.
+`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. It also crosses every cap corner with both metal ends, and solves twice more: once for the holds at the sign-off corners alone, which gives the most margin the strip allows there, and once holding the case of 0.78 times the inductance as well. That scale would put the Table I resonator's notch at the measured 46.5 GHz. Its last run was on the design before the filter's layout, and it was not run again on this design. There the filter missed 23 holds at 0.78 times (the peak reached 33.36 GHz, the return loss fell to 1.61 dB), and a solve that held it beside the others reached a worst margin of -8.03 at best, so no C2, C3 and Cs served both. No temperature was crossed, because the strip models carry no temperature coefficient.
 
 ## The input C2 doubled
 
-The design review's fault doubles the input C2 in the design file after the solve. Its effect at typical:
+The design review's fault doubles the input C2 in the design file after the solve. signoff's fault runs can't judge it on this design, because signoff runs no bench on the filter's own extraction, so `make standin-faults` writes the extracted netlist again with the patched design's MIMs and runs the `sparam` bench on it through `signoff sim`.
 
-| Prediction | Peak | Return loss |
+| Run | Peak over the corners | Return loss, least |
 | --- | --- | --- |
-| nodal analysis with the strip's three-port, as solved | 27.61 GHz | 12.52 dB |
-| the same, input C2 doubled | 28.87 GHz | 10.05 dB |
-| scikit-rf cascade of the fitted lumped circuit, as solved | 26.35 GHz | 10.72 dB |
-| the same, input C2 doubled | 27.96 GHz | 13.37 dB |
-| signoff's fault run on the schematic, input C2 doubled | 28.87 GHz (27.53 to 30.55 GHz over the corners) | 10.05 dB (7.89 dB at cap_bcs_metal_low) |
+| stand-in on the extracted netlist, as solved | 26.61 to 29.30 GHz | 10.197 dB (cap_bcs_metal_low) |
+| the same, input C2 doubled | 27.97 to 30.87 GHz | 7.554 dB (cap_bcs_metal_low), 4 of 9 corners under 10 dB |
 
-The peak stays inside 26 to 31 GHz, so the `input_c2_doubled_peak` entry can't catch the fault, and it is listed in `signoff/pending` as a predicted miss. The return loss falls below 10 dB at the cap_bcs corners, and `input_c2_doubled_return_loss` catches it. The cascade's lumped circuit (the paper's halves with an even-mode term at M, fitted to the strip's three-port from 15 to 45 GHz with a largest error of 6%) misses the solved filter by 1.26 GHz and 1.8 dB, and predicts the return loss to rise, so its prediction of the fault has the wrong sense. The strip's halves interleave and couple, which the paper's circuit leaves out.
+The peak stays inside 26 to 31 GHz, so the `input_c2_doubled_peak` entry can't catch the fault, and it is listed in `signoff/pending`. The return loss falls below 10 dB, and the stand-in fails the job if it does not. The 14 GHz and 56 GHz rejections also miss with the fault. On the design before the layout, the scikit-rf cascade of the fitted lumped circuit (the paper's halves with an even-mode term at M, fitted to the strip's three-port from 15 to 45 GHz with a largest error of 6%) missed the solved filter by 1.26 GHz and 1.8 dB and predicted the fault's return loss to rise, the wrong sense. The strip's halves interleave and couple, which the paper's circuit leaves out.
 
 ## The paper's worked example
 
@@ -125,7 +110,8 @@ The peak stays inside 26 to 31 GHz, so the `input_c2_doubled_peak` entry can't c
 
 | Command | What it does |
 | --- | --- |
-| `make size` | draws and extracts the candidate strips, solves, runs the schematic at every corner, writes `designs/filter.toml` and `tests/faults/input_c2_doubled.patch` (about 5 minutes on 3 workers, not run in CI) |
+| `make size` | draws and extracts the candidate strips, solves, runs the schematic at every corner, writes `designs/filter.toml` and `tests/faults/input_c2_doubled.patch`, then runs `make resize` (about 9 minutes on 3 workers, not run in CI) |
+| `make resize` | draws and extracts the filter from the design file, solves C2, C3 and Cs again on the extraction, runs the extracted netlist at every corner, and writes the design file and the fault's patch (about 5 minutes, not run in CI) |
 | `make sensitivity` | writes `doc/sensitivity.md` (a few minutes, not run in CI) |
 | `make paper` | prints the worked example |
 | `make netlists` | writes `build/netlists/filter.spice` with the Hdl21 generator; `make views` copies it to `netlists/` |

@@ -1,0 +1,105 @@
+# Two-zero filter
+
+The `filter` cell is the second filter of *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems* (Section IV), drawn whole by `budrf.blocks.filter` from `designs/filter.toml`. The folded strip-line (Table I's resonator with Lc = 172 um, in the half-turn reading of `doc/geometry.md`) is fed at each end through an L-type pair of MIMs, C2 in series and C3 to ground. The midpoint line hangs Cs from the strip's midpoint M, and Cs returns straight down to a GND pin. The cell measures 18,083 um2 over every drawn layer, against the specification's 28,400 um2.
+
+![The filter](figures/filter.png)
+
+The picture is drawn by `make figures` from `build/gds/filter.gds`. The input side is at the top, and the output side is the input side turned by half a turn about the strip's midpoint, as the strip is.
+
+## Ports
+
+| Port | Layer | Where | Meaning |
+| --- | --- | --- | --- |
+| IN | TopMetal2 | top edge, left | input, 50 ohm, through C2 to A |
+| OUT | TopMetal2 | bottom edge, right | output, 50 ohm, through C2 to B |
+| GND | TopMetal2 | two pins, top edge and bottom edge, on the cell's axis | ground, shield and substrate |
+
+Both GND pins are one net, joined in Metal1 through the shield's end fingers and spine, so a GSG tile can land one ground pad beside each of IN and OUT. The model of the filter has one GND node. Each return in it is counted from its capacitor to the GND pin on its own side: C3 at A to the top pin, C3 at B and Cs to the bottom pin. The pins sit where the returns of C3 and Cs are shortest, because a single pin at one end would put a return of about 190 um behind the other C3.
+
+## Element values
+
+From `designs/filter.toml`, written by `make size` and then `make resize` on this checkout.
+
+| Element | Instance | Drawn as | Value at typical |
+| --- | --- | --- | --- |
+| C2 (IN to A, B to OUT) | XC2_IN, XC2_OUT | `cap_cmim`, 7.15 um square | 77.83 fF |
+| C3 (A and B to GND) | XC3_A, XC3_B | `cap_cmim`, 5.09 um square | 39.68 fF |
+| Cs (S to GND) | XCS | `cap_cmim`, 11.43 um square | 197.80 fF |
+| strip-line (A, M, B) | XL1 | `inductor3`, w = 2 um, s = 2 um, d = 472 um, nr_r = 1 | 61.40 GHz bare notch (test cell) |
+| midpoint branch (S, M) | XL2 | `inductor2`, w = 2 um, s = 2 um, d = 68 um, nr_r = 1 | 67.85 pH at 20 GHz |
+
+The midpoint line is 30 um by 6 um of TopMetal2. Its `inductor2` model carries the whole branch in series, because one current flows in all of it: the Metal5 return from the middle of the lower GND stack up to the middle of Cs's plate (52.5 um, 8 um wide), the TopMetal1 strap from there to the pad under the line's end (10.7 um, with its six TopVia2 cuts), and the line itself. Each piece has its skin ladder and the three carry their mutual terms, which the branch's collinear runs make positive. The branch is 67.85 pH at 20 GHz, against 14.2 pH for the line alone in the design before the layout.
+
+## Layout
+
+The strip's marker has a hole under its midpoint, 16.6 um wide, from LC down past Cs. The midpoint line sits in the hole with a marker of its own, 1 um below the strip's, and Cs sits under it, so the kit's LVS deck finds both inductors and no MIM inside an inductor marker. The kit's deck drops every extent edge of an inductor that a port touches, and every edge that meets one, and it stops with "nil can't be coerced into Integer" on a line that has no space inside its marker. Each port of the midpoint line therefore sits in a 2 um notch of its marker, so that the notch is the space it measures and no port touches the extent. The deck orders an inductor's ports by their lower left corners, so the midpoint line's first port is S, the lower one, and the schematic writes `XL2 S M GND`.
+
+The MIMs of the input side sit above the strip, C2 left of A's lead and C3 right of it, with their top plates strapped to the lead in TopMetal1. C2's bottom plate rises in Metal5 to the IN stack (Metal5 up to TopMetal2). C3's bottom plate is part of a Metal5 bar that runs to the top GND stack (Metal1 up to TopMetal2), whose Metal1 joins the shield's top finger. The shield is the patterned Metal1 of `folded_line`, fingers across the strip's arms on one spine over a substrate tie. The ground has no closed loop round the strip: the two GND stacks meet only through the shield's spine.
+
+The drawing code refuses a bounding box over 28,400 um2 (`check_outline`), and `tests/test_filter.py` draws the filter with the kit's PCells and sees a larger C2 refused.
+
+| Check | Result | Run |
+| --- | --- | --- |
+| DRC, the kit's deck | no error | `signoff run signoff/filter.toml` |
+| LVS, the kit's KLayout deck | matches: 5 `cap_cmim`, `inductor3` w = 2 s = 2 d = 472 nr_r = 1, `inductor` w = 2 s = 2 d = 68 nr_r = 1 | `signoff run signoff/filter.toml` |
+| core area | 18,083 um2 | `signoff run signoff/filter.toml` (`filter.area_um2`) |
+| own rules, LU.b and wide-line spacing | no violation | `make rules` |
+
+## Extraction
+
+Magic can't extract the inductors, so `make extract` writes the filter's netlist itself (`build/extract/filter.spice`) in three steps.
+
+1. The strip-line with its own leads to A, B and M is drawn over the shield and the ground, cut into pieces and extracted exactly as `folded_line` is: Magic's ground capacitance of each piece, the cross-section solve's coupling between facing pieces, and the partial-inductance model. The leads to A and B are the TopMetal1 from each pad to the middle of the MIM straps (5.6 um), and the lead to M is the 1 um of TopMetal2 from LC to the midpoint line.
+2. The midpoint branch gets the values of its three pieces, as above.
+3. Magic extracts the rest of the filter (the layout less the strip and its leads, with the inner nets named A, B and S) without resistance. Its capacitors go on the top level, summed by pair of nets.
+
+| Wiring | Capacitance |
+| --- | --- |
+| A to GND, B to GND | 2.743 fF, 2.752 fF |
+| A to IN, B to OUT | 1.082 fF each |
+| IN to GND, OUT to GND | 4.170 fF, 4.169 fF |
+| S to GND | 7.356 fF |
+
+The extraction holds 131.8 fF in all, 1.89 times Magic's 69.69 fF on the whole filter, because the cross-section solve finds more coupling between the strip's arms than Magic's sidewall rule. The wiring's resistance outside the two models is not extracted.
+
+## Ground returns
+
+The return of Cs is inside the midpoint branch's model. The C3 returns are not, because signoff refuses top-level inductors in an own extraction. Each C3 has 4.55 um of TopMetal1 strap and 22.45 um of Metal5 return in series with it, 14.49 pH of partial inductance in the model against 14.46 pH by Grover's formulas (`tests/test_filter.py::test_c3_return_against_grover`). `python -m budrf.returns` runs every row by the solve's nodal analysis on the extracted strip, branch and wiring, without the C3 returns and with them.
+
+| Corner | Return loss without, with | Peak without, with | 56 GHz rejection without, with |
+| --- | --- | --- | --- |
+| typical | 10.392, 10.286 dB | 27.89, 27.81 GHz | 24.286, 24.833 dB |
+| cap_bcs_metal_low | 10.198, 10.027 dB | 28.77, 28.71 GHz | 20.223, 20.721 dB |
+| cap_wcs_metal_low | 10.743, 10.623 dB | 26.61, 26.54 GHz | 26.018, 26.631 dB |
+| cap_wcs_metal_high | 10.840, 10.732 dB | 27.07, 27.00 GHz | 23.399, 23.994 dB |
+
+With the returns every row still holds at every corner: the least return loss is 10.027 dB, the lowest peak 26.54 GHz, the largest insertion loss 3.106 dB and the least 14 GHz rejection 20.217 dB. The return loss loses up to 0.17 dB to them, a large part of its 0.2 dB margin.
+
+## Results
+
+From `make standin`, which runs signoff's own simulation of the `sparam` bench on the extracted netlist (`signoff sim signoff/filter.toml sparam --schematic -D netlist=build/extract/filter.spice --samples 40`) at the five locked corners and the four metal corners, and 40 fixed-seed samples of cap_cmim mismatch at typical.
+
+| Row | Limit | Typical | Worst corner | 40 mismatch samples | Least margin |
+| --- | --- | --- | --- | --- | --- |
+| peak | 26 to 31 GHz | 27.88 GHz | 26.61 GHz (cap_wcs_metal_low) | 27.87 to 27.90 GHz | 0.61 GHz |
+| insertion loss | at most 3.5 dB | 2.674 dB | 3.081 dB (cap_bcs_metal_high) | 2.670 to 2.678 dB | 0.419 dB |
+| return loss, 27 to 30 GHz | at least 10 dB | 10.391 dB | 10.197 dB (cap_bcs_metal_low) | 10.345 to 10.445 dB | 0.197 dB |
+| rejection at 14 GHz | at least 20 dB | 20.658 dB | 20.216 dB (cap_wcs_metal_high) | 20.626 to 20.689 dB | 0.216 dB |
+| rejection at 56 GHz | at least 20 dB | 24.286 dB | 20.222 dB (cap_bcs_metal_low) | 24.262 to 24.300 dB | 0.222 dB |
+| rejection at 42 GHz (stretch) | at least 20 dB | 8.382 dB | 5.945 dB (cap_bcs_metal_low) | | missed |
+| core area | at most 28,400 um2 | 18,083 um2 | | | 4,317 um2 |
+
+signoff's pex check refuses the own extraction, because it counts only the 23.35 fF of top-level capacitors against Magic's 77.69 fF, and it then runs no bench on the filter. The rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `.ci/run` fails when the stand-in misses a binding row.
+
+## Sizing on the layout
+
+`make size` sizes the filter on the `folded_line` test cell's strip, with the midpoint branch as drawn, and then runs `make resize`. That draws the filter from the new design file, extracts it, and solves C2, C3 and Cs again on the extraction: the strip with its own leads, the branch and the wiring, each pass checked in ngspice on the extracted netlist.
+
+| Pass | Run | C2, C3, Cs | Least hold margin | Worst margin, aims included |
+| --- | --- | --- | --- | --- |
+| design before the layout | `make size` at the last release | 82.21, 42.74, 279.21 fF | 0.50 | -1.54 |
+| extracted, that design, branch as drawn | `make standin` on its layout | | missed: 25.08 GHz peak, 8.36 dB return loss at typical | |
+| test cell's strip, branch as drawn | `make size` on this checkout | 77.18, 44.11, 198.83 fF | 0.18 | -2.85 |
+| filter's own extraction | `make resize` on this checkout, pass 1 | 77.83, 39.68, 197.80 fF (snapped) | 0.21 | -2.84 |
+
+The branch as drawn has nearly five times the inductance that the design before the layout assumed, and its even mode moved the peak to 25.08 GHz. The re-solve gives back every row, with a smaller Cs. The second pass of `make resize` gave the same MIMs, so it stopped. The aim of 23.5 dB at 14 GHz is missed at 20.66 dB, and the inductance tolerance of 5% is not held (`signoff/pending`).
