@@ -211,14 +211,20 @@ def adjacent_pairs(found):
 
 # Cut copy
 
-def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None, sections=SECTIONS):
-    """Write a copy of the cell with the strip and its leads cut between their pieces and each piece labelled."""
+def flat_cell(path, cell_name):
+    """A cell of a GDS file, read and flattened, with its layout."""
     layout = db.Layout()
-    layout.read(str(source))
+    layout.read(str(path))
     cell = layout.cell(cell_name)
     if cell is None:
-        raise ValueError(f"{source} has no cell {cell_name}")
+        raise ValueError(f"{path} has no cell {cell_name}")
     cell.flatten(True)
+    return layout, cell
+
+
+def cut_copy(source, target, cell_name, line, origin=(0.0, 0.0), leads=None, sections=SECTIONS):
+    """Write a copy of the cell with the strip and its leads cut between their pieces and each piece labelled."""
+    layout, cell = flat_cell(source, cell_name)
     found = pieces(line, sections=sections, leads=leads)
     dx, dy = origin
 
@@ -918,12 +924,7 @@ def without_parts(gds, filter_layout, parts, path, labels=()):
     from .build import save_cell
     from .primitives import new_layout
 
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(CELL_NAME)
-    if cell is None:
-        raise ValueError(f"{gds} has no cell {CELL_NAME}")
-    cell.flatten(True)
+    layout, cell = flat_cell(gds, CELL_NAME)
     removed_layout = new_layout()
     removed = filter_layout.draw(removed_layout, parts)
     for info in removed_layout.layer_infos():

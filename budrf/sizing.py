@@ -1052,16 +1052,23 @@ def scaled_inductance(model, scale):
     return {key: value * scale if key.split("_")[0] in ("l", "ls1", "ls2") else value for key, value in model.items()}
 
 
+def design_loaded(design, folder, corners):
+    """The committed design's strip and midpoint branch at these corners, with the wiring its solve held, if any."""
+    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
+    loaded = loaded_for(strip, folder, design["midpoint"]["model"], corners)
+    loaded.wiring = {tuple(pair.split("_")): value * 1e-15 for pair, value in design["solve"].get("wiring_ff", {}).items()}
+    return loaded
+
+
 def inductance_study(design_path=DESIGN, folder=Path("build/sensitivity"), scales=INDUCTANCE_SCALES):
     """The committed design at every corner with every inductance scaled, by the solve's nodal analysis."""
     design = read_design(design_path)
     capacitances = {element: design["capacitors"][name]["capacitance_ff"] * 1e-15
                     for _, _, _, name, element in CAPACITORS}
     results = {}
-    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
     for scale in scales:
         corners = tuple(dataclasses.replace(corner, inductance=scale) for corner in CORNERS)
-        loaded = loaded_for(strip, folder, design["midpoint"]["model"], corners)
+        loaded = design_loaded(design, folder, corners)
         found = loaded.figures(capacitances["C2"], capacitances["C3"], capacitances["Cs"], corners)
         margin, corner, (figure, side) = worst_margin(found)
         misses = [f"{key[0]} ({key[1]}) at {name}" for name, figures in found.items()
@@ -1083,8 +1090,7 @@ def crossing_study(design_path=DESIGN, folder=Path("build/sensitivity")):
     design = read_design(design_path)
     capacitances = {element: design["capacitors"][name]["capacitance_ff"] * 1e-15
                     for _, _, _, name, element in CAPACITORS}
-    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
-    loaded = loaded_for(strip, folder, design["midpoint"]["model"], CROSSINGS)
+    loaded = design_loaded(design, folder, CROSSINGS)
     found = loaded.figures(capacitances["C2"], capacitances["C3"], capacitances["Cs"], CROSSINGS)
     for name, figures in found.items():
         misses = [f"{key[0]} ({key[1]})" for key, value in margins(figures, HOLD).items() if value < 0]
@@ -1098,8 +1104,7 @@ def reach_study(scale=INDUCTANCE_SCALES[-1], design_path=DESIGN, folder=Path("bu
     design = read_design(design_path)
     corners = SOLVE_CORNERS + tuple(dataclasses.replace(corner, name=f"{corner.name}_inductance_{scale:g}", inductance=scale)
                                     for corner in CORNERS)
-    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
-    loaded = loaded_for(strip, folder, design["midpoint"]["model"], corners)
+    loaded = design_loaded(design, folder, corners)
     start = {name.removesuffix("_ff"): value * 1e-15 for name, value in design["solve"]["solved"].items()}
     values, margin = solve_loaded(loaded, start, corners=corners)
     _, corner, (figure, side) = worst_margin(loaded.figures(values["C2"], values["C3"], values["Cs"], corners))
@@ -1111,8 +1116,7 @@ def reach_study(scale=INDUCTANCE_SCALES[-1], design_path=DESIGN, folder=Path("bu
 def best_hold_margin(design_path=DESIGN, folder=Path("build/sensitivity"), seed=1):
     """The largest margin on every hold at the sign-off corners that any C2, C3 and Cs give the committed strip."""
     design = read_design(design_path)
-    strip = {"sizes": design["strip"]["sizes"], "model": design["strip"]["model"]}
-    loaded = loaded_for(strip, folder, design["midpoint"]["model"], CORNERS)
+    loaded = design_loaded(design, folder, CORNERS)
     names = list(BOUNDS)
     bounds = [(math.log(BOUNDS[name][0]), math.log(BOUNDS[name][1])) for name in names]
     result = optimize.differential_evolution(lambda x: -hold_margin(loaded.figures(*np.exp(x))), bounds, seed=seed,

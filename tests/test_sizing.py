@@ -221,10 +221,8 @@ def test_design_f0_is_the_drawn_strips_notch(tmp_path):
 
 def test_solve_reruns_to_the_committed_values(tmp_path):
     committed = design()
-    strip = {"sizes": committed["strip"]["sizes"], "model": committed["strip"]["model"]}
-    loaded = sizing.loaded_for(strip, tmp_path, committed["midpoint"]["model"])
+    loaded = sizing.design_loaded(committed, tmp_path, sizing.SOLVE_CORNERS)
     solve = committed["solve"]
-    loaded.wiring = {tuple(pair.split("_")): value * 1e-15 for pair, value in solve.get("wiring_ff", {}).items()}
     start = {name.removesuffix("_ff"): value * 1e-15 for name, value in solve["start"].items()}
     offsets = solve.get("offsets", {})
     values, margin = sizing.solve_loaded(loaded, start, offsets)

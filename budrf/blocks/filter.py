@@ -25,10 +25,13 @@ GROUND_HALF = 4.0
 SHIELD_MARGIN = 4.0
 SPINE = 2.0
 
-# Midpoint line: the gap between the strip's marker and the line's own, and the line's port length
+# Midpoint line: the strip's own lead down to LC, the gap between the strip's marker and the line's own, the line's
+# port length and marker margin, and the height of the pad that takes S down to TopMetal1
+LC_LEAD = 4.0
 MARKER_GAP = 1.0
 MIDPOINT_PORT = 2.0
 MIDPOINT_MARKER = 2.0
+S_PAD = 6.0
 
 # The kit's deck drops every extent edge that a port touches, and every edge that meets one, and stops on a line
 # with no space inside its marker, so each port of the midpoint line sits in a notch of the marker
@@ -36,7 +39,7 @@ NOTCH = (2.0, 2.0)
 
 PARTS = ("strip", "shield", "midpoint", "capacitors", "feed", "ground")
 
-# Via arrays: (cut layer, size, space, enclosure) from the lower metal up
+# Metals and cuts of a full stack from Metal1 up, and each kind of cut's size, space and enclosure
 STACK = (
     (layers.METAL1, None), (layers.VIA1, "Vn"), (layers.METAL2, None), (layers.VIA2, "Vn"),
     (layers.METAL3, None), (layers.VIA3, "Vn"), (layers.METAL4, None), (layers.VIA4, "Vn"),
@@ -114,15 +117,15 @@ class FilterLayout:
         d = self.dimensions
 
         # Midpoint line and Cs below LC, inside the marker's hole
-        self.lc_y = -d.Wa / 2 - 4.0
+        self.lc_y = -d.Wa / 2 - LC_LEAD
         self.line_top = self.lc_y - MARKER_GAP
         self.line_bottom = self.line_top - self.midpoint_length
-        self.s_pad = (-self.midpoint_width / 2, self.line_bottom - 6.0, self.midpoint_width / 2, self.line_bottom)
+        self.s_pad = (-self.midpoint_width / 2, self.line_bottom - S_PAD, self.midpoint_width / 2, self.line_bottom)
         cs = self.sides["Cs"]
         self.capacitors = {"Cs": Capacitor("Cs", cs, (snap(-cs / 2), self.s_pad[1] - FEED_GAP - cs))}
         half = max(cs / 2 + METAL5_ENCLOSURE, self.midpoint_width / 2 + MIDPOINT_MARKER) + CLEARANCE
         hole = (-snap(half), snap(self.capacitors["Cs"].plate[1] - CLEARANCE), snap(half), self.lc_y)
-        self.line = FilterLine(d, hole)
+        self.line = FilterLine(d, hole, lead=LC_LEAD)
         if not hole[2] <= d.Wc - CLEARANCE or not hole[1] >= -(d.La / 2 - d.Wa) + CLEARANCE:
             raise ValueError(f"the midpoint line and Cs need a hole {hole} that the strip's lower opening can't hold")
 
