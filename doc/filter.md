@@ -91,6 +91,19 @@ From `make standin`, which runs signoff's own simulation of the `sparam` bench o
 
 signoff's pex check refuses the own extraction, because it counts only the 23.35 fF of top-level capacitors against Magic's 77.69 fF, and it then runs no bench on the filter. The rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `.ci/run` fails when the stand-in misses a binding row.
 
+## Temperature
+
+The locked corners are all at 27 C, and the strip's models carry no temperature coefficient, so `signoff sim ... --at temp=-40,125` moves no figure by more than 0.005 dB: only the MIMs follow the temperature there. The kit gives its aluminium wiring a coefficient of 3.53e-3 per K (its `Rparasitic` subcircuit), which scales the strip's and the branch's metal by 0.763 at -40 C and 1.346 at 125 C. `make sensitivity` crosses each temperature with every cap corner and both metal ends by the solve's nodal analysis on the extracted strip, branch and wiring (`doc/sensitivity.md`, Temperature crossings).
+
+| Crossing | Metal against typical | Misses |
+| --- | --- | --- |
+| 125 C, typical or low metal, each cap corner | 1.346 or 0.918 | none; insertion loss up to 3.113 dB |
+| 125 C, high metal, each cap corner | 1.774 | insertion loss 3.590 to 3.599 dB |
+| -40 C, low metal, cap_typ | 0.520 | return loss 9.960 dB |
+| -40 C, low metal, cap_bcs | 0.520 | 56 GHz rejection 19.789 dB |
+
+These crossings lie outside the specification's corners, and they are listed in `signoff/pending` (`budrf:study:corner_crossings`) rather than mended here.
+
 ## Sizing on the layout
 
 `make size` sizes the filter on the `folded_line` test cell's strip, with the midpoint branch as drawn, and then runs `make resize`. That draws the filter from the new design file, extracts it, and solves C2, C3 and Cs again on the extraction: the strip with its own leads, the branch and the wiring, each pass checked in ngspice on the extracted netlist.

@@ -6,10 +6,10 @@ Every series and skin-section inductance of the strip-line and the midpoint line
 
 | Inductance | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
 | --- | --- | --- | --- | --- | --- | --- |
-| x0.95 | 27.31 to 29.77 GHz | 1.96 to 2.77 dB | 8.43 to 13.49 dB | 21.51 to 22.29 dB | 18.46 to 25.09 dB | return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
-| x1 | 26.50 to 28.90 GHz | 1.96 to 2.75 dB | 11.64 to 13.20 dB | 21.72 to 22.41 dB | 20.50 to 24.87 dB | none |
-| x1.05 | 25.75 to 28.09 GHz | 1.96 to 2.74 dB | 10.96 to 12.93 dB | 21.95 to 22.53 dB | 21.10 to 24.56 dB | peak_ghz (min) at cap_wcs_res_wcs; peak_ghz (min) at cap_wcs_res_bcs; peak_ghz (min) at cap_wcs_metal_high; peak_ghz (min) at cap_wcs_metal_low |
-| x0.78 | 30.65 to 33.36 GHz | 1.97 to 2.83 dB | 1.61 to 8.09 dB | 20.96 to 21.99 dB | 12.30 to 18.80 dB | peak_ghz (max) at typical; return_loss_db (min) at typical; rejection_56ghz_db (min) at typical; return_loss_db (min) at cap_wcs_res_wcs; rejection_56ghz_db (min) at cap_wcs_res_wcs; peak_ghz (max) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_wcs_res_bcs; rejection_56ghz_db (min) at cap_wcs_res_bcs; peak_ghz (max) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_wcs_metal_high; rejection_56ghz_db (min) at cap_wcs_metal_high; peak_ghz (max) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_wcs_metal_low; rejection_56ghz_db (min) at cap_wcs_metal_low; peak_ghz (max) at cap_bcs_metal_low; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
+| x0.95 | 27.43 to 30.19 GHz | 2.22 to 3.08 dB | 7.14 to 11.13 dB | 20.10 to 21.20 dB | 18.21 to 25.54 dB | return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
+| x1 | 26.62 to 29.31 GHz | 2.22 to 3.08 dB | 10.21 to 10.92 dB | 20.21 to 21.26 dB | 20.22 to 26.01 dB | none |
+| x1.05 | 25.87 to 28.48 GHz | 2.22 to 3.09 dB | 9.36 to 10.70 dB | 20.34 to 21.33 dB | 22.35 to 25.34 dB | return_loss_db (min) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_metal_high; peak_ghz (min) at cap_wcs_metal_low; return_loss_db (min) at cap_bcs_metal_low |
+| x0.78 | 30.79 to 33.84 GHz | 2.22 to 3.11 dB | 1.29 to 7.08 dB | 19.81 to 21.04 dB | 12.09 to 18.73 dB | peak_ghz (max) at typical; return_loss_db (min) at typical; rejection_56ghz_db (min) at typical; peak_ghz (max) at cap_wcs_res_wcs; return_loss_db (min) at cap_wcs_res_wcs; rejection_14ghz_db (min) at cap_wcs_res_wcs; rejection_56ghz_db (min) at cap_wcs_res_wcs; peak_ghz (max) at cap_bcs_res_bcs; return_loss_db (min) at cap_bcs_res_bcs; rejection_56ghz_db (min) at cap_bcs_res_bcs; peak_ghz (max) at cap_wcs_res_bcs; return_loss_db (min) at cap_wcs_res_bcs; rejection_14ghz_db (min) at cap_wcs_res_bcs; rejection_56ghz_db (min) at cap_wcs_res_bcs; peak_ghz (max) at cap_bcs_res_wcs; return_loss_db (min) at cap_bcs_res_wcs; rejection_56ghz_db (min) at cap_bcs_res_wcs; peak_ghz (max) at cap_wcs_metal_high; return_loss_db (min) at cap_wcs_metal_high; rejection_14ghz_db (min) at cap_wcs_metal_high; rejection_56ghz_db (min) at cap_wcs_metal_high; peak_ghz (max) at cap_bcs_metal_high; return_loss_db (min) at cap_bcs_metal_high; rejection_56ghz_db (min) at cap_bcs_metal_high; return_loss_db (min) at cap_wcs_metal_low; rejection_14ghz_db (min) at cap_wcs_metal_low; rejection_56ghz_db (min) at cap_wcs_metal_low; peak_ghz (max) at cap_bcs_metal_low; return_loss_db (min) at cap_bcs_metal_low; rejection_56ghz_db (min) at cap_bcs_metal_low |
 
 Each span runs over the nine corners of the filter's sign-off: the five locked ones and cap_wcs and cap_bcs at both metal ends.
 
@@ -19,20 +19,45 @@ Every cap corner, typical included, crossed with both ends of the TopMetal2 shee
 
 | Crossing | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
 | --- | --- | --- | --- | --- | --- | --- |
-| cap_bcs_metal_low | 28.75 GHz | 1.958 dB | 12.952 dB | 22.406 dB | 20.498 dB | none |
-| cap_bcs_metal_typ | 28.84 GHz | 2.356 dB | 12.936 dB | 22.377 dB | 21.010 dB | none |
-| cap_bcs_metal_high | 28.90 GHz | 2.715 dB | 12.786 dB | 22.362 dB | 21.256 dB | none |
-| cap_typ_metal_low | 27.55 GHz | 1.959 dB | 12.769 dB | 21.988 dB | 24.559 dB | none |
-| cap_typ_metal_typ | 27.61 GHz | 2.365 dB | 12.523 dB | 21.959 dB | 24.008 dB | none |
-| cap_typ_metal_high | 27.65 GHz | 2.732 dB | 12.134 dB | 21.947 dB | 23.397 dB | none |
-| cap_wcs_metal_low | 26.50 GHz | 1.965 dB | 13.203 dB | 21.754 dB | 24.867 dB | none |
-| cap_wcs_metal_typ | 26.55 GHz | 2.378 dB | 12.396 dB | 21.726 dB | 23.262 dB | none |
-| cap_wcs_metal_high | 26.57 GHz | 2.753 dB | 11.641 dB | 21.716 dB | 22.198 dB | none |
+| cap_bcs_metal_low | 28.78 GHz | 2.257 dB | 10.212 dB | 21.260 dB | 20.215 dB | none |
+| cap_bcs_metal_typ | 29.05 GHz | 2.693 dB | 10.425 dB | 21.233 dB | 20.830 dB | none |
+| cap_bcs_metal_high | 29.31 GHz | 3.081 dB | 10.528 dB | 21.220 dB | 21.193 dB | none |
+| cap_typ_metal_low | 27.62 GHz | 2.234 dB | 10.179 dB | 20.682 dB | 24.469 dB | none |
+| cap_typ_metal_typ | 27.89 GHz | 2.674 dB | 10.400 dB | 20.656 dB | 24.279 dB | none |
+| cap_typ_metal_high | 28.12 GHz | 3.069 dB | 10.434 dB | 20.644 dB | 23.908 dB | none |
+| cap_wcs_metal_low | 26.62 GHz | 2.219 dB | 10.752 dB | 20.249 dB | 26.011 dB | none |
+| cap_wcs_metal_typ | 26.87 GHz | 2.663 dB | 10.918 dB | 20.223 dB | 24.453 dB | none |
+| cap_wcs_metal_high | 27.07 GHz | 3.065 dB | 10.846 dB | 20.214 dB | 23.393 dB | none |
+
+## Temperature crossings
+
+The same crossings at -40 C and 125 C, with the strip's and the branch's metal scaled by the kit's 0.00353 per K for aluminium (its `Rparasitic` subcircuit) from 27 C. The MIMs keep their 27 C values, and the strip models have no temperature coefficient of their own, so signoff's runs at other temperatures don't move the strip.
+
+| Crossing | Peak | Insertion loss | Return loss | Rejection at 14 GHz | Rejection at 56 GHz | Holds missed |
+| --- | --- | --- | --- | --- | --- | --- |
+| cap_bcs_metal_low_-40C | 28.64 GHz | 1.996 dB | 10.044 dB | 21.280 dB | 19.789 dB | rejection_56ghz_db (min) |
+| cap_bcs_metal_typ_-40C | 28.85 GHz | 2.376 dB | 10.280 dB | 21.251 dB | 20.401 dB | none |
+| cap_bcs_metal_high_-40C | 29.06 GHz | 2.702 dB | 10.428 dB | 21.233 dB | 20.839 dB | none |
+| cap_typ_metal_low_-40C | 27.48 GHz | 1.975 dB | 9.960 dB | 20.704 dB | 24.440 dB | return_loss_db (min) |
+| cap_typ_metal_typ_-40C | 27.69 GHz | 2.354 dB | 10.259 dB | 20.674 dB | 24.447 dB | none |
+| cap_typ_metal_high_-40C | 27.90 GHz | 2.683 dB | 10.402 dB | 20.655 dB | 24.273 dB | none |
+| cap_wcs_metal_low_-40C | 26.47 GHz | 1.959 dB | 10.546 dB | 20.271 dB | 27.165 dB | none |
+| cap_wcs_metal_typ_-40C | 26.69 GHz | 2.339 dB | 10.821 dB | 20.241 dB | 25.540 dB | none |
+| cap_wcs_metal_high_-40C | 26.88 GHz | 2.672 dB | 10.919 dB | 20.223 dB | 24.428 dB | none |
+| cap_bcs_metal_low_125C | 28.98 GHz | 2.587 dB | 10.382 dB | 21.238 dB | 20.698 dB | none |
+| cap_bcs_metal_typ_125C | 29.33 GHz | 3.113 dB | 10.532 dB | 21.219 dB | 21.215 dB | none |
+| cap_bcs_metal_high_125C | 29.59 GHz | 3.591 dB | 10.543 dB | 21.218 dB | 21.413 dB | insertion_loss_db (max) |
+| cap_typ_metal_low_125C | 27.82 GHz | 2.566 dB | 10.365 dB | 20.661 dB | 24.352 dB | none |
+| cap_typ_metal_typ_125C | 28.14 GHz | 3.102 dB | 10.431 dB | 20.643 dB | 23.872 dB | none |
+| cap_typ_metal_high_125C | 28.35 GHz | 3.590 dB | 10.298 dB | 20.646 dB | 23.276 dB | insertion_loss_db (max) |
+| cap_wcs_metal_low_125C | 26.81 GHz | 2.554 dB | 10.900 dB | 20.228 dB | 24.794 dB | none |
+| cap_wcs_metal_typ_125C | 27.09 GHz | 3.099 dB | 10.829 dB | 20.214 dB | 23.315 dB | none |
+| cap_wcs_metal_high_125C | 27.26 GHz | 3.599 dB | 10.363 dB | 20.222 dB | 22.298 dB | insertion_loss_db (max) |
 
 ## Holding the paper's scale
 
-A solve that also holds every corner with all inductance times 0.78, beside 0.95 and 1.05, reaches a worst margin of -8.03 at best (return_loss_db (min) at cap_bcs_metal_low_inductance_0.78), with C2 = 89.5 fF, C3 = 44.8 fF and Cs = 280.1 fF. A negative margin means that no C2, C3 and Cs holds every row over that spread of inductance.
+The sizing's solve, asked to hold every corner with all inductance times 0.78 too, beside 0.95 and 1.05, ends at a worst margin of -8.83 (return_loss_db (min) at cap_bcs_metal_low_inductance_0.78), with C2 = 76.6 fF, C3 = 39.5 fF and Cs = 194.1 fF. A negative margin means that no C2, C3 and Cs holds every row over that spread of inductance.
 
 ## The most margin the strip allows
 
-Solved for the holds at the nine sign-off corners alone, any C2, C3 and Cs leave at most 0.68 dB or GHz on the tightest of them (C2 = 81.9 fF, C3 = 43.5 fF, Cs = 269.0 fF). The sizing keeps 0.5 of it before it serves the aims and the inductance tolerance.
+Solved for the holds at the nine sign-off corners alone, any C2, C3 and Cs leave at most 0.27 dB or GHz on the tightest of them (C2 = 76.6 fF, C3 = 39.5 fF, Cs = 194.0 fF). The sizing asks for 0.5 on every hold there before it serves the aims and the inductance tolerance, which this strip can't give, so the sizing holds the sign-off corners first.

@@ -58,7 +58,7 @@ The loaded solve works on the whole filter: the drawn strip's three-port admitta
 | rejection at 14 GHz | at least 20 dB | at least 23.5 dB |
 | rejection at 56 GHz | at least 20 dB | |
 
-The sign-off corners are the five locked ones and four of the project's own, cap_wcs and cap_bcs at both ends of the TopMetal2 sheet resistance (`metal_scale` = 0.6818 and 1.3182). The solve first keeps 0.5 dB or GHz on every hold at these corners. It then serves the aims and the same holds with all inductance of the strip and the midpoint line 5% low and 5% high, by maximising the worst of them. The MIMs are then snapped to square sides on the kit's 5 nm grid, and the schematic is run through the `sparam` bench in plain ngspice at every corner. Where a figure misses, the next pass moves the solve's figures by what ngspice read past them and solves again, at most 8 passes, and stops early where ngspice already reads what the solve predicts.
+The sign-off corners are the five locked ones and four of the project's own, cap_wcs and cap_bcs at both ends of the TopMetal2 sheet resistance (`metal_scale` = 0.6818 and 1.3182). The solve first asks for 0.5 dB or GHz on every hold at these corners, where a shortfall costs ten times more than anything else. It then serves the aims and the same holds with all inductance of the strip and the midpoint line 5% low and 5% high, by maximising the worst of them. The MIMs are then snapped to square sides on the kit's 5 nm grid, and the schematic is run through the `sparam` bench in plain ngspice at every corner. Where a figure misses, the next pass moves the solve's figures by what ngspice read past them and solves again, at most 8 passes, and stops early where ngspice already reads what the solve predicts.
 
 On the test cell's strip, with the midpoint branch as the filter draws it, `make size` held every row at every sign-off corner with 0.18 to spare. `make resize` then solved again on the filter's own extraction and gave the MIMs below, which hold every row with 0.21 to spare (the return loss at cap_bcs_metal_low), and a second pass gave the same MIMs. The aim of 23.5 dB at 14 GHz is missed at typical (20.66 dB), and the inductance tolerance is not held (-2.86 with it). Both misses are listed in `signoff/pending`. The solve's nodal analysis lies within 0.01 of ngspice on the extracted netlist on every figure at every corner.
 
@@ -80,7 +80,16 @@ The filter's figures on its extracted netlist, at every corner and mismatch samp
 
 ## Inductance tolerance
 
-`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. It also crosses every cap corner with both metal ends, and solves twice more: once for the holds at the sign-off corners alone, which gives the most margin the strip allows there, and once holding the case of 0.78 times the inductance as well. That scale would put the Table I resonator's notch at the measured 46.5 GHz. Its last run was on the design before the filter's layout, and it was not run again on this design. There the filter missed 23 holds at 0.78 times (the peak reached 33.36 GHz, the return loss fell to 1.61 dB), and a solve that held it beside the others reached a worst margin of -8.03 at best, so no C2, C3 and Cs served both. No temperature was crossed, because the strip models carry no temperature coefficient.
+`make sensitivity` runs the committed design with every inductance of the strip and the midpoint line scaled, by the solve's nodal analysis at every corner, and writes `doc/sensitivity.md`. It also crosses every cap corner with both metal ends, and solves twice more: once for the holds at the sign-off corners alone, which gives the most margin the strip allows there, and once holding the case of 0.78 times the inductance as well. That scale would put the Table I resonator's notch at the measured 46.5 GHz.
+
+| Inductance | Holds missed at the sign-off corners | Least return loss | Peak |
+| --- | --- | --- | --- |
+| x0.95 | 8, at the cap_bcs corners | 7.14 dB | 27.43 to 30.19 GHz |
+| x1 | none | 10.21 dB | 26.62 to 29.31 GHz |
+| x1.05 | 5 | 9.36 dB | 25.87 to 28.48 GHz |
+| x0.78 | 30 | 1.29 dB | 30.79 to 33.84 GHz |
+
+The 5% tolerance is therefore not held, and the sizing's solve, asked to hold 0.78 times as well, ends at a worst margin of -8.83, so no C2, C3 and Cs serves both. Any C2, C3 and Cs leave at most 0.27 dB or GHz on the holds at the sign-off corners, against the 0.5 that the solve asks for. The misses are listed in `signoff/pending` (`budrf:study:inductance_sensitivity`). The nine crossings of cap corner and metal corner hold every row; the temperature crossings are in `doc/filter.md`.
 
 ## The input C2 doubled
 
