@@ -9,6 +9,11 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 
+# Pin numpy's and OpenBLAS's vector paths to AVX2, because the skin ladders' fits came out differently in their
+# sixth digit on another host, and the committed models must rebuild to the byte
+export NPY_DISABLE_CPU_FEATURES := X86_V4 AVX512_ICL AVX512_SPR
+export OPENBLAS_CORETYPE := Haswell
+
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size resize sensitivity paper rules signoff standin standin-faults test lock clean
@@ -61,7 +66,7 @@ resize: venv
 
 # Run the committed design with every inductance scaled, and write doc/sensitivity.md (not run in CI)
 sensitivity: venv
-	$(PY) -m budrf.sizing sensitivity
+	$(PY) -m budrf.studies
 
 # Recompute the paper's worked example
 paper: venv
@@ -82,6 +87,7 @@ figures: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/driver_cells.py -rd folder=build/gds -rd out=doc/figures
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
+	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/shields.py -rd folder=doc/figures
 
 # Draw, extract and sweep every reading of Fig. 2 on every case, and write doc/readings.md (not run in CI)
 readings: venv

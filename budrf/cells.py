@@ -7,7 +7,7 @@ import klayout.db as db
 from . import layers
 from .primitives import box, check_outline, um
 from .primitives.folded_line import FoldedLine
-from .primitives.shield import GroundShield, SubstrateTie
+from .primitives.shield import GroundShield
 
 SHIELD_MARGIN = 4.0
 LEAD = 10.0
@@ -55,13 +55,14 @@ def label(layout, cell, name, layer, text_layer, rect):
     cell.shapes(layout.layer(*text_layer)).insert(db.Text(name, um(x), um(y)))
 
 
-def folded_line_cell(layout, line=None):
-    """The resonator of Table I in the chosen reading, with its shield and ties; ports P1, P2, MID and GND."""
+def folded_line_cell(layout, line=None, pattern="across"):
+    """The resonator of Table I in the chosen reading, with its shield and ties; ports P1, P2, MID and GND.
+
+    pattern is the shield's, "across" or "along" (see GroundShield).
+    """
     cell = layout.create_cell("folded_line")
     line = line or FoldedLine()
     line.draw(layout, cell)
-    d = line.dimensions
-    half = d.We + d.Wb
 
     # Bring P1 and P2 out of the marker on TopMetal1, and MID out on TopMetal2
     for name, lead in folded_line_leads(line).items():
@@ -70,17 +71,30 @@ def folded_line_cell(layout, line=None):
         x1, y1, x2, y2 = lead.rect
         label(layout, cell, name, pin, text, (x1, y2 - PIN, x2, y2) if lead.pin_end == "top" else (x1, y1, x2, y1 + PIN))
 
-    # Shield under the strip, with its spine on a substrate tie
-    _, bottom, _, top = line.extent
-    shield = GroundShield((-half - SHIELD_MARGIN, bottom - SHIELD_MARGIN / 2, half + SHIELD_MARGIN / 2, top + SHIELD_MARGIN / 2))
+    # Shield under the strip, with its spines on substrate ties
+    shield = GroundShield(shield_rect(line, pattern), pattern=pattern)
     shield.draw(layout, cell)
+    shield.draw_ties(layout, cell)
     sx1, sy1, sx2, sy2 = shield.spine_rect
-    SubstrateTie((sx1, sy1, sx2, sy2), width=sx2 - sx1).draw(layout, cell)
     label(layout, cell, "GND", layers.METAL1_PIN, layers.METAL1_TEXT, (sx1, sy1, sx2, sy1 + 4))
 
     # Keep the resonator inside the filter's core area
     check_outline(cell)
     return cell
+
+
+def shield_rect(line, pattern="across", margin=SHIELD_MARGIN):
+    """The shield's rect under a strip-line.
+
+    The "across" shield reaches a whole margin past the strip on its spine's side, and half a margin on the others.
+    The "along" shield has a spine on either side, so it reaches a whole margin past both, and stays centred on the
+    strip.
+    """
+    d = line.dimensions
+    half = d.We + d.Wb
+    _, bottom, _, top = line.extent
+    right = half + margin if pattern == "along" else half + margin / 2
+    return -half - margin, bottom - margin / 2, right, top + margin / 2
 
 
 def folded_line_schematic(sizes):

@@ -460,13 +460,41 @@ def capacitances(found, capacitors, aliases, solve_row, ground_names=("GND",)):
     return Capacitance(to_ground, coupling, magic, solved_ground, dropped, total)
 
 
-def inductances(found, metal_scale=1.0):
-    """Skin ladders of the pieces, and the coupling factors of their series inductors."""
-    ladders = {piece.name: inductance.fit_ladder(piece.segment, neighbours(piece, found), metal_scale=metal_scale)
-               for piece in found}
+GROUNDS = ("across", "along", "plane")
+
+
+def ground_plane(ground):
+    """The image plane of a ground under the strip: none for the "across" shield, the "along" shield's strips, or a
+    solid Metal1 plane, which is not drawn."""
+    from .primitives.shield import GroundShield
+
+    if ground == "across":
+        return None
+    if ground == "plane":
+        return inductance.Plane()
+    if ground == "along":
+        pattern = GroundShield((0.0, 0.0, 20.0, 20.0), pattern="along").geometry()
+        return inductance.Plane(fill=pattern.fill, axes=pattern.axes)
+    raise ValueError(f"no ground {ground!r}; the grounds are {', '.join(GROUNDS)}")
+
+
+def inductances(found, metal_scale=1.0, plane=None):
+    """Skin ladders of the pieces, and the coupling factors of their series inductors.
+
+    With a plane, each piece that it images takes in its mutual term with its image in the series inductance, and
+    the plane's loss in the series resistance. The image's crowding of the piece's own current is left out: on a
+    100 um bar it adds 0.5% to the resistance at 28 GHz.
+    """
+    ladders = {}
+    for piece in found:
+        ladder = inductance.fit_ladder(piece.segment, neighbours(piece, found), metal_scale=metal_scale)
+        if plane is not None and plane.carries(piece.segment):
+            ladder = dataclasses.replace(ladder, inductance=ladder.inductance + plane.image_mutual(piece.segment, piece.segment),
+                                         resistance=ladder.resistance + plane.loss(piece.segment, metal_scale))
+        ladders[piece.name] = ladder
 
     # Couple the ladders' series inductors, which stand in for the self inductance
-    matrix = inductance.inductance_matrix([piece.segment for piece in found])
+    matrix = inductance.inductance_matrix([piece.segment for piece in found], plane)
     mutual, couplings = {}, {}
     for i, first in enumerate(found):
         for j in range(i + 1, len(found)):
@@ -481,10 +509,10 @@ def inductances(found, metal_scale=1.0):
     return ladders, mutual, couplings
 
 
-def model(found, capacitors, aliases, solve_row, ground_names=("GND",), metal_scale=1.0):
+def model(found, capacitors, aliases, solve_row, ground_names=("GND",), metal_scale=1.0, plane=None):
     """Inductance, ladder and capacitance values of the pieces from the geometry, Magic and a cross-section solve."""
     capacitance = capacitances(found, capacitors, aliases, solve_row, ground_names)
-    ladders, mutual, couplings = inductances(found, metal_scale)
+    ladders, mutual, couplings = inductances(found, metal_scale, plane)
     return Extraction(found, ladders, mutual, couplings, capacitance)
 
 
@@ -605,9 +633,9 @@ def branch_pieces(runs):
     return found
 
 
-def branch_parameters(found, metal_scale=1.0):
+def branch_parameters(found, metal_scale=1.0, plane=None):
     """The inductor2 values of the midpoint branch: each piece's ladder and via resistance, and their coupling."""
-    ladders, _, couplings = inductances(found, metal_scale)
+    ladders, _, couplings = inductances(found, metal_scale, plane)
     values = {}
     for piece in found:
         values |= piece_values(piece.name, ladders[piece.name])
@@ -618,19 +646,19 @@ def branch_parameters(found, metal_scale=1.0):
     return values
 
 
-def branch_model(runs, sizes):
+def branch_model(runs, sizes, plane=None):
     """The inductor2 subcircuit of the midpoint branch, its values as defaults."""
     found = branch_pieces(runs)
-    return subcircuit(found, branch_parameters(found), sizes, name="inductor2", ports=("la", "lb", "sub"))
+    return subcircuit(found, branch_parameters(found, plane=plane), sizes, name="inductor2", ports=("la", "lb", "sub"))
 
 
-def filter_branch_model(design=None):
+def filter_branch_model(design=None, plane=None):
     """The inductor2 subcircuit of the filter's drawn midpoint branch."""
     from .blocks.filter import FilterLayout
     from .netlist import read_design
 
     drawing = FilterLayout(design or read_design())
-    return branch_model(drawing.branch(), drawing.midpoint_sizes())
+    return branch_model(drawing.branch(), drawing.midpoint_sizes(), plane)
 
 
 def library_text(extraction, values, sizes, midpoint=None):
@@ -790,7 +818,7 @@ def folded_line_netlist(values, sizes):
     ])
 
 
-def extract_folded_line(gds, folder, line=None, solve_row=None, sections=SECTIONS):
+def extract_folded_line(gds, folder, line=None, solve_row=None, sections=SECTIONS, plane=None):
     """The project's extraction of the folded_line test cell, with each piece's capacitance along the strip."""
     from .cells import folded_line_leads
 
@@ -802,7 +830,7 @@ def extract_folded_line(gds, folder, line=None, solve_row=None, sections=SECTION
     print(f"extract: cut folded_line into {len(found)} pieces", flush=True)
     capacitors = magic_capacitors(cut, "folded_line", folder / "magic")
     aliases = {}
-    extraction = model(found, capacitors, aliases, solve_row or crosssection_row)
+    extraction = model(found, capacitors, aliases, solve_row or crosssection_row, plane=plane)
     for text in report(extraction):
         print(text, flush=True)
     values = model_parameters(extraction)
@@ -825,6 +853,8 @@ def main(argv=None):
                                             "again with the MIMs of this design file, as a planted fault's stand-in")
     parser.add_argument("--reading", choices=sorted(READINGS), default=FoldedLine.reading,
                         help="the reading of Fig. 2 that the cell was drawn with (default: the chosen one)")
+    parser.add_argument("--ground", choices=GROUNDS, default="across",
+                        help="the ground under the strip whose image current the model takes in")
     args = parser.parse_args(argv)
     if args.cell == "filter" and args.mims_from:
         from .netlist import read_design
@@ -837,12 +867,13 @@ def main(argv=None):
             parser.error("the filter's extraction needs --library, the models it must fit")
         return filter_main(args)
     line = READINGS[args.reading]()
-    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, line)
+    plane = ground_plane(args.ground)
+    text, extraction, values, sizes = extract_folded_line(args.gds, args.folder, line, plane=plane)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)
     if args.library:
-        library = library_text(extraction, values, sizes, filter_branch_model())
+        library = library_text(extraction, values, sizes, filter_branch_model(plane=plane))
         count = check_same_values(text, library)
         Path(args.library).write_text(library)
         print(f"extract: wrote {args.library}, whose defaults equal the extraction's {count} values", flush=True)
@@ -965,7 +996,7 @@ def filter_netlist_text(design, strip_values, strip_sizes, branch_values, branch
     return "\n".join(lines)
 
 
-def extract_filter(gds, folder, library, design=None, solve_row=None):
+def extract_filter(gds, folder, library, design=None, solve_row=None, plane=None):
     """The project's extraction of the filter: text of the netlist, and the capacitance of its wiring by pair of nets."""
     from .blocks.filter import FilterLayout
     from .netlist import read_design
@@ -980,14 +1011,14 @@ def extract_filter(gds, folder, library, design=None, solve_row=None):
     found = cut_copy(strip_view, folder / "strip_cut.gds", "filter", drawing.line, leads=drawing.leads())
     print(f"extract: cut the filter's strip into {len(found)} pieces", flush=True)
     extraction = model(found, magic_capacitors(folder / "strip_cut.gds", "filter", folder / "strip"), {},
-                       solve_row or crosssection_row)
+                       solve_row or crosssection_row, plane=plane)
     for text in report(extraction):
         print(text, flush=True)
     strip_values = model_parameters(extraction)
     check_same_keys(strip_values, library, "inductor3")
 
     # Midpoint branch
-    branch_values = branch_parameters(branch_pieces(drawing.branch()))
+    branch_values = branch_parameters(branch_pieces(drawing.branch()), plane=plane)
     check_same_keys(branch_values, library, "inductor2")
 
     # Wiring outside the models, each inner net named where Magic can read it
@@ -1028,7 +1059,7 @@ def with_mims(text, design):
 def filter_main(args):
     """Extract the filter and count its capacitance against Magic's on the whole cell."""
     library = Path(args.library).read_text()
-    text, _, _ = extract_filter(args.gds, args.folder, library)
+    text, _, _ = extract_filter(args.gds, args.folder, library, plane=ground_plane(args.ground))
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)

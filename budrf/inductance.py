@@ -79,6 +79,7 @@ class Segment:
     width: float
     thickness: float
     layer: str = "TopMetal2"
+    bottom: float | None = None
 
     def __post_init__(self):
         start = _point(self.start, "start")
@@ -98,6 +99,10 @@ class Segment:
 
         if not isinstance(self.layer, str) or self.layer not in LAYERS:
             raise ValueError(f"unknown layer {self.layer!r}, known layers are {sorted(LAYERS)}")
+        if self.bottom is not None:
+            if not _is_number(self.bottom) or not math.isfinite(self.bottom):
+                raise ValueError(f"bottom must be a finite number, got {self.bottom!r}")
+            object.__setattr__(self, "bottom", float(self.bottom))
 
         dx = end[0] - start[0]
         dy = end[1] - start[1]
@@ -131,7 +136,7 @@ class Segment:
         return (centre - self.width / 2, centre + self.width / 2)
 
     def vertical_span(self) -> tuple[float, float]:
-        bottom = LAYERS[self.layer].bottom
+        bottom = LAYERS[self.layer].bottom if self.bottom is None else self.bottom
         return (bottom, bottom + self.thickness)
 
 
@@ -350,8 +355,12 @@ def self_inductance(segment: Segment) -> float:
     return _bar_mutual(segment, segment)
 
 
-def inductance_matrix(segments) -> np.ndarray:
-    """Partial inductance matrix in H, entry (i, j) signed by the start-to-end directions."""
+def inductance_matrix(segments, plane: Plane | None = None) -> np.ndarray:
+    """Partial inductance matrix in H, entry (i, j) signed by the start-to-end directions.
+
+    With a plane, each entry takes in the mutual term of the first bar with the second's image, which carries the
+    opposite current.
+    """
     segments = list(segments)
     if not segments:
         raise ValueError("segment list is empty")
@@ -360,10 +369,12 @@ def inductance_matrix(segments) -> np.ndarray:
     for i in range(count):
         for j in range(i, count):
             matrix[i, j] = matrix[j, i] = mutual_inductance(segments[i], segments[j])
+            if plane is not None:
+                matrix[i, j] = matrix[j, i] = matrix[i, j] + plane.image_mutual(segments[i], segments[j])
     return matrix
 
 
-def loop_inductance(segments, signs) -> float:
+def loop_inductance(segments, signs, plane: Plane | None = None) -> float:
     """Loop inductance sum_i sum_j s_i s_j M_ij in H, s = +1 where current runs start to end."""
     segments = list(segments)
     signs = list(signs)
@@ -372,7 +383,89 @@ def loop_inductance(segments, signs) -> float:
     if any(sign not in (1, -1) for sign in signs):
         raise ValueError(f"signs must be +1 or -1, got {signs!r}")
     vector = np.array(signs, dtype=float)
-    return float(vector @ inductance_matrix(segments) @ vector)
+    return float(vector @ inductance_matrix(segments, plane) @ vector)
+
+
+# Image plane
+
+METAL1_TOP = LAYERS["Metal1"].bottom + LAYERS["Metal1"].thickness
+
+
+@dataclass(frozen=True)
+class Plane:
+    """A ground at the top of Metal1 that carries the image current of the bars above it.
+
+    fill is the share of Metal1 in the ground's pattern, so its sheet resistance is Metal1's over the fill. axes
+    names the bar directions whose image current the pattern lets through (0 horizontal, 1 vertical): a pattern of
+    strips along one direction carries only the image of bars along them.
+    """
+
+    top: float = METAL1_TOP
+    fill: float = 1.0
+    axes: tuple[int, ...] = (0, 1)
+
+    def __post_init__(self):
+        if not _is_number(self.top) or not math.isfinite(self.top):
+            raise ValueError(f"the plane's top must be a finite height, got {self.top!r}")
+        if not _is_number(self.fill) or not 0 < self.fill <= 1:
+            raise ValueError(f"the plane's fill must lie in (0, 1], got {self.fill!r}")
+        if not self.axes or any(axis not in (0, 1) for axis in self.axes):
+            raise ValueError(f"the plane's axes must be 0, 1 or both, got {self.axes!r}")
+
+    def carries(self, segment: Segment) -> bool:
+        return segment.axis in self.axes
+
+    def height(self, segment: Segment) -> float:
+        """Height in um of a bar's middle over the plane."""
+        low, high = segment.vertical_span()
+        height = (low + high) / 2 - self.top
+        if not low >= self.top:
+            raise ValueError(f"a bar from {low:g} to {high:g} um does not lie above the plane at {self.top:g} um")
+        return height
+
+    def image(self, segment: Segment) -> Segment:
+        """The bar mirrored in the plane, drawn end to start, so a current along it runs opposite to the bar's."""
+        self.height(segment)
+        low, high = segment.vertical_span()
+        return Segment(segment.end, segment.start, segment.width, segment.thickness, segment.layer,
+                       bottom=2 * self.top - high)
+
+    def image_mutual(self, first: Segment, second: Segment) -> float:
+        """Mutual partial inductance in H of the first bar with the second's image, zero where the plane carries none."""
+        if not (self.carries(first) and self.carries(second)):
+            return 0.0
+        return mutual_inductance(first, self.image(second))
+
+    def sheet_resistance(self, metal_scale: float = 1.0) -> float:
+        return LAYERS["Metal1"].sheet_resistance * metal_scale / self.fill
+
+    def corner_frequency(self, segment: Segment, metal_scale: float = 1.0) -> float:
+        """The frequency in Hz above which the plane's inductance, not its resistance, steers the image current."""
+        return self.sheet_resistance(metal_scale) / (2 * math.pi * MU0 * self.height(segment) * MICRON)
+
+    def spread(self, segment: Segment) -> float:
+        """The integral across the plane of the squared image current density of a unit bar current, in 1/um.
+
+        The bar is a flat strip of its width at its middle height, so the density is the strip's own spread of
+        h / (pi (h^2 + x^2)); a thin wire gives 1 / (2 pi h).
+        """
+        height, half = self.height(segment), segment.width / 2
+
+        def density(x):
+            return (np.arctan((x + half) / height) - np.arctan((x - half) / height)) / (math.pi * segment.width)
+
+        reach = 200 * (height + half)
+        x = np.linspace(-reach, reach, 400001)
+        inner = float(np.trapezoid(density(x) ** 2, x))
+
+        # add the tails beyond the reach, where the density falls as h / (pi x^2)
+        return inner + 2 * height ** 2 / (3 * math.pi ** 2 * reach ** 3)
+
+    def loss(self, segment: Segment, metal_scale: float = 1.0) -> float:
+        """Series resistance in ohm that the image current of a unit bar current meets in the plane."""
+        if not self.carries(segment):
+            return 0.0
+        return self.sheet_resistance(metal_scale) * segment.length * self.spread(segment)
 
 
 # Metal resistance

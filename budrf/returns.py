@@ -2,7 +2,7 @@
 
 import sys
 
-from . import inductance, sizing
+from . import equations, inductance, sizing
 from .blocks.filter import FilterLayout
 from .netlist import read_design
 
@@ -28,9 +28,9 @@ def study(design_path=sizing.DESIGN, folder="build/returns"):
     found = {}
     for label, inductance_added in (("without", 0.0), ("with", extra)):
         for corner in sizing.CORNERS:
-            caps = [sizing.corner_capacitance(values[name], corner.cap) for name in ("C2", "C3", "Cs")]
+            caps = [equations.corner_capacitance(values[name], corner.cap) for name in ("C2", "C3", "Cs")]
             network = sizing.loaded_network(loaded.frequencies, loaded.strip[(corner.metal, corner.inductance, corner.cap)],
-                                            sizing.line_impedance(loaded.midpoint, loaded.frequencies, corner.metal),
+                                            equations.line_impedance(loaded.midpoint, loaded.frequencies, corner.metal),
                                             *caps, wiring=wiring, c3_return=inductance_added)
             found[(label, corner.name)] = sizing.sparams.figures(network)
     return extra, found

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, and a third review of the reading against the measured resonator found faults 15 to 18. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, and a fourth, of the ground under the strip, found fault 19. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 3
      - The sizing chain has no solution for the paper's example at 28 GHz, and the strip's node capacitance is ignored.
      - serious
-     - ``budrf.sizing`` reports the feed bound (211.1 fF from (4) against at least 227.4 fF from (14) for the example at 28 GHz; 164.6 fF against 223.4 fF on the drawn strip at 28.5 GHz) and takes the joint solve of (4), (13), (14) and (15), with L1 + L2 from (2), as its starting point only. The loaded solve then sets C2, C3 and Cs on the whole circuit, with the drawn strip's three-port (its node capacitances at A, B and M inside) and the midpoint line in place, for the centre and the return loss together.
-     - ``make paper`` (in ``.ci/run``); ``tests/test_sizing.py``: ``test_example_has_no_solution_at_28_ghz``, ``test_feed_bound_just_inside_holds`` and ``test_feed_bound_just_past_stops``, ``test_joint_solve_meets_every_equation``, ``test_solve_reruns_to_the_committed_values``; the rows of ``signoff run signoff/filter.toml`` on the schematic (all met).
+     - ``budrf.equations`` reports the feed bound (211.1 fF from (4) against at least 227.4 fF from (14) for the example at 28 GHz; 164.6 fF against 223.4 fF on the drawn strip at 28.5 GHz) and takes the joint solve of (4), (13), (14) and (15), with L1 + L2 from (2), as its starting point only. The loaded solve then sets C2, C3 and Cs on the whole circuit, with the drawn strip's three-port (its node capacitances at A, B and M inside) and the midpoint line in place, for the centre and the return loss together.
+     - ``make paper`` (in ``.ci/run``); ``tests/test_equations.py``: ``test_example_has_no_solution_at_28_ghz``, ``test_feed_bound_just_inside_holds`` and ``test_feed_bound_just_past_stops``, ``test_joint_solve_meets_every_equation``; ``tests/test_sizing.py::test_solve_reruns_to_the_committed_values``; the rows of ``signoff run signoff/filter.toml`` on the schematic (all met).
    * - 4
      - The C2 fault sits upstream of the trim that undoes it, and moves the peak by little.
      - serious
@@ -46,7 +46,7 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
      - Equation (11) as printed has inconsistent units and can't check (9).
      - minor
      - ``make paper`` prints (11) as published (14.62 for the example) beside (9) (3.12), and the sizing never uses it. The slope of (10) is checked against a central difference of the loaded admittance.
-     - ``tests/test_sizing.py``: ``test_slope_against_derivative_of_loaded_admittance`` and ``test_example_poles_and_q``.
+     - ``tests/test_equations.py``: ``test_slope_against_derivative_of_loaded_admittance`` and ``test_example_poles_and_q``.
    * - 8
      - Magic's sidewall rule gives 58 aF/um between TopMetal2 arms at the 2 um gap, against 88 to 99 aF/um from a 2D solve of the cross-section. Ground capacitance agrees within 3%.
      - blocking
@@ -102,6 +102,11 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
      - serious
      - The study adds the half-turn family (fault 15). Attempt 13 traces one cause of the model's depth on a case that involves no reading, two coupled arms lumped in 1 to 16 sections: two sections an arm put the dip 2.2 dB deeper and 3.3% lower than the converged line. On the drawn strips finer lumping makes the dips slightly deeper (the mirrored reading's from 12.49 to 15.59 dB at eight sections), so the lumping does not explain their extra depth; the chosen reading's model is converged in its sections (attempt 10). No full-wave solver is on this machine, so the model's depth against a full-wave reference stays open, and attempt 12 leaves the shield's image currents open.
      - ``doc/notch/depth_case.py`` (attempt 13) and ``tests/test_readings.py`` for its case; ``doc/notch/trace.py`` (attempts 10 to 12). Open: ``budrf:study:depth_reference`` and ``budrf:study:shield_image_current`` in ``signoff/pending``, and the ``notch_depth`` row (missed, 4.31 dB).
+   * - 19
+     - Every measured figure of the paper that the model can be held to lies 11 to 15% above the model in frequency, and about 0.8 times the inductance would close the gap. The drawn shield can't carry the image current that would give it, while a Metal1 plane would (0.76 times on the Table I strip), and the filter holds its rows only within 5% of the model's inductance.
+     - blocking
+     - ``budrf.inductance`` gains an image plane at the top of Metal1 with its loss and the frequency above which it images (1.24 GHz for a solid plane under TopMetal2). On a 100 um by 8 um bar at 28 GHz the image model lies 3.0% in L and 2.2% in R from a meshed Metal1 plate solved as filaments, and the drawn "across" shield, as nodes that take the bar's charging current, stays within 0.9% of the bar alone. The second pattern, Metal1 strips along the arms joined at both ends in a GND ring, is drawn as the primitive's "along" option, clean in DRC and LVS. Attempt 14 runs the readings with the plane, with "along" and without: the plane brings the Table I notch and Lc = 272 um within 1% but leaves Lc = 172 um 6.0% and the Table II zero 8.5% low, so no ground is confirmed within 5%, and the cells keep the "across" shield. The sizing's inductance tolerance is now 0.76 to 1.01 times, from the scale fitted to the four measured dips and the bar cases, and ``make size`` solved the filter on it; the rows that can't be held over that spread stay listed.
+     - ``tests/test_ground.py`` (bar cases, each just past its bound, and ``test_planted_image_of_the_wrong_sense_fails_the_plate``, which applies ``tests/faults/image_same_sense.patch`` to a copy); ``tests/test_shield.py``; ``doc/notch/attempt_14.md`` from ``make readings`` and ``python -m budrf.readings --ground plane|along``; ``tests/test_sizing.py::test_tolerance_low_end_is_the_scale_fitted_to_the_committed_readings``; ``make size``, ``make standin`` and ``signoff run signoff/filter.toml``; ``budrf:study:shield_image_current`` and ``budrf:study:inductance_sensitivity`` in ``signoff/pending``.
 
 Own findings
 ------------
@@ -152,7 +157,7 @@ These faults were found by the project itself. They keep their own numbers.
      - The sizing's nodal analysis left out the 55 mohm of the Cs MIM, 0.058 dB and 2.1 degrees off the scikit-rf cascade of the same circuit.
      - minor
      - Added before any design was written.
-     - ``tests/test_sizing.py::test_nodal_analysis_against_cascade`` and ``test_lumped_three_port_against_cascade`` (within 1e-6 dB); the design file's ``nodal_against_ngspice`` (8.1e-6 over every figure and corner).
+     - ``tests/test_sizing.py::test_nodal_analysis_against_cascade`` and ``tests/test_equations.py::test_lumped_three_port_against_cascade`` (within 1e-6 dB); the design file's ``nodal_against_ngspice`` (8.1e-6 over every figure and corner).
    * - P8
      - The paper's lumped circuit, even with a term for the coupling of the interleaved halves, misses the drawn strip's filter by 1.26 GHz in peak and 1.8 dB in return loss, and predicts the C2 fault's return loss in the wrong sense.
      - minor

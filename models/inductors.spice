@@ -64,8 +64,8 @@
 + r_s07=0.352
 + rs1_s07=0.404008
 + ls1_s07=1.8188e-12
-+ rs2_s07=2.86724
-+ ls2_s07=1.40102e-12
++ rs2_s07=2.86723
++ ls2_s07=1.40101e-12
 + l_s08=7.78684e-12
 + r_s08=0.0935
 + rs1_s08=0.0739958
@@ -82,8 +82,8 @@
 + r_s10=0.352
 + rs1_s10=0.404008
 + ls1_s10=1.8188e-12
-+ rs2_s10=2.86725
-+ ls2_s10=1.40102e-12
++ rs2_s10=2.86715
++ ls2_s10=1.401e-12
 + l_s11=4.57095e-11
 + r_s11=0.352
 + rs1_s11=0.307137
@@ -226,7 +226,7 @@
 + k_s06_mid=0.0519511
 + k_s06_p2=0.0230148
 + k_s06_s07=0.192054
-+ k_s06_s10=0.0705076
++ k_s06_s10=0.0705075
 + k_s06_s11=0.0467745
 + k_s06_s13=-0.0864673
 + k_s06_s14=-0.588671
@@ -812,18 +812,18 @@ Rgmid_2_loss lc sub r={1/(2*pi*tan_delta*cg_mid/2*cap_cpara*hertz+1e-12)}
 .ends inductor3
 
 .subckt inductor2 la lb sub w=2u s=2u d=68u nr_r=1
-+ l_s00=3.10161e-11
-+ r_s00=0.577885
-+ rs1_s00=0.110688
-+ ls1_s00=7.31841e-13
-+ rs2_s00=0.263259
-+ ls2_s00=4.48573e-13
-+ l_s01=3.27888e-12
-+ r_s01=0.032145
-+ rs1_s01=0.0122792
-+ ls1_s01=1.51331e-13
-+ rs2_s01=0.0631241
-+ ls2_s01=1.56977e-13
++ l_s00=3.10122e-11
++ r_s00=0.57783
++ rs1_s00=0.110676
++ ls1_s00=7.31764e-13
++ rs2_s00=0.263233
++ ls2_s00=4.48527e-13
++ l_s01=3.25353e-12
++ r_s01=0.03198
++ rs1_s01=0.0121987
++ ls1_s01=1.50274e-13
++ rs2_s01=0.0627367
++ ls2_s01=1.55986e-13
 + rv_s01=0.122222
 + l_s02=1.5591e-11
 + r_s02=0.0605
@@ -831,9 +831,9 @@ Rgmid_2_loss lc sub r={1/(2*pi*tan_delta*cg_mid/2*cap_cpara*hertz+1e-12)}
 + ls1_s02=8.19324e-13
 + rs2_s02=0.162978
 + ls2_s02=4.25572e-13
-+ k_s00_s01=0.254923
-+ k_s00_s02=0.166386
-+ k_s01_s02=0.270976
++ k_s00_s01=0.254962
++ k_s00_s02=0.166608
++ k_s01_s02=0.270992
 Rs00 la s00_0 {r_s00*metal_scale}
 Ls00 s00_0 s00_1 {l_s00}
 Rs00_skin1 s00_1 s00_2 {rs1_s00*metal_scale}

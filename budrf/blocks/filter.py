@@ -5,12 +5,12 @@ import dataclasses
 import klayout.db as db
 
 from .. import layers
-from ..cells import Lead
+from ..cells import Lead, shield_rect
 from ..netlist import read_design
 from ..primitives import box, check_outline, kit_pcell, spice_um, um
 from ..primitives.folded_line import Dimensions, HalfTurnLine
 from ..primitives.mim import METAL5_ENCLOSURE
-from ..primitives.shield import GroundShield, SubstrateTie
+from ..primitives.shield import GroundShield
 
 CELL_NAME = "filter"
 
@@ -101,10 +101,11 @@ class FilterLayout:
 
     The origin is the strip's midpoint. The input side (A, C2 at IN, C3 at A, IN and a GND pin) sits above the
     strip, and the output side is its image turned by half a turn, as the strip is. Cs hangs on the midpoint line
-    in the strip's lower opening, and its return runs straight down to the GND pin under it.
+    in the strip's lower opening, and its return runs straight down to the GND pin under it. pattern is the
+    shield's, "across" or "along" (see GroundShield).
     """
 
-    def __init__(self, design):
+    def __init__(self, design, pattern="across"):
         strip = design["strip"]
         self.dimensions = Dimensions(**{name: float(strip[name]) for name in
                                         ("Wa", "Wb", "Wc", "Wd", "We", "Wf", "Wg", "La", "Lb", "Lc")})
@@ -148,10 +149,7 @@ class FilterLayout:
         self.ground_stack = (-GROUND_HALF, stack_bottom, GROUND_HALF, stack_bottom + STACK_HEIGHT)
 
         # Shield under the strip, as in folded_line
-        _, bottom, _, top = self.line.extent
-        outer = d.We + d.Wb
-        self.shield = GroundShield((-outer - SHIELD_MARGIN, bottom - SHIELD_MARGIN / 2, outer + SHIELD_MARGIN / 2,
-                                    top + SHIELD_MARGIN / 2), spine=SPINE)
+        self.shield = GroundShield(shield_rect(self.line, pattern, SHIELD_MARGIN), spine=SPINE, pattern=pattern)
 
     # Leads of the strip to the nodes A, B and M, as the extraction cuts them
     def leads(self):
@@ -182,10 +180,9 @@ class FilterLayout:
             cell.shapes(layout.layer(*layer)).insert(box(*lead.rect))
 
     def draw_shield(self, layout, cell):
-        """The shield under the strip, and the tie under its spine."""
+        """The shield under the strip, and the ties under its spines."""
         self.shield.draw(layout, cell)
-        x1, y1, x2, y2 = self.shield.spine_rect
-        SubstrateTie((x1, y1, x2, y2), width=x2 - x1).draw(layout, cell)
+        self.shield.draw_ties(layout, cell)
 
     def draw_midpoint(self, layout, cell):
         """The midpoint line as the kit's inductor2, from the strip's LC lead down to the pad over Cs."""
@@ -246,13 +243,18 @@ class FilterLayout:
             stack(layout, cell, rect, first=layers.METAL5)
             pin(layout, cell, name, rect)
 
+    def shield_ends(self):
+        """The shield's Metal1 at its bottom and top, which the GND stacks join: the end fingers, or the rails."""
+        ends = self.shield.rails() or self.shield.fingers()
+        return ends[0], ends[-1]
+
     def draw_ground(self, layout, cell):
-        """The ground on each side: C3's plate joined to a GND stack, which Metal1 joins to the shield's end finger."""
+        """The ground on each side: C3's plate joined to a GND stack, which Metal1 joins to the shield's end."""
         c3 = self.capacitors["C3_a"].plate
         bar = (c3[0], c3[1], self.ground_stack[2], c3[3])
         riser = (self.ground_stack[0], c3[1], self.ground_stack[2], self.ground_stack[3])
-        finger = self.shield.fingers()[-1]
-        link = (self.ground_stack[0], finger[1], self.ground_stack[2], self.ground_stack[1])
+        lowest, highest = self.shield_ends()
+        link = (self.ground_stack[0], highest[1], self.ground_stack[2], self.ground_stack[1])
         insert(layout, cell, layers.METAL5, bar, riser)
         insert(layout, cell, layers.METAL1, link)
         stack(layout, cell, self.ground_stack)
@@ -264,7 +266,7 @@ class FilterLayout:
         cs = self.capacitors["Cs"].plate
         low_bar = (low_stack[0], c3b[1], c3b[2], c3b[3])
         ret = (low_stack[0], low_stack[3], low_stack[2], cs[1] + METAL5_ENCLOSURE)
-        low_link = (low_stack[0], low_stack[3], low_stack[2], self.shield.fingers()[0][3])
+        low_link = (low_stack[0], low_stack[3], low_stack[2], lowest[3])
         insert(layout, cell, layers.METAL5, low_bar, ret)
         insert(layout, cell, layers.METAL1, low_link)
         stack(layout, cell, low_stack)

@@ -1,5 +1,7 @@
 """Patterned ground shield and substrate ties"""
 
+import dataclasses
+
 import klayout.db as db
 
 from .. import layers
@@ -10,6 +12,12 @@ CONT_SPACE = 0.18
 ACTIV_ENCLOSURE = 0.07
 PSD_ENCLOSURE = 0.18
 GRID = 0.005
+
+# Metal1's typical sheet resistance in ohm/sq. It repeats budrf.inductance's value, since importing that module
+# here would bring numpy into every layout build.
+METAL1_SHEET = 0.110
+
+PATTERNS = ("across", "along")
 
 
 class SubstrateTie(Primitive):
@@ -47,21 +55,58 @@ class SubstrateTie(Primitive):
         return cell
 
 
-class GroundShield(Primitive):
-    """Metal1 fingers on one spine, slotted across the current of a vertical strip above them.
+@dataclasses.dataclass(frozen=True)
+class ShieldGeometry:
+    """The drawn pattern of a shield for a model of its image current.
 
-    One spine and open finger ends leave no closed loop for the strip's image current.
+    Each rect is (x1, y1, x2, y2) in um; an "along" finger runs through both rails, so its free length is the gap
+    between them. axes names the directions along which the pattern carries image current
+    (0 horizontal, 1 vertical), as budrf.inductance's Plane names them: none for open fingers, the fingers' own
+    for fingers joined at both ends.
+    """
+
+    pattern: str
+    fingers: tuple
+    rails: tuple
+    spines: tuple
+    fill: float
+    axes: tuple
+
+    def sheet_resistance(self, metal_scale=1.0):
+        """Sheet resistance in ohm/sq of the pattern along its fingers, Metal1's over the fill."""
+        return METAL1_SHEET * metal_scale / self.fill
+
+
+class GroundShield(Primitive):
+    """Metal1 fingers under a vertical strip, in one of two patterns.
+
+    "across": horizontal fingers on one spine at the left, open at their other end. One spine and open finger ends
+    leave no closed loop for the strip's image current.
+
+    "along": vertical fingers under the strip's arms, each joined at both ends to rails across the top and bottom,
+    with spines at the left and right that close the rails into a ring. The strip's image current flows along each
+    finger and returns through the ring.
     """
 
     name = "ground_shield"
 
-    def __init__(self, rect, finger=2.0, slot=1.0, spine=2.0):
+    def __init__(self, rect, finger=2.0, slot=1.0, spine=2.0, pattern="across"):
+        if pattern not in PATTERNS:
+            raise ValueError(f"no shield pattern {pattern!r}; the patterns are {', '.join(PATTERNS)}")
         self.rect = rect
         self.finger = finger
         self.slot = slot
         self.spine = spine
+        self.pattern = pattern
+
+    @property
+    def fill(self):
+        """The share of Metal1 across the fingers."""
+        return self.finger / (self.finger + self.slot)
 
     def fingers(self):
+        if self.pattern == "along":
+            return self.vertical_fingers()
         x1, y1, x2, y2 = self.rect
         pitch = self.finger + self.slot
         count = int((y2 - y1 + self.slot) // pitch)
@@ -69,15 +114,59 @@ class GroundShield(Primitive):
             raise ValueError(f"no shield finger fits in {self.rect}")
         return [(x1 + self.spine, y1 + n * pitch, x2, y1 + n * pitch + self.finger) for n in range(count)]
 
+    def vertical_fingers(self):
+        """Fingers of the "along" pattern, each through both rails from the rect's bottom to its top.
+
+        A slot of at least its width separates the end fingers from the spines; the spare width is split between
+        those two slots.
+        """
+        x1, y1, x2, y2 = self.rect
+        pitch = self.finger + self.slot
+        inner = x2 - x1 - 2 * self.spine
+        # Count with a little slack for float error
+        count = int((inner - self.slot + 1e-9) // pitch)
+        if count < 1 or y2 - y1 <= 2 * self.spine:
+            raise ValueError(f"no shield finger fits in {self.rect}")
+        spare = inner - count * self.finger - (count + 1) * self.slot
+        start = x1 + self.spine + self.slot + round(spare / 2 / GRID) * GRID
+        return [(start + n * pitch, y1, start + n * pitch + self.finger, y2) for n in range(count)]
+
+    def rails(self):
+        """The bottom and top rails of the "along" ring, as wide as a spine; none for "across"."""
+        if self.pattern != "along":
+            return []
+        x1, y1, x2, y2 = self.rect
+        return [(x1, y1, x2, y1 + self.spine), (x1, y2 - self.spine, x2, y2)]
+
+    def spines(self):
+        """The left spine, and for "along" the right one too."""
+        if self.pattern != "along":
+            return [self.spine_rect]
+        x1, y1, x2, y2 = self.rect
+        return [(x1, y1, x1 + self.spine, y2), (x2 - self.spine, y1, x2, y2)]
+
     @property
     def spine_rect(self):
         x1, y1, x2, y2 = self.rect
+        if self.pattern == "along":
+            return x1, y1, x1 + self.spine, y2
         top = self.fingers()[-1][3]
         return x1, y1, x1 + self.spine, top
 
+    def geometry(self):
+        """The fingers, rails, spines and fill, for a model of the pattern."""
+        return ShieldGeometry(self.pattern, tuple(self.fingers()), tuple(self.rails()), tuple(self.spines()),
+                              self.fill, (1,) if self.pattern == "along" else ())
+
     def draw(self, layout, cell):
-        metal = db.Region(box(*self.spine_rect))
-        for finger in self.fingers():
-            metal.insert(box(*finger))
+        metal = db.Region()
+        for rect in self.spines() + self.rails() + self.fingers():
+            metal.insert(box(*rect))
         cell.shapes(layout.layer(*layers.METAL1)).insert(metal.merged())
+        return cell
+
+    def draw_ties(self, layout, cell):
+        """A substrate tie under each spine."""
+        for rect in self.spines():
+            SubstrateTie(rect, width=rect[2] - rect[0]).draw(layout, cell)
         return cell

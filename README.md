@@ -13,7 +13,7 @@ make          # build every layout and netlist, extract, check the own rules, an
 make test     # run the unit tests
 ```
 
-`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade.
+`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. For the same reason the Makefile pins NumPy's and OpenBLAS's vector paths to AVX2 (`NPY_DISABLE_CPU_FEATURES`, `OPENBLAS_CORETYPE`): on a host without AVX-512 the fit's sixth digit came out differently from the committed file, which an earlier host had built with the same releases. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade.
 
 The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
 
@@ -30,7 +30,7 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 - `make extract` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell, and fails under half.
 - `make standin` runs the cell's benches on its schematic with `signoff sim --schematic`. The schematic's `inductor3` takes the defaults of `models/inductors.spice`, which `make extract` checks equal to the extracted instance value by value, so the run simulates the extracted model. `budrf.standin` fails the job when a row that is not pending is missed there.
 
-The filter's sign-off, `signoff run signoff/filter.toml`, runs the kit's DRC and LVS on `build/gds/filter.gds` (both pass), measures its area (18,083 um2) and runs the two layout faults: Cs shorted by a Metal5 to TopMetal1 bridge fails LVS, and one strip gap drawn at 1.9 um fails DRC. Its corners are the five locked ones and four of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. The filter meets the same wall as `folded_line`: signoff's pex counts only the 23.35 fF of top-level capacitors of `build/extract/filter.spice` against Magic's 77.69 fF, so it runs no bench on the filter and every row stands in `signoff/pending` with a reason that starts with 'tool:'. The run ends in SIGNOFF OPEN.
+The filter's sign-off, `signoff run signoff/filter.toml`, runs the kit's DRC and LVS on `build/gds/filter.gds` (both pass), measures its area (18,048 um2) and runs the two layout faults: Cs shorted by a Metal5 to TopMetal1 bridge fails LVS, and one strip gap drawn at 1.9 um fails DRC. Its corners are the five locked ones and four of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. The filter meets the same wall as `folded_line`: signoff's pex counts only the 23.36 fF of top-level capacitors of `build/extract/filter.spice` against Magic's 77.69 fF, so it runs no bench on the filter and every row stands in `signoff/pending` with a reason that starts with 'tool:'. The run ends in SIGNOFF OPEN.
 
 Two more stand-ins cover the filter in `make standin`:
 
@@ -49,7 +49,7 @@ Two more stand-ins cover the filter in `make standin`:
 
 `doc/driver_primitives.md` describes the guard ring, the pair and the resistor, their benches and their figures.
 
-`doc/geometry.md` gives the rule by which a reading of the strip's dimensions is chosen, holds three readings (mirrored, nested and half turn) against the paper's text and its measured resonator, and gives the one chosen, with pictures of the drawn strips. `make readings` draws, extracts and sweeps every reading on Tables I to III and on the Lc sweep of Section II.C, and writes `doc/readings.md`; it takes a few minutes and is not part of CI.
+`doc/geometry.md` gives the rule by which a reading of the strip's dimensions is chosen, holds three readings (mirrored, nested and half turn) against the paper's text and its measured resonator, and gives the one chosen, with pictures of the drawn strips. `make readings` draws, extracts and sweeps every reading on Tables I to III and on the Lc sweep of Section II.C, and writes `doc/readings.md`; it takes a few minutes and is not part of CI. `doc/ground.md` covers the ground under the strip: the two shield patterns that `GroundShield` draws ("across", which blocks the image current and is drawn, and "along", which carries it), the image plane of `budrf.inductance` with its bar cases against a meshed plate (`budrf.ground`, `tests/test_ground.py`), and the readings over each ground (`python -m budrf.readings --ground`).
 
 ## Results
 
@@ -78,17 +78,17 @@ DRC and LVS pass on every cell, and extraction on every cell but `folded_line`. 
 
 ### Filter
 
-From `make standin` on the extracted netlist of this checkout (`build/extract/filter.spice`), at the nine corners and 40 cap_cmim samples; the area from `signoff run signoff/filter.toml`. `doc/filter.md` gives the layout, the extraction, the ground returns and the sizing passes, and `doc/sizing.md` the sizing. `make size` reruns the sizing on the test cell's strip and then `make resize` on the filter's own extraction, and rewrites `designs/filter.toml` and the C2 fault's patch. `make sensitivity` writes `doc/sensitivity.md`. These take minutes and are not part of CI.
+From `make standin` on the extracted netlist of this checkout (`build/extract/filter.spice`), at the nine corners and 40 cap_cmim samples; the area from `signoff run signoff/filter.toml`. `doc/filter.md` gives the layout, the extraction, the ground returns and the sizing passes, and `doc/sizing.md` the sizing. `make size` reruns the sizing on the test cell's strip and then `make resize` on the filter's own extraction, and rewrites `designs/filter.toml` and the C2 fault's patch. `make sensitivity` (`budrf.studies`) writes `doc/sensitivity.md`. These take minutes and are not part of CI.
 
 | Row | Limit | Typical | Worst corner | 40 mismatch samples | Status |
 | --- | --- | --- | --- | --- | --- |
-| `peak_frequency` | 26 to 31 GHz | 27.88 GHz | 26.61 GHz (cap_wcs_metal_low) | 27.87 to 27.90 GHz | met, stand-in |
-| `insertion_loss` | at most 3.5 dB | 2.674 dB | 3.081 dB (cap_bcs_metal_high) | 2.670 to 2.678 dB | met, stand-in |
-| `return_loss` | at least 10 dB | 10.391 dB | 10.197 dB (cap_bcs_metal_low) | 10.345 to 10.445 dB | met, stand-in |
-| `rejection_14ghz` | at least 20 dB | 20.658 dB | 20.216 dB (cap_wcs_metal_high) | 20.626 to 20.689 dB | met, stand-in |
-| `rejection_56ghz` | at least 20 dB | 24.286 dB | 20.222 dB (cap_bcs_metal_low) | 24.262 to 24.300 dB | met, stand-in |
-| `rejection_42ghz` (stretch) | at least 20 dB | 8.382 dB | 5.945 dB (cap_bcs_metal_low) | | missed |
-| `core_area` | at most 28,400 um2 | 18,083 um2 | | | met |
+| `peak_frequency` | 26 to 31 GHz | 28.01 GHz | 26.73 GHz (cap_wcs_metal_low) | 28.00 to 28.03 GHz | met, stand-in |
+| `insertion_loss` | at most 3.5 dB | 2.708 dB | 3.119 dB (cap_bcs_metal_high) | 2.704 to 2.711 dB | met, stand-in |
+| `return_loss` | at least 10 dB | 10.260 dB | 10.260 dB (cap_bcs_metal_low) | 10.215 to 10.315 dB | met, stand-in |
+| `rejection_14ghz` | at least 20 dB | 20.742 dB | 20.278 dB (cap_wcs_metal_high) | 20.711 to 20.773 dB | met, stand-in |
+| `rejection_56ghz` | at least 20 dB | 24.338 dB | 20.279 dB (cap_bcs_metal_low) | 24.314 to 24.352 dB | met, stand-in |
+| `rejection_42ghz` (stretch) | at least 20 dB | 8.391 dB | 5.935 dB (cap_bcs_metal_low) | | missed |
+| `core_area` | at most 28,400 um2 | 18,048 um2 | | | met |
 
 ## Own rule script
 
@@ -127,11 +127,11 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 
 | Folder | Holds |
 | --- | --- |
-| `budrf/` | the library: `primitives/`, `blocks/` (the filter), the models, the extraction, the sizing |
+| `budrf/` | the library: `primitives/`, `blocks/` (the filter), the models, the extraction, the ground cases, the sizing (`equations`, `sizing`, `studies`) |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
 | `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | the filter's user guide, the driver's primitives, the own rule script, geometry, the readings study's report, the filter's sizing and its inductance study, the design review table, the notch attempts |
+| `doc/` | the filter's user guide, the driver's primitives, the own rule script, geometry, the readings study's reports, the ground under the strip, the filter's sizing and its inductance study, the design review table, the notch attempts |

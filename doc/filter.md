@@ -1,6 +1,6 @@
 # Two-zero filter
 
-The `filter` cell is the second filter of *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems* (Section IV), drawn whole by `budrf.blocks.filter` from `designs/filter.toml`. The folded strip-line (Table I's resonator with Lc = 172 um, in the half-turn reading of `doc/geometry.md`) is fed at each end through an L-type pair of MIMs, C2 in series and C3 to ground. The midpoint line hangs Cs from the strip's midpoint M, and Cs returns straight down to a GND pin. The cell measures 18,083 um2 over every drawn layer, against the specification's 28,400 um2.
+The `filter` cell is the second filter of *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems* (Section IV), drawn whole by `budrf.blocks.filter` from `designs/filter.toml`. The folded strip-line (Table I's resonator with Lc = 172 um, in the half-turn reading of `doc/geometry.md`) is fed at each end through an L-type pair of MIMs, C2 in series and C3 to ground. The midpoint line hangs Cs from the strip's midpoint M, and Cs returns straight down to a GND pin. The cell measures 18,048 um2 over every drawn layer, against the specification's 28,400 um2.
 
 ![The filter](figures/filter.png)
 
@@ -22,13 +22,13 @@ From `designs/filter.toml`, written by `make size` and then `make resize` on thi
 
 | Element | Instance | Drawn as | Value at typical |
 | --- | --- | --- | --- |
-| C2 (IN to A, B to OUT) | XC2_IN, XC2_OUT | `cap_cmim`, 7.15 um square | 77.83 fF |
-| C3 (A and B to GND) | XC3_A, XC3_B | `cap_cmim`, 5.09 um square | 39.68 fF |
-| Cs (S to GND) | XCS | `cap_cmim`, 11.43 um square | 197.80 fF |
+| C2 (IN to A, B to OUT) | XC2_IN, XC2_OUT | `cap_cmim`, 7.09 um square | 76.54 fF |
+| C3 (A and B to GND) | XC3_A, XC3_B | `cap_cmim`, 5.08 um square | 39.52 fF |
+| Cs (S to GND) | XCS | `cap_cmim`, 11.32 um square | 194.03 fF |
 | strip-line (A, M, B) | XL1 | `inductor3`, w = 2 um, s = 2 um, d = 472 um, nr_r = 1 | 61.40 GHz bare notch (test cell) |
-| midpoint branch (S, M) | XL2 | `inductor2`, w = 2 um, s = 2 um, d = 68 um, nr_r = 1 | 67.85 pH at 20 GHz |
+| midpoint branch (S, M) | XL2 | `inductor2`, w = 2 um, s = 2 um, d = 68 um, nr_r = 1 | 67.78 pH at 20 GHz |
 
-The midpoint line is 30 um by 6 um of TopMetal2. Its `inductor2` model carries the whole branch in series, because one current flows in all of it: the Metal5 return from the middle of the lower GND stack up to the middle of Cs's plate (52.5 um, 8 um wide), the TopMetal1 strap from there to the pad under the line's end (10.7 um, with its six TopVia2 cuts), and the line itself. Each piece has its skin ladder and the three carry their mutual terms, which the branch's collinear runs make positive. The branch is 67.85 pH at 20 GHz, against 14.2 pH for the line alone in the design before the layout.
+The midpoint line is 30 um by 6 um of TopMetal2. Its `inductor2` model carries the whole branch in series, because one current flows in all of it: the Metal5 return from the middle of the lower GND stack up to the middle of Cs's plate (52.5 um, 8 um wide), the TopMetal1 strap from there to the pad under the line's end (10.7 um, with its six TopVia2 cuts), and the line itself. Each piece has its skin ladder and the three carry their mutual terms, which the branch's collinear runs make positive. The branch is 67.78 pH at 20 GHz, against 14.2 pH for the line alone in the design before the layout.
 
 ## Layout
 
@@ -42,7 +42,7 @@ The drawing code refuses a bounding box over 28,400 um2 (`check_outline`), and `
 | --- | --- | --- |
 | DRC, the kit's deck | no error | `signoff run signoff/filter.toml` |
 | LVS, the kit's KLayout deck | matches: 5 `cap_cmim`, `inductor3` w = 2 s = 2 d = 472 nr_r = 1, `inductor` w = 2 s = 2 d = 68 nr_r = 1 | `signoff run signoff/filter.toml` |
-| core area | 18,083 um2 | `signoff run signoff/filter.toml` (`filter.area_um2`) |
+| core area | 18,048 um2 | `signoff run signoff/filter.toml` (`filter.area_um2`) |
 | own rules, LU.b and wide-line spacing | no violation | `make rules` |
 
 ## Extraction
@@ -56,24 +56,24 @@ Magic can't extract the inductors, so `make extract` writes the filter's netlist
 | Wiring | Capacitance |
 | --- | --- |
 | A to GND, B to GND | 2.743 fF, 2.752 fF |
-| A to IN, B to OUT | 1.082 fF each |
-| IN to GND, OUT to GND | 4.170 fF, 4.169 fF |
-| S to GND | 7.356 fF |
+| A to IN, B to OUT | 1.096 fF each |
+| IN to GND, OUT to GND | 4.146 fF, 4.145 fF |
+| S to GND | 7.383 fF |
 
-The extraction holds 131.8 fF in all, 1.89 times Magic's 69.69 fF on the whole filter, because the cross-section solve finds more coupling between the strip's arms than Magic's sidewall rule. The wiring's resistance outside the two models is not extracted.
+The extraction holds 131.8 fF in all, 1.89 times Magic's 69.72 fF on the whole filter, because the cross-section solve finds more coupling between the strip's arms than Magic's sidewall rule. The wiring's resistance outside the two models is not extracted.
 
 ## Ground returns
 
-The return of Cs is inside the midpoint branch's model. The C3 returns are not, because signoff refuses top-level inductors in an own extraction. Each C3 has 4.55 um of TopMetal1 strap and 22.45 um of Metal5 return in series with it, 14.49 pH of partial inductance in the model against 14.46 pH by Grover's formulas (`tests/test_filter.py::test_c3_return_against_grover`). `python -m budrf.returns` runs every row by the solve's nodal analysis on the extracted strip, branch and wiring, without the C3 returns and with them.
+The return of Cs is inside the midpoint branch's model. The C3 returns are not, because signoff refuses top-level inductors in an own extraction. Each C3 has 4.54 um of TopMetal1 strap and 22.46 um of Metal5 return in series with it, 14.50 pH of partial inductance in the model against 14.47 pH by Grover's formulas (`tests/test_filter.py::test_c3_return_against_grover`). `python -m budrf.returns` runs every row by the solve's nodal analysis on the extracted strip, branch and wiring, without the C3 returns and with them.
 
 | Corner | Return loss without, with | Peak without, with | 56 GHz rejection without, with |
 | --- | --- | --- | --- |
-| typical | 10.392, 10.286 dB | 27.89, 27.81 GHz | 24.286, 24.833 dB |
-| cap_bcs_metal_low | 10.198, 10.027 dB | 28.77, 28.71 GHz | 20.223, 20.721 dB |
-| cap_wcs_metal_low | 10.743, 10.623 dB | 26.61, 26.54 GHz | 26.018, 26.631 dB |
-| cap_wcs_metal_high | 10.840, 10.732 dB | 27.07, 27.00 GHz | 23.399, 23.994 dB |
+| typical | 10.261, 10.153 dB | 28.01, 27.94 GHz | 24.338, 24.884 dB |
+| cap_bcs_metal_low | 10.261, 10.077 dB | 28.91, 28.85 GHz | 20.279, 20.777 dB |
+| cap_wcs_metal_low | 10.599, 10.481 dB | 26.74, 26.67 GHz | 26.054, 26.665 dB |
+| cap_wcs_metal_high | 10.707, 10.601 dB | 27.19, 27.12 GHz | 23.434, 24.026 dB |
 
-With the returns every row still holds at every corner: the least return loss is 10.027 dB, the lowest peak 26.54 GHz, the largest insertion loss 3.106 dB and the least 14 GHz rejection 20.217 dB. The return loss loses up to 0.17 dB to them, a large part of its 0.2 dB margin.
+With the returns every row still holds at every corner: the least return loss is 10.077 dB, the lowest peak 26.67 GHz, the largest insertion loss 3.145 dB and the least 14 GHz rejection 20.280 dB. The return loss loses up to 0.18 dB to them, most of its 0.26 dB margin.
 
 ## Results
 
@@ -81,15 +81,15 @@ From `make standin`, which runs signoff's own simulation of the `sparam` bench o
 
 | Row | Limit | Typical | Worst corner | 40 mismatch samples | Least margin |
 | --- | --- | --- | --- | --- | --- |
-| peak | 26 to 31 GHz | 27.88 GHz | 26.61 GHz (cap_wcs_metal_low) | 27.87 to 27.90 GHz | 0.61 GHz |
-| insertion loss | at most 3.5 dB | 2.674 dB | 3.081 dB (cap_bcs_metal_high) | 2.670 to 2.678 dB | 0.419 dB |
-| return loss, 27 to 30 GHz | at least 10 dB | 10.391 dB | 10.197 dB (cap_bcs_metal_low) | 10.345 to 10.445 dB | 0.197 dB |
-| rejection at 14 GHz | at least 20 dB | 20.658 dB | 20.216 dB (cap_wcs_metal_high) | 20.626 to 20.689 dB | 0.216 dB |
-| rejection at 56 GHz | at least 20 dB | 24.286 dB | 20.222 dB (cap_bcs_metal_low) | 24.262 to 24.300 dB | 0.222 dB |
-| rejection at 42 GHz (stretch) | at least 20 dB | 8.382 dB | 5.945 dB (cap_bcs_metal_low) | | missed |
-| core area | at most 28,400 um2 | 18,083 um2 | | | 4,317 um2 |
+| peak | 26 to 31 GHz | 28.01 GHz | 26.73 GHz (cap_wcs_metal_low) | 28.00 to 28.03 GHz | 0.73 GHz |
+| insertion loss | at most 3.5 dB | 2.708 dB | 3.119 dB (cap_bcs_metal_high) | 2.704 to 2.711 dB | 0.381 dB |
+| return loss, 27 to 30 GHz | at least 10 dB | 10.260 dB | 10.260 dB (cap_bcs_metal_low) | 10.215 to 10.315 dB | 0.215 dB |
+| rejection at 14 GHz | at least 20 dB | 20.742 dB | 20.278 dB (cap_wcs_metal_high) | 20.711 to 20.773 dB | 0.278 dB |
+| rejection at 56 GHz | at least 20 dB | 24.338 dB | 20.279 dB (cap_bcs_metal_low) | 24.314 to 24.352 dB | 0.279 dB |
+| rejection at 42 GHz (stretch) | at least 20 dB | 8.391 dB | 5.935 dB (cap_bcs_metal_low) | | missed |
+| core area | at most 28,400 um2 | 18,048 um2 | | | 4,352 um2 |
 
-signoff's pex check refuses the own extraction, because it counts only the 23.35 fF of top-level capacitors against Magic's 77.69 fF, and it then runs no bench on the filter. The rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `.ci/run` fails when the stand-in misses a binding row.
+signoff's pex check refuses the own extraction, because it counts only the 23.36 fF of top-level capacitors against Magic's 77.69 fF, and it then runs no bench on the filter. The rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `.ci/run` fails when the stand-in misses a binding row.
 
 ## Temperature
 
@@ -97,10 +97,10 @@ The locked corners are all at 27 C, and the strip's models carry no temperature 
 
 | Crossing | Metal against typical | Misses |
 | --- | --- | --- |
-| 125 C, typical or low metal, each cap corner | 1.346 or 0.918 | none; insertion loss up to 3.113 dB |
-| 125 C, high metal, each cap corner | 1.774 | insertion loss 3.590 to 3.599 dB |
-| -40 C, low metal, cap_typ | 0.520 | return loss 9.960 dB |
-| -40 C, low metal, cap_bcs | 0.520 | 56 GHz rejection 19.789 dB |
+| 125 C, typical or low metal, each cap corner | 1.346 or 0.918 | none |
+| 125 C, high metal, each cap corner | 1.774 | insertion loss 3.634 to 3.642 dB |
+| -40 C, low metal, cap_typ | 0.520 | return loss 9.814 dB |
+| -40 C, low metal, cap_bcs | 0.520 | 56 GHz rejection 19.852 dB |
 
 These crossings lie outside the specification's corners, and they are listed in `signoff/pending` (`budrf:study:corner_crossings`) rather than mended here.
 
@@ -112,7 +112,9 @@ These crossings lie outside the specification's corners, and they are listed in 
 | --- | --- | --- | --- | --- |
 | design before the layout | `make size` at the last release | 82.21, 42.74, 279.21 fF | 0.50 | -1.54 |
 | extracted, that design, branch as drawn | `make standin` on its layout | | missed: 25.08 GHz peak, 8.36 dB return loss at typical | |
-| test cell's strip, branch as drawn | `make size` on this checkout | 77.18, 44.11, 198.83 fF | 0.18 | -2.85 |
-| filter's own extraction | `make resize` on this checkout, pass 1 | 77.83, 39.68, 197.80 fF (snapped) | 0.21 | -2.84 |
+| test cell's strip, branch as drawn | `make size` at the layout's first sizing | 77.18, 44.11, 198.83 fF | 0.18 | -2.85 |
+| filter's own extraction | `make resize` at the layout's first sizing | 77.83, 39.68, 197.80 fF (snapped) | 0.21 | -2.84 |
+| test cell's strip, tolerance 0.76 to 1.01 | `make size` on this checkout | 75.5, 43.9, 193.9 fF | 0.27 | -2.74 |
+| filter's own extraction, that tolerance | `make resize` on this checkout, then again on the layout drawn with its MIMs | 76.54, 39.52, 194.03 fF (snapped), the same twice | 0.27 | -2.76 |
 
-The branch as drawn has nearly five times the inductance that the design before the layout assumed, and its even mode moved the peak to 25.08 GHz. The re-solve gives back every row, with a smaller Cs. The second pass of `make resize` gave the same MIMs, so it stopped. The aim of 23.5 dB at 14 GHz is missed at 20.66 dB, and the inductance tolerance of 5% is not held (`signoff/pending`).
+The branch as drawn has nearly five times the inductance that the design before the layout assumed, and its even mode moved the peak to 25.08 GHz. The re-solve gives back every row, with a smaller Cs. The sizing then took the inductance tolerance that `doc/ground.md` leaves, 0.76 to 1.01 times, in place of 5% either way. The solve holds the sign-off corners first, so the MIMs moved by under 2% and the least hold margin rose to 0.27. The tolerance itself is not held (-8.98 with it), and the aim of 23.5 dB at 14 GHz is missed at 20.74 dB (`signoff/pending`).

@@ -138,13 +138,15 @@ The kit's LVS deck extracts the strip as `inductor3` with the nodes LA, LC, LB a
 
 The patterned ground shield is a set of Metal1 fingers, 2 um wide with 1 um slots, across the arms' current, on one spine at the left edge with open finger ends, so that no closed loop is left for image currents. Note that the fingers run along the folds and the centre bar, which carry current across the cell. A p+ substrate tie runs under the whole spine.
 
+This is the shield's pattern "across", the default. `GroundShield(rect, pattern="along")`, and the keyword `pattern` of `folded_line_cell` and `FilterLayout`, draw the other pattern, which carries the image current instead of blocking it: vertical Metal1 fingers of the same 2 um width and 1 um slots under the arms, each running through a 2 um rail across the top and the bottom of the shield, with a 2 um spine at the left and the right, so that rails and spines close a GND ring round the fingers. A p+ substrate tie runs under each spine. The "along" shield reaches 4 um past the strip on both sides, so `folded_line` grows to 22,144 um2; the filter keeps its area (18,083 um2 with the MIMs of that run), and its GND stacks join the rails in Metal1. `GroundShield.geometry()` gives the fingers, rails, spines, the directions in which the pattern carries image current (`axes`, as `budrf.inductance.Plane` names them) and the fill, finger / (finger + slot) = 2/3, so that the pattern's sheet resistance along its fingers is 0.110 ohm/sq / (2/3) = 0.165 ohm/sq. With "along" set as the default in a copy of the project, `make gds`, `signoff run signoff/primitives.toml --only drc,lvs` and `signoff run signoff/filter.toml --only drc,lvs` passed: no DRC violation on any cell, and LVS matched on all of them (density and antenna rules not run, as in every signoff run here). `budrf.rules` reported 0 violations on both layouts. `tests/test_shield.py` checks both patterns.
+
 The cell measures 21,512 um2 over every layer (signoff's `folded_line.area_um2`). The geometry code refuses any drawing over the 28,400 um2 core area of the specification, and `tests/test_geometry.py` checks that 28,401 um2 is refused.
 
 ## Notch
 
 The resonator bench (`benches/resonator.sp`) places the cell between two 50 ohm ports, leaves MID open, and sweeps from 1 to 70 GHz. Its notch must lie within 5% of 46.5 GHz (44.175 to 48.825 GHz) and be at least 20 dB deep.
 
-Attempts 1 to 5 ran earlier readings and models, attempts 6 to 9 the mirrored reading on the corrected model, and attempts 10 to 13 the chosen half-turn reading on the same model. Each of attempts 7 to 12 traces one cause in the model; none changes the reading.
+Attempts 1 to 5 ran earlier readings and models, attempts 6 to 9 the mirrored reading on the corrected model, and attempts 10 to 14 the chosen half-turn reading on the same model, attempt 14 with the ground's image current. Each of attempts 7 to 12 traces one cause in the model; none changes the reading.
 
 | Attempt | Reading and model | Notch | Depth | Record |
 | --- | --- | --- | --- | --- |
@@ -161,7 +163,8 @@ Attempts 1 to 5 ran earlier readings and models, attempts 6 to 9 the mirrored re
 | 11 | as 10, with Magic's coupling on every facing pair | 49.15 GHz | 4.95 dB | `doc/notch/attempt_11.md` |
 | 12 | as 10, with the inductance times 0.8 and times 0.63 (image currents in the shield) | 45.85 and 51.50 GHz | 4.62 and 5.03 dB | `doc/notch/attempt_12.md` |
 | 13 | no reading: two coupled arms lumped in 1 to 16 sections | 51.70 GHz at 2 sections, 53.45 GHz at 16 | 14.43 and 12.21 dB | `doc/notch/attempt_13.md` |
+| 14 | as 10, over a solid Metal1 plane and over the "along" shield, each carrying the image current | 46.30 and 45.25 GHz | 9.68 and 9.52 dB | `doc/notch/attempt_14.md` |
 
-The committed model is that of attempt 10. `make standin` runs the resonator bench on the schematic (signoff runs no bench on the extracted cell, see the README): 41.25 GHz at typical, 39.20 GHz at worst_hot and 43.75 GHz at best_cold (the strip's capacitance follows the kit's parasitic corner, cap_cpara), 41.75 GHz at metal_low and 40.95 GHz at metal_high; 4.31 dB deep at typical, 3.69 to 4.84 dB over the corners. Both rows are missed and stand open in `signoff/pending`. Attempts 10 to 12 trace the lumping, the coupling and the inductance; none of the checked values reaches the window, so `notch_frequency` is recorded as out of reach after attempts 10 to 12, with its best figure, 43.75 GHz at best_cold. Attempt 12 names the one cause that reaches the window, image currents under the shield, which the drawn shield blocks and no reading-free check sets; it stays open as `budrf:study:shield_image_current`. Attempt 13 finds that two sections an arm deepen the dip of two coupled arms by 2.2 dB against the converged line, while on the drawn strips finer lumping deepens the dips slightly, so the lumping does not explain the model's extra depth there; the depth row stays open, and the model's depth against a full-wave reference stays open as `budrf:study:depth_reference`.
+The committed model is that of attempt 10. `make standin` runs the resonator bench on the schematic (signoff runs no bench on the extracted cell, see the README): 41.25 GHz at typical, 39.20 GHz at worst_hot and 43.75 GHz at best_cold (the strip's capacitance follows the kit's parasitic corner, cap_cpara), 41.75 GHz at metal_low and 40.95 GHz at metal_high; 4.31 dB deep at typical, 3.69 to 4.84 dB over the corners. Both rows are missed and stand open in `signoff/pending`. Attempts 10 to 12 trace the lumping, the coupling and the inductance; none of the checked values reaches the window, and attempt 14 finds that a ground carrying the image current puts the notch in the window (46.30 GHz over a solid plane) but that the measured figures confirm no such ground within 5% (`doc/ground.md`), so the blocking shield stays drawn. `notch_frequency` is recorded as out of reach after attempts 12 to 14, with its best figure on the drawn ground, 43.75 GHz at best_cold, and the untraced gap stays open as `budrf:study:shield_image_current`. Attempt 13 finds that two sections an arm deepen the dip of two coupled arms by 2.2 dB against the converged line, while on the drawn strips finer lumping deepens the dips slightly, so the lumping does not explain the model's extra depth there; the depth row stays open, and the model's depth against a full-wave reference stays open as `budrf:study:depth_reference`.
 
-`doc/notch/trace.py` gives the figures of attempts 10 to 12 and `doc/notch/depth_case.py` those of attempt 13. `doc/notch/wide_sweep.sp` sweeps the committed model to 150 GHz.
+`doc/notch/trace.py` gives the figures of attempts 10 to 12, `doc/notch/depth_case.py` those of attempt 13, and `budrf.readings --ground` those of attempt 14. `doc/notch/wide_sweep.sp` sweeps the committed model to 150 GHz.
