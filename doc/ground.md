@@ -11,7 +11,7 @@ The strip-line's inductance depends on the current that the ground under it carr
 
 ![The across shield under the Table I strip](figures/shield_across.png) ![The along shield under the Table I strip](figures/shield_along.png)
 
-The pictures show Metal1, Activ and TopMetal2 of the `folded_line` test cell drawn over each pattern (`make figures`, `doc/figures/shields.py`). Both patterns are clean in the kit's DRC and LVS. For "across", that comes from every `signoff run`. For "along", it comes from `signoff run ... --only drc,lvs` on a copy of the project with "along" as the default (`doc/geometry.md`). Both patterns fill 2/3 of their area with Metal1. That is above the kit's 60% Metal1 density maximum (M1.k), which applies over the chip's density windows and is not run on the cells here.
+The pictures show Metal1, Activ and TopMetal2 of the `folded_line` test cell drawn over each pattern (`make figures`, `doc/figures/shields.py`). Both patterns are clean in the kit's DRC and LVS. For "across", that comes from every `signoff run`. For "along", it comes from `signoff run ... --only drc,lvs` on a copy of the project with "along" as the default (`doc/geometry.md`). Both patterns fill 2/3 of their area with Metal1. That is above the kit's 60% maximum of global Metal1 density (M1.k), a rule on the whole chip that signoff does not run on the cells here.
 
 ## The image plane
 
