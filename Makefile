@@ -86,7 +86,7 @@ views: netlists extract
 figures: gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/folded_line.py -rd gds=build/gds/folded_line.gds -rd folder=doc/figures
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/driver_cells.py -rd folder=build/gds -rd out=doc/figures
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
+	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
 	KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) $(KLAYOUT) -zz -r doc/figures/shields.py -rd folder=doc/figures
 
 # Draw, extract and sweep every reading of Fig. 2 on every case, and write doc/readings.md (not run in CI)

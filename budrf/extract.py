@@ -460,7 +460,8 @@ def capacitances(found, capacitors, aliases, solve_row, ground_names=("GND",)):
     return Capacitance(to_ground, coupling, magic, solved_ground, dropped, total)
 
 
-GROUNDS = ("across", "along", "plane")
+# Grounds under the strip, each with the shield drawn for it: the solid plane is drawn as the "along" strips
+GROUNDS = {"across": "across", "along": "along", "plane": "along"}
 
 
 def ground_plane(ground):
@@ -468,14 +469,12 @@ def ground_plane(ground):
     solid Metal1 plane, which is not drawn."""
     from .primitives.shield import GroundShield
 
-    if ground == "across":
-        return None
+    if ground not in GROUNDS:
+        raise ValueError(f"no ground {ground!r}; the grounds are {', '.join(GROUNDS)}")
     if ground == "plane":
         return inductance.Plane()
-    if ground == "along":
-        pattern = GroundShield((0.0, 0.0, 20.0, 20.0), pattern="along").geometry()
-        return inductance.Plane(fill=pattern.fill, axes=pattern.axes)
-    raise ValueError(f"no ground {ground!r}; the grounds are {', '.join(GROUNDS)}")
+    shield = GroundShield((0.0, 0.0, 20.0, 20.0), pattern=GROUNDS[ground])
+    return inductance.Plane(fill=shield.fill, axes=shield.axes) if shield.axes else None
 
 
 def inductances(found, metal_scale=1.0, plane=None):
@@ -853,9 +852,12 @@ def main(argv=None):
                                             "again with the MIMs of this design file, as a planted fault's stand-in")
     parser.add_argument("--reading", choices=sorted(READINGS), default=FoldedLine.reading,
                         help="the reading of Fig. 2 that the cell was drawn with (default: the chosen one)")
-    parser.add_argument("--ground", choices=GROUNDS, default="across",
-                        help="the ground under the strip whose image current the model takes in")
+    parser.add_argument("--ground", choices=sorted(GROUNDS), default="across",
+                        help="the ground under the strip whose image current the model takes in; folded_line only, "
+                             "drawn over the shield that budrf.extract.GROUNDS names for it")
     args = parser.parse_args(argv)
+    if args.cell == "filter" and args.ground != "across":
+        parser.error("the filter is drawn over the \"across\" shield, so its extraction takes no other ground")
     if args.cell == "filter" and args.mims_from:
         from .netlist import read_design
         Path(args.output).parent.mkdir(parents=True, exist_ok=True)
@@ -980,14 +982,12 @@ def check_same_keys(values, library, subcircuit_name):
 
 def filter_netlist_text(design, strip_values, strip_sizes, branch_values, branch_sizes, wiring):
     """The extracted filter: the design's MIMs, the strip and the midpoint branch as models, Magic's wiring on top."""
-    from .netlist import CAPACITORS, MIDPOINT, STRIP, um as spice_length
+    from .netlist import MIDPOINT, STRIP, mim_lines
 
     lines = ["* filter, extracted by budrf.extract: the strip-line and the midpoint branch as the project's models,",
              "* with Magic's capacitance of the wiring and the MIMs' plates on the top level; wiring resistance not extracted",
              ".subckt filter IN OUT GND"]
-    for instance, top, bottom, name, _ in CAPACITORS:
-        entry = design["capacitors"][name]
-        lines.append(f"{instance} {top} {bottom} cap_cmim w={spice_length(entry['w_um'])} l={spice_length(entry['l_um'])}")
+    lines += mim_lines(design).values()
     lines.append(instance_line(STRIP[0], STRIP[1], strip_sizes, strip_values))
     lines.append(instance_line(MIDPOINT[0], MIDPOINT[1], branch_sizes, branch_values, model="inductor2"))
     for index, ((a, b), farads) in enumerate(sorted(wiring.items())):
@@ -1039,15 +1039,14 @@ def extract_filter(gds, folder, library, design=None, solve_row=None, plane=None
 
 def with_mims(text, design):
     """An extracted filter with its five MIMs written from another design file, every other line kept."""
-    from .netlist import CAPACITORS, um as spice_length
+    from .netlist import mim_lines
 
-    mims = {instance: (top, bottom, design["capacitors"][name]) for instance, top, bottom, name, _ in CAPACITORS}
+    mims = mim_lines(design)
     lines, found = [], set()
     for line in text.splitlines():
         words = line.split()
         if words and words[0] in mims:
-            top, bottom, entry = mims[words[0]]
-            line = f"{words[0]} {top} {bottom} cap_cmim w={spice_length(entry['w_um'])} l={spice_length(entry['l_um'])}"
+            line = mims[words[0]]
             found.add(words[0])
         lines.append(line)
     missing = sorted(set(mims) - found)
@@ -1059,7 +1058,7 @@ def with_mims(text, design):
 def filter_main(args):
     """Extract the filter and count its capacitance against Magic's on the whole cell."""
     library = Path(args.library).read_text()
-    text, _, _ = extract_filter(args.gds, args.folder, library, plane=ground_plane(args.ground))
+    text, _, _ = extract_filter(args.gds, args.folder, library)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"extract: wrote {args.output}", flush=True)

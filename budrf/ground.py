@@ -11,7 +11,8 @@ from . import inductance
 from .inductance import LAYERS, MICRON, Plane, Segment
 
 METAL1 = LAYERS["Metal1"]
-EPSILON0 = 8.8541878128e-12
+LIGHT = 299792458.0
+IMPEDANCE = 4e-7 * math.pi * LIGHT
 
 
 @dataclass(frozen=True)
@@ -138,17 +139,31 @@ def image_case(bar: Segment, frequency, plane: Plane | None = None, metal_scale=
 
 
 # Charging current into a shield that carries no image current
-def microstrip_capacitance(width, height, permittivity=4.1):
-    """Capacitance per metre of a strip of a width at a height over a ground, Hammerstad and Jensen's air line
-    and effective permittivity, for the charging current only."""
-    u = width / height
+def hammerstad_jensen(ratio, permittivity):
+    """Z0 in ohm and eps_eff of a zero-thickness microstrip, width/height = ratio.
+
+    Hammerstad and Jensen, "Accurate models for microstrip computer-aided design", the equations for the
+    homogeneous line and the effective dielectric constant.
+    """
+    u, er = ratio, permittivity
     f = 6 + (2 * math.pi - 6) * math.exp(-((30.666 / u) ** 0.7528))
-    impedance = 4e-7 * math.pi * 299792458.0
-    air = impedance / (2 * math.pi) * math.log(f / u + math.sqrt(1 + (2 / u) ** 2))
-    a = (1 + math.log((u ** 4 + (u / 52) ** 2) / (u ** 4 + 0.432)) / 49 + math.log(1 + (u / 18.1) ** 3) / 18.7)
-    b = 0.564 * ((permittivity - 0.9) / (permittivity + 3)) ** 0.053
-    effective = (permittivity + 1) / 2 + (permittivity - 1) / 2 * (1 + 10 / u) ** (-a * b)
-    return math.sqrt(effective) / (299792458.0 * air / math.sqrt(effective))
+    air = IMPEDANCE / (2 * math.pi) * math.log(f / u + math.sqrt(1 + (2 / u) ** 2))
+    a = (1 + math.log((u ** 4 + (u / 52) ** 2) / (u ** 4 + 0.432)) / 49
+         + math.log(1 + (u / 18.1) ** 3) / 18.7)
+    b = 0.564 * ((er - 0.9) / (er + 3)) ** 0.053
+    effective = (er + 1) / 2 + (er - 1) / 2 * (1 + 10 / u) ** (-a * b)
+    return air / math.sqrt(effective), effective
+
+
+def line_capacitance(impedance, effective):
+    """Capacitance per unit length in F/m, sqrt(eps_eff) / (c0 Z0)."""
+    return math.sqrt(effective) / (LIGHT * impedance)
+
+
+def microstrip_capacitance(width, height, permittivity=4.1):
+    """Capacitance per metre of a strip of a width at a height over a ground, by Hammerstad and Jensen, for the
+    charging current only."""
+    return line_capacitance(*hammerstad_jensen(width / height, permittivity))
 
 
 def shield_case(bar: Segment, frequency, pattern="across", sections=20, finger=2.0, slot=1.0, joined="P1",

@@ -65,6 +65,12 @@ def elements(design):
     return found
 
 
+def mim_lines(design):
+    """The filter's MIMs as netlist lines, by instance."""
+    return {instance: " ".join([instance, *nodes, model] + [f"{key}={value}" for key, value in parameters.items()])
+            for instance, nodes, model, parameters in elements(design) if model == "cap_cmim"}
+
+
 def filter_netlist(design, source=DESIGN):
     """The filter's schematic as plain ngspice text."""
     lines = [f"* filter schematic, written by budrf.netlist from {source}; do not edit",

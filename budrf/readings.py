@@ -113,18 +113,13 @@ def run_sweep(folder, deck=None):
     return read_sweep(table.read_text())
 
 
-def drawn_pattern(ground):
-    """The shield drawn under the strip for a ground: the solid plane is drawn as the "along" strips."""
-    return "across" if ground == "across" else "along"
-
-
 def extract_case(reading, dimensions, folder, sections=extract.SECTIONS, ground="across"):
     """Draw the test cell of one reading and one set, extract it, and write its model and netlist."""
     line = READINGS[reading](dimensions)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     layout = new_layout()
-    gds = save_cell(folded_line_cell(layout, line, pattern=drawn_pattern(ground)), folder / "folded_line.gds")
+    gds = save_cell(folded_line_cell(layout, line, pattern=extract.GROUNDS[ground]), folder / "folded_line.gds")
     text, extraction, values, sizes = extract.extract_folded_line(gds, folder / "extract", line, sections=sections,
                                                                   plane=extract.ground_plane(ground))
     (folder / "inductors.spice").write_text(extract.library_text(extraction, values, sizes))
@@ -220,7 +215,7 @@ def report(results, all_cases, readings=tuple(READINGS), ground="across"):
              "with the table as printed and every facing gap Wg.", ""]
     if ground != "across":
         lines += [f"The model takes in the image current of the {ground} ground (`budrf.extract.ground_plane`), and the "
-                  "test cell is drawn over the \"along\" shield.", ""]
+                  f"test cell is drawn over the \"{extract.GROUNDS[ground]}\" shield.", ""]
     by_key = {(result["reading"], result["case"]): result for result in results}
     for case in all_cases:
         lines += [f"## {case.name}", "", f"The paper: {case.paper}.", "",
@@ -243,7 +238,7 @@ def main(argv=None):
     parser.add_argument("--report", default="doc/readings.md")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--reading", action="append", choices=sorted(READINGS), help="run only these readings")
-    parser.add_argument("--ground", choices=extract.GROUNDS, default="across",
+    parser.add_argument("--ground", choices=sorted(extract.GROUNDS), default="across",
                         help="the ground under the strip; any but across writes its own page, doc/readings_GROUND.md")
     args = parser.parse_args(argv)
     readings = args.reading or list(READINGS)

@@ -12,7 +12,8 @@ from budrf.capacitance import (EPSILON0, Dielectric, Mesh, Strip, capacitance_ma
                                 read_stack, row_capacitance)
 from budrf.inductance import relative_error, within
 
-from microstrip_forms import hammerstad_jensen, line_capacitance, wheeler
+from budrf.ground import hammerstad_jensen, line_capacitance
+from microstrip_forms import wheeler
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FOLDED = ([8.0, 4.0, 2.0], [2.0, 2.0])

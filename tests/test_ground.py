@@ -16,7 +16,6 @@ from budrf.ground import BarCase
 from budrf.inductance import MICRON, MU0, Plane, Segment
 
 from closed_forms import grover_pair
-from microstrip_forms import hammerstad_jensen
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FREQUENCY = 28e9
@@ -92,7 +91,7 @@ def test_bar_cases_against_the_meshed_plate():
     model = timed("(b) image plane, the model", lambda: ground.image_case(BAR, FREQUENCY, Plane()))
     plate = timed("(b) meshed Metal1 plate", lambda: ground.plate_case(BAR, FREQUENCY))
     height = Plane().height(BAR) - BAR.thickness / 2
-    impedance, _ = hammerstad_jensen(BAR.width / height, 1.0)
+    impedance, _ = ground.hammerstad_jensen(BAR.width / height, 1.0)
     print(f"ground: Hammerstad and Jensen, air line at w/h = {BAR.width / height:.3f}: "
           f"{impedance / 299792458.0 * BAR.length * MICRON * 1e12:.2f} pH, not gated")
     assert model.inductance < 0.6 * bare.inductance
@@ -178,6 +177,7 @@ def test_grounds_name_their_planes():
     assert extract.ground_plane("plane") == Plane()
     along = extract.ground_plane("along")
     assert along.axes == (1,) and along.fill == pytest.approx(2 / 3)
+    assert along.sheet_resistance() == pytest.approx(0.110 * 3 / 2)
     with pytest.raises(ValueError, match="no ground"):
         extract.ground_plane("solid")
 
@@ -206,3 +206,11 @@ def test_planted_image_of_the_wrong_sense_fails_the_plate(tmp_path):
     print(f"ground: planted image of the wrong sense gives {value * 1e12:.2f} pH against the plate's "
           f"{plate.inductance * 1e12:.2f} pH")
     assert not ground.agrees(BarCase(resistance, value), plate, INDUCTANCE_TOLERANCE, RESISTANCE_TOLERANCE)
+
+
+def test_filter_extraction_refuses_a_ground_it_is_not_drawn_over():
+    from budrf import extract
+
+    with pytest.raises(SystemExit):
+        extract.main(["build/gds/filter.gds", "unused.spice", "--cell", "filter", "--library", "unused.spice",
+                      "--ground", "plane"])

@@ -144,11 +144,10 @@ def test_across_cells_are_unchanged_by_default():
 # The model's figures
 @pytest.mark.parametrize("pattern", ["across", "along"])
 def test_fill_is_two_thirds_by_default(pattern):
-    geometry = GroundShield(RECT, pattern=pattern).geometry()
-    print(f"{pattern}: fill {geometry.fill:.4f}, sheet {geometry.sheet_resistance():.4f} ohm/sq, axes {geometry.axes}")
-    assert geometry.fill == pytest.approx(2 / 3)
-    assert geometry.sheet_resistance() == pytest.approx(0.110 * 3 / 2)
-    assert geometry.axes == ((1,) if pattern == "along" else ())
+    shield = GroundShield(RECT, pattern=pattern)
+    print(f"{pattern}: fill {shield.fill:.4f}, axes {shield.axes}")
+    assert shield.fill == pytest.approx(2 / 3)
+    assert shield.axes == ((1,) if pattern == "along" else ())
 
 
 @pytest.mark.parametrize("pattern, rect", [("across", (0.0, 0.0, 10.0, 1.5)), ("across", (0.0, 0.0, 2.0, 10.0)),

@@ -1,7 +1,5 @@
 """Patterned ground shield and substrate ties"""
 
-import dataclasses
-
 import klayout.db as db
 
 from .. import layers
@@ -12,10 +10,6 @@ CONT_SPACE = 0.18
 ACTIV_ENCLOSURE = 0.07
 PSD_ENCLOSURE = 0.18
 GRID = 0.005
-
-# Metal1's typical sheet resistance in ohm/sq. It repeats budrf.inductance's value, since importing that module
-# here would bring numpy into every layout build.
-METAL1_SHEET = 0.110
 
 PATTERNS = ("across", "along")
 
@@ -55,28 +49,6 @@ class SubstrateTie(Primitive):
         return cell
 
 
-@dataclasses.dataclass(frozen=True)
-class ShieldGeometry:
-    """The drawn pattern of a shield for a model of its image current.
-
-    Each rect is (x1, y1, x2, y2) in um; an "along" finger runs through both rails, so its free length is the gap
-    between them. axes names the directions along which the pattern carries image current
-    (0 horizontal, 1 vertical), as budrf.inductance's Plane names them: none for open fingers, the fingers' own
-    for fingers joined at both ends.
-    """
-
-    pattern: str
-    fingers: tuple
-    rails: tuple
-    spines: tuple
-    fill: float
-    axes: tuple
-
-    def sheet_resistance(self, metal_scale=1.0):
-        """Sheet resistance in ohm/sq of the pattern along its fingers, Metal1's over the fill."""
-        return METAL1_SHEET * metal_scale / self.fill
-
-
 class GroundShield(Primitive):
     """Metal1 fingers under a vertical strip, in one of two patterns.
 
@@ -103,6 +75,12 @@ class GroundShield(Primitive):
     def fill(self):
         """The share of Metal1 across the fingers."""
         return self.finger / (self.finger + self.slot)
+
+    @property
+    def axes(self):
+        """The directions in which the pattern carries image current, as budrf.inductance.Plane names them: none for
+        open fingers, the fingers' own (1, vertical) for fingers joined at both ends."""
+        return (1,) if self.pattern == "along" else ()
 
     def fingers(self):
         if self.pattern == "along":

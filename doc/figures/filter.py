@@ -1,22 +1,16 @@
 # Filter drawing
-# Run as: klayout -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
-
-import os
+# Run as: KLAYOUT_PYTHONPATH=. klayout -zz -r doc/figures/filter.py -rd gds=build/gds/filter.gds -rd out=doc/figures/filter.png
 
 import klayout.lay as lay
+
+from budrf.figures import show_layers
 
 HIDDEN = {(63, 0), (27, 25), (134, 25), (27, 2), (134, 2)}
 
 # Load the layout in the kit's colours, every level of hierarchy shown
 view = lay.LayoutView()
 view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-view.max_hier()
-iterator = view.begin_layers()
-while not iterator.at_end():
-    properties = iterator.current()
-    properties.visible = (properties.source_layer, properties.source_datatype) not in HIDDEN
-    iterator.next()
+show_layers(view, lambda layer: layer not in HIDDEN)
 
 # Write the picture
 view.zoom_fit()

@@ -6,6 +6,7 @@ import os
 import klayout.db as db
 import klayout.lay as lay
 
+from budrf.figures import show_layers
 from budrf.primitives import new_layout
 from budrf.primitives.folded_line import TABLE_I, TABLE_III, FoldedLine, MirroredLine, NestedLine
 
@@ -25,13 +26,7 @@ def ruler(view, p1, p2, text):
 
 def show(view):
     """Show the top metals and TopVia2 only, in the kit's colours."""
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        properties = iterator.current()
-        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
-        iterator.next()
+    show_layers(view, SHOWN.__contains__)
 
 
 def length_rulers(line):

@@ -7,6 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 from budrf.cells import folded_line_cell
+from budrf.figures import show_layers
 from budrf.primitives import new_layout
 
 SHOWN = {(8, 0), (134, 0), (1, 0)}
@@ -19,13 +20,7 @@ for pattern in ("across", "along"):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.show_layout(layout, True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        properties = iterator.current()
-        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
-        iterator.next()
+    show_layers(view, SHOWN.__contains__)
 
     # Write the whole cell
     view.zoom_box(cell.dbbox().enlarged(4, 4))

@@ -138,7 +138,7 @@ The kit's LVS deck extracts the strip as `inductor3` with the nodes LA, LC, LB a
 
 The patterned ground shield is a set of Metal1 fingers, 2 um wide with 1 um slots, across the arms' current, on one spine at the left edge with open finger ends, so that no closed loop is left for image currents. Note that the fingers run along the folds and the centre bar, which carry current across the cell. A p+ substrate tie runs under the whole spine.
 
-This is the shield's pattern "across", the default. `GroundShield(rect, pattern="along")`, and the keyword `pattern` of `folded_line_cell` and `FilterLayout`, draw the other pattern, which carries the image current instead of blocking it: vertical Metal1 fingers of the same 2 um width and 1 um slots under the arms, each running through a 2 um rail across the top and the bottom of the shield, with a 2 um spine at the left and the right, so that rails and spines close a GND ring round the fingers. A p+ substrate tie runs under each spine. The "along" shield reaches 4 um past the strip on both sides, so `folded_line` grows to 22,144 um2; the filter keeps its area (18,083 um2 with the MIMs of that run), and its GND stacks join the rails in Metal1. `GroundShield.geometry()` gives the fingers, rails, spines, the directions in which the pattern carries image current (`axes`, as `budrf.inductance.Plane` names them) and the fill, finger / (finger + slot) = 2/3, so that the pattern's sheet resistance along its fingers is 0.110 ohm/sq / (2/3) = 0.165 ohm/sq. With "along" set as the default in a copy of the project, `make gds`, `signoff run signoff/primitives.toml --only drc,lvs` and `signoff run signoff/filter.toml --only drc,lvs` passed: no DRC violation on any cell, and LVS matched on all of them (density and antenna rules not run, as in every signoff run here). `budrf.rules` reported 0 violations on both layouts. `tests/test_shield.py` checks both patterns.
+This is the shield's pattern "across", the default. `GroundShield(rect, pattern="along")`, and the keyword `pattern` of `folded_line_cell` and `FilterLayout`, draw the other pattern, which carries the image current instead of blocking it: vertical Metal1 fingers of the same 2 um width and 1 um slots under the arms, each running through a 2 um rail across the top and the bottom of the shield, with a 2 um spine at the left and the right, so that rails and spines close a GND ring round the fingers. A p+ substrate tie runs under each spine. The "along" shield reaches 4 um past the strip on both sides, so `folded_line` grows to 22,144 um2; the filter keeps its area (18,083 um2 with the MIMs of that run), and its GND stacks join the rails in Metal1. `GroundShield` gives the fingers, rails and spines, the directions in which the pattern carries image current (`axes`, as `budrf.inductance.Plane` names them) and the fill, finger / (finger + slot) = 2/3. `budrf.extract.ground_plane` takes the plane of each ground from them, so that the "along" pattern's sheet resistance along its fingers is 0.110 ohm/sq / (2/3) = 0.165 ohm/sq. With "along" set as the default in a copy of the project, `make gds`, `signoff run signoff/primitives.toml --only drc,lvs` and `signoff run signoff/filter.toml --only drc,lvs` passed: no DRC violation on any cell, and LVS matched on all of them (density and antenna rules not run, as in every signoff run here). `budrf.rules` reported 0 violations on both layouts. `tests/test_shield.py` checks both patterns.
 
 The cell measures 21,512 um2 over every layer (signoff's `folded_line.area_um2`). The geometry code refuses any drawing over the 28,400 um2 core area of the specification, and `tests/test_geometry.py` checks that 28,401 um2 is refused.
 
