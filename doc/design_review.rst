@@ -151,7 +151,7 @@ These faults were found by the project itself. They keep their own numbers.
    * - P6
      - The first loaded solve held every row at the seven corners it then knew, but with all inductance 5% low the return loss fell to 8.05 dB at cap_bcs_res_bcs and the 56 GHz rejection to 19.56 dB.
      - serious
-     - The solve also serves the holds with all inductance 5% low and high, after a reserve of 0.5 on the sign-off corners. With the parasitic corner and the low metal end added (findings R2 and R3 below) the strip allows at most 0.68 on the sign-off holds alone, and the tolerance is no longer held: 8.43 dB return loss and 18.46 dB at 56 GHz at the cap_bcs corners with 5% less inductance, a 25.75 GHz peak at the cap_wcs corners with 5% more.
+     - The solve also serves the holds at both ends of the inductance tolerance, after a reserve of 0.5 on the sign-off corners. The tolerance was 5% either way, and it is now 0.76 to 1.01 times, from the ground study (finding 19). With the parasitic corner, the low metal end and the drawn branch and wiring, the strip allows at most 0.27 on the sign-off holds alone, and the tolerance is not held: at 0.76 times 31 holds miss, at 1.01 times one (9.99 dB return loss at cap_bcs_metal_low), and 5% either way misses 8 and 5.
      - ``make sensitivity`` and ``doc/sensitivity.md`` (not run in CI); ``budrf:study:inductance_sensitivity`` in ``signoff/pending``.
    * - P7
      - The sizing's nodal analysis left out the 55 mohm of the Cs MIM, 0.058 dB and 2.1 degrees off the scikit-rf cascade of the same circuit.
