@@ -16,7 +16,7 @@ export OPENBLAS_CORETYPE := Haswell
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 gds netlists filter-netlist extract views figures readings size resize sensitivity paper rules signoff standin standin-faults test lock clean
+.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
 
 all: signoff
 
@@ -36,11 +36,22 @@ gds: venv
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) KLAYOUT_PYTHONPATH=$(CURDIR) \
 		$(KLAYOUT) -zz -t -rd what=gds -r budrf/build.py; status=$$?; rm -rf $$scratch; exit $$status
 
-# Make the Hdl21 venv, kept apart from the project's own
+# Make the Hdl21 venv, kept apart from the project's own.
+# ihp-hdl21 7.0.0 installs only on Python 3.11 and 3.12, so take the first of those on the PATH, whatever python3 is.
+HDL21_PYTHON ?= $(shell for candidate in python3.12 python3.11 python3; do \
+	$$candidate -c 'import sys; sys.exit(sys.version_info[:2] not in ((3, 11), (3, 12)))' > /dev/null 2>&1 \
+	&& { echo $$candidate; break; }; done)
+
 hdl21: venv-hdl21/.done
 
+# Print the Python that the Hdl21 venv is made with
+hdl21-python:
+	@test -n "$(HDL21_PYTHON)" || { echo "make: the Hdl21 venv needs Python 3.11 or 3.12, because ihp-hdl21 7.0.0 does not install on 3.13; none of python3.12, python3.11 or python3 on the PATH is one" >&2; exit 1; }
+	@echo $(HDL21_PYTHON)
+
 venv-hdl21/.done:
-	$(PYTHON) -m venv venv-hdl21
+	$(MAKE) -s hdl21-python
+	$(HDL21_PYTHON) -m venv venv-hdl21
 	venv-hdl21/bin/pip install --quiet ihp-hdl21==7.0.0 hdl21==7.0.0 vlsir==7.0.0 vlsirtools==7.0.0 pydantic==2.6.4
 	touch $@
 
@@ -77,10 +88,32 @@ extract: gds
 	$(PY) -m budrf.extract build/gds/folded_line.gds build/extract/folded_line.spice --library build/extract/inductors.spice
 	$(PY) -m budrf.extract build/gds/filter.gds build/extract/filter.spice --cell filter --folder build/extract/filter --library build/extract/inductors.spice
 
-# Copy the built schematics and models over the committed ones
-views: netlists extract
+# Write the filter's LEF abstract from its layout
+lef: gds
+	$(PY) -m budrf.lef build/gds/filter.gds build/lef/filter.lef
+
+# Write the filter's Touchstone models from its extracted netlist, at typical and at each row's worst corner of the
+# stand-in, and hold each file's peak and return loss against the stand-in's
+touchstone: venv
+	$(PY) -m budrf.touchstone build/extract/filter.spice build/views --standin build/standin/filter.txt
+
+# Copy the built schematics, models, LEF and Touchstone files over the committed ones; the Touchstone files come from
+# make standin and make touchstone, which this does not run
+views: netlists extract lef
 	cp build/netlists/*.spice netlists/
 	cp build/extract/inductors.spice models/inductors.spice
+	cp build/lef/filter.lef lef/filter.lef
+	mkdir -p views
+	rm -f views/filter_*.s2p
+	cp build/views/filter_*.s2p views/
+
+# Write the filter's datasheet from the stand-in's values, signoff's report and the Touchstone files of the last
+# make signoff, and the layout's picture of make figures
+DATASHEET_VIEWS ?= views
+DATASHEET_OUT ?= doc/datasheet
+
+datasheet: venv
+	$(PY) -m budrf.datasheet --views $(DATASHEET_VIEWS) --out $(DATASHEET_OUT)
 
 # Draw the user guide's pictures of the strip-line, the driver's cells and the filter
 figures: gds
@@ -93,14 +126,20 @@ figures: gds
 readings: venv
 	$(PY) -m budrf.readings --workers 3 --folder build/readings --report doc/readings.md
 
-# Check LU.b and the wide-line spacing rules on every layout with the own script
+# Check LU.b and the wide-line spacing rules, and the shield under every strip, on every layout with the own scripts
 rules: gds
 	$(PY) -m budrf.rules build/gds/*.gds
+	$(MAKE) shields
 
-signoff: gds netlists extract rules
+# Check the shield under the strip of every cell with the inductor marker, on the layouts as built
+shields:
+	$(PY) -m budrf.shield_check build/gds/*.gds
+
+signoff: gds netlists extract lef rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/filter.toml
 	$(MAKE) standin
+	$(MAKE) touchstone
 
 # Run the folded_line benches on the schematic, and the filter's on its extracted netlist in place of its schematic,
 # for the rows that signoff can't simulate.

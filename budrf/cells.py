@@ -7,7 +7,7 @@ import klayout.db as db
 from . import layers
 from .primitives import box, check_outline, um
 from .primitives.folded_line import FoldedLine
-from .primitives.shield import GroundShield
+from .primitives.shield import DRAWN_PATTERN, GroundShield
 
 SHIELD_MARGIN = 4.0
 LEAD = 10.0
@@ -55,7 +55,7 @@ def label(layout, cell, name, layer, text_layer, rect):
     cell.shapes(layout.layer(*text_layer)).insert(db.Text(name, um(x), um(y)))
 
 
-def folded_line_cell(layout, line=None, pattern="across"):
+def folded_line_cell(layout, line=None, pattern=DRAWN_PATTERN):
     """The resonator of Table I in the chosen reading, with its shield and ties; ports P1, P2, MID and GND.
 
     pattern is the shield's, "across" or "along" (see GroundShield).
@@ -83,7 +83,7 @@ def folded_line_cell(layout, line=None, pattern="across"):
     return cell
 
 
-def shield_rect(line, pattern="across", margin=SHIELD_MARGIN):
+def shield_rect(line, pattern=DRAWN_PATTERN, margin=SHIELD_MARGIN):
     """The shield's rect under a strip-line.
 
     The "across" shield reaches a whole margin past the strip on its spine's side, and half a margin on the others.

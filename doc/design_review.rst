@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, and a fourth, of the ground under the strip, found fault 19. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, and a fourth, of the ground under the strip and the filter's views, found faults 19 to 22. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,21 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
      - blocking
      - ``budrf.inductance`` gains an image plane at the top of Metal1 with its loss and the frequency above which it images (1.24 GHz for a solid plane under TopMetal2). On a 100 um by 8 um bar at 28 GHz the image model lies 3.0% in L and 2.2% in R from a meshed Metal1 plate solved as filaments, and the drawn "across" shield, as nodes that take the bar's charging current, stays within 0.9% of the bar alone. The second pattern, Metal1 strips along the arms joined at both ends in a GND ring, is drawn as the primitive's "along" option, clean in DRC and LVS. Attempt 14 runs the readings with the plane, with "along" and without: the plane brings the Table I notch and Lc = 272 um within 1% but leaves Lc = 172 um 6.0% and the Table II zero 8.5% low, so no ground is confirmed within 5%, and the cells keep the "across" shield. The sizing's inductance tolerance is now 0.76 to 1.01 times, from the scale fitted to the four measured dips and the bar cases, and ``make size`` solved the filter on it; the rows that can't be held over that spread stay listed.
      - ``tests/test_ground.py`` (bar cases, each just past its bound, and ``test_planted_image_of_the_wrong_sense_fails_the_plate``, which applies ``tests/faults/image_same_sense.patch`` to a copy); ``tests/test_shield.py``; ``doc/notch/attempt_14.md`` from ``make readings`` and ``python -m budrf.readings --ground plane|along``; ``tests/test_sizing.py::test_tolerance_low_end_is_the_scale_fitted_to_the_committed_readings``; ``make size``, ``make standin`` and ``signoff run signoff/filter.toml``; ``budrf:study:shield_image_current`` and ``budrf:study:inductance_sensitivity`` in ``signoff/pending``.
+   * - 20
+     - The Hdl21 venv was made with whatever ``python3`` came first on the PATH. With Python 3.13 first, ``make netlists`` stopped, because ihp-hdl21 7.0.0 requires Python below 3.13.
+     - serious
+     - The Makefile makes ``venv-hdl21`` with the first of ``python3.12``, ``python3.11`` and ``python3`` that is 3.11 or 3.12, and stops with a message that names the need when none is.
+     - ``tests/test_hdl21_python.py`` (a PATH with only a 3.13 ``python3`` is refused with the message, and ``python3.11`` is taken before it); ``.ci/run`` on a clean clone with a PATH whose first ``python3`` is 3.13.
+   * - 21
+     - The planned Touchstone checks could not see a port swap, a column swap or a conjugated phase, because the filter is symmetric and reciprocal, and on a clean clone the views had no reference while the stand-in ran after the tests.
+     - serious
+     - ``make touchstone`` builds ``build/views/filter_CORNER.s2p`` after the stand-in in ``.ci/run``, holds each file's peak and return loss against the stand-in's figures at its corner, and writes nothing when they disagree; ``make views`` only copies the files. The tests compare complex S at 14 and 28 GHz with an ngspice ``.ac`` run on the filter and on the netlist with the input C2 doubled, where swapped S11 and S22 or swapped ports differ by 4.08 dB and a conjugated file by 160 degrees. Swapped S21 and S12 columns stay invisible on a reciprocal filter.
+     - ``tests/test_touchstone.py``; ``make touchstone`` in ``.ci/run``.
+   * - 22
+     - A shield fault caught through signoff's ``command`` and ``says`` is refused when the command fails on the clean copy or prints the phrase there. A check that found its cells by their shield would skip the patched filter, a hole test would flag a Metal1 guard ring round the strip, and a phrase printed on a pass is refused.
+     - serious
+     - ``budrf.shield_check`` checks every cell with the inductor marker and fails one whose strip has no Metal1 under it, a loop is a Metal1 hole under a strip rectangle whose extent does not hold the whole strip, and ``no shield under the strip`` is printed only on that failure.
+     - The ``shield_deleted`` fault in ``signoff run signoff/filter.toml`` (caught: the command exits with 2 and prints the phrase); ``tests/test_shield_check.py`` (a guard ring round the strip passes, a loop under it fails, a marked cell with no shield fails).
 
 Own findings
 ------------

@@ -10,7 +10,7 @@ from ..netlist import read_design
 from ..primitives import box, check_outline, kit_pcell, spice_um, um
 from ..primitives.folded_line import Dimensions, HalfTurnLine
 from ..primitives.mim import METAL5_ENCLOSURE
-from ..primitives.shield import GroundShield
+from ..primitives.shield import DRAWN_PATTERN, GroundShield
 
 CELL_NAME = "filter"
 
@@ -105,7 +105,7 @@ class FilterLayout:
     shield's, "across" or "along" (see GroundShield).
     """
 
-    def __init__(self, design, pattern="across"):
+    def __init__(self, design, pattern=DRAWN_PATTERN):
         strip = design["strip"]
         self.dimensions = Dimensions(**{name: float(strip[name]) for name in
                                         ("Wa", "Wb", "Wc", "Wd", "We", "Wf", "Wg", "La", "Lb", "Lc")})

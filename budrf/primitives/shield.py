@@ -13,6 +13,9 @@ GRID = 0.005
 
 PATTERNS = ("across", "along")
 
+# Pattern drawn in the cells, chosen by the measured resonator (the ground under the strip, attempt 14)
+DRAWN_PATTERN = "across"
+
 
 class SubstrateTie(Primitive):
     """A straight p+ tie to the substrate under a Metal1 strap."""
@@ -62,7 +65,7 @@ class GroundShield(Primitive):
 
     name = "ground_shield"
 
-    def __init__(self, rect, finger=2.0, slot=1.0, spine=2.0, pattern="across"):
+    def __init__(self, rect, finger=2.0, slot=1.0, spine=2.0, pattern=DRAWN_PATTERN):
         if pattern not in PATTERNS:
             raise ValueError(f"no shield pattern {pattern!r}; the patterns are {', '.join(PATTERNS)}")
         self.rect = rect
@@ -130,11 +133,6 @@ class GroundShield(Primitive):
             return x1, y1, x1 + self.spine, y2
         top = self.fingers()[-1][3]
         return x1, y1, x1 + self.spine, top
-
-    def geometry(self):
-        """The fingers, rails, spines and fill, for a model of the pattern."""
-        return ShieldGeometry(self.pattern, tuple(self.fingers()), tuple(self.rails()), tuple(self.spines()),
-                              self.fill, (1,) if self.pattern == "along" else ())
 
     def draw(self, layout, cell):
         metal = db.Region()

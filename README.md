@@ -13,11 +13,11 @@ make          # build every layout and netlist, extract, check the own rules, an
 make test     # run the unit tests
 ```
 
-`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. For the same reason the Makefile pins NumPy's and OpenBLAS's vector paths to AVX2 (`NPY_DISABLE_CPU_FEATURES`, `OPENBLAS_CORETYPE`): on a host without AVX-512 the fit's sixth digit came out differently from the committed file, which an earlier host had built with the same releases. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade.
+`make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout, scikit-rf, Matplotlib and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. For the same reason the Makefile pins NumPy's and OpenBLAS's vector paths to AVX2 (`NPY_DISABLE_CPU_FEATURES`, `OPENBLAS_CORETYPE`): on a host without AVX-512 the fit's sixth digit came out differently from the committed file, which an earlier host had built with the same releases. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade and its Touchstone models, and Matplotlib (3.10.8) for the datasheet's plots.
 
-The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
+The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. ihp-hdl21 7.0.0 installs only on Python 3.11 or 3.12, so the Makefile makes this venv with the first of `python3.12`, `python3.11` and `python3` on the PATH that is one of them, whatever `python3` is. When none is, `make hdl21` stops and says so. `.ci/run` passes with a PATH whose first `python3` is 3.13, and `make hdl21-python` prints the one chosen. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
 
-You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice and Python 3.11, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds everything from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, and prints `signoff/pending`.
+You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice, and Python 3.11 or 3.12 beside any `python3` of 3.11 or later, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds every layout, netlist, model and LEF from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, writes the Touchstone models (`make touchstone`) and a datasheet into `build/` from that run, and prints `signoff/pending`.
 
 `make gds` gives each KLayout run its own `TMPDIR`, because the kit's PCell library writes its preprocessed modules under one fixed name there, and signoff's fault builds, which run at once, read each other's half-written files.
 
@@ -30,7 +30,7 @@ signoff runs no bench on the extracted `folded_line`. Its pex check counts only 
 - `make extract` counts the capacitance inside the instance and on the top level against Magic's on the uncut cell, and fails under half.
 - `make standin` runs the cell's benches on its schematic with `signoff sim --schematic`. The schematic's `inductor3` takes the defaults of `models/inductors.spice`, which `make extract` checks equal to the extracted instance value by value, so the run simulates the extracted model. `budrf.standin` fails the job when a row that is not pending is missed there.
 
-The filter's sign-off, `signoff run signoff/filter.toml`, runs the kit's DRC and LVS on `build/gds/filter.gds` (both pass), measures its area (18,048 um2) and runs the two layout faults: Cs shorted by a Metal5 to TopMetal1 bridge fails LVS, and one strip gap drawn at 1.9 um fails DRC. Its corners are the five locked ones and four of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. The filter meets the same wall as `folded_line`: signoff's pex counts only the 23.36 fF of top-level capacitors of `build/extract/filter.spice` against Magic's 77.69 fF, so it runs no bench on the filter and every row stands in `signoff/pending` with a reason that starts with 'tool:'. The run ends in SIGNOFF OPEN.
+The filter's sign-off, `signoff run signoff/filter.toml`, runs the kit's DRC and LVS on `build/gds/filter.gds` (both pass), holds `lef/filter.lef` against the layout (lef passes) and against the one just built (rebuilt passes), measures its area (18,048 um2) and runs the three layout faults: Cs shorted by a Metal5 to TopMetal1 bridge fails LVS, one strip gap drawn at 1.9 um fails DRC, and the shield left out of the drawing fails the own shield check (`make shields`), which prints `no shield under the strip`. Its corners are the five locked ones and four of the project's own (cap_wcs and cap_bcs with `metal_scale` at both ends of the TopMetal2 sheet resistance), with 40 fixed-seed samples of cap_cmim mismatch. The filter meets the same wall as `folded_line`: signoff's pex counts only the 23.36 fF of top-level capacitors of `build/extract/filter.spice` against Magic's 77.69 fF, so it runs no bench on the filter and every row stands in `signoff/pending` with a reason that starts with 'tool:'. The run ends in SIGNOFF OPEN.
 
 Two more stand-ins cover the filter in `make standin`:
 
@@ -45,7 +45,7 @@ Two more stand-ins cover the filter in `make standin`:
 | `folded_line` | P1, P2 (TopMetal1), MID (TopMetal2), GND (Metal1) | the Table I strip-line on TopMetal2 in the half-turn reading, extracted as the kit's `inductor3`, over a patterned Metal1 shield with a substrate tie |
 | `npn_pair` | C1, C2, B1, B2, E (Metal2), GND (Metal1) | two npn13G2 PCells mirrored about the axis, a dummy beyond each, one guard ring |
 | `bias_resistor` | PLUS, MINUS (Metal2), GND (Metal1) | 2 kohm of rppd, four 500 ohm PCell segments in series, in a guard ring |
-| `filter` | IN, OUT, GND (TopMetal2; GND is a pin at each end) | the two-zero filter drawn whole from `designs/filter.toml`: the strip-line (`inductor3`), the midpoint line (`inductor2`), five `cap_cmim`, the shield and the ground; `doc/filter.md` |
+| `filter` | IN, OUT, GND (TopMetal2; GND is a pin at each end) | the two-zero filter drawn whole from `designs/filter.toml`: the strip-line (`inductor3`), the midpoint line (`inductor2`), five `cap_cmim`, the shield and the ground; `doc/filter.md`, and its datasheet `doc/datasheet/filter.md` |
 
 `doc/driver_primitives.md` describes the guard ring, the pair and the resistor, their benches and their figures.
 
@@ -90,9 +90,9 @@ From `make standin` on the extracted netlist of this checkout (`build/extract/fi
 | `rejection_42ghz` (stretch) | at least 20 dB | 8.391 dB | 5.935 dB (cap_bcs_metal_low) | | missed |
 | `core_area` | at most 28,400 um2 | 18,048 um2 | | | met |
 
-## Own rule script
+## Own rule scripts
 
-`make rules` runs `budrf.rules` on every layout in `build/gds`. It measures LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2, with the values of the kit's rule table, and fails on any violation or on a layout it can't read. `doc/rules.md` gives the rules, the planted cases and what the kit's deck says on the same cases, and where the two readings of LU.b differ.
+`make rules` runs `budrf.rules` and then `budrf.shield_check` on every layout in `build/gds`. It measures LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2, with the values of the kit's rule table, and fails on any violation or on a layout it can't read. `doc/rules.md` gives the rules, the planted cases and what the kit's deck says on the same cases, and where the two readings of LU.b differ. The shield check holds the shield under the strip of every cell with the inductor marker: Metal1 under at least half of each strip rectangle, every shield piece joined to GND, and no Metal1 loop under the strip for the drawn "across" pattern. `doc/ground.md` gives its rules and figures.
 
 ## Models and extraction
 
@@ -131,7 +131,9 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
+| `lef/` | the filter's LEF abstract, written by `make lef` |
+| `views/` | the filter's Touchstone models, written by `make touchstone` and copied by `make views` |
 | `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | the filter's user guide, the driver's primitives, the own rule script, geometry, the readings study's reports, the ground under the strip, the filter's sizing and its inductance study, the design review table, the notch attempts |
+| `doc/` | the filter's user guide and its datasheet (`doc/datasheet/`, written by `make datasheet`), the driver's primitives, the own rule script, geometry, the readings study's reports, the ground under the strip, the filter's sizing and its inductance study, the design review table, the notch attempts |

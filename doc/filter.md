@@ -118,3 +118,36 @@ These crossings lie outside the specification's corners, and they are listed in 
 | filter's own extraction, that tolerance | `make resize` on this checkout, then again on the layout drawn with its MIMs | 76.54, 39.52, 194.03 fF (snapped), the same twice | 0.27 | -2.76 |
 
 The branch as drawn has nearly five times the inductance that the design before the layout assumed, and its even mode moved the peak to 25.08 GHz. The re-solve gives back every row, with a smaller Cs. The sizing then took the inductance tolerance that `doc/ground.md` leaves, 0.76 to 1.01 times, in place of 5% either way. The solve holds the sign-off corners first, so the MIMs moved by under 2% and the least hold margin rose to 0.27. The tolerance itself is not held (-8.98 with it), and the aim of 23.5 dB at 14 GHz is missed at 20.74 dB (`signoff/pending`).
+
+## Views
+
+| View | Made by | Kept |
+| --- | --- | --- |
+| schematic | `make netlists` (the Hdl21 generator) or `make filter-netlist` (the plain writer) | `netlists/filter.spice`, checked by signoff's rebuilt check |
+| layout | `make gds` | `build/gds/filter.gds`, never committed |
+| extracted netlist | `make extract` | `build/extract/filter.spice`, never committed |
+| LEF abstract | `make lef` (`budrf.lef`) | `lef/filter.lef`, checked by signoff's lef and rebuilt checks |
+| S-parameter model | `make touchstone` (`budrf.touchstone`), after `make standin` | `views/filter_CORNER.s2p` |
+| datasheet | `make datasheet` (`budrf.datasheet`) | `doc/datasheet/filter.md` with its plots |
+
+`make views` copies the built schematics, the strip models, the LEF and the Touchstone files over the committed ones. It runs `make netlists extract lef`, but not the stand-in or `make touchstone`, so run `make signoff` first.
+
+### LEF
+
+The abstract is CLASS BLOCK with the size of the layout's bounding box (85.38 um by 211.38 um). IN (INPUT), OUT (OUTPUT) and GND (INOUT, USE GROUND, both pins in one PORT) sit on their TopMetal2 pin shapes. Every other piece of Metal1 to TopMetal2 is an OBS rectangle. The shapes keep the layout's own coordinates, whose origin is the strip's midpoint, and ORIGIN 42.690 105.690 moves the lower left corner to the macro's origin. That is the form that signoff's lef check accepts. With the shapes moved to the corner instead, it finds the pins off their nets.
+
+### Touchstone models
+
+`make touchstone` writes `build/views/filter_CORNER.s2p` from an ngspice `.sp` run of `build/extract/filter.spice`, from 1 to 70 GHz in 100 MHz steps. It writes typical and the worst corner of each row of the stand-in (cap_wcs_metal_low, cap_bcs_metal_high, cap_bcs_metal_low and cap_wcs_metal_high), and sets each corner as signoff's own decks do. Each file's header names the netlist with its checksum, the corner and the command. The data are Touchstone 1.0 in real and imaginary parts against 50 ohm, in the order S11, S21, S12, S22. Port 1 is IN and port 2 is OUT.
+
+Each file is read back and its peak and return loss are held against the stand-in's figures at its corner. The peak must agree within 0.1 GHz, because the file's grid is 100 MHz and the stand-in's is 10 MHz in the band. The return loss may read at most 0.01 dB better, because the coarser grid can miss the top of a hump, and at most 0.001 dB worse. A file that fails is not written. `budrf.touchstone.read` refuses a file that is cut short, holds a line of other than nine numbers, has another option line or frequency grid, or lacks the header.
+
+| Corner | Peak, file and stand-in | Return loss, file and stand-in |
+| --- | --- | --- |
+| typical | 28.00 and 28.01 GHz | 10.2604 and 10.26 dB |
+| cap_wcs_metal_low | 26.70 and 26.73 GHz | 10.5980 and 10.598 dB |
+| cap_bcs_metal_high | 29.40 and 29.43 GHz | 10.5499 and 10.55 dB |
+| cap_bcs_metal_low | 28.90 and 28.91 GHz | 10.2601 and 10.26 dB |
+| cap_wcs_metal_high | 27.20 and 27.19 GHz | 10.7062 and 10.706 dB |
+
+`tests/test_touchstone.py` holds the files against a second simulation of a different kind: ngspice `.ac` with a 2 V source behind 50 ohm at each port in turn and 50 ohm at the other. At 14 and 28 GHz the four complex S-parameters agree within 2.1e-9 dB and 6.8e-9 degrees on the extracted filter, and within 1.6e-9 dB and 6.0e-9 degrees on the netlist with the input C2 doubled, against bounds of 0.05 dB and 0.5 degree. On that asymmetric netlist, S11 and S22 swapped, or ports swapped, differ by 4.08 dB and 126 degrees, and a conjugated file by 160 degrees, so the test refuses each. Two filters in cascade in scikit-rf agree with ngspice on two extracted filters in series within 1.8e-9 dB and 6.0e-9 degrees at 28 GHz (|S21| of -5.345 dB), against 0.1 dB and 1 degree. Swapped S21 and S12 columns can't be seen on a reciprocal filter.

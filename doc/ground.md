@@ -59,3 +59,31 @@ These come from `make readings` ("across"), `python -m budrf.readings --reading 
 No ground is confirmed within 5% on the Table I notch, the Lc sweep and the Table II zero. The plane comes closest on every figure. It brings the two long strips within 1%, but it leaves the short strip 6.0% low and the Table II zero 8.5% low. The "along" pattern misses those two by 9.0% and 9.3%. No single factor on the inductance reproduces that spread, so the gap isn't fully traced. The cells therefore keep the "across" shield and the model stays without a plane, and "along" remains an option of the primitive and of the extraction.
 
 On the chosen ground the measured figures still sit 10 to 15% above the model. The sizing's inductance tolerance therefore reaches down to 0.76 times, the one scale that best moves the model's four dips onto the measured ones (`doc/sizing.md`).
+
+## Shield check
+
+R-C extraction can't see whether the shield under the strip is there or which pattern it has, so `budrf.shield_check` reads the layout itself. `make rules` runs it on every layout in `build/gds`, and it checks every cell that holds the kit's inductor marker (27/0). You can run it alone with `make shields`, which takes the layouts as built, or as
+
+```
+.venv/bin/python -m budrf.shield_check build/gds/*.gds --pattern across
+```
+
+The TopMetal2 inside the marker is cut into rectangles (the strip's runs and corners, and the midpoint line in the filter). The check holds these rules on each cell.
+
+| Rule | Holds when |
+| --- | --- |
+| cover | Metal1 covers at least half of every rectangle's area |
+| ground | every Metal1 piece under the strip joins a GND label through the metal and via stack, never through the substrate |
+| `across` | no hole of the Metal1 lies under the strip, except a hole whose extent holds the whole strip, such as a guard ring round it |
+| `along` | every run along the fingers (taller than it is wide) has a Metal1 finger under its whole length, and that finger, cut at the run's middle, still joins GND on both sides |
+
+The least share is 0.5 because of the pattern. The fingers are 2 um on a 3 um pitch, and the narrowest runs of the strip are 2 um wide, so a run along the fingers can lie over a whole 1 um slot. The same holds for every rectangle at least 2 um across the fingers. Runs across the fingers cover 2/3. An `along` run across the fingers is held by the cover rule only, because the pattern carries no image current in that direction.
+
+On a pass the check prints each cell's figures, and it prints a reason of its own only on a failure. A cell whose strip has no Metal1 under it at all gets `no shield under the strip`, the phrase that the `shield_deleted` fault of `signoff/filter.toml` waits for. The check exits with 1 on any failure, on a layout it can't read, and when no layout holds the marker.
+
+| Cell | Strip rectangles | Least cover | Mean cover | Shield pieces | Loops under the strip |
+| --- | --- | --- | --- | --- | --- |
+| `filter` | 16 | 0.500 at (-5.000, -84.000) | 0.660 | 1, joined to GND | 0 |
+| `folded_line` | 12 | 0.500 at (-5.000, -132.000) | 0.663 | 1, joined to GND | 0 |
+
+These figures come from `make rules` on this checkout. `folded_line` drawn over the "along" pattern passes the `along` rules with 6 runs along the fingers (`tests/test_shield_check.py`). The tests plant a run covered 0.49 against one covered 0.50, a finger cut from the spine, two fingers joined at their far ends under the strip, a guard ring round the strip (which passes), a cell with the marker and no Metal1, an "along" finger opened under the top rail, and a missing or unreadable GDS. One case is counted by hand: a 10 um by 30 um run over ten 2 um fingers is covered 20/30, and the longest run of `folded_line` is covered exactly as the primitive's own fingers add up across it.
