@@ -209,7 +209,6 @@ def checkout():
 # Plots
 def plot(networks, folder, run):
     """|S21| and |S11| of every corner, each a PNG."""
-    os.environ.setdefault("MPLBACKEND", "Agg")
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -6,15 +6,17 @@ import sys
 
 import klayout.db as db
 
+from . import layers
+
 # Name each metal with its GDS layer
 METALS = [
-    ("Metal1", 8),
-    ("Metal2", 10),
-    ("Metal3", 30),
-    ("Metal4", 50),
-    ("Metal5", 67),
-    ("TopMetal1", 126),
-    ("TopMetal2", 134),
+    ("Metal1", layers.METAL1[0]),
+    ("Metal2", layers.METAL2[0]),
+    ("Metal3", layers.METAL3[0]),
+    ("Metal4", layers.METAL4[0]),
+    ("Metal5", layers.METAL5[0]),
+    ("TopMetal1", layers.TOPMETAL1[0]),
+    ("TopMetal2", layers.TOPMETAL2[0]),
 ]
 DRAWING = 0
 PIN = 2

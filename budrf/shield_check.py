@@ -58,23 +58,25 @@ def centre(box, dbu):
     return box.center().x * dbu, box.center().y * dbu
 
 
+def shapes(layout, top, layer):
+    """The merged shapes of a layer in a cell and below it."""
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
 def grounded(layout, top):
     """The Metal1 that joins a GND label through the metal and via stack, and the places where GND enters it."""
-    def shapes(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+    metals = [shapes(layout, top, metal) for metal, _ in METALS]
+    cuts = [shapes(layout, top, cut) if cut else db.Region() for _, cut in METALS]
 
-    # Seed each metal with its pieces under a GND label
-    metals = [shapes(metal) for metal, _ in METALS]
-    cuts = [shapes(cut) if cut else db.Region() for _, cut in METALS]
+    # Seed each metal with its pieces under a GND label on its text layer
     marks = []
     for metal, _ in METALS:
         found = db.Region()
-        for label in (metal[0], 25), (metal[0], 2):
-            for item in top.begin_shapes_rec(layout.layer(*label)).each():
-                shape = item.shape()
-                if shape.is_text() and shape.text_string == GROUND:
-                    point = item.trans() * shape.text_pos
-                    found.insert(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        for item in top.begin_shapes_rec(layout.layer(metal[0], 25)).each():
+            shape = item.shape()
+            if shape.is_text() and shape.text_string == GROUND:
+                point = item.trans() * shape.text_pos
+                found.insert(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
         marks.append(found)
     net = [region.interacting(found) for region, found in zip(metals, marks)]
 
@@ -111,7 +113,7 @@ def loops_under(metal, strip):
     for polygon in metal.each():
         for index in range(polygon.holes()):
             hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-            if hole.bbox().contains(extent.p1) and hole.bbox().contains(extent.p2):
+            if extent.inside(hole.bbox()):
                 continue
             if not (hole & strip).is_empty():
                 found.append(hole.bbox())
@@ -145,19 +147,15 @@ def check_cell(layout, top, pattern=DRAWN_PATTERN, least=LEAST_COVER):
     if pattern not in PATTERNS:
         raise CheckError(f"no shield pattern {pattern!r}; the patterns are {', '.join(PATTERNS)}")
     dbu = layout.dbu
-
-    def shapes(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
-
-    marker = shapes(layers.IND)
+    marker = shapes(layout, top, layers.IND)
     if marker.is_empty():
         return None
-    strip = shapes(layers.TOPMETAL2) & marker
+    strip = shapes(layout, top, layers.TOPMETAL2) & marker
     result = Result(top.name, pattern)
     if strip.is_empty():
         result.failures.append("no TopMetal2 inside the inductor marker")
         return result
-    metal = shapes(layers.METAL1)
+    metal = shapes(layout, top, layers.METAL1)
 
     # Cover each piece
     pieces = strip_pieces(strip)

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)( on the schematic)?: ")
+PLACE = re.compile(r"\) at (\w+(?: sample \d+)?)(?:;|$)")
 
 
 def row_verdicts(text):
@@ -26,6 +27,24 @@ def row_verdicts(text):
     if not verdicts:
         raise ValueError("the output judges no row")
     return verdicts
+
+
+def worst_places(text):
+    """Where each row's worst figure lies in the output of signoff sim: a corner, or a corner and its sample."""
+    verdicts = row_verdicts(text)
+    places = {}
+    for line in text.splitlines():
+        match = ROW.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        if verdicts[name] == "not measured":
+            raise ValueError(f"row {name} was not measured: {line!r}")
+        place = PLACE.search(line)
+        if not place:
+            raise ValueError(f"cannot read where row {name}'s worst figure lies: {line!r}")
+        places[name] = place.group(1)
+    return places
 
 
 def pending_keys(text):

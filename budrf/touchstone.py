@@ -15,6 +15,7 @@ import numpy as np
 import skrf
 
 from . import ngspice, sparams
+from .standin import worst_places
 
 MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 CELL = "filter"
@@ -138,7 +139,6 @@ def load_config(path, root="."):
 
 # Stand-in output
 
-ROW = re.compile(r"row (\w+), (met|missed)(?: on the schematic)?: \S+ .*?\) at (\w+)( sample \d+)?(?:;|$)")
 FIGURES = re.compile(rf"{BENCH} (\w+): (.+)")
 MISMATCH = re.compile(rf"{BENCH} \w+ mismatch: ")
 
@@ -146,21 +146,9 @@ MISMATCH = re.compile(rf"{BENCH} \w+ mismatch: ")
 def standin_corners(text):
     """Typical, then the worst corner of each row of the stand-in's output that is not a mismatch row."""
     found = ["typical"]
-    rows = 0
-    for line in text.splitlines():
-        if not line.startswith("row "):
-            continue
-        if re.match(r"row \w+, not measured", line):
-            raise ValueError(f"the stand-in did not measure a row: {line!r}")
-        match = ROW.match(line)
-        if not match:
-            raise ValueError(f"cannot read the stand-in's row line {line!r}")
-        rows += 1
-        corner, sample = match.group(3), match.group(4)
-        if sample is None and corner not in found:
-            found.append(corner)
-    if not rows:
-        raise ValueError("the stand-in's output judges no row")
+    for place in worst_places(text).values():
+        if " sample " not in place and place not in found:
+            found.append(place)
     return found
 
 
@@ -350,15 +338,6 @@ def read(path):
             or not np.allclose(network.s, expected, rtol=1e-12, atol=0) or not np.all(network.z0 == sparams.Z0)):
         raise ValueError(f"{path}: scikit-rf reads another network than the file's table")
     return network
-
-
-def corner_of(path):
-    """The corner that a written file names, the first word of its header's corner line."""
-    lines = Path(path).read_text().splitlines()
-    named = header(line for line in lines if line.startswith("!"))
-    if "corner" not in named:
-        raise ValueError(f"{path}: the header names no corner")
-    return named["corner"].split()[0]
 
 
 def file_name(corner):

@@ -130,3 +130,15 @@ def test_main_with_caught_rows(tmp_path):
     assert standin.main(["filter", str(pending), "--caught", "rejection_42ghz", case]) == 0
     assert standin.main(["filter", str(pending), "--caught", "rejection_42ghz,return_loss", case]) == 1
     assert standin.main(["filter", str(pending), "--caught", "return_loss,rejection_42ghz", case]) == 1
+
+
+def test_worst_places_name_corners_and_samples():
+    places = standin.worst_places((CASES / "standin_filter.txt").read_text())
+    print(f"standin: {places}")
+    assert places["return_loss"] == "cap_bcs_metal_low"
+    assert places["mismatch_return_loss"] == "typical sample 19"
+
+
+def test_worst_place_of_a_row_not_measured_fails():
+    with pytest.raises(ValueError, match="not measured"):
+        standin.worst_places((CASES / "sim_strip_not_measured.txt").read_text())

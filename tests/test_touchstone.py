@@ -248,10 +248,10 @@ def test_missing_figure_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (" at cap_bcs_metal_low; 9 values from 10.26", " at; 9 values from 10.26", "cannot read the stand-in's row"),
-    ("row return_loss, met on the schematic: 10.26008 dB", "row return_loss met 10.26008 dB", "cannot read the stand-in's row"),
+    (" at cap_bcs_metal_low; 9 values from 10.26", " at; 9 values from 10.26", "cannot read where row return_loss"),
+    ("row return_loss, met on the schematic: 10.26008 dB", "row return_loss met 10.26008 dB", "cannot read the row line"),
     ("row return_loss, met on the schematic: 10.26008 dB (at least 10) at cap_bcs_metal_low; 9 values from 10.26 to 10.769",
-     "row return_loss, not measured: 1 of 9 runs gave no value: at cap_bcs_metal_low", "did not measure"),
+     "row return_loss, not measured: 1 of 9 runs gave no value: at cap_bcs_metal_low", "was not measured"),
     ("sparam typical: low_peak_db=-20.56,", "sparam typical: low_peak_db=-20.56x,", "cannot read 'low_peak_db=-20.56x'"),
     ("sparam typical: low_peak_db=-20.56,", "sparam typical low_peak_db=-20.56,", "cannot read the stand-in's line"),
 ])
@@ -285,7 +285,8 @@ def test_reader_accepts_the_file_as_written(written, tmp_path):
     print(f"touchstone: file against a second .sp run at all 691 points: {magnitude:.2e} dB, {phase:.2e} degrees")
     assert network.s.shape == (691, 2, 2) and np.array_equal(network.f, touchstone.GRID)
     assert np.allclose(network.s, again.s, rtol=1e-8, atol=1e-12)
-    assert touchstone.corner_of(written["extracted"]) == "typical"
+    named = touchstone.header(written["extracted"].read_text().splitlines())
+    assert named["corner"].split()[0] == "typical"
 
 
 def damaged(path, tmp_path, change):
