@@ -62,7 +62,7 @@ The rows of the folded strip-line's benches (the notch and the resistances) come
 | `mim_capacitor.area_um2` | | 142.54 um2 | |
 | `npn_pair.area_um2` | | 442.38 um2 | |
 | `bias_resistor.area_um2` | | 112.71 um2 | |
-| `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical; 39.20 GHz at worst_hot, 43.75 GHz at best_cold, 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 10 to 12 |
+| `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical; 39.20 GHz at worst_hot, 43.75 GHz at best_cold, 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 12 to 14 |
 | `notch_depth` | at least 20 dB | 4.31 dB at typical; 4.43 dB at worst_hot, 4.19 dB at best_cold, 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
 | `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic |
 | `strip_resistance_metal_low` | 3.181 to 3.311 ohm | 3.2455 ohm at metal_low | met on the schematic |
