@@ -16,7 +16,7 @@ export OPENBLAS_CORETYPE := Haswell
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
+.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist driver-netlist size-driver extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
 
 all: signoff
 
@@ -59,10 +59,20 @@ venv-hdl21/.done:
 netlists: venv hdl21
 	$(PY) -m budrf.build netlists build/netlists
 	PYTHONPATH=$(CURDIR) venv-hdl21/bin/python -m budrf.generators.filter build/netlists/filter.spice
+	PYTHONPATH=$(CURDIR) venv-hdl21/bin/python -m budrf.generators.driver build/netlists/driver.spice
 
 # Write the filter's schematic with the plain writer, which needs only the standard library (signoff's fault builds)
 filter-netlist:
 	$(PYTHON) -m budrf.netlist netlists/filter.spice
+
+# Write the driver's schematic with the plain writer into build/, beside the Hdl21 one
+driver-netlist:
+	$(PYTHON) -m budrf.driver_netlist build/netlists/driver_plain.spice
+
+# Size the driver on the locked corners, with its return-inductance study, and write designs/driver.toml (not run
+# in CI)
+size-driver: venv
+	$(PY) -m budrf.driver_sizing --workers 2
 
 # Size the filter on the test cell's strip, then solve again on the filter's own extraction, and write
 # designs/filter.toml with its C2 fault patch (not run in CI)
@@ -138,6 +148,7 @@ shields:
 signoff: gds netlists extract lef rules
 	signoff run signoff/primitives.toml
 	signoff run signoff/filter.toml
+	signoff run signoff/driver.toml
 	$(MAKE) standin
 	$(MAKE) touchstone
 

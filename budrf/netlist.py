@@ -83,17 +83,18 @@ def filter_netlist(design, source=DESIGN):
     return "\n".join(lines)
 
 
-def write_from_design(tag, write, argv=None):
+def write_from_design(tag, write, argv=None, reader=None, design=DESIGN):
     """Read a design file, write a schematic from it with write(design, path), and save it; 1 on a bad design."""
-    parser = argparse.ArgumentParser(description="Write the filter's schematic from its design file")
+    reader = reader or read_design
+    parser = argparse.ArgumentParser(description="Write a block's schematic from its design file")
     parser.add_argument("output")
-    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--design", default=str(design))
     args = parser.parse_args(argv)
 
     # Read and write
     print(f"{tag}: reading {args.design}", flush=True)
     try:
-        text = write(read_design(args.design), args.design)
+        text = write(reader(args.design), args.design)
     except (OSError, ValueError) as error:
         print(f"{tag}: {error}", file=sys.stderr, flush=True)
         return 1

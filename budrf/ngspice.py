@@ -1,6 +1,7 @@
 """Plain ngspice runs"""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,11 +9,11 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def run(folder, name, text=None, outputs=(), timeout=900):
+def run(folder, name, text=None, outputs=(), timeout=900, init=("set num_threads=1",)):
     """Run the deck `name` in its folder in batch mode on one thread, writing it first where text is given.
 
     A non-zero exit, an error line in ngspice's output or a missing output file is an error that points at
-    the folder's ngspice.out.
+    the folder's ngspice.out. `init` is the folder's .spiceinit, one line each.
     """
     ngspice = shutil.which("ngspice")
     if not ngspice:
@@ -21,7 +22,7 @@ def run(folder, name, text=None, outputs=(), timeout=900):
     folder.mkdir(parents=True, exist_ok=True)
     if text is not None:
         (folder / name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in init))
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
 
@@ -34,7 +35,8 @@ def run(folder, name, text=None, outputs=(), timeout=900):
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}; see {folder / 'ngspice.out'}")
-    if "error" in output.lower() and "no error" not in output.lower():
+    # Match the word alone, since a figure such as phase_error_deg holds it
+    if re.search(r"\berror\b", output, re.IGNORECASE) and "no error" not in output.lower():
         raise RuntimeError(f"ngspice reported an error in {folder}; see {folder / 'ngspice.out'}")
     missing = [output_name for output_name in outputs if not (folder / output_name).is_file()]
     if missing:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, and a fourth, of the ground under the strip and the filter's views, found faults 19 to 22. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, a fourth, of the ground under the strip and the filter's views, found faults 19 to 22, and a fifth, of the driver's plan, found faults 23 to 27. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity``, ``make size-driver``, ``signoff run signoff/driver.toml`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,31 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
      - serious
      - ``budrf.shield_check`` checks every cell with the inductor marker and fails one whose strip has no Metal1 under it, a loop is a Metal1 hole under a strip rectangle whose extent does not hold the whole strip, and ``no shield under the strip`` is printed only on that failure.
      - The ``shield_deleted`` fault in ``signoff run signoff/filter.toml`` (caught: the command exits with 2 and prints the phrase); ``tests/test_shield_check.py`` (a guard ring round the strip passes, a loop under it fails, a marked cell with no shield fails).
+   * - 23
+     - Biasing each stripe at peak transit frequency (2.5 mA) leaves almost no gain, because the card's emitter resistance of about 28.5 ohm a stripe degenerates it, so ``gain_floor`` fails on the schematic. The base's capacitance caps the count, and a hand check from gm alone misses by 8 to 13 dB.
+     - blocking
+     - ``budrf.driver_sizing`` sweeps the stripe (the transit frequency peaks at 2.49 mA at 27 and 125 C, where RE takes 0.62 and 0.56 of the swing), keeps that current as an upper bound only, and chooses the count, the current and the load together from the gain floor at slow_hot, the load drop at every corner, the supply at fast_hot_high and the return loss from 27 to 30 GHz. Seven stripes a side at 1.22 mA each (typical) give 3.840 dB at slow_hot and keep a least margin of 0.213 dB, against 0.026 dB with six (the gain floor) and 0.210 and 0.195 dB with eight and nine (the balance). The hand figure carries RE: 8.43 dB against the bench's 6.61 dB at typical, and 14.29 dB without RE.
+     - ``tests/test_driver.py`` (the sizing rerun against ``designs/driver.toml``, the hand figure within 2 dB and without RE past it, the ``.ac`` run within 0.1 dB); the gain bench at every corner in ``signoff run signoff/driver.toml``.
+   * - 24
+     - The matched pair primitive draws one stripe a side and refuses any other count, while the driver needs five to seven a side.
+     - open
+     - The schematic repeats seven npn13G2 instances a side with two dummies, the form the layout will draw. The pair's interdigitated form is built with the driver's layout.
+     - Open: ``budrf:part:lo_driver`` in ``signoff/pending`` until LVS of the pair's N form and of the driver.
+   * - 25
+     - The stability row can pass while the stage oscillates: the AC ground's return and the lead inductance make Q2 a common-base stage with an inductive base, and the extracted netlist carries no inductance.
+     - serious
+     - A study on a copy of the schematic puts one inductance in CG's return, the common emitter node and each base lead. With no damping every row holds only up to 3.1 pH; a 40 ohm rppd in series with CG holds every row at every corner up to 140.6 pH, the first miss being ``phase_balance`` at slow_hot at 143.75 pH. The block holds no inductor. The layout must draw within the bound, and its stand-in adds the drawn returns to the extracted netlist.
+     - ``budrf.driver_sizing`` (``make size-driver``) and ``tests/test_driver.py::test_study_copy_adds_four_inductors_only``; ``doc/driver.md`` for the study. Open: the stand-in with the drawn inductances, with the layout.
+   * - 26
+     - The worst supply cases lie at no plain corner: the most current flows at 2.75 V, 125 C and bcs, and the least current and headroom at 2.25 V, -40 C and wcs. The collector voltage under drive was not held against vce_max.
+     - serious
+     - Both extremes are locked corners, and the sizing reads all five from the locked file. The supply current is 27.930 mA at fast_hot_high against the 30 mA row, and the least gain and headroom fall at slow_hot and fast_cold. Every collector-emitter voltage at the operating point is printed at every corner (0.645 to 1.102 V). ``collector_voltage`` needs the compression bench.
+     - The five corners in ``signoff run signoff/driver.toml``; ``tests/test_driver.py::test_every_collector_emitter_voltage_inside_the_card``. Open: ``driver:spec:collector_voltage``.
+   * - 27
+     - The drafted issues held too much for one each.
+     - fixed
+     - The work is split into the sizing with the gain bench, the compression bench with the collector voltage and the crossings, the pair and the layout with the stand-in, the views, and the repair in two.
+     - The issue list.
 
 Own findings
 ------------

@@ -44,17 +44,18 @@ def device(model, names):
     return h.ExternalModule(name=model, port_list=ports, paramtype=params), params, DEVICE_PORTS[model]
 
 
-def filter_module(design):
-    """The filter of `design` as an Hdl21 module."""
-    module = h.Module(name="filter")
-    nets = {port: module.add(h.Port(name=port)) for port in PORTS}
+def module_of(name, ports, found, device):
+    """An Hdl21 module of the devices `found` (instance, nodes, model, parameters), each declared by device(model,
+    names) as (external module, parameter class, port names)."""
+    module = h.Module(name=name)
+    nets = {port: module.add(h.Port(name=port)) for port in ports}
     devices = {}
-    for instance, nodes, model, parameters in elements(design):
+    for instance, nodes, model, parameters in found:
 
         # Declare each device once
         if model not in devices:
             devices[model] = device(model, parameters)
-        external, params, ports = devices[model]
+        external, params, device_ports = devices[model]
 
         # Add the inner nodes
         for node in nodes:
@@ -63,11 +64,21 @@ def filter_module(design):
 
         # Drop the leading X of the instance, since the netlister writes its own x before every name.
         # Without that the line would read xXC2_IN, which ngspice and the kit's LVS take for another instance.
-        values = params(**{name: quantity(value) for name, value in parameters.items()})
-        connections = {port: nets[node] for port, node in zip(ports, nodes)}
-        name = instance[1:] if instance[:1] in ("x", "X") else instance
-        module.add(external(values)(**connections), name=name)
+        values = params(**{key: value(text) for key, text in parameters.items()})
+        connections = {port: nets[node] for port, node in zip(device_ports, nodes)}
+        label = instance[1:] if instance[:1] in ("x", "X") else instance
+        module.add(external(values)(**connections), name=label)
     return module
+
+
+def value(text):
+    """A whole number as itself, any other parameter as an Hdl21 number."""
+    return int(text) if text.isdigit() else quantity(text)
+
+
+def filter_module(design):
+    """The filter of `design` as an Hdl21 module."""
+    return module_of("filter", PORTS, elements(design), device)
 
 
 def filter_hdl21(design, source=DESIGN):

@@ -1,0 +1,53 @@
+"""Driver schematic with Hdl21"""
+
+import io
+import sys
+
+import hdl21 as h
+import ihp_hdl21
+
+from budrf.driver_netlist import DESIGN, PORTS, elements, read_design
+from budrf.generators.filter import module_of
+from budrf.netlist import write_from_design
+
+
+# Give each kit device a parameter class of its own, because ihp-hdl21's classes always write m=1, which the plain
+# writer does not, and both writers must give the same circuit
+def parameter_class(model, names):
+    fields = {name: h.Param(dtype=h.Scalar, desc=name) for name in names}
+    return h.paramclass(type(f"{model}_params", (), fields))
+
+
+def device(model, names):
+    """The ihp-hdl21 module of `model` with the parameters `names`, its parameter class and its port names."""
+    params = parameter_class(model, names)
+    if model == "npn13G2":
+        external = ihp_hdl21.pdk_data.hbt_module(model, params, 4)
+    elif model == "rppd":
+        external = ihp_hdl21.pdk_data.res_module(model, 3, params)
+    elif model == "cap_cmim":
+        external = ihp_hdl21.cap_module(model, 2, params)
+    else:
+        raise ValueError(f"the driver holds no device {model}")
+    return external, params, [port.name for port in external.port_list]
+
+
+def driver_module(design):
+    """The driver of `design` as an Hdl21 module."""
+    return module_of("driver", PORTS, elements(design), device)
+
+
+def driver_hdl21(design, source=DESIGN):
+    """The driver's schematic as ngspice text from Hdl21's netlister, under a title line."""
+    text = io.StringIO()
+    h.netlist(driver_module(design), dest=text, fmt="ngspice")
+    title = f"* driver schematic, written by budrf.generators.driver with Hdl21 from {source}; do not edit\n"
+    return title + text.getvalue()
+
+
+def main(argv=None):
+    return write_from_design("generators.driver", driver_hdl21, argv, reader=read_design, design=DESIGN)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The driver is listed in `signoff/pending`.
+This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The HBT LO driver is sized, has its schematic and meets every binding row of its gain bench on the schematic at every corner and mismatch sample; `doc/driver.md` is its user guide, and its compression bench, layout and views are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -15,9 +15,9 @@ make test     # run the unit tests
 
 `make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout, scikit-rf, Matplotlib and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. For the same reason the Makefile pins NumPy's and OpenBLAS's vector paths to AVX2 (`NPY_DISABLE_CPU_FEATURES`, `OPENBLAS_CORETYPE`): on a host without AVX-512 the fit's sixth digit came out differently from the committed file, which an earlier host had built with the same releases. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade and its Touchstone models, and Matplotlib (3.10.8) for the datasheet's plots.
 
-The filter's schematic is written by an Hdl21 generator (`budrf.generators.filter`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. ihp-hdl21 7.0.0 installs only on Python 3.11 or 3.12, so the Makefile makes this venv with the first of `python3.12`, `python3.11` and `python3` on the PATH that is one of them, whatever `python3` is. When none is, `make hdl21` stops and says so. `.ci/run` passes with a PATH whose first `python3` is 3.13, and `make hdl21-python` prints the one chosen. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same circuit as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values.
+The filter's and the driver's schematics are written by Hdl21 generators (`budrf.generators.filter`, `budrf.generators.driver`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. ihp-hdl21 7.0.0 installs only on Python 3.11 or 3.12, so the Makefile makes this venv with the first of `python3.12`, `python3.11` and `python3` on the PATH that is one of them, whatever `python3` is. When none is, `make hdl21` stops and says so. `.ci/run` passes with a PATH whose first `python3` is 3.13, and `make hdl21-python` prints the one chosen. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same filter as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values. `budrf.driver_netlist` does the same for the driver, checked in `tests/test_driver.py`; the driver's generator takes npn13G2, rppd and cap_cmim from ihp-hdl21 with parameter classes of its own for the same reason.
 
-You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice, and Python 3.11 or 3.12 beside any `python3` of 3.11 or later, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds every layout, netlist, model and LEF from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml` and `make standin`, writes the Touchstone models (`make touchstone`) and a datasheet into `build/` from that run, and prints `signoff/pending`.
+You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice, and Python 3.11 or 3.12 beside any `python3` of 3.11 or later, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds every layout, netlist, model and LEF from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml`, `signoff run signoff/driver.toml` and `make standin`, writes the Touchstone models (`make touchstone`) and a datasheet into `build/` from that run, and prints `signoff/pending`.
 
 `make gds` gives each KLayout run its own `TMPDIR`, because the kit's PCell library writes its preprocessed modules under one fixed name there, and signoff's fault builds, which run at once, read each other's half-written files.
 
@@ -36,6 +36,10 @@ Two more stand-ins cover the filter in `make standin`:
 
 - `signoff sim signoff/filter.toml sparam --schematic -D netlist=build/extract/filter.spice --samples 40` runs signoff's own simulation of the bench on the extracted netlist in place of the schematic, at all nine corners and the 40 samples, and `budrf.standin` fails the job when a binding row is missed. Stretch rows are read from `signoff/filter.limits.toml` and gate nothing.
 - `make standin-faults` writes the extracted netlist again with the MIMs of the design file patched by `tests/faults/input_c2_doubled.patch`, runs the bench on it, and fails the job unless the return loss misses.
+
+### Driver
+
+`signoff run signoff/driver.toml` holds the driver's schematic (`netlists/driver.spice`, from `designs/driver.toml`) to the locked rows at the five locked corners and over 40 fixed-seed samples of npn13G2 and rppd mismatch. The driver has no layout yet, so every row stands in `signoff/pending` and the run ends in SIGNOFF OPEN; each row's schematic item passes. `make size-driver` writes the design file in under a minute (not run in CI, and rerun by `tests/test_driver.py`). `doc/driver.md` gives the sizing steps, the return-inductance bound of 140.6 pH and every row's figure at every corner.
 
 ## Cells
 

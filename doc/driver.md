@@ -1,0 +1,174 @@
+# HBT LO driver
+
+The driver takes the filter's 28 GHz tone single-ended and gives a balanced LO into a 100 ohm differential load. It is one differential stage of npn13G2 transistors. IN drives the base of Q1 through the coupling MIM CIN, and the base of Q2 is held at AC ground by CG through the damping resistor RDAMP, so the stage turns the single-ended tone into a balanced one. The collectors carry rppd loads to VCC and leave through MIMs. The loads are resistive, so the gain and the balance do not rest on the strip model's inductance.
+
+A tail npn13G2 (QT) with an rppd in its emitter sets the current, mirrored from the reference QR, which RREF feeds from VCC. Two diodes (QD1, QD2) over the rppd RD set the bias node, and RB1 and RB2 carry it to the bases. RIN from IN to GND sets the input resistance.
+
+```
+ VCC ──────┬──────────────┬───────────────┬────────────────┐
+          RL1            RL2             RREF             RBIAS
+           │              │               │                │
+ OUTN ─┤├─ C1             C2 ─┤├─ OUTP    BT               BIAS ──┬── RB1 ── B1
+   COUTN   │              │    COUTP      │                │      └── RB2 ── B2
+        Q1 (x7)        Q2 (x7)           QR (diode)       QD1 (diode)
+  B1 ──┤   │              │   ├── B2      │                │
+           └───── E ──────┘              RR               QD2 (diode)
+                  │                       │                │
+             QT (Nx=4, base BT)          GND              RD
+                  │                                        │
+                 RT                                       GND
+                  │
+                 GND
+
+ IN ──┬──┤├── B1              B2 ── RDAMP ── G ──┤├── GND
+      │   CIN                                    CG
+     RIN
+      │
+     GND
+```
+
+Two dummy npn13G2 devices with every terminal on GND stand at the ends of the pair.
+
+| Pin | Role |
+| --- | --- |
+| IN | single-ended input from the filter's OUT, 50 ohm |
+| OUTP | output in phase with IN, the collector of Q2 through COUTP |
+| OUTN | output in antiphase, the collector of Q1 through COUTN |
+| VCC | supply, 2.5 V within 10% |
+| GND | ground, substrate and the devices' bulk |
+
+The schematic is `netlists/driver.spice`, written by the Hdl21 generator `budrf.generators.driver` (`make netlists`) with ihp-hdl21's npn13G2, rppd and cap_cmim modules. `budrf.driver_netlist` writes the same circuit as plain ngspice text from the same design reader (`make driver-netlist`), and `tests/test_driver.py` checks that both give the same devices, nodes and values. Each side of the pair is seven repeated npn13G2 instances of one emitter stripe, never one instance with a multiplier, and each rppd is its unit segments in series, as the bias resistor primitive draws it.
+
+## Sizing
+
+`make size-driver` runs `budrf.driver_sizing`, which writes `designs/driver.toml`. The generator and the later layout read that file and never recompute it. The sizing reads the corners and the rows of the gain bench from `signoff/driver.limits.toml`, and every figure comes from `benches/driver_gain.sp` or an operating-point run on the whole schematic in plain ngspice with the corner's models. It takes under a minute on two cores, and `tests/test_driver.py` runs it again and compares every number of the design file within 1e-4.
+
+### The stripe
+
+The first step sweeps one npn13G2 stripe (hbt typ, the collector 0.1 V above the base) from 0.25 to 4 mA. The transit frequency comes from the current gain at 20 GHz, and gm from the operating point. The card's emitter resistance is RE = 28.52 ohm a stripe, and its share of the degeneration is gm RE / (1 + gm RE).
+
+| Current a stripe | fT at 27 C | gm at 27 C | RE share at 27 C | fT at 125 C | RE share at 125 C |
+| --- | --- | --- | --- | --- | --- |
+| 0.5 mA | 242.6 GHz | 16.0 mS | 0.313 | 195.0 GHz | 0.253 |
+| 1.0 mA | 302.5 GHz | 28.5 mS | 0.449 | 248.6 GHz | 0.378 |
+| 1.5 mA | 329.2 GHz | 39.3 mS | 0.528 | 273.2 GHz | 0.457 |
+| 2.49 mA | 347.9 GHz | 57.7 mS | 0.622 | 289.4 GHz | 0.556 |
+| 4.0 mA | 330.9 GHz | 80.5 mS | 0.697 | 262.5 GHz | 0.639 |
+
+The transit frequency peaks at 2.49 mA at both temperatures. That current bounds the current a stripe from above only, because at that point RE takes more than half of the input swing. The chosen design runs 1.22 mA a stripe at typical (from the operating point of `tests/test_driver.py`).
+
+### Count, current and load
+
+For each count from four to nine stripes a side, three values are found by halving, twice in turn:
+
+1. RREF puts the supply current at fast_hot_high, the corner of the most current, on 28 mA, 2 mA inside the `supply_current` row.
+2. RD puts the tail's collector 0.15 V below its base at slow_hot, where the tail has the least headroom. A tail closer to saturation loads the common emitter node and costs balance.
+3. RL puts the pair's least collector-base voltage over the five corners at -0.3 V. This is the load drop that 2.25 V leaves, and it falls at fast_cold.
+
+The gain bench then runs at every corner, and the count with the greatest least margin over `gain_floor`, `input_return_loss` and `amplitude_balance` is chosen. The base's capacitance grows with the count and RIN can't cancel it, so the return loss caps the count, while too few stripes lose gain.
+
+| Stripes a side | Least margin | Row and corner |
+| --- | --- | --- |
+| 4 | -1.564 | gain_floor at slow_hot |
+| 5 | -0.590 | gain_floor at slow_hot |
+| 6 | 0.026 | gain_floor at slow_hot |
+| 7 | 0.213 | amplitude_balance at slow_hot |
+| 8 | 0.210 | amplitude_balance at slow_hot |
+| 9 | 0.195 | amplitude_balance at slow_hot |
+
+Seven stripes a side are chosen, with RREF = 465.97 ohm, RD = 2139.9 ohm and RL = 81.38 ohm.
+
+### Input and MIMs
+
+RIN is chosen from 50 to 90 ohm for the greatest least margin of `gain_floor` and `input_return_loss` (the balance does not follow it). 75 ohm gives 0.976, against 0.923 at 70 ohm and 0.484 at 80 ohm.
+
+Each MIM is square, sized from its reactance at 28 GHz against a share of 50 ohm.
+
+| MIM | Share | Capacitance | Side |
+| --- | --- | --- | --- |
+| CIN, COUTP, COUTN | 10% (5.0 ohm) | 1.137 pF | 27.475 um |
+| CG | 5% (2.5 ohm) | 2.274 pF | 38.88 um |
+
+CG takes the smaller share because its reactance adds to Q2's base impedance, which sets how much signal current the tail takes from the common emitter node.
+
+### Reference and bias
+
+| Part | Value | Drawn as |
+| --- | --- | --- |
+| QT | npn13G2, Nx = 4 | one device: the card's substrate capacitance grows as (Nx/4)^0.8, below four separate stripes |
+| QR, QD1, QD2 | npn13G2, Nx = 1 | diodes |
+| RT | 6 ohm | 40 um by 0.655 um |
+| RR | 48 ohm (RT times 8) | 6 um by 0.84 um |
+| RREF | 465.97 ohm | 4 um by 6.92 um |
+| RBIAS | 2500 ohm | two segments of 1 um by 4.595 um |
+| RD | 2139.9 ohm | two segments of 1 um by 3.89 um |
+| RB1, RB2 | 2000 ohm | 1 um by 7.51 um |
+| RL1, RL2 | 81.38 ohm | 16 um by 4.74 um |
+| RIN | 75 ohm | 4 um by 0.885 um |
+| RDAMP | 40 ohm | 6 um by 0.655 um |
+
+Each rppd is at least 1 um wide for each 1 mA of its largest DC current, a budget of this project's own (the kit's model card carries no current limit), and is split into segments of at most 2 kohm.
+
+The collector-emitter voltage of every transistor at the operating point stays inside the card's vce_max of 1.6 V at every corner.
+
+| Device | typical | slow_hot | fast_cold | fast_hot_high | slow_cold_low |
+| --- | --- | --- | --- | --- | --- |
+| Q1, Q2 | 0.737 V | 0.837 V | 0.645 V | 0.721 V | 0.725 V |
+| QT | 0.968 V | 0.778 V | 1.102 V | 1.016 V | 0.908 V |
+| QR | 0.958 V | 0.889 V | 0.994 V | 0.885 V | 1.002 V |
+| QD1, QD2 | 0.807 V | 0.711 V | 0.868 V | 0.722 V | 0.859 V |
+
+The swing under drive is the compression bench's, which is not written yet.
+
+## Return and lead inductance
+
+The AC ground of Q2's base and the common emitter node return through real metal. Above the series resonance of CG with its return, Q2 is a common-base stage with an inductive base, and mu falls. Magic extracts no inductance, so the extracted netlist can't see this. The sizing therefore states a bound: the study copies the schematic, puts the same inductance in CG's return to GND, between the pair's joined emitters and the tail, and in series with each base, and halves on that inductance from 0 to 400 pH until every row holds at every corner. The block itself holds no inductor.
+
+| RDAMP | Every row holds up to |
+| --- | --- |
+| none | 3.1 pH |
+| 10 ohm | 21.9 pH |
+| 20 ohm | 50.0 pH |
+| 30 ohm | 90.6 pH |
+| 40 ohm | 140.6 pH |
+| 50 ohm | none: `gain_floor` misses by 0.033 dB at slow_hot with no inductance |
+| 60 ohm | none: `gain_floor` misses by 0.456 dB at slow_hot with no inductance |
+
+The sizing takes the smallest RDAMP whose bound reaches 100 pH, about three times a 30 pH return drawn across the block, so RDAMP is 40 ohm and the bound is 140.6 pH. At 143.75 pH `phase_balance` misses at slow_hot by 0.013 degrees. The halving assumes that a row which holds at one inductance holds at every smaller one. The layout must draw every return and lead within 140.6 pH, and its stand-in adds the drawn inductances to the extracted netlist.
+
+## Gain bench
+
+`benches/driver_gain.sp` drives IN from a 50 ohm port and loads OUTP and OUTN with a 50 ohm port each. It runs `.sp` from 27 to 30 GHz in 100 MHz steps and from 1 to 70 GHz in 250 MHz steps, and turns the three-port into the single-ended to differential two-port (the wave of OUTP less OUTN at 100 ohm). Every figure is printed so that its bound is met by a positive number.
+
+| Figure | Definition |
+| --- | --- |
+| `gain_db` | 20 log10 of (S21 - S31)/sqrt(2) at 28 GHz |
+| `input_return_loss_db` | -20 log10 of the largest \|S11\| from 27 to 30 GHz |
+| `mu_min` | the least mu of the two-port from 1 to 70 GHz |
+| `amplitude_balance_db` | magnitude of the dB difference of \|S21\| and \|S31\| at 28 GHz |
+| `phase_error_deg` | magnitude of the phase of -S21/S31 at 28 GHz |
+| `supply_current_ma` | current from VCC at the operating point |
+
+`tests/test_driver_bench.py` runs the bench on networks of ideal elements (`tests/cases/driver_gain/`) and compares each figure with a nodal analysis of the same network in NumPy: a resistive divider with unequal arms (every figure within 2e-4), unequal amplitudes and phases in both orders, and controlled sources whose mu is 0.99 and 1.01 by hand (the bench reads within 1e-4, on the right side of 1). A missing, repeated, non-numeric or non-finite figure fails the sizing's reader.
+
+The gain at 28 GHz is compared at typical with a second simulation of the same schematic, an `.ac` run into the same loads: 6.6120 dB from both. The hand figure from the operating point, (RL || 50)^2 / (2 Ze^2) with Ze = (1/gm + RE)/7 a side and gm = 33.81 mS a stripe, gives 8.43 dB, 1.8 dB above the bench, because it leaves out the transistor's roll-off at 28 GHz and the input's mismatch. Without RE the hand figure is 14.29 dB, which is why every hand figure of the sizing carries RE.
+
+## Results
+
+From `signoff run signoff/driver.toml` on this checkout. The driver has no layout yet, so signoff judges the schematic (its items `ROW/schematic` pass) and each row stands in `signoff/pending` until the layout and its extraction exist. The run ends in SIGNOFF OPEN.
+
+| Row | Limit | typical | slow_hot | fast_cold | fast_hot_high | slow_cold_low | Least margin |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `gain_floor` | at least 3.5 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | 0.340 dB at slow_hot |
+| `input_return_loss` | at least 10 dB | 12.194 | 11.719 | 12.308 | 12.196 | 11.752 | 1.719 dB at slow_hot |
+| `stability` | mu at least 1 | 1.302 | 1.380 | 1.228 | 1.235 | 1.372 | 0.228 at fast_cold |
+| `amplitude_balance` | at most 1 dB | 0.275 | 0.830 | 0.126 | 0.381 | 0.347 | 0.170 dB at slow_hot |
+| `phase_balance` | at most 10 degrees | 3.126 | 5.997 | 2.035 | 4.146 | 3.307 | 4.003 at slow_hot |
+| `supply_current` | at most 30 mA | 20.242 | 14.896 | 27.761 | 27.930 | 14.488 | 2.070 mA at fast_hot_high |
+| `mismatch_amplitude_balance` | at most 1 dB, 40 samples | 0.243 to 0.328 | | | | | 0.672 dB (sample 2) |
+| `mismatch_phase_balance` | at most 10 degrees, 40 samples | 1.905 to 5.295 | | | | | 4.705 (sample 32) |
+| `gain` (stretch) | at least 10 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | missed at every corner |
+| `output_compression` (stretch) | at least 0 dBm | | | | | | not measured |
+| `collector_voltage` | at most 1.6 V | | | | | | not measured |
+
+The worst corner of the gain floor and of the balance is slow_hot, where the least current flows through the slowest devices and the tail has the least headroom. The compression bench (`output_compression`, `collector_voltage`), the pair's interdigitated form, the layout, its extraction with the return-inductance stand-in and the driver's LEF, Touchstone model and datasheet are not built yet, and stand in `signoff/pending`.
