@@ -14,8 +14,7 @@ from .driver_netlist import CAPACITORS, RESISTORS, TRANSISTORS, driver_netlist, 
 from .equations import mim_capacitance, mim_side
 from .sizing import toml_table
 
-MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+MODELS = ngspice.MODELS
 LIMITS = Path("signoff/driver.limits.toml")
 BENCH = Path("benches/driver_gain.sp")
 DESIGN = Path("designs/driver.toml")
@@ -129,7 +128,8 @@ def header(corner):
 
 
 def kit_init():
-    return ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {OSDI / name}" for name in ("r3_cmc.osdi",)]
+    """The .spiceinit lines: one thread, and the kit's rppd model, which is compiled for OSDI."""
+    return ["set num_threads=1", "set ng_nomodcheck", f"osdi {ngspice.OSDI / 'r3_cmc.osdi'}"]
 
 
 def printed(text, names):
@@ -262,16 +262,15 @@ def currents(values, supply_ma):
 
 def design_of(values, supply_ma=SUPPLY_TARGET_MA):
     """The design tables for a set of values."""
-    ohms = {"RIN": values.input_ohm, "RB1": BASE_FEED_OHM, "RB2": BASE_FEED_OHM, "RDAMP": values.damping_ohm,
+    # Keep a drawable damping resistor in the tables of a study without one, whose netlist shorts it
+    damping = values.damping_ohm or min(ohm for ohm in DAMPING_OHMS if ohm > 0)
+    ohms = {"RIN": values.input_ohm, "RB1": BASE_FEED_OHM, "RB2": BASE_FEED_OHM, "RDAMP": damping,
             "RL1": values.load_ohm, "RL2": values.load_ohm, "RT": TAIL_OHM, "RR": TAIL_OHM * MIRROR_RATIO,
             "RREF": values.reference_ohm, "RBIAS": BIAS_OHM, "RD": values.stack_ohm}
     flows = currents(values, supply_ma)
     transistors = {"Q1": {"count": values.count, "nx": 1}, "Q2": {"count": values.count, "nx": 1},
                    "QDUMMY": {"count": DUMMIES, "nx": 1}, "QT": {"count": 1, "nx": TAIL_NX},
                    "QR": {"count": 1, "nx": 1}, "QD1": {"count": 1, "nx": 1}, "QD2": {"count": 1, "nx": 1}}
-
-    # Keep a drawable damping resistor in the tables of a study without one, whose netlist shorts it
-    ohms["RDAMP"] = values.damping_ohm or min(ohm for ohm in DAMPING_OHMS if ohm > 0)
     resistors = {name: resistor(ohms[name], flows[name]) for name, _, _ in RESISTORS}
     shares = {"CIN": COUPLING_SHARE, "CG": GROUND_SHARE, "COUTP": COUPLING_SHARE, "COUTN": COUPLING_SHARE}
     capacitors = {name: capacitor(shares[name]) for name, _, _ in CAPACITORS}

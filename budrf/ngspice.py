@@ -7,6 +7,8 @@ import subprocess
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
 
 def run(folder, name, text=None, outputs=(), timeout=900, init=("set num_threads=1",)):
@@ -35,8 +37,8 @@ def run(folder, name, text=None, outputs=(), timeout=900, init=("set num_threads
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}; see {folder / 'ngspice.out'}")
-    # Match the word alone, since a figure such as phase_error_deg holds it
-    if re.search(r"\berror\b", output, re.IGNORECASE) and "no error" not in output.lower():
+    # Match a word that starts with error, since a figure such as phase_error_deg holds it inside
+    if re.search(r"(?<!\w)error", output, re.IGNORECASE) and "no error" not in output.lower():
         raise RuntimeError(f"ngspice reported an error in {folder}; see {folder / 'ngspice.out'}")
     missing = [output_name for output_name in outputs if not (folder / output_name).is_file()]
     if missing:

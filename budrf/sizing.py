@@ -15,7 +15,7 @@ from .equations import (LOWER_ZERO, MIM_RESISTANCE, PROTOTYPE, Y0, corner_capaci
                         line_impedance, lower_zero, mim_capacitance, mim_side, paper_example)
 from .netlist import CAPACITORS, filter_netlist, read_design
 
-MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = ngspice.MODELS
 LIBRARY = Path("models/inductors.spice")
 BENCH = Path("benches/sparam.sp")
 DESIGN = Path("designs/filter.toml")

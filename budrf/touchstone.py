@@ -17,7 +17,7 @@ import skrf
 from . import ngspice, sparams
 from .standin import worst_places
 
-MODELS = ngspice.PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = ngspice.MODELS
 CELL = "filter"
 BENCH = "sparam"
 CONFIG = Path("signoff/filter.toml")

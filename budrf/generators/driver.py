@@ -1,21 +1,12 @@
 """Driver schematic with Hdl21"""
 
-import io
 import sys
 
-import hdl21 as h
 import ihp_hdl21
 
 from budrf.driver_netlist import DESIGN, PORTS, elements, read_design
-from budrf.generators.filter import module_of
+from budrf.generators.modules import module_of, parameter_class, schematic_text
 from budrf.netlist import write_from_design
-
-
-# Give each kit device a parameter class of its own, because ihp-hdl21's classes always write m=1, which the plain
-# writer does not, and both writers must give the same circuit
-def parameter_class(model, names):
-    fields = {name: h.Param(dtype=h.Scalar, desc=name) for name in names}
-    return h.paramclass(type(f"{model}_params", (), fields))
 
 
 def device(model, names):
@@ -39,10 +30,8 @@ def driver_module(design):
 
 def driver_hdl21(design, source=DESIGN):
     """The driver's schematic as ngspice text from Hdl21's netlister, under a title line."""
-    text = io.StringIO()
-    h.netlist(driver_module(design), dest=text, fmt="ngspice")
-    title = f"* driver schematic, written by budrf.generators.driver with Hdl21 from {source}; do not edit\n"
-    return title + text.getvalue()
+    return schematic_text(driver_module(design),
+                          f"driver schematic, written by budrf.generators.driver with Hdl21 from {source}; do not edit")
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ make test     # run the unit tests
 
 `make` creates the project's venv in `.venv` from the packages that `pyproject.toml` names (NumPy, SciPy, klayout, scikit-rf, Matplotlib and pytest). NumPy, SciPy and klayout are pinned to one version each, because signoff's rebuilt check compares `models/inductors.spice` as text: the ladder fit of the short pieces has a section whose pole lies far above the band, and its values moved in the fourth significant digit between the committed file, built earlier with releases that were not recorded, and a build with NumPy 2.4.6 and SciPy 1.17.1. After you change a pin, run `make views` and commit the new model file. For the same reason the Makefile pins NumPy's and OpenBLAS's vector paths to AVX2 (`NPY_DISABLE_CPU_FEATURES`, `OPENBLAS_CORETYPE`): on a host without AVX-512 the fit's sixth digit came out differently from the committed file, which an earlier host had built with the same releases. scikit-rf (2.3.0) is in the same venv, for the filter's S-parameter cascade and its Touchstone models, and Matplotlib (3.10.8) for the datasheet's plots.
 
-The filter's and the driver's schematics are written by Hdl21 generators (`budrf.generators.filter`, `budrf.generators.driver`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. ihp-hdl21 7.0.0 installs only on Python 3.11 or 3.12, so the Makefile makes this venv with the first of `python3.12`, `python3.11` and `python3` on the PATH that is one of them, whatever `python3` is. When none is, `make hdl21` stops and says so. `.ci/run` passes with a PATH whose first `python3` is 3.13, and `make hdl21-python` prints the one chosen. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same filter as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values. `budrf.driver_netlist` does the same for the driver, checked in `tests/test_driver.py`; the driver's generator takes npn13G2, rppd and cap_cmim from ihp-hdl21 with parameter classes of its own for the same reason.
+The filter's and the driver's schematics are written by Hdl21 generators (`budrf.generators.filter`, `budrf.generators.driver`), which runs in a venv of its own, `venv-hdl21`, made by `make hdl21` with ihp-hdl21 7.0.0 and hdl21 7.0.0 from PyPI. ihp-hdl21 7.0.0 installs only on Python 3.11 or 3.12, so the Makefile makes this venv with the first of `python3.12`, `python3.11` and `python3` on the PATH that is one of them, whatever `python3` is. When none is, `make hdl21` stops and says so. `.ci/run` passes with a PATH whose first `python3` is 3.13, and `make hdl21-python` prints the one chosen. The generator takes the kit's `cap_cmim` from ihp-hdl21 with a parameter class of its own, because ihp-hdl21's own class always writes `m=1`, and declares `inductor3` and `inductor2` as external modules. `budrf.netlist` writes the same filter as plain ngspice text with the standard library alone; signoff's fault runs use it, and `tests/test_generators.py` checks that both writers give the same devices, nodes and values. `budrf.driver_netlist` does the same for the driver, checked in `tests/test_driver.py`; the driver's generator takes npn13G2, rppd and cap_cmim from ihp-hdl21 with parameter classes of its own for the same reason. Both generators build their modules through `budrf.generators.modules`.
 
 You need these tools on the PATH: `signoff` (the project's sign-off), KLayout, Magic, ngspice, and Python 3.11 or 3.12 beside any `python3` of 3.11 or later, with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` is the CI job. It installs what it uses, builds every layout, netlist, model and LEF from source, runs `make rules`, `make test` and `make paper`, runs `signoff run signoff/primitives.toml`, `signoff run signoff/filter.toml`, `signoff run signoff/driver.toml` and `make standin`, writes the Touchstone models (`make touchstone`) and a datasheet into `build/` from that run, and prints `signoff/pending`.
 
