@@ -16,7 +16,7 @@ export OPENBLAS_CORETYPE := Haswell
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist driver-netlist size-driver extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
+.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist driver-netlist size-driver driver-crossings extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
 
 all: signoff
 
@@ -73,6 +73,11 @@ driver-netlist:
 # in CI)
 size-driver: venv
 	$(PY) -m budrf.driver_sizing --workers 2
+
+# Run both of the driver's benches on its schematic at the locked corners and at every crossing of process,
+# temperature and supply at the ends of their ranges (not run in CI)
+driver-crossings: venv
+	$(PY) -m budrf.driver_crossings --workers 4
 
 # Size the filter on the test cell's strip, then solve again on the filter's own extraction, and write
 # designs/filter.toml with its C2 fault patch (not run in CI)

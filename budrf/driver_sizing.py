@@ -17,6 +17,7 @@ from .sizing import toml_table
 MODELS = ngspice.MODELS
 LIMITS = Path("signoff/driver.limits.toml")
 BENCH = Path("benches/driver_gain.sp")
+COMPRESSION_BENCH = Path("benches/driver_compression.sp")
 DESIGN = Path("designs/driver.toml")
 
 FREQUENCY = 28e9
@@ -24,6 +25,7 @@ Z0 = 50.0
 
 # Figures of the gain bench, and the rows of the locked file that judge them
 FIGURES = ("gain_db", "input_return_loss_db", "mu_min", "amplitude_balance_db", "phase_error_deg", "supply_current_ma")
+COMPRESSION_FIGURES = ("gain_small_db", "ip1db_dbm", "op1db_dbm", "vce_peak_v")
 
 # Emitter resistance of one stripe from the card: re = 7.13 ohm (4/Nx) vbic_re
 CARD_RE_OHM = 7.13 * 4
@@ -148,14 +150,24 @@ def printed(text, names):
     return found
 
 
-def run_gain(netlist, corner, folder):
-    """The gain bench's six figures on a driver netlist at one corner."""
-    bench = BENCH.read_text().splitlines()
-    deck = [bench[0], *header(corner), ".include driver.spice", *bench[1:], ""]
+def run_deck(bench, names, netlist, corner, folder):
+    """The figures that a bench prints on a driver netlist at one corner."""
+    lines = Path(bench).read_text().splitlines()
+    deck = [lines[0], *header(corner), ".include driver.spice", *lines[1:], ""]
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "driver.spice").write_text(netlist)
-    return printed(ngspice.run(folder, "gain.sp", "\n".join(deck), init=kit_init()), FIGURES)
+    return printed(ngspice.run(folder, Path(bench).name, "\n".join(deck), init=kit_init()), names)
+
+
+def run_gain(netlist, corner, folder):
+    """The gain bench's six figures on a driver netlist at one corner."""
+    return run_deck(BENCH, FIGURES, netlist, corner, folder)
+
+
+def run_compression(netlist, corner, folder):
+    """The compression bench's figures on a driver netlist at one corner."""
+    return run_deck(COMPRESSION_BENCH, COMPRESSION_FIGURES, netlist, corner, folder)
 
 
 # Terminals of every transistor, for the collector-emitter voltages at the operating point

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, a fourth, of the ground under the strip and the filter's views, found faults 19 to 22, and a fifth, of the driver's plan, found faults 23 to 27. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity``, ``make size-driver``, ``signoff run signoff/driver.toml`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, a fourth, of the ground under the strip and the filter's views, found faults 19 to 22, a fifth, of the driver's plan, found faults 23 to 27, and a sixth, of the sized driver, found faults 28 to 35. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity``, ``make size-driver``, ``make driver-crossings``, ``signoff run signoff/driver.toml`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +140,52 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 26
      - The worst supply cases lie at no plain corner: the most current flows at 2.75 V, 125 C and bcs, and the least current and headroom at 2.25 V, -40 C and wcs. The collector voltage under drive was not held against vce_max.
      - serious
-     - Both extremes are locked corners, and the sizing reads all five from the locked file. The supply current is 27.930 mA at fast_hot_high against the 30 mA row, and the least gain and headroom fall at slow_hot and fast_cold. Every collector-emitter voltage at the operating point is printed at every corner (0.645 to 1.102 V). ``collector_voltage`` needs the compression bench.
-     - The five corners in ``signoff run signoff/driver.toml``; ``tests/test_driver.py::test_every_collector_emitter_voltage_inside_the_card``. Open: ``driver:spec:collector_voltage``.
+     - Both extremes are locked corners, and the sizing reads all five from the locked file. The supply current is 27.930 mA at fast_hot_high against the 30 mA row, and the least gain and headroom fall at slow_hot and fast_cold. Every collector-emitter voltage at the operating point is printed at every corner (0.645 to 1.102 V). The compression bench holds the largest one over the drive to the 1 dB point: 1.381 V at most, at slow_hbt_fast_rc_hot_high. The 12 crossings of the ranges that no locked corner holds were run on the schematic once; two miss (3.441 dB of gain at slow_hbt_fast_rc_hot_low, 1.261 dB of balance at slow_hbt_fast_rc_hot_high) and are kept as corners of ``signoff/driver.toml``.
+     - The seven corners in ``signoff run signoff/driver.toml``; ``tests/test_driver.py::test_every_collector_emitter_voltage_inside_the_card``; ``tests/test_driver_compression.py::test_vce_peak_of_each_transistor``; ``make driver-crossings`` and ``tests/test_driver_crossings.py``. Open: ``driver:spec:gain_floor*`` and ``driver:spec:amplitude_balance*`` in ``signoff/pending``.
    * - 27
      - The drafted issues held too much for one each.
      - fixed
      - The work is split into the sizing with the gain bench, the compression bench with the collector voltage and the crossings, the pair and the layout with the stand-in, the views, and the repair in two.
+     - The issue list.
+   * - 28
+     - The mismatch rows ran at typical only, where the driver has most margin. At slow_hot 14 of 200 new-seed samples fall below the gain floor and 19 exceed the amplitude balance, and at fast_hot_high and fast_cold 15 and 11 draw more than 30 mA.
+     - blocking
+     - The lock holds every gain-bench figure over the 40 samples at every corner, and the six rows are copied. On the landed schematic three miss: 3.470 dB at slow_hot (sample 23), 1.130 dB at slow_hot (sample 10) and 30.405 mA at fast_hot_high (sample 10). The sizing must hold them.
+     - The six rows in ``signoff run signoff/driver.toml``. Open: ``driver:spec:mismatch_gain_floor*``, ``driver:spec:mismatch_supply_current*`` and ``driver:spec:mismatch_amplitude_balance_extremes*`` in ``signoff/pending``.
+   * - 29
+     - The schematic's margin is smaller than the layout's parasitics: 20 fF on each collector, 15 fF on the emitter node and 8 fF on each base take the gain at slow_hot from 3.84 to 3.38 dB.
+     - blocking
+     - Not fixed yet. The sizing is to hold every row with the plan's allowance in a study copy, and the layout to show its node capacitances inside it.
+     - Open: the lever study and the re-sized driver; ``budrf:part:lo_driver`` in ``signoff/pending``.
+   * - 30
+     - The reference follows VCC and the rppd corner, so the current spans 14.5 to 27.9 mA over the corners, the 30 mA row binds at the fast corners and slow_hot is starved.
+     - serious
+     - Not fixed yet. The sizing is to compare a reference that does not follow VCC, a second stage and a better-matched mirror by their least margins.
+     - Open: the lever study; ``driver:spec:mismatch_supply_current*`` in ``signoff/pending``.
+   * - 31
+     - An allowance on each node alone passes a layout whose sides differ: 30 fF on one side only gives 1.78 dB of balance at slow_hot.
+     - blocking
+     - Not fixed yet. The allowance is to bound the difference between the sides, held with the extra on either side.
+     - Open: the lever study and the layout's node report.
+   * - 32
+     - The 140.6 pH inductance bound was found at nominal only; at 100 pH 6 of the 40 samples exceed 10 degrees of phase error at slow_hot.
+     - serious
+     - Not fixed yet. The bound is to hold every row with its reserve, and the stand-in to run the 40 samples.
+     - Open: the lever study and the stand-in, with the layout.
+   * - 33
+     - No series resistance reaches the driver's leads, because Magic extracts none in the wires to an npn13G2; 0.5 ohm in each emitter strap takes the gain at slow_hot from 3.84 to 3.61 dB.
+     - serious
+     - Not fixed yet. The allowance is to hold the lead resistances, and the stand-in to add the drawn ones.
+     - Open: the lever study and the stand-in.
+   * - 34
+     - The 40 fixed samples are redrawn whenever the netlist changes, and a larger Nx does not improve the kit's simulated matching.
+     - serious
+     - Not fixed yet. The sizing is to hold each row at nominal with a 3.5 sigma reserve from a 200-sample draw at each corner.
+     - Open: the lever study's reserve table.
+   * - 35
+     - A sizing that searched over the samples would take about two hours of CPU, and the drafted re-sizing issue held too much.
+     - serious
+     - The search runs at nominal with the reserve, and the work is split into the lever study and the re-sized circuit.
      - The issue list.
 
 Own findings

@@ -2,7 +2,7 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The HBT LO driver is sized, has its schematic and meets every binding row of its gain bench on the schematic at every corner and mismatch sample; `doc/driver.md` is its user guide, and its compression bench, layout and views are listed in `signoff/pending`.
+This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The HBT LO driver is sized and has its schematic, its gain bench and its compression bench. On the schematic it meets every binding row at the five locked corners, but misses three of the mismatch rows at those corners and a row at each of two crossings of slow transistors with fast passives; `doc/driver.md` is its user guide, and these misses, its layout and its views are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -39,7 +39,7 @@ Two more stand-ins cover the filter in `make standin`:
 
 ### Driver
 
-`signoff run signoff/driver.toml` holds the driver's schematic (`netlists/driver.spice`, from `designs/driver.toml`) to the locked rows at the five locked corners and over 40 fixed-seed samples of npn13G2 and rppd mismatch. The driver has no layout yet, so every row stands in `signoff/pending` and the run ends in SIGNOFF OPEN; each row's schematic item passes. `make size-driver` writes the design file in under a minute (not run in CI, and rerun by `tests/test_driver.py`). `doc/driver.md` gives the sizing steps, the return-inductance bound of 140.6 pH and every row's figure at every corner.
+`signoff run signoff/driver.toml` holds the driver's schematic (`netlists/driver.spice`, from `designs/driver.toml`) to the locked rows with two benches, `benches/driver_gain.sp` (S-parameters) and `benches/driver_compression.sp` (a stepped transient at 28 GHz for the 1 dB point and the largest collector-emitter voltage), at the five locked corners and two of the project's own, and over 40 fixed-seed samples of npn13G2 and rppd mismatch. The driver has no layout yet, so every row stands in `signoff/pending` and the run ends in SIGNOFF OPEN. `make driver-crossings` runs both benches at the 12 crossings of process, temperature and supply that no locked corner holds (not run in CI); the two that miss are the project's own corners. `make size-driver` writes the design file in under a minute (not run in CI, and rerun by `tests/test_driver.py`). `doc/driver.md` gives the sizing steps, the return-inductance bound of 140.6 pH and every row's figure at every corner.
 
 ## Cells
 

@@ -118,7 +118,7 @@ The collector-emitter voltage of every transistor at the operating point stays i
 | QR | 0.958 V | 0.889 V | 0.994 V | 0.885 V | 1.002 V |
 | QD1, QD2 | 0.807 V | 0.711 V | 0.868 V | 0.722 V | 0.859 V |
 
-The swing under drive is the compression bench's, which is not written yet.
+Under drive the compression bench reads the same voltages over the whole swing (Compression bench, below).
 
 ## Return and lead inductance
 
@@ -153,22 +153,76 @@ The sizing takes the smallest RDAMP whose bound reaches 100 pH, about three time
 
 The gain at 28 GHz is compared at typical with a second simulation of the same schematic, an `.ac` run into the same loads: 6.6120 dB from both. The hand figure from the operating point, (RL || 50)^2 / (2 Ze^2) with Ze = (1/gm + RE)/7 a side and gm = 33.81 mS a stripe, gives 8.43 dB, 1.8 dB above the bench, because it leaves out the transistor's roll-off at 28 GHz and the input's mismatch. Without RE the hand figure is 14.29 dB, which is why every hand figure of the sizing carries RE.
 
+## Compression bench
+
+`benches/driver_compression.sp` drives IN at 28 GHz from a 50 ohm source and loads OUTP and OUTN with 50 ohm each, as the gain bench does. It steps the available input power from -25 dBm in 1 dB steps, 40 steps at most, and runs one transient a step. Each transient settles for 100 periods and then reads 10 whole periods at 64 samples a period, after `linearize`. The fundamental of OUTP less OUTN over those periods gives the differential output power into 100 ohm, and the gain of the first step is the small-signal gain. The bench stops at the first step whose gain lies 1 dB or more below it, and takes the input 1 dB point by linear interpolation in dB between that step and the one before. Each step is echoed as it runs.
+
+| Figure | Definition |
+| --- | --- |
+| `gain_small_db` | transducer gain at the first step (-25 dBm) |
+| `ip1db_dbm` | available input power at 1 dB of compression |
+| `op1db_dbm` | output power at 1 dB of compression, `ip1db_dbm` plus `gain_small_db` less 1 dB |
+| `vce_peak_v` | the largest collector-emitter voltage of Q1, Q2, QT, QR, QD1 and QD2 over the read periods of every step up to the first step past 1 dB |
+
+The bench prints no figure when the drive does not compress by 1 dB within its 40 steps, so a row that reads it fails. `vce_peak_v` includes the step past the 1 dB point, so it reads up to 1 dB of drive beyond it.
+
+`tests/test_driver_compression.py` holds the bench's arithmetic against a hard limiter (`tests/cases/driver_compression/limiter.spice`), whose 1 dB point follows from the describing function of a clipped sine: -10.495 dBm by hand against -10.515 dBm from the bench, and 9.031 against 9.022 dB of small-signal gain. `linearize` interpolates between the transient's own time points, which reads a sine about 0.008 dB low at 64 samples a period. Four deliberate-bug patches in `tests/faults/` move the read window by one period at either end, lengthen it by a period, or add one sample past its whole periods. The limiter's gain halves up to half a period before the stated window and from half a period after it, so each patch reads a small-signal gain 0.013 to 0.22 dB away from the right one. The test also gives each transistor in turn the greatest peak, beside another transistor with a higher base voltage but a smaller swing, and checks the peak of the step past 1 dB against its hand value within 1 mV. A limiter that never clips, and an output with a missing, repeated, non-numeric or non-finite figure, must fail.
+
+On the driver at typical, the small-signal gain of the compression bench is 6.591 dB against 6.612 dB from the gain bench (the same test). In a run at typical outside CI, 300 periods of settling moved the output 1 dB point from 0.603 to 0.627 dBm and the largest VCE from 1.094 to 1.091 V, and 128 samples a period moved them to 0.606 dBm and 1.093 V. The bench takes about 30 s of CPU a corner.
+
 ## Results
 
-From `signoff run signoff/driver.toml` on this checkout. The driver has no layout yet, so signoff judges the schematic (its items `ROW/schematic` pass) and each row stands in `signoff/pending` until the layout and its extraction exist. The run ends in SIGNOFF OPEN.
+From `signoff run signoff/driver.toml` on this checkout. The driver has no layout yet, so signoff judges the schematic (its items `ROW/schematic`) and each row stands in `signoff/pending` until the layout and its extraction exist. The run ends in SIGNOFF OPEN. `signoff/driver.toml` adds two corners to the five locked ones, slow transistors with fast rppd and MIMs at 125 C at both ends of the supply (`slow_hbt_fast_rc_hot_low` at 2.25 V, `slow_hbt_fast_rc_hot_high` at 2.75 V), because the schematic misses a row at each (Crossings, below).
 
-| Row | Limit | typical | slow_hot | fast_cold | fast_hot_high | slow_cold_low | Least margin |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| `gain_floor` | at least 3.5 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | 0.340 dB at slow_hot |
-| `input_return_loss` | at least 10 dB | 12.194 | 11.719 | 12.308 | 12.196 | 11.752 | 1.719 dB at slow_hot |
-| `stability` | mu at least 1 | 1.302 | 1.380 | 1.228 | 1.235 | 1.372 | 0.228 at fast_cold |
-| `amplitude_balance` | at most 1 dB | 0.275 | 0.830 | 0.126 | 0.381 | 0.347 | 0.170 dB at slow_hot |
-| `phase_balance` | at most 10 degrees | 3.126 | 5.997 | 2.035 | 4.146 | 3.307 | 4.003 at slow_hot |
-| `supply_current` | at most 30 mA | 20.242 | 14.896 | 27.761 | 27.930 | 14.488 | 2.070 mA at fast_hot_high |
-| `mismatch_amplitude_balance` | at most 1 dB, 40 samples | 0.243 to 0.328 | | | | | 0.672 dB (sample 2) |
-| `mismatch_phase_balance` | at most 10 degrees, 40 samples | 1.905 to 5.295 | | | | | 4.705 (sample 32) |
-| `gain` (stretch) | at least 10 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | missed at every corner |
-| `output_compression` (stretch) | at least 0 dBm | | | | | | not measured |
-| `collector_voltage` | at most 1.6 V | | | | | | not measured |
+| Row | Limit | typical | slow_hot | fast_cold | fast_hot_high | slow_cold_low | slow_hbt_fast_rc_hot_low | slow_hbt_fast_rc_hot_high | Least margin |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| `gain_floor` | at least 3.5 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | 3.441 | 4.346 | -0.059 dB at slow_hbt_fast_rc_hot_low |
+| `input_return_loss` | at least 10 dB | 12.194 | 11.719 | 12.308 | 12.196 | 11.752 | 12.574 | 12.339 | 1.719 dB at slow_hot |
+| `stability` | mu at least 1 | 1.302 | 1.380 | 1.228 | 1.235 | 1.372 | 1.243 | 1.241 | 0.228 at fast_cold |
+| `amplitude_balance` | at most 1 dB | 0.275 | 0.830 | 0.126 | 0.381 | 0.347 | 0.901 | 1.261 | -0.261 dB at slow_hbt_fast_rc_hot_high |
+| `phase_balance` | at most 10 degrees | 3.126 | 5.997 | 2.035 | 4.146 | 3.307 | 6.084 | 6.693 | 3.307 at slow_hbt_fast_rc_hot_high |
+| `supply_current` | at most 30 mA | 20.242 | 14.896 | 27.761 | 27.930 | 14.488 | 17.355 | 23.516 | 2.070 mA at fast_hot_high |
+| `collector_voltage` | at most 1.6 V | 1.094 | 1.081 | 1.187 | 1.116 | 1.021 | 1.127 | 1.381 | 0.219 V at slow_hbt_fast_rc_hot_high |
+| `output_compression` (stretch) | at least 0 dBm | 0.603 | -2.315 | 1.542 | 1.514 | -1.778 | -1.642 | 1.167 | missed at three corners |
+| `gain` (stretch) | at least 10 dB | 6.612 | 3.840 | 9.088 | 7.199 | 5.650 | 3.441 | 4.346 | missed at every corner |
 
-The worst corner of the gain floor and of the balance is slow_hot, where the least current flows through the slowest devices and the tail has the least headroom. The compression bench (`output_compression`, `collector_voltage`), the pair's interdigitated form, the layout, its extraction with the return-inductance stand-in and the driver's LEF, Touchstone model and datasheet are not built yet, and stand in `signoff/pending`.
+The rows over 40 mismatch samples run at the locked corners only.
+
+| Row | Limit | Corners | Least or greatest | Status |
+| --- | --- | --- | --- | --- |
+| `mismatch_amplitude_balance` | at most 1 dB | typical | 0.328 dB (sample 2) | met |
+| `mismatch_phase_balance` | at most 10 degrees | typical | 5.295 (sample 32) | met |
+| `mismatch_gain_floor` | at least 3.5 dB | all five | 3.470 dB at slow_hot (sample 23) | missed |
+| `mismatch_input_return_loss` | at least 10 dB | all five | 11.354 dB at slow_hot (sample 24) | met |
+| `mismatch_stability` | mu at least 1 | all five | 1.226 at fast_cold (sample 24) | met |
+| `mismatch_supply_current` | at most 30 mA | all five | 30.405 mA at fast_hot_high (sample 10) | missed |
+| `mismatch_amplitude_balance_extremes` | at most 1 dB | the four extremes | 1.130 dB at slow_hot (sample 10) | missed |
+| `mismatch_phase_balance_extremes` | at most 10 degrees | the four extremes | 8.880 at slow_hot (sample 32) | met |
+
+The worst locked corner of the gain floor and of the balance is slow_hot, where the least current flows through the slowest devices and the tail has the least headroom. The input 1 dB point lies from -6.53 to -4.66 dBm at the locked corners, so the output point follows the small-signal gain. The first sizing held every row at nominal on the locked corners only, so the mismatch rows and the two crossings miss, and every miss stands in `signoff/pending`. The pair's interdigitated form, the layout, its extraction with the return-inductance stand-in and the driver's LEF, Touchstone model and datasheet are not built yet, and stand in `signoff/pending` too.
+
+## Crossings
+
+`make driver-crossings` (`budrf.driver_crossings`, not run in CI) runs both benches on `netlists/driver.spice` at the five locked corners and at the 12 crossings that the ranges allow and no locked corner holds: each of four process pairings (all slow, all fast, slow transistors with fast rppd and MIMs, and the reverse) at -40 and 125 C and at 2.25 and 2.75 V. It runs plain ngspice with the corner's kit libraries, as the sizing does, and its figures at the locked corners equal signoff's above. It takes about 2.5 minutes on four cores. The table below is its output on this checkout.
+
+| Corner | hbt | res, cap | Temp (C) | VCC (V) | Gain (dB) | Return loss (dB) | mu | Balance (dB) | Phase (deg) | Current (mA) | OP1dB (dBm) | VCE (V) | Binding rows missed |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | typ | typ | 27 | 2.5 | 6.612 | 12.194 | 1.302 | 0.275 | 3.126 | 20.242 | 0.60 | 1.094 | none |
+| slow_hot | wcs | wcs | 125 | 2.25 | 3.840 | 11.719 | 1.380 | 0.830 | 5.997 | 14.896 | -2.31 | 1.081 | none |
+| fast_cold | bcs | bcs | -40 | 2.75 | 9.088 | 12.308 | 1.228 | 0.126 | 2.035 | 27.761 | 1.54 | 1.187 | none |
+| fast_hot_high | bcs | bcs | 125 | 2.75 | 7.199 | 12.196 | 1.235 | 0.381 | 4.146 | 27.930 | 1.51 | 1.116 | none |
+| slow_cold_low | wcs | wcs | -40 | 2.25 | 5.650 | 11.752 | 1.372 | 0.347 | 3.307 | 14.488 | -1.78 | 1.021 | none |
+| slow_cold_high | wcs | wcs | -40 | 2.75 | 6.386 | 11.748 | 1.368 | 0.324 | 3.188 | 20.481 | 1.49 | 1.222 | none |
+| slow_hot_high | wcs | wcs | 125 | 2.75 | 4.802 | 11.720 | 1.377 | 0.847 | 6.386 | 20.293 | 0.63 | 1.316 | none |
+| fast_cold_low | bcs | bcs | -40 | 2.25 | 8.275 | 12.569 | 1.232 | 0.113 | 2.142 | 19.311 | -0.04 | 1.017 | none |
+| fast_hot_low | bcs | bcs | 125 | 2.25 | 6.191 | 12.530 | 1.239 | 0.327 | 3.856 | 20.075 | -0.67 | 0.961 | none |
+| slow_hbt_fast_rc_cold_low | wcs | bcs | -40 | 2.25 | 5.144 | 12.700 | 1.237 | 0.322 | 3.005 | 16.881 | -1.01 | 1.025 | none |
+| slow_hbt_fast_rc_cold_high | wcs | bcs | -40 | 2.75 | 5.843 | 12.573 | 1.234 | 0.321 | 2.958 | 23.879 | 2.05 | 1.222 | none |
+| slow_hbt_fast_rc_hot_low | wcs | bcs | 125 | 2.25 | 3.441 | 12.574 | 1.243 | 0.901 | 6.084 | 17.355 | -1.64 | 1.127 | gain_floor |
+| slow_hbt_fast_rc_hot_high | wcs | bcs | 125 | 2.75 | 4.346 | 12.339 | 1.241 | 1.261 | 6.693 | 23.516 | 1.17 | 1.381 | amplitude_balance |
+| fast_hbt_slow_rc_cold_low | bcs | wcs | -40 | 2.25 | 8.674 | 11.763 | 1.366 | 0.117 | 2.423 | 16.437 | -0.82 | 1.021 | none |
+| fast_hbt_slow_rc_cold_high | bcs | wcs | -40 | 2.75 | 9.518 | 11.716 | 1.360 | 0.114 | 2.247 | 23.575 | 1.48 | 1.196 | none |
+| fast_hbt_slow_rc_hot_low | bcs | wcs | 125 | 2.25 | 6.485 | 11.723 | 1.376 | 0.326 | 3.820 | 17.059 | -1.39 | 0.967 | none |
+| fast_hbt_slow_rc_hot_high | bcs | wcs | 125 | 2.75 | 7.533 | 11.679 | 1.369 | 0.310 | 3.713 | 23.726 | 1.12 | 1.127 | none |
+
+Two crossings miss a binding row, both with slow transistors and fast rppd and MIMs at 125 C. At 2.25 V the gain is 3.441 dB. The bcs rppd (234 against 260 ohm/sq) lowers the 81 ohm loads, and the gain falls 0.40 dB below slow_hot's although the current is 2.46 mA higher. At 2.75 V the amplitude balance is 1.261 dB. Both are kept as corners of `signoff/driver.toml`, so signoff holds them on every run, and stand in `signoff/pending` until the driver is sized again with them. The largest collector-emitter voltage at any crossing is 1.381 V, inside the card's 1.6 V.
