@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import itertools
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -48,25 +47,20 @@ def crossings(locked):
     return found
 
 
+def keyed(rows):
+    """The rows as the sizing judges them, each figure named BENCH.FIGURE."""
+    return {name: (f"{bench}.{figure}", low, high) for name, (bench, figure, low, high, _) in rows.items()}
+
+
 def judge(figures, rows):
     """Each row's margin inside its bound in the row's unit, negative outside; a figure not printed is an error."""
-    found = {}
-    for name, (bench, figure, low, high, _) in rows.items():
-        key = f"{bench}.{figure}"
-        if key not in figures:
-            raise ValueError(f"row {name}: no figure {key}")
-        value = figures[key]
-        found[name] = min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
-    return found
+    return sizing.margins(figures, keyed(rows))
 
 
 def worst(results, rows, stretch=False):
     """The least margin over every corner and row (binding rows, or stretch rows), with its row and corner."""
-    entries = [(margin, row, corner) for corner, figures in results.items()
-               for row, margin in judge(figures, rows).items() if rows[row][4] == stretch]
-    if not entries:
-        raise ValueError("no figures to judge")
-    return min(entries)
+    names = [name for name, row in rows.items() if row[4] == stretch]
+    return sizing.least(results, keyed(rows), names=names)
 
 
 def run_corner(netlist, corner, folder):

@@ -57,7 +57,7 @@ def test_worst_in_both_orders(order):
 
 
 def test_missing_figure_fails():
-    with pytest.raises(ValueError, match="no figure compression.vce_peak_v"):
+    with pytest.raises(ValueError, match="printed no compression.vce_peak_v"):
         crossings.judge({"gain.gain_db": 4.0, "compression.op1db_dbm": 1.0}, ROWS)
 
 
