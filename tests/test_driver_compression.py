@@ -36,7 +36,7 @@ def counts(text):
 
 
 def run(folder, bench=BENCH, **values):
-    """The bench's figures on the limiter with its parameters set; the raw output where it printed none."""
+    """The bench's output on the limiter with its parameters set."""
     folder.mkdir(parents=True, exist_ok=True)
     parameters = folder / "parameters.spice"
     settings = {"vdd": 2.5, "gain": GAIN, "clip": CLIP, "t_on": 0.0, "t_off": 1.0, **QUIET, **values}
@@ -56,6 +56,11 @@ def input_dbm(amplitude):
     return 10 * math.log10((2 * amplitude) ** 2 / (8 * 50) / 1e-3)
 
 
+def amplitude_at(power_dbm):
+    """The amplitude at the matched IN for an available power, the inverse of input_dbm."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10)) / 2
+
+
 def hand_input_1db():
     """The limiter's input at 1 dB of compression, from its describing function."""
     ratio = brentq(lambda r: describing(r) - 10 ** (-1 / 20), 1e-3, 1 - 1e-12)
@@ -69,6 +74,11 @@ def patched(folder, patch):
     (copy / "benches" / BENCH.name).write_text(BENCH.read_text())
     subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(FAULTS / patch)], check=True)
     return copy / "benches" / BENCH.name
+
+
+def test_amplitude_and_power_are_inverse():
+    assert input_dbm(amplitude_at(-10.4)) == pytest.approx(-10.4, abs=1e-12)
+    assert amplitude_at(-10) == pytest.approx(0.1, rel=1e-12)
 
 
 def test_limiter_one_db_point_against_hand(tmp_path):
@@ -106,8 +116,7 @@ def amplitude_at_one_db():
     """The amplitude at IN of the first step whose compression reaches 1 dB, by hand."""
     stated = counts(BENCH.read_text())
     for step in range(int(stated["steps"])):
-        power = stated["first_dbm"] + step * stated["step_db"]
-        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10)) / 2
+        amplitude = amplitude_at(stated["first_dbm"] + step * stated["step_db"])
         if -20 * math.log10(describing(CLIP / (GAIN * amplitude))) >= 1:
             return amplitude
     raise AssertionError("the limiter does not compress within the bench's steps")
