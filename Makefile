@@ -16,7 +16,7 @@ export OPENBLAS_CORETYPE := Haswell
 
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist driver-netlist size-driver driver-crossings extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
+.PHONY: all venv hdl21 hdl21-python gds netlists filter-netlist driver-netlist size-driver driver-crossings driver-levers extract lef touchstone views figures datasheet readings size resize sensitivity paper rules shields signoff standin standin-faults test lock clean
 
 all: signoff
 
@@ -78,6 +78,11 @@ size-driver: venv
 # temperature and supply at the ends of their ranges (not run in CI)
 driver-crossings: venv
 	$(PY) -m budrf.driver_crossings --workers 4
+
+# Compare the driver's candidate circuits by their least margin with the mismatch reserve and the parasitic
+# allowance, and write doc/driver_levers.md (not run in CI)
+driver-levers: venv
+	$(PY) -m budrf.driver_levers --workers 6
 
 # Size the filter on the test cell's strip, then solve again on the filter's own extraction, and write
 # designs/filter.toml with its C2 fault patch (not run in CI)

@@ -81,16 +81,19 @@ class Corner:
     cap: str
 
 
+def corner_of(entry):
+    """A [[corner]] entry of a limits or configuration file as a Corner."""
+    return Corner(entry["name"], float(entry["vdd"]), float(entry["temp"]), entry.get("hbt", "typ"),
+                  entry.get("res", "typ"), entry.get("cap", "typ"))
+
+
 def read_limits(path=LIMITS):
     """The locked corners and the rows of the gain bench that gate, as {figure: (min, max)}."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no {path}; run make lock")
     limits = tomllib.loads(path.read_text())
-    corners = {}
-    for entry in limits.get("corner", []):
-        corners[entry["name"]] = Corner(entry["name"], float(entry["vdd"]), float(entry["temp"]),
-                                        entry.get("hbt", "typ"), entry.get("res", "typ"), entry.get("cap", "typ"))
+    corners = {entry["name"]: corner_of(entry) for entry in limits.get("corner", [])}
     rows = {}
     for row in limits.get("spec", []):
         bench, _, figure = row["figure"].partition(".")

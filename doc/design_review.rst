@@ -1,7 +1,7 @@
 Design review
 =============
 
-The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, a fourth, of the ground under the strip and the filter's views, found faults 19 to 22, a fifth, of the driver's plan, found faults 23 to 27, and a sixth, of the sized driver, found faults 28 to 35. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity``, ``make size-driver``, ``make driver-crossings``, ``signoff run signoff/driver.toml`` and ``make test`` on this checkout.
+The review of the first plan found faults 1 to 7, a second review of the strip-line model, after the central cells, found faults 8 to 14, a third review of the reading against the measured resonator found faults 15 to 18, a fourth, of the ground under the strip and the filter's views, found faults 19 to 22, a fifth, of the driver's plan, found faults 23 to 27, and a sixth, of the sized driver, found faults 28 to 35. The numbers are the design review's own. Each row names the test or the run that covers it, and an open row names the part that will carry its test. Faults that the project found itself are in a table of their own below. The figures come from ``signoff run signoff/primitives.toml``, ``signoff run signoff/filter.toml``, ``make standin``, ``make extract``, ``make readings``, ``make size``, ``make sensitivity``, ``make size-driver``, ``make driver-crossings``, ``make driver-levers``, ``signoff run signoff/driver.toml`` and ``make test`` on this checkout.
 
 .. list-table::
    :header-rows: 1
@@ -155,33 +155,33 @@ The review of the first plan found faults 1 to 7, a second review of the strip-l
    * - 29
      - The schematic's margin is smaller than the layout's parasitics: 20 fF on each collector, 15 fF on the emitter node and 8 fF on each base take the gain at slow_hot from 3.84 to 3.38 dB.
      - blocking
-     - Not fixed yet. The sizing is to hold every row with the plan's allowance in a study copy, and the layout to show its node capacitances inside it.
-     - Open: the lever study and the re-sized driver; ``budrf:part:lo_driver`` in ``signoff/pending``.
+     - ``budrf.driver_levers`` holds every candidate with the plan's allowance in a study copy (capacitance on each node, the lead resistances, and 0 or 100 pH in the returns and leads), and the chosen circuit keeps every row with it. Not fixed in the block yet: the driver is to be re-sized to the chosen circuit, and the layout is to show its node capacitances inside the allowance.
+     - ``make driver-levers`` and ``doc/driver_levers.md``; ``tests/test_driver_levers.py::test_allowance_copy_puts_each_element_on_its_node``, ``test_allowance_copy_of_two_stages`` and ``test_allowance_copy_of_a_degenerated_second_stage``. Open: the re-sized driver and its layout; ``budrf:part:lo_driver`` in ``signoff/pending``.
    * - 30
      - The reference follows VCC and the rppd corner, so the current spans 14.5 to 27.9 mA over the corners, the 30 mA row binds at the fast corners and slow_hot is starved.
      - serious
-     - Not fixed yet. The sizing is to compare a reference that does not follow VCC, a second stage and a better-matched mirror by their least margins.
-     - Open: the lever study; ``driver:spec:mismatch_supply_current*`` in ``signoff/pending``.
+     - The lever study compares eight candidates by their least margin with the reserve and the allowance: the landed circuit, a reference drawn from a two-diode shunt node, a mirror of repeated Nx = 1 stripes, and a second stage (DC- or MIM-coupled, with the matched mirror or with emitter rppd). It keeps the MIM-coupled second stage with the matched mirror. The shunt reference spends on its feed the current that it saves at 2.25 V, and no one-stage candidate holds. Not fixed in the block yet: the driver is to be re-sized to the chosen circuit.
+     - The comparison table of ``doc/driver_levers.md`` (``make driver-levers``); ``tests/test_driver_levers.py``. Open: the re-sized driver; ``driver:spec:mismatch_supply_current*`` in ``signoff/pending``.
    * - 31
      - An allowance on each node alone passes a layout whose sides differ: 30 fF on one side only gives 1.78 dB of balance at slow_hot.
      - blocking
-     - Not fixed yet. The allowance is to bound the difference between the sides, held with the extra on either side.
-     - Open: the lever study and the layout's node report.
+     - The study copy adds 5 fF on every node of one side, and each corner runs with the extra on either side and takes the worse figure.
+     - ``tests/test_driver_levers.py::test_allowance_copy_puts_each_element_on_its_node`` (both sides); the lever study. Open: the layout's node report.
    * - 32
      - The 140.6 pH inductance bound was found at nominal only; at 100 pH 6 of the 40 samples exceed 10 degrees of phase error at slow_hot.
      - serious
-     - Not fixed yet. The bound is to hold every row with its reserve, and the stand-in to run the 40 samples.
-     - Open: the lever study and the stand-in, with the layout.
+     - Not fixed yet. The lever study holds each candidate with its reserve at no inductance and at the first sizing's 100 pH aim, not at a bound of its own; the re-sized driver is to state the bound with the reserve, and the stand-in to run the 40 samples.
+     - Open: the re-sized driver's bound study and the stand-in, with the layout.
    * - 33
      - No series resistance reaches the driver's leads, because Magic extracts none in the wires to an npn13G2; 0.5 ohm in each emitter strap takes the gain at slow_hot from 3.84 to 3.61 dB.
      - serious
-     - Not fixed yet. The allowance is to hold the lead resistances, and the stand-in to add the drawn ones.
-     - Open: the lever study and the stand-in.
+     - The study copy holds 0.5 ohm in each side's emitter strap and each tail's lead and 2 ohm in each base lead. Not fixed in the block yet: the stand-in is to add the drawn resistances.
+     - ``tests/test_driver_levers.py::test_allowance_copy_puts_each_element_on_its_node``; the lever study. Open: the stand-in, with the layout.
    * - 34
      - The 40 fixed samples are redrawn whenever the netlist changes, and a larger Nx does not improve the kit's simulated matching.
      - serious
-     - Not fixed yet. The sizing is to hold each row at nominal with a 3.5 sigma reserve from a 200-sample draw at each corner.
-     - Open: the lever study's reserve table.
+     - The lever study takes each figure's sigma from 200 samples at each corner with seeds from 70001, apart from signoff's, and the balance's from the signed differences. It draws again at the values that each search reaches, because the sigma moves with them, and judges each set on its own draw. Not fixed in the block yet: the fixed 40 samples are to run once on the re-sized driver.
+     - The sigma tables of ``doc/driver_levers.md``; ``tests/test_driver_levers.py::test_reserve_against_a_hand_calculation``, ``test_mismatch_sample_moves_and_repeats`` and ``test_study_keeps_the_round_that_ranks_highest_on_its_own_draw``. Open: the fixed samples on the re-sized driver.
    * - 35
      - A sizing that searched over the samples would take about two hours of CPU, and the drafted re-sizing issue held too much.
      - serious

@@ -39,7 +39,7 @@ Two more stand-ins cover the filter in `make standin`:
 
 ### Driver
 
-`signoff run signoff/driver.toml` holds the driver's schematic (`netlists/driver.spice`, from `designs/driver.toml`) to the locked rows with two benches, `benches/driver_gain.sp` (S-parameters) and `benches/driver_compression.sp` (a stepped transient at 28 GHz for the 1 dB point and the largest collector-emitter voltage), at the five locked corners and two of the project's own, and over 40 fixed-seed samples of npn13G2 and rppd mismatch. The driver has no layout yet, so every row stands in `signoff/pending` and the run ends in SIGNOFF OPEN. `make driver-crossings` runs both benches at the 12 crossings of process, temperature and supply that no locked corner holds (not run in CI); the two that miss are the project's own corners. `make size-driver` writes the design file in under a minute (not run in CI, and rerun by `tests/test_driver.py`). `doc/driver.md` gives the sizing steps, the return-inductance bound of 140.6 pH and every row's figure at every corner.
+`signoff run signoff/driver.toml` holds the driver's schematic (`netlists/driver.spice`, from `designs/driver.toml`) to the locked rows with two benches, `benches/driver_gain.sp` (S-parameters) and `benches/driver_compression.sp` (a stepped transient at 28 GHz for the 1 dB point and the largest collector-emitter voltage), at the five locked corners and two of the project's own, and over 40 fixed-seed samples of npn13G2 and rppd mismatch. The driver has no layout yet, so every row stands in `signoff/pending` and the run ends in SIGNOFF OPEN. `make driver-crossings` runs both benches at the 12 crossings of process, temperature and supply that no locked corner holds (not run in CI); the two that miss are the project's own corners. `make driver-levers` compares candidate circuits for the re-sized driver by the least margin that each keeps with a mismatch reserve and a parasitic allowance, and writes `doc/driver_levers.md` (not run in CI; about 45 minutes on seven cores). `make size-driver` writes the design file in under a minute (not run in CI, and rerun by `tests/test_driver.py`). `doc/driver.md` gives the sizing steps, the return-inductance bound of 140.6 pH and every row's figure at every corner.
 
 ## Cells
 
@@ -131,7 +131,7 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 
 | Folder | Holds |
 | --- | --- |
-| `budrf/` | the library: `primitives/`, `blocks/` (the filter), the models, the extraction, the ground cases, the sizing (`equations`, `sizing`, `studies`) |
+| `budrf/` | the library: `primitives/`, `blocks/` (the filter), the models, the extraction, the ground cases, the sizing (`equations`, `sizing`, `studies`), the driver's sizing, crossings and lever study (`driver_sizing`, `driver_crossings`, `driver_levers`) |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, the copied limits (`make lock`), `pending` |
 | `models/` | `inductors.spice` |
@@ -140,4 +140,4 @@ Each ladder is fitted to a filament solve of its piece together with its paralle
 | `designs/` | `filter.toml`, the filter's sizing, written by `make size` |
 | `netlists/` | committed schematics |
 | `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/faults/` |
-| `doc/` | the filter's user guide and its datasheet (`doc/datasheet/`, written by `make datasheet`), the driver's primitives, the own rule script, geometry, the readings study's reports, the ground under the strip, the filter's sizing and its inductance study, the design review table, the notch attempts |
+| `doc/` | the filter's user guide and its datasheet (`doc/datasheet/`, written by `make datasheet`), the driver's user guide and its lever study (`driver_levers.md`, written by `make driver-levers`), the driver's primitives, the own rule script, geometry, the readings study's reports, the ground under the strip, the filter's sizing and its inductance study, the design review table, the notch attempts |

@@ -226,3 +226,23 @@ The worst locked corner of the gain floor and of the balance is slow_hot, where 
 | fast_hbt_slow_rc_hot_high | bcs | wcs | 125 | 2.75 | 7.533 | 11.679 | 1.369 | 0.310 | 3.713 | 23.726 | 1.12 | 1.127 | none |
 
 Two crossings miss a binding row, both with slow transistors and fast rppd and MIMs at 125 C. At 2.25 V the gain is 3.441 dB. The bcs rppd (234 against 260 ohm/sq) lowers the 81 ohm loads, and the gain falls 0.40 dB below slow_hot's although the current is 2.46 mA higher. At 2.75 V the amplitude balance is 1.261 dB. Both are kept as corners of `signoff/driver.toml`, so signoff holds them on every run, and stand in `signoff/pending` until the driver is sized again with them. The largest collector-emitter voltage at any crossing is 1.381 V, inside the card's 1.6 V.
+
+## Levers
+
+The first sizing holds the binding rows at nominal on the locked corners, but its margins at slow_hot are smaller than mismatch and the layout's parasitics take. `make driver-levers` (`budrf.driver_levers`, not run in CI) compares candidate circuits for the re-sized driver and writes `doc/driver_levers.md`, which holds the comparison, the chosen values, every margin of the chosen circuit and the sigma of each figure at each corner for every candidate. It takes about 45 minutes on seven cores.
+
+Each candidate is judged on its schematic at nominal, at every corner of `signoff/driver.toml`, with two things taken off each row's margin:
+
+- The reserve: 3.5 sigma of the figure at that corner, from 200 mismatch samples of the candidate's own schematic, with seeds that signoff's 40 samples never use.
+- The allowance: a study copy of the schematic with capacitance to GND on each node, 5 fF more on every node of one side, series resistance in the emitter straps, the tails' leads and the base leads, and inductance in the AC-ground's return, each emitter node and each base lead. Each corner runs the extra capacitance on either side, with no inductance and with 100 pH, and takes the worst figure.
+
+A short search steps each candidate's resistors, stripe counts and current split, and ranks every step by its least margin as a share of the row's bound. A candidate that takes a pair's or a tail's collector-base voltage past the first sizing's targets ranks below every one that does not. Because the sigma moves with the values, the samples are drawn again after each search, and the study keeps the values that rank highest on their own draw.
+
+The candidates are the landed circuit, its reference drawn from a two-diode shunt node in place of VCC, a mirror of repeated Nx = 1 stripes with a larger degeneration, and a second differential stage, DC-coupled or coupled through MIMs, alone or with the matched mirror or with rppd in its emitters. Note these results of the study:
+
+- No one-stage candidate holds. With the allowance and the reserve, the gain floor at slow transistors with fast rppd at 125 C and 2.25 V misses by more than 2 dB.
+- The shunt-fed reference does not follow VCC, but its feed resistor draws more current at 2.75 V, so the 30 mA row takes back what the slow corners gain.
+- A DC-coupled second stage takes the first stage's offset into its current split. As the search raises the first stage's load, a few samples lose several dB of balance, and the sigma grows with them.
+- The chosen circuit is the second stage coupled through MIMs, with the mirror of repeated Nx = 1 stripes. Its least margin is in `stability` at fast_cold, and it keeps every binding row with the reserve and the allowance. Its reference is RREF from VCC, as in the landed circuit, so it has no state without current and needs no start-up path.
+
+`netlists/driver.spice` is still the first sizing. The re-sized driver takes the chosen circuit, states its own inductance bound with the reserve, and runs the 40 fixed samples once.
