@@ -82,7 +82,7 @@ driver-crossings: venv
 # Compare the driver's candidate circuits by their least margin with the mismatch reserve and the parasitic
 # allowance, and write doc/driver_levers.md (not run in CI)
 driver-levers: venv
-	$(PY) -m budrf.driver_levers --workers 6
+	$(PY) -m budrf.driver_levers --workers 7
 
 # Size the filter on the test cell's strip, then solve again on the filter's own extraction, and write
 # designs/filter.toml with its C2 fault patch (not run in CI)

@@ -445,7 +445,7 @@ class Study:
 
     def nominal(self, levers, tag):
         """The figures at each corner with the allowance, the worse of each figure over the extra capacitance on
-        either side and the inductance at none and at the bound, since the base leads' inductance peaks the gain."""
+        either side and the inductance at none and at the aim, since the base leads' inductance peaks the gain."""
         found, pairs = build(levers)
         cases = [(side, inductance) for side in (0, 1) for inductance in (0.0, self.allowance.inductance_ph)]
         texts = {case: subcircuit(allowance_copy(found, pairs, case[0],
@@ -880,7 +880,7 @@ def save(outcomes, chosen, path):
     path.write_text(json.dumps(found, indent=1, default=list) + "\n")
 
 
-def run(folder=Path("build/driver_levers"), output=GUIDE, workers=6, samples=SAMPLES, names=None):
+def run(folder=Path("build/driver_levers"), output=GUIDE, workers=7, samples=SAMPLES, names=None):
     """Every candidate, the comparison and the guide."""
     corners_found = corners()
     _, rows = sizing.read_limits()
@@ -902,7 +902,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the driver's levers for its margins")
     parser.add_argument("--folder", default="build/driver_levers")
     parser.add_argument("--output", default=str(GUIDE))
-    parser.add_argument("--workers", type=int, default=6)
+    parser.add_argument("--workers", type=int, default=7)
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--candidates", nargs="*", choices=list(CIRCUITS))
     args = parser.parse_args(argv)
