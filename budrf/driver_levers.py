@@ -787,7 +787,8 @@ def guide(outcomes, chosen, runs, samples, bound_ph, allowance=ALLOWANCE):
                      f"| {point_cell(least_headroom(outcome.points))} | {failed_cell(outcome.failed_samples)} |")
     ranking = sorted(outcomes, key=lambda name: outcomes[name].rank(), reverse=True)
     share, margin, row, corner = outcomes[chosen].least()
-    verdict = "keeps every row with its reserve" if margin >= 0 else "still misses a row with its reserve"
+    verdict = ("keeps every row with its reserve" if holds(outcomes[chosen].margins)
+               else "still misses a row with its reserve")
     if outcomes[chosen].failed_count():
         verdict += f", but the bench failed on {failed_cell(outcomes[chosen].failed_samples)} of its samples"
     lines += ["", "The margin is in the row's own unit (dB, degrees, mA, or mu less its bound), and its share of "
