@@ -317,17 +317,9 @@ def run_operating_point(levers, corner, folder):
         if model == "npn13G2" and not group.startswith("QDUMMY"):
             groups.setdefault(group, nodes[:3])
     nodes = sorted({node for terminals in groups.values() for node in terminals} - {"GND"})
-    lines = ["Driver operating point", *header(corner), ".include driver.spice",
-             "xdut IN OUTP OUTN VCC 0 driver", "vcc VCC 0 dc {vdd}", "rin IN 0 50", "rp OUTP 0 50", "rn OUTN 0 50",
-             ".control", "op", *[f"let v_{node.lower()} = v(xdut.{node})" for node in nodes],
-             "print " + " ".join(f"v_{node.lower()}" for node in nodes), ".endc", ".end", ""]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "driver.spice").write_text(subcircuit(found, f"driver lever candidate {levers.name}"))
-    output = ngspice.run(folder, "op.sp", "\n".join(lines), init=sizing.kit_init())
+    point = sizing.run_op(subcircuit(found, f"driver lever candidate {levers.name}"), corner, folder, nodes)
     RUNS.add()
-    values = sizing.printed(output, [f"v_{node.lower()}" for node in nodes])
-    voltage = {node: values[f"v_{node.lower()}"] for node in nodes} | {"GND": 0.0}
+    voltage = {node: point[node] for node in nodes} | {"GND": 0.0}
     return {group: (voltage[collector] - voltage[emitter], voltage[collector] - voltage[base])
             for group, (collector, base, emitter) in groups.items()}
 
@@ -471,8 +463,8 @@ class Study:
 
     def operating(self, levers, tag):
         """Each corner's operating point on the candidate's own schematic."""
-        results = self.map(lambda corner: run_operating_point(levers, corner, self.folder / levers.name / tag
-                                                              / corner.name), list(self.corners.values()))
+        results = self.map(lambda corner: run_operating_point(levers, corner, self.folder / levers.name / tag),
+                           list(self.corners.values()))
         return {corner.name: found for corner, found in zip(self.corners.values(), results)}
 
     def draw(self, levers, tag):

@@ -177,19 +177,19 @@ def run_compression(netlist, corner, folder):
 NODES = ("C1", "C2", "B1", "B2", "E", "T", "BT", "R", "BIAS", "D", "DR")
 
 
-def run_op(netlist, corner, folder):
-    """Node voltages, the supply current and the pair's stripe current at the operating point of one corner."""
+def run_op(netlist, corner, folder, nodes=NODES):
+    """The voltages of `nodes` and the supply current at the operating point of one corner."""
     lines = ["Driver operating point", *header(corner), ".include driver.spice",
              "xdut IN OUTP OUTN VCC 0 driver", "vcc VCC 0 dc {vdd}", "rin IN 0 50", "rp OUTP 0 50", "rn OUTN 0 50",
              ".control", "op", "let supply_ma = -i(vcc) * 1000"]
-    lines += [f"let v_{node.lower()} = v(xdut.{node})" for node in NODES]
-    lines += ["print supply_ma " + " ".join(f"v_{node.lower()}" for node in NODES), ".endc", ".end", ""]
+    lines += [f"let v_{node.lower()} = v(xdut.{node})" for node in nodes]
+    lines += ["print supply_ma " + " ".join(f"v_{node.lower()}" for node in nodes), ".endc", ".end", ""]
     folder = Path(folder) / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "driver.spice").write_text(netlist)
-    names = ["supply_ma"] + [f"v_{node.lower()}" for node in NODES]
+    names = ["supply_ma"] + [f"v_{node.lower()}" for node in nodes]
     values = printed(ngspice.run(folder, "op.sp", "\n".join(lines), init=kit_init()), names)
-    return {"supply_ma": values["supply_ma"], **{node: values[f"v_{node.lower()}"] for node in NODES}}
+    return {"supply_ma": values["supply_ma"], **{node: values[f"v_{node.lower()}"] for node in nodes}}
 
 
 def vce(voltages):
