@@ -263,6 +263,11 @@ These faults were found by the project itself. They keep their own numbers.
      - minor
      - The segment length uses both biases, 12 nm.
      - ``tests/test_resistor.py::test_bench_matches_hand_value``, whose hand value reads both biases from the kit's model files.
+   * - P13
+     - The README's filter claim left out that its rows rest on the solved arm coupling, and its strip resistance rows read as holding over temperature.
+     - minor
+     - Stated in the README and the filter's guide.
+     - No run, documents only.
 
 Review of the filter's sizing
 -----------------------------

@@ -2,7 +2,7 @@
 
 budrf is a Python library of layout primitives for the 28 GHz LO path on IHP SG13G2, and of the blocks built from them. The first blocks serve a push-push doubler (14 GHz in, 28 GHz out): a two-zero bandpass filter after it, then an HBT LO driver beside it. The filter follows *Compact Millimeter-Wave Bandpass Filters Using Quasi-Lumped Elements in 0.13-um (Bi)-CMOS Technology for 5G Wireless Systems*.
 
-This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The HBT LO driver is sized and has its schematic, its gain bench and its compression bench. On the schematic it meets every binding row at the five locked corners, but misses three of the mismatch rows at those corners and a row at each of two crossings of slow transistors with fast passives; `doc/driver.md` is its user guide, and these misses, its layout and its views are listed in `signoff/pending`.
+This release holds the primitives (the MIM capacitor, the folded strip-line resonator with its ground shield, the substrate guard ring, the matched npn13G2 pair and the rppd bias resistor, with their models and benches), an own script for two of the kit's rules, and the filter: sized, drawn whole, clean in the kit's DRC and LVS, extracted by the project's own extraction, with the coupling between the strip's arms from its cross-section solve rather than Magic's sidewall rule, and meeting every binding row of the specification on its extracted netlist at every corner and mismatch sample. `doc/filter.md` is its user guide. The HBT LO driver is sized and has its schematic, its gain bench and its compression bench. On the schematic it meets every binding row at the five locked corners, but misses three of the mismatch rows at those corners and a row at each of two crossings of slow transistors with fast passives; `doc/driver.md` is its user guide, and these misses, its layout and its views are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -68,17 +68,17 @@ The rows of the folded strip-line's benches (the notch and the resistances) come
 | `bias_resistor.area_um2` | | 112.71 um2 | |
 | `notch_frequency` | 44.175 to 48.825 GHz | 41.25 GHz at typical; 39.20 GHz at worst_hot, 43.75 GHz at best_cold, 41.75 GHz at metal_low, 40.95 GHz at metal_high | missed, out of reach after attempts 12 to 14 |
 | `notch_depth` | at least 20 dB | 4.31 dB at typical; 4.43 dB at worst_hot, 4.19 dB at best_cold, 3.69 dB at metal_low, 4.84 dB at metal_high | missed |
-| `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic |
+| `strip_resistance` | 4.665 to 4.855 ohm | 4.7603 ohm at typical, worst_hot and best_cold | met on the schematic, without the metal's temperature coefficient |
 | `strip_resistance_metal_low` | 3.181 to 3.311 ohm | 3.2455 ohm at metal_low | met on the schematic |
 | `strip_resistance_metal_high` | 6.149 to 6.400 ohm | 6.2750 ohm at metal_high | met on the schematic |
-| `terminal_resistance` | 4.904 to 5.104 ohm | 5.0036 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic |
+| `terminal_resistance` | 4.904 to 5.104 ohm | 5.0036 ohm from pin to pin at typical, worst_hot and best_cold | met on the schematic, without the metal's temperature coefficient |
 | `npn_offset` | -30.3 to 30.3 mV in each of 40 samples | -18.42 to 12.23 mV | met |
 | `npn_offset_sigma` | 3.79 to 15.2 mV | 7.89 mV over 40 samples | met |
 | `npn_ft` | at least 200 GHz | 273.0 GHz at typical; 196.3 GHz at worst_hot, 377.7 GHz at best_cold | missed at worst_hot |
 | `bias_resistance` | 1700 to 2300 ohm | 2013.0 ohm at typical; 1841.6 ohm at best_cold, 2201.3 ohm at worst_hot | met |
 | `bias_resistance_typical` | 1980 to 2020 ohm | 2013.0 ohm | met |
 
-DRC and LVS pass on every cell, and extraction on every cell but `folded_line`. The pair's and the resistor's rows are signed off on the extracted netlists; `doc/driver_primitives.md` gives the hand values they are checked against. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone.
+DRC and LVS pass on every cell, and extraction on every cell but `folded_line`. The pair's and the resistor's rows are signed off on the extracted netlists; `doc/driver_primitives.md` gives the hand values they are checked against. The MIM bench agrees with a hand value from the kit's area and perimeter coefficients (99.96 fF at typical) in `tests/test_mim.py`, and the resonator bench finds the notch of an ideal tank at its hand frequency in `tests/test_resonator.py`. The strip's resistance is its hand value, 432.75 squares of TopMetal2 along the centre line, scaled by `metal_scale` through signoff's corner parameters. The strip bench senses it at the strip's own ends inside the model, and `terminal_resistance` adds the TopMetal1 leads and their TopVia2 arrays (1.1 ohm a cut, from the kit's layer table), which the metal corners leave alone. The strip models carry no temperature coefficient, so worst_hot and best_cold repeat the 27 C resistance. With the kit's coefficient for its metal, the strip misses the `strip_resistance` and `terminal_resistance` rows at both corners.
 
 ### Filter
 

@@ -89,6 +89,8 @@ From `make standin`, which runs signoff's own simulation of the `sparam` bench o
 | rejection at 42 GHz (stretch) | at least 20 dB | 8.391 dB | 5.935 dB (cap_bcs_metal_low) | | missed |
 | core area | at most 28,400 um2 | 18,048 um2 | | | 4,352 um2 |
 
+The rows are met with the cross-section solve's coupling between the strip's arms. With Magic's sidewall figure in its place, the 56 GHz rejection is missed at every corner, and the return loss at cap_bcs_metal_low.
+
 signoff's pex check refuses the own extraction, because it counts only the 23.36 fF of top-level capacitors against Magic's 77.69 fF, and it then runs no bench on the filter. The rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `.ci/run` fails when the stand-in misses a binding row.
 
 ## Temperature
